@@ -1,0 +1,75 @@
+whole transistor loop at N = 20, released from the low preset with a reference phase error
+.include ../circuits/refbuf.sp
+.include ../circuits/pfd.sp
+.include ../circuits/cpump.sp
+.include ../circuits/bias.sp
+.include ../circuits/lpf.sp
+.include ../circuits/presets.sp
+.include ../circuits/regulator.sp
+.include ../circuits/ring.sp
+.include ../circuits/lvlshift.sp
+.include ../circuits/div2.sp
+.include ../circuits/div23.sp
+.include ../circuits/divchain.sp
+.include ../circuits/prescaler.sp
+.include ../circuits/outbuf.sp
+.include ../circuits/pll.sp
+
+* CODES HELD AT THE SEQUENCER'S PICK (block benches, tt)
+.param divide_p=10 band=5 icode=76
+.param release=100n ref_delay=2n
+.param cycles=200
+
+.func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
+
+vdd vdd 0 {vdd}
+
+* REFERENCE, 50 OHM SOURCE
+vref ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p 9.9n 20n)
+rref ref_src ref_in 50
+
+* CONTROLS
+vp0 p0 0 {vdd*bit(divide_p, 0)}
+vp1 p1 0 {vdd*bit(divide_p, 1)}
+vp2 p2 0 {vdd*bit(divide_p, 2)}
+vp3 p3 0 {vdd*bit(divide_p, 3)}
+vb0 band0 0 {vdd*bit(band, 0)}
+vb1 band1 0 {vdd*bit(band, 1)}
+vb2 band2 0 {vdd*bit(band, 2)}
+vi0 ic0 0 {vdd*bit(icode, 0)}
+vi1 ic1 0 {vdd*bit(icode, 1)}
+vi2 ic2 0 {vdd*bit(icode, 2)}
+vi3 ic3 0 {vdd*bit(icode, 3)}
+vi4 ic4 0 {vdd*bit(icode, 4)}
+vi5 ic5 0 {vdd*bit(icode, 5)}
+vi6 ic6 0 {vdd*bit(icode, 6)}
+vhold hold 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+ven en 0 {vdd}
+vpsel0 psel0 0 0
+vpsel1 psel1 0 0
+vpen pen 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+vcnt cnt_en 0 0
+vclr cnt_clr 0 0
+vgate gate 0 {vdd}
+vbypass bypass 0 0
+
+xpll ref_in clk_out refclk p0 p1 p2 p3 band0 band1 band2
++ ic0 ic1 ic2 ic3 ic4 ic5 ic6 hold en psel0 psel1 pen
++ cnt_en cnt_clr q0 q1 q2 q3 tick gate bypass vdd 0 pll
+
+* CLOCK SPINE
+cspine clk_out 0 100f
+
+* LOW PRESET UNTIL RELEASE, RING KICKED
+.ic v(xpll.ring0)=0
+
+.option method=trap
+.tran 20p {cycles*20n}
+
+.control
+set num_threads=1
+run
+shell sh $ROOT/benches/cputime.sh
+wrdata loop_waves.txt v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl)
+.endc
+.end

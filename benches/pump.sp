@@ -1,0 +1,167 @@
+detector and pump bench
+.include ../circuits/refbuf.sp
+.include ../circuits/pfd.sp
+.include ../circuits/cpump.sp
+
+.param code=76 frac=0.66 dcmode=0
+.param tper=20n tstep=10p tfirst=-95p
+
+* CODE AND CONTROLS
+vdd vdd 0 {vdd}
+vhold hold 0 0
+vc0 ic0 0 {vdd*(code - 2*floor(code/2))}
+vc1 ic1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vc2 ic2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vc3 ic3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vc4 ic4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vc5 ic5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
+vc6 ic6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
+
+.if (dcmode == 1)
+
+* STATIC PUMP CURRENTS
+* One pump is held in up and one in dn while a source sweeps out as a fraction of vdd.
+vsweep sweep 0 0.7
+vhigh high 0 {vdd}
+eforce force 0 sweep 0 {vdd}
+vupsense force outup 0
+vdnsense force outdn 0
+ibup ibiasup 0 {4u*vdd/1.2}
+ibdn ibiasdn 0 {4u*vdd/1.2}
+xpumpup high 0 0 high outup ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibiasup hold vdd 0 cpump
+xpumpdn 0 high high 0 outdn ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibiasdn hold vdd 0 cpump
+
+.else
+
+* CLOCK SOURCES
+* div runs tstep slower than ref, so its offset grows by tstep every cycle.
+vref refsrc 0 pulse(0 {vdd} 2n 100p 100p {tper/2-100p} {tper})
+vdiv divsrc 0 pulse(0 {vdd} {2n+tfirst} 100p 100p {tper/2-100p} {tper+tstep})
+rref refsrc refin 50
+rdiv divsrc divin 50
+xrefbuf refin refclk vdd 0 refbuf
+xdivbuf divin divclk vdd 0 refbuf
+cseq refclk 0 15f
+cseqdiv divclk 0 15f
+
+* DETECTOR AND PUMP
+xpfd refclk divclk up upb dn dnb vdd 0 pfd
+ib ibias 0 {4u*vdd/1.2}
+xpump up upb dn dnb out ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibias hold vdd 0 cpump
+vsense out vctrl 0
+
+* LOOP FILTER
+r1 vctrl c1 4.5k
+cc1 c1 0 180p
+cc2 vctrl 0 5.8p
+.ic v(vctrl)={frac*vdd} v(c1)={frac*vdd}
+
+.endif
+
+.option method=trap
+.control
+set num_threads=1
+
+* PUMP CURRENT PER CODE
+alterparam dcmode=1
+let worstmm = 0
+foreach icode 32 76 100
+  alterparam code=$icode
+  reset
+  dc vsweep 0.57 0.79 0.01
+  let iup = -i(vupsense)
+  let idn = i(vdnsense)
+  let mm = 200*(iup - idn)/(iup + idn)
+  let icp = 0.5*(iup + idn)
+  meas dc icpmid find icp at=0.70
+  if length(icp) < 23
+    echo "error: dc sweep at code $icode is short"
+    quit 1
+  end
+  let icpua = icpmid*1e6
+  echo "icp_code{$icode}_ua = $&icpua"
+  let mmcode = vecmax(abs(mm))
+  if mmcode > worstmm
+    let worstmm = mmcode
+  end
+end
+echo "updn_mismatch_pct = $&worstmm"
+
+* STATIC PHASE ERROR
+alterparam dcmode=0
+let spe = vector(3)
+foreach case 0 1 2
+  if $case = 0
+    alterparam code=76
+    alterparam frac=0.66
+    let icode = 76
+  end
+  if $case = 1
+    alterparam code=76
+    alterparam frac=0.74
+    let icode = 76
+  end
+  if $case = 2
+    alterparam code=32
+    let icode = 32
+    if abs(spe[0]) > abs(spe[1])
+      alterparam frac=0.66
+    else
+      alterparam frac=0.74
+    end
+  end
+  reset
+  tran 5p 352n 0 10p
+
+  meas tran vddnow find v(vdd) at=1n
+  let vth = vddnow/2
+  let ncyc = 14
+  let offset = vector(ncyc)
+  let charge = vector(ncyc)
+  let k = 0
+  while k < ncyc
+    let edge = k + 4
+    let tref = -1
+    let tdiv = -1
+    let qcyc = 1
+    meas tran tref when v(refclk)=$&vth rise=$&edge
+    meas tran tdiv when v(divclk)=$&vth rise=$&edge
+    if tref < 0 or tdiv < 0
+      echo "error: clock edge $&edge not found"
+      quit 1
+    end
+    let tlo = tref - 10n
+    let thi = tref + 10n
+    meas tran qcyc integ i(vsense) from=$&tlo to=$&thi
+    let offset[k] = tdiv - tref
+    let charge[k] = qcyc
+    let k = k + 1
+  end
+
+  * Least-squares line through charge against offset; its zero is the error.
+  let mt = mean(offset)
+  let mq = mean(charge)
+  let slope = mean((offset - mt)*(charge - mq))/mean((offset - mt)^2)
+  let zero = mt - mq/slope
+  let icpnom = icode*0.25u*vddnow/1.2
+  if slope < 0.5*icpnom or slope > 1.5*icpnom
+    echo "error: charge slope $&slope A against $&icpnom A expected"
+    quit 1
+  end
+  if zero < vecmin(offset) or zero > vecmax(offset)
+    echo "error: zero charge at $&zero s lies outside the offsets swept"
+    quit 1
+  end
+  let spe[$case] = zero
+end
+
+let speps = spe*1e12
+let spemag = abs(speps)
+echo "spe_signed_low_ps = $&speps[0]"
+echo "spe_signed_high_ps = $&speps[1]"
+echo "spe_signed_code32_ps = $&speps[2]"
+echo "static_phase_error_ps = $&spemag[0]"
+echo "static_phase_error_ps = $&spemag[1]"
+echo "static_phase_error_ps = $&spemag[2]"
+.endc
+.end

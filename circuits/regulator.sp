@@ -1,0 +1,72 @@
+.subckt regulator vref rail en ibias vdd vss
+
+* ENABLE
+xpinv enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          $ minimum inverter
+xninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* BIAS
+xpbias ibias ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2       $ 20 uA diode, long L for matching
+xpmir pmir ibias vdd vdd sg13_lv_pmos w=4u l=1u ng=2         $ 1:1 copy
+xpen pmir enb nbias vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ switch, under 10 mV drop
+xndiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1      $ 20 uA, one tail unit
+
+* The tail gate is filtered (about 1 MHz) because bias noise reached the rail
+* through the unbalanced mirror and doubled the output noise.
+xrfilt nbias nfilt vss rppd w=1u l=80u b=0                   $ about 21 kohm
+xcfilt vss nfilt vss vss sg13_lv_nmos w=40u l=20u ng=4       $ about 8 pF of gate
+xnoff nfilt enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1       $ holds the tail off with en low
+xntail tail nfilt vss vss sg13_lv_nmos w=72u l=1u ng=36      $ 36 units, 720 uA
+
+* OTA
+* The rail goes to the diode side of the mirror, vref to the output side.
+xnsense d1 rail tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ gm near 7.5 mS for the noise target
+xnref gate vref tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ matched to xnsense
+xpload d1 d1 vdd vdd sg13_lv_pmos w=180u l=1u ng=8           $ Vsg close to the pass device
+xpout gate d1 vdd vdd sg13_lv_pmos w=180u l=1u ng=8          $ matched to xpload
+
+* COMPENSATION
+* Series R and C from the pass gate to vdd give the OTA a zero near 15 MHz and
+* keep the gate on vdd at high frequency, which sets the supply rejection.
+xrz gate zc vss rppd w=2u l=2.5u b=0                         $ about 350 ohm, sets the crossover
+xcz1 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10           $ 7 x 5.5 pF of PMOS gate, about 40 pF
+xcz2 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz3 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz4 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz5 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz6 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz7 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+
+* PASS DEVICE
+xpass rail gate vdd vdd sg13_lv_pmos w=1200u l=0.26u ng=120  $ 5 mA at Vsd 0.24 V and Vsg 0.55 V, ss_hot
+xpoff gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1         $ pulls the gate to vdd with en low
+
+* RAIL DECAP
+* NMOS gate capacitance is used instead of cap_cmim, because the loop filter
+* already takes most of the MIM area. About 12.5 fF/um2 over the rail range.
+xdec1 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80        $ 12 x 25 pF, about 300 pF
+xdec2 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec3 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec4 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec5 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec6 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec7 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec8 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec9 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec10 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec11 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec12 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+
+* WIRE LOADS
+cw_vref vref vss 10f       $ 50 um
+cw_rail rail vss 60f       $ 300 um across the decap
+cw_en en vss 4f            $ 20 um
+cw_enb enb vss 4f          $ 20 um
+cw_ibias ibias vss 4f      $ 20 um
+cw_pmir pmir vss 2f        $ 10 um
+cw_nbias nbias vss 2f      $ 10 um
+cw_nfilt nfilt vss 10f     $ 50 um
+cw_tail tail vss 6f        $ 30 um
+cw_d1 d1 vss 6f            $ 30 um
+cw_gate gate vss 40f       $ 200 um along the pass device
+cw_zc zc vss 20f           $ 100 um
+.ends regulator

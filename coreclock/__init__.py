@@ -1,0 +1,1 @@
+"""Measurement and support code of abeam-coreclock."""
