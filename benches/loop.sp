@@ -16,7 +16,7 @@ whole transistor loop at N = 20, released from the low preset with a reference p
 .include ../circuits/pll.sp
 
 * CODES HELD AT THE SEQUENCER'S PICK (block benches, tt)
-.param divide_p=10 band=5 icode=76
+.param divide_p=10 band=4 icode=59
 .param release=100n ref_delay=2n
 .param cycles=200
 

@@ -2,9 +2,10 @@ detector and pump bench
 .include ../circuits/refbuf.sp
 .include ../circuits/pfd.sp
 .include ../circuits/cpump.sp
+.include ../circuits/lpf.sp
 
 .param code=76 frac=0.66 dcmode=0
-.param tper=20n tstep=10p tfirst=-95p
+.param tper=20n tstep=20p tfirst=-110p
 
 * CODE AND CONTROLS
 vdd vdd 0 {vdd}
@@ -51,9 +52,7 @@ xpump up upb dn dnb out ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibias hold vdd 0 cpump
 vsense out vctrl 0
 
 * LOOP FILTER
-r1 vctrl c1 4.5k
-cc1 c1 0 180p
-cc2 vctrl 0 5.8p
+xlpf vctrl c1 0 lpf
 .ic v(vctrl)={frac*vdd} v(c1)={frac*vdd}
 
 .endif
@@ -88,42 +87,44 @@ end
 echo "updn_mismatch_pct = $&worstmm"
 
 * STATIC PHASE ERROR
+* Each case is one run of ten reference cycles. The first two settle the pump and
+* the remaining eight sweep the div offset from -70 to +70 ps in 20 ps steps.
 alterparam dcmode=0
-let spe = vector(3)
+set spe0 = 0
+set spe1 = 0
 foreach case 0 1 2
   if $case = 0
     alterparam code=76
     alterparam frac=0.66
-    let icode = 76
+    set icode = 76
   end
   if $case = 1
     alterparam code=76
     alterparam frac=0.74
-    let icode = 76
+    set icode = 76
   end
   if $case = 2
     alterparam code=32
-    let icode = 32
-    if abs(spe[0]) > abs(spe[1])
+    set icode = 32
+    if abs($spe0) > abs($spe1)
       alterparam frac=0.66
     else
       alterparam frac=0.74
     end
   end
   reset
-  tran 5p 352n 0 10p
+  tran 5p 194n 0 20p
 
   meas tran vddnow find v(vdd) at=1n
   let vth = vddnow/2
-  let ncyc = 14
+  let ncyc = 8
   let offset = vector(ncyc)
   let charge = vector(ncyc)
   let k = 0
   while k < ncyc
-    let edge = k + 4
+    let edge = k + 3
     let tref = -1
     let tdiv = -1
-    let qcyc = 1
     meas tran tref when v(refclk)=$&vth rise=$&edge
     meas tran tdiv when v(divclk)=$&vth rise=$&edge
     if tref < 0 or tdiv < 0
@@ -135,15 +136,19 @@ foreach case 0 1 2
     meas tran qcyc integ i(vsense) from=$&tlo to=$&thi
     let offset[k] = tdiv - tref
     let charge[k] = qcyc
+    if k = 3
+      let twin = tref - 1n
+    end
     let k = k + 1
   end
 
   * Least-squares line through charge against offset; its zero is the error.
   let mt = mean(offset)
   let mq = mean(charge)
-  let slope = mean((offset - mt)*(charge - mq))/mean((offset - mt)^2)
+  let dt = offset - mt
+  let slope = mean(dt*(charge - mq))/mean(dt*dt)
   let zero = mt - mq/slope
-  let icpnom = icode*0.25u*vddnow/1.2
+  let icpnom = $icode*0.25e-6*vddnow/1.2
   if slope < 0.5*icpnom or slope > 1.5*icpnom
     echo "error: charge slope $&slope A against $&icpnom A expected"
     quit 1
@@ -152,16 +157,41 @@ foreach case 0 1 2
     echo "error: zero charge at $&zero s lies outside the offsets swept"
     quit 1
   end
-  let spe[$case] = zero
-end
+  let zerops = zero*1e12
+  set spe{$case} = $&zerops
 
-let speps = spe*1e12
-let spemag = abs(speps)
-echo "spe_signed_low_ps = $&speps[0]"
-echo "spe_signed_high_ps = $&speps[1]"
-echo "spe_signed_code32_ps = $&speps[2]"
-echo "static_phase_error_ps = $&spemag[0]"
-echo "static_phase_error_ps = $&spemag[1]"
-echo "static_phase_error_ps = $&spemag[2]"
+  * Pulse width at offset -10 ps, first case only
+  if $case = 0
+    let uprise = -1
+    let upfall = -1
+    let dnrise = -1
+    let dnfall = -1
+    meas tran uprise when v(up)=$&vth rise=1 td=$&twin
+    meas tran upfall when v(up)=$&vth fall=1 td=$&twin
+    meas tran dnrise when v(dn)=$&vth rise=1 td=$&twin
+    meas tran dnfall when v(dn)=$&vth fall=1 td=$&twin
+    if uprise < 0 or upfall < uprise or dnrise < 0 or dnfall < dnrise
+      echo "error: up or dn pulse not found"
+      quit 1
+    end
+    let pulseps = 0.5e12*(upfall - uprise + dnfall - dnrise)
+    set pulse = $&pulseps
+  end
+end
+let pulseps = $pulse
+echo "pfd_pulse_ps = $&pulseps"
+
+let spelow = $spe0
+let spehigh = $spe1
+let spe32 = $spe2
+echo "spe_signed_low_ps = $&spelow"
+echo "spe_signed_high_ps = $&spehigh"
+echo "spe_signed_code32_ps = $&spe32"
+let spelow = abs(spelow)
+let spehigh = abs(spehigh)
+let spe32 = abs(spe32)
+echo "static_phase_error_ps = $&spelow"
+echo "static_phase_error_ps = $&spehigh"
+echo "static_phase_error_ps = $&spe32"
 .endc
 .end

@@ -1,14 +1,41 @@
-refbuf bench
+reference buffer bench
 .include ../circuits/refbuf.sp
+.include ../circuits/pfd.sp
+
+* SOURCE AND LOAD
+* The load is the pfd's ref input plus 15 fF for the sequencer clock tree.
 vdd vdd 0 {vdd}
-vin src 0 pulse(0 {vdd} 1n 0.5n 0.5n 9.5n 20n)
-rs src in 50
+vref src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+rsrc src in 50
 xdut in out vdd 0 refbuf
-cl out 0 10f
+cseq out 0 15f
+vdiv div 0 0
+xpfd out div up upb dn dnb vdd 0 pfd
+
+.option method=trap
 .control
 set num_threads=1
-tran 5p 60n
-meas tran tdel trig v(in) val=0.6 rise=2 targ v(out) val=0.6 rise=2
-echo "scratch_delay_ps = $&tdel"
+tran 2p 45n 0 5p
+
+meas tran vddnow find v(vdd) at=1n
+let vth = vddnow/2
+let vlo = 0.4*vddnow
+let vhi = 0.6*vddnow
+let tin = -1
+let tout = -1
+let tlo = -1
+let thi = -1
+meas tran tin when v(in)=$&vth rise=2
+meas tran tout when v(out)=$&vth rise=2
+meas tran tlo when v(out)=$&vlo rise=2
+meas tran thi when v(out)=$&vhi rise=2
+if tin < 0 or tout < 0 or tlo < 0 or thi < 0
+  echo "error: reference edge not found"
+  quit 1
+end
+let delay = (tout - tin)*1e12
+let slope = (vhi - vlo)/(thi - tlo)*1e-9
+echo "refbuf_delay_ps = $&delay"
+echo "refbuf_slope_v_per_ns = $&slope"
 .endc
 .end

@@ -55,8 +55,9 @@ rbias ibias vdd 10k
 * Ring as a phase integrator about a fixed carrier, so the state stays small
 * and the simulator's relative tolerance does not eat the phase.
 .subckt bhv_ring rail band0 band1 band2 p0 p1 p2 vdd vss params: f0=1g fv=1g v0=0.8 kv=2.5g
-bexcess vss theta i = {fv} + {kv}*(v(rail) - {v0}) - {f0}
-ctheta theta vss 1
+bexcess excess vss v = {fv} + {kv}*(v(rail) - {v0}) - {f0}
+atheta excess theta ring_phase
+.model ring_phase int(gain=1 out_ic=0 out_lower_limit=-1e9 out_upper_limit=1e9 limit_range=1e-3)
 bp0 p0 vss v = v(rail)*0.5*(1 + tanh(8*sin(6.283185307*({f0}*time + v(theta)))))
 bp1 p1 vss v = v(rail)*0.5*(1 + tanh(8*sin(6.283185307*({f0}*time + v(theta)) - 2.0944 + 3.14159)))
 bp2 p2 vss v = v(rail)*0.5*(1 + tanh(8*sin(6.283185307*({f0}*time + v(theta)) - 4.1888)))

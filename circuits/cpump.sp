@@ -22,35 +22,56 @@ xnk6 iref ic6 s6 vss sg13_lv_nmos w=4u l=0.13u ng=1
 xnref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2          $ Iref diode, 8 to 25 uA
 
 * UP CURRENT COPY
-* xncopy sits at the same drain voltage as the dn sink (one Vgs below vdd),
-* so the up current follows the dn current and not the reference diode.
 xncopy pcopy iref vss vss sg13_lv_nmos w=4u l=1u ng=2        $ equal to the dn sink
-xpcopy pcopy pcopy vdd vdd sg13_lv_pmos w=12u l=1u ng=4      $ Vsg near 0.55 V at 19 uA
+xpcopy pcopy pcopy vdd vdd sg13_lv_pmos w=10.4u l=1u ng=4    $ 7/8 of xpsrc, since the servo supplies Icp/8 at balance
 xpsrc psrc pcopy vdd vdd sg13_lv_pmos w=11.8u l=1u ng=4      $ up source, 0.2 V headroom at out = 0.9 V
 xnsrc nsrc iref vss vss sg13_lv_nmos w=4u l=1u ng=2          $ dn sink
 
+* REPLICA AND SERVO
+* The replica paths meet at rep with both switches held on. The servo pair feeds current
+* into pcopy until rep sits at out, so up and dn match at the output voltage.
+xprep prep pcopy vdd vdd sg13_lv_pmos w=11.8u l=1u ng=4      $ copy of xpsrc
+xprsw rep vss prep vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ copy of xpsw, held on
+xnrsw rep vdd nrep vss sg13_lv_nmos w=1u l=0.13u ng=1        $ copy of xnsw, held on
+xnrep nrep iref vss vss sg13_lv_nmos w=4u l=1u ng=2          $ copy of xnsrc
+xcrep rep vss cap_cmim w=18u l=18u                           $ 0.5 pF, dominant pole of the servo
+xnsv1 sdiode rep stail vss sg13_lv_nmos w=4u l=0.5u ng=1     $ as the follower pair, Vgs under 0.35 V
+xnsv2 vdd out stail vss sg13_lv_nmos w=4u l=0.5u ng=1         $ matched to xnsv1
+xnstail stail iref vss vss sg13_lv_nmos w=1u l=1u ng=1       $ Icp/4 gives a trim range of +/-14 %
+xpsd sdiode sdiode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ weak inversion, keeps sdiode above the pair's source
+xpinj pcopy sdiode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ 1:1 with xpsd
+
 * SWITCH DRIVE
+* An out switch follows up or dn, which the pfd sets first and resets last. Its dummy
+* switch opens only once upb or dnb has also fallen, and closes as soon as either one
+* rises, so the source is never left floating (make before break at both edges).
 xholdinv holdb hold vdd vss cpump_inv
 xgu gu up holdb vdd vss cpump_nand2
-xgud gud upb hold vdd vss cpump_nor2
+xgud gud upb gu vdd vss cpump_nor2
 xgdn gdn dn holdb vdd vss cpump_nand2
 xgd gd gdn vdd vss cpump_inv
-xgddn gddn dnb hold vdd vss cpump_nor2
+xgddn gddn dnb gdn vdd vss cpump_nor2
 xgdd gdd gddn vdd vss cpump_inv
 
 * STEERING SWITCHES
 * The dn switches run in saturation with their gates at vdd, so they also cascode the dn sink.
 xpsw out gu psrc vdd sg13_lv_pmos w=4u l=0.13u ng=2          $ triode, under 20 mV at 25 uA
 xpdum dummy gud psrc vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xnsw out gd nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1          $ Vgs near 0.55 V at 19 uA, matches xpcopy
+xnsw out gd nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1          $ Vgs near 0.55 V at 19 uA
 xndum dummy gdd nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * DUMMY FOLLOWER
-xnin1 fold out tail vss sg13_lv_nmos w=4u l=0.5u ng=2        $ input range down to 0.65 V
-xnin2 dummy dummy tail vss sg13_lv_nmos w=4u l=0.5u ng=2
-xpld1 fold fold vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xpld2 dummy fold vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xntail tail iref vss vss sg13_lv_nmos w=4u l=1u ng=2         $ tail equal to Icp, absorbs the steered current
+* Two-stage Miller amplifier. The diode load sits on the dummy side and o1 on the out
+* side, so the PMOS second stage makes the whole follower non-inverting from out.
+xnin1 o1 out tail vss sg13_lv_nmos w=4u l=0.5u ng=1          $ gm/ID near 20, Vgs under 0.35 V leaves drain room at out = 0.9 V
+xnin2 diode dummy tail vss sg13_lv_nmos w=4u l=0.5u ng=1
+xpld1 o1 diode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4        $ weak inversion, Vsg near 0.38 V, tables/gmid.csv
+xpld2 diode diode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xntail tail iref vss vss sg13_lv_nmos w=2u l=1u ng=1         $ Icp/2
+xpout dummy o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4        $ same density as the loads, so o1 rests at the diode voltage
+xnout dummy iref vss vss sg13_lv_nmos w=1u l=1u ng=1         $ Icp/4
+xrz o1 zc vss rppd w=0.5u l=45u b=0                          $ above 1/gm of xpout at code 32, so the zero stays in the left half-plane
+xcc zc dummy cap_cmim w=18u l=18u                            $ 0.5 pF Miller capacitor
 xcdum dummy vss cap_cmim w=14u l=14u                         $ 0.3 pF holds the dummy node during pulses
 
 * WIRE LOADS
@@ -63,7 +84,12 @@ cw_s5 s5 vss 1f           $ 5 um
 cw_s6 s6 vss 1f           $ 5 um
 cw_ibias ibias vss 6f     $ 30 um across the DAC
 cw_iref iref vss 8f       $ 40 um to the mirrors and tail
-cw_pcopy pcopy vss 3f     $ 15 um
+cw_pcopy pcopy vss 4f     $ 20 um, source and replica
+cw_prep prep vss 1f       $ 5 um
+cw_rep rep vss 1f         $ 5 um
+cw_nrep nrep vss 1f       $ 5 um
+cw_stail stail vss 1f     $ 5 um
+cw_sdiode sdiode vss 1f   $ 5 um
 cw_psrc psrc vss 2f       $ 10 um
 cw_nsrc nsrc vss 2f       $ 10 um
 cw_holdb holdb vss 2f     $ 10 um
@@ -73,27 +99,29 @@ cw_gdn gdn vss 1f         $ 5 um
 cw_gd gd vss 1f           $ 5 um
 cw_gddn gddn vss 1f       $ 5 um
 cw_gdd gdd vss 1f         $ 5 um
-cw_fold fold vss 1f       $ 5 um
+cw_o1 o1 vss 1f         $ 5 um
+cw_diode diode vss 1f      $ 5 um
+cw_zc zc vss 1f         $ 5 um
 cw_tail tail vss 1f       $ 5 um
 cw_dummy dummy vss 4f     $ 20 um
 cw_out out vss 4f         $ 20 um to the filter
 .ends cpump
 
 .subckt cpump_inv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ minimum gate, p/n 2
+xp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1     $ p/n 3 for equal edges, sg13_lv pmos is weak
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends cpump_inv
 
 .subckt cpump_nand2 y a b vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpa y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xna y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1      $ series pair at twice the inverter width
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends cpump_nand2
 
 .subckt cpump_nor2 y a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    $ series pair at twice the inverter width
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpa mid a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    $ series pair at twice the inverter width
+xpb y b mid vdd sg13_lv_pmos w=3u l=0.13u ng=2
 xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends cpump_nor2

@@ -1,7 +1,7 @@
 .subckt div23 in modin p out modout vdd vss
 
 * STATE FLIP-FLOP
-* TSPC with the swallow logic in its first stage: q follows not(q or modout.p) on each rising edge of in
+* TSPC flop with the swallow logic in its first stage, which sets q to not(q or modout and p) on each rising edge of in
 xpq1 q_stack1 q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ three PMOS in series, settles in half of a 700 MHz cycle
 xpq2 q_stack2 modout q_stack1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same stack
 xpq3 q_stack2 p q_stack1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same stack
@@ -17,7 +17,7 @@ xnq6 q in q_stack5 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ two in series
 xnq7 q_stack5 q_stage2 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same stack
 
 * MODE FLIP-FLOP
-* the first stage is a clocked NAND, so this flop holds modout inverted
+* clocked NAND in the first stage, so this flop holds modout inverted
 xpm1 m_stack1 modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ parallel pair, two in series with the clock device
 xpm2 m_stack1 q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ same pair
 xpm3 m_stage1 in m_stack1 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ clock device

@@ -1,50 +1,55 @@
 .subckt pfd ref div up upb dn dnb vdd vss
 
-* REFERENCE SIDE
-xrefinv refb ref vdd vss pfd_inv
-xrefset setu refb armu vdd vss pfd_nor2
-xrefarm armu refb armub vdd vss pfd_nor2
-xrefarmb armub rst armu vdd vss pfd_nor2
-xrefq qu rst qub vdd vss pfd_nor2
-xrefqb qub setu qu vdd vss pfd_nor2
-xupdrv up qub vdd vss pfd_drv
-xupbdrv upb qu vdd vss pfd_drv
+* REFERENCE FLIP-FLOP
+* NAND latches, set by the rising edge of ref and cleared by rstb. The arm latch
+* (armu, narmu) keeps the flip-flop from setting again until ref has gone low.
+xrefset setbu ref narmu rstb vdd vss pfd_nand3
+xrefarm armu rstb narmu vdd vss pfd_nand2
+xrefnarm narmu ref armu vdd vss pfd_nand2
+xrefq qu setbu qbu vdd vss pfd_nand2
+xrefqb qbu rstb qu vdd vss pfd_nand2
+xupinv upn qu vdd vss pfd_inv
+xupdrv up upn vdd vss pfd_drv
+xupbinv upbn qbu vdd vss pfd_inv
+xupbdrv upb upbn vdd vss pfd_drv
 
-* DIVIDER SIDE
-xdivinv divb div vdd vss pfd_inv
-xdivset setd divb armd vdd vss pfd_nor2
-xdivarm armd divb armdb vdd vss pfd_nor2
-xdivarmb armdb rst armd vdd vss pfd_nor2
-xdivq qd rst qdb vdd vss pfd_nor2
-xdivqb qdb setd qd vdd vss pfd_nor2
-xdndrv dn qdb vdd vss pfd_drv
-xdnbdrv dnb qd vdd vss pfd_drv
+* DIVIDER FLIP-FLOP
+xdivset setbd div narmd rstb vdd vss pfd_nand3
+xdivarm armd rstb narmd vdd vss pfd_nand2
+xdivnarm narmd div armd vdd vss pfd_nand2
+xdivq qd setbd qbd vdd vss pfd_nand2
+xdivqb qbd rstb qd vdd vss pfd_nand2
+xdninv dnn qd vdd vss pfd_inv
+xdndrv dn dnn vdd vss pfd_drv
+xdnbinv dnbn qbd vdd vss pfd_inv
+xdnbdrv dnb dnbn vdd vss pfd_drv
 
 * RESET PATH
-* The three long-channel inverters set the up/dn overlap near 150 ps so
-* that the pump switches always turn fully on (no dead zone).
-xrstnand rstn qu qd vdd vss pfd_nand2
-xdelay1 rst1 rstn vdd vss pfd_slowinv
-xdelay2 rst2 rst1 vdd vss pfd_slowinv
-xdelay3 rst rst2 vdd vss pfd_slowinv
+* The two inverters after the NAND keep qbu and qbd low for about 160 ps in lock,
+* long enough for the pump's dummy switches to open fully. up and dn then last
+* about 340 ps, which is over the 150 ps target and still to be trimmed.
+xrstnand rst0 qu qd vdd vss pfd_nand2
+xdelay rst1 rst0 vdd vss pfd_inv
+xrstdrv rstb rst1 vdd vss pfd_rstdrv
 
 * WIRE LOADS
-cw_refb refb vss 1f       $ 5 um
-cw_divb divb vss 1f       $ 5 um
-cw_setu setu vss 1f       $ 5 um
-cw_setd setd vss 1f       $ 5 um
+cw_setbu setbu vss 1f     $ 5 um
+cw_setbd setbd vss 1f     $ 5 um
 cw_armu armu vss 1f       $ 5 um
 cw_armd armd vss 1f       $ 5 um
-cw_armub armub vss 1f     $ 5 um
-cw_armdb armdb vss 1f     $ 5 um
+cw_narmu narmu vss 1f     $ 5 um
+cw_narmd narmd vss 1f     $ 5 um
 cw_qu qu vss 2f           $ 10 um
 cw_qd qd vss 2f           $ 10 um
-cw_qub qub vss 1f         $ 5 um
-cw_qdb qdb vss 1f         $ 5 um
-cw_rstn rstn vss 1f       $ 5 um
+cw_qbu qbu vss 1f         $ 5 um
+cw_qbd qbd vss 1f         $ 5 um
+cw_rst0 rst0 vss 1f       $ 5 um
 cw_rst1 rst1 vss 1f       $ 5 um
-cw_rst2 rst2 vss 1f       $ 5 um
-cw_rst rst vss 3f         $ 15 um, both sides
+cw_rstb rstb vss 3f       $ 15 um, both flip-flops
+cw_upn upn vss 1f         $ 5 um
+cw_upbn upbn vss 1f       $ 5 um
+cw_dnn dnn vss 1f         $ 5 um
+cw_dnbn dnbn vss 1f       $ 5 um
 cw_up up vss 4f           $ 20 um to the pump
 cw_upb upb vss 4f         $ 20 um to the pump
 cw_dn dn vss 4f           $ 20 um to the pump
@@ -52,30 +57,32 @@ cw_dnb dnb vss 4f         $ 20 um to the pump
 .ends pfd
 
 .subckt pfd_inv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ minimum gate, p/n 2
+xp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1     $ p/n 3 for equal edges, sg13_lv pmos is weak
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pfd_inv
 
-.subckt pfd_nor2 y a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    $ series pair at twice the inverter width
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends pfd_nor2
-
 .subckt pfd_nand2 y a b vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpa y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xna y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1      $ series pair at twice the inverter width
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends pfd_nand2
 
-.subckt pfd_slowinv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1        $ long channel for reset delay, tables/inverter_delay.csv
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1
-.ends pfd_slowinv
+.subckt pfd_nand3 y a b c vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xpc y c vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xna y a mid1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1   $ series stack at three times the inverter width
+xnb mid1 b mid2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xnc mid2 c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+.ends pfd_nand3
 
 .subckt pfd_drv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1       $ drives two pump gates and 20 um of wire
-xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1     $ one pump gate and 20 um of wire
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pfd_drv
+
+.subckt pfd_rstdrv y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2     $ FO3, drives six latch inputs and 15 um
+xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+.ends pfd_rstdrv

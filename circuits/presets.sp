@@ -85,9 +85,9 @@ xru50 u49 vss vss rppd w=20u l=0.8u b=0
 
 * TAP SWITCHES
 * PMOS only. An NMOS half would be at Vgs = 0 against a grounded tap with en low.
-xps0 c1 on0b t66 vdd sg13_lv_pmos w=160u l=0.26u ng=16       $ L 0.26 for leakage at 125 C
-xps1 c1 on1b t70 vdd sg13_lv_pmos w=160u l=0.26u ng=16
-xps2 c1 on2b t74 vdd sg13_lv_pmos w=160u l=0.26u ng=16
+xps0 c1 on0b t66 vdd sg13_lv_pmos w=60u l=0.13u ng=6         $ Ron near 60 ohm at Vsg 0.75 V
+xps1 c1 on1b t70 vdd sg13_lv_pmos w=60u l=0.13u ng=6
+xps2 c1 on2b t74 vdd sg13_lv_pmos w=60u l=0.13u ng=6
 
 * WIRE LOADS
 cw_c1 c1 vss 20f           $ 100 um to the filter

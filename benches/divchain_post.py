@@ -1,0 +1,80 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+RATIOS = (6, 7, 8, 9, 10)
+REQUIRED_MHZ = (500, 700)
+SKIPPED_EDGES = 2
+CHECKED_PERIODS = 4
+
+
+def rising_edges(time, voltage, level):
+    above = voltage > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def load(path):
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 100 or data.shape[1] != len(names):
+        raise ValueError(f"{path}: unreadable or short waveform")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def divides(waves, ratio, level, input_period):
+    edges = rising_edges(waves["time"], waves[f"v(out{ratio})"], level)
+    needed = SKIPPED_EDGES + CHECKED_PERIODS + 1
+    if len(edges) < needed:
+        return False, f"{len(edges)} output edges"
+    periods = np.diff(edges[SKIPPED_EDGES:needed]) / input_period
+    return bool(np.all(np.abs(periods - ratio) < 0.25)), " ".join(f"{p:.3f}" for p in periods)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    files = sorted(folder.glob("divchain_*e6.txt"), key=lambda p: float(p.stem.split("_")[1]))
+    rates = {round(float(path.stem.split("_")[1]) / 1e6): path for path in files}
+    missing = [rate for rate in REQUIRED_MHZ if rate not in rates]
+    if missing:
+        print(f"error: no waveform for {missing} MHz in {folder}", file=sys.stderr)
+        return 1
+
+    passing = {}
+    for rate, path in sorted(rates.items()):
+        waves = load(path)
+        level = 0.5 * float(np.median(waves["v(vdd)"]))
+        inputs = rising_edges(waves["time"], waves["v(in6)"], level)
+        if len(inputs) < 10:
+            print(f"error: input clock missing at {rate} MHz", file=sys.stderr)
+            return 1
+        input_period = float(np.median(np.diff(inputs)))
+        results = []
+        for ratio in RATIOS:
+            good, detail = divides(waves, ratio, level, input_period)
+            results.append(good)
+            print(f"# {rate} MHz, divide by {ratio}: {'pass' if good else 'FAIL'}, periods in input cycles {detail}")
+        passing[rate] = all(results)
+
+    ok = all(passing[rate] for rate in REQUIRED_MHZ)
+    print(f"divchain_ok = {int(ok)}")
+
+    # highest rate reached with every lower rate also passing
+    fmax = None
+    for rate in sorted(passing):
+        if not passing[rate]:
+            break
+        fmax = rate
+    if fmax is not None and fmax != max(passing):
+        print(f"divchain_fmax_mhz = {fmax}")
+    elif fmax is not None:
+        print(f"# every swept rate passed, so the maximum lies above {fmax} MHz and is not printed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

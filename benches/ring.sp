@@ -1,0 +1,211 @@
+ring bench: regulator, ring, lvlshift and div2 over every band and the control range
+.include ../circuits/regulator.sp
+.include ../circuits/ring.sp
+.include ../circuits/lvlshift.sp
+.include ../circuits/div2.sp
+
+.param vctl=0.9 b0=1 b1=1 b2=1 regon=1 vrail=0.8 rdrive=1e9
+* regulated=0 drives the rail to the control voltage everywhere, for runs without a working regulator
+.param regulated=1
+vmode mode 0 {regulated}
+
+* SUPPLY AND CONTROLS
+vdd vdd 0 {vdd}
+ven en 0 {regon*vdd}
+vb0 band0 0 {b0*vdd}
+vb1 band1 0 {b1*vdd}
+vb2 band2 0 {b2*vdd}
+
+* REGULATOR
+* vctl stands in for the loop filter, whose resistor sets the source impedance
+vctl ctl 0 {vctl}
+rfilt ctl vref 4.5k
+iref ibias 0 20u
+xreg vref rail en ibias vdd 0 regulator
+
+* The sweep drives the rail through rdrive with the regulator disabled, because
+* the regulator takes about 100 ns to settle after the ring starts.
+vdrive drive 0 {vrail}
+rdrive drive rail {rdrive}
+
+* RING AND ITS LOADS
+* vsense only reads the ring's own share of the rail current
+vsense rail rail_ring 0
+xring rail_ring band0 band1 band2 p0 p1 p2 vdd 0 ring
+xls p0 p1 clk clkb rail vdd 0 lvlshift
+xdiv clk half halfb vdd 0 div2
+cclk clk 0 10f    $ outbuf input and 50 um of wire
+cclkb clkb 0 2f   $ 10 um of wire
+chalf half 0 10f  $ divchain and prescaler clock inputs with wire
+chalfb halfb 0 2f $ 10 um of wire
+
+* The ring starts from its metastable operating point, so a one-shot kick on p0 starts it.
+ikick 0 p0 pulse(0 1m 0.1n 50p 50p 300p 1)
+
+.option method=trap
+
+.control
+set num_threads=1
+
+let npoints = 88
+let band_list = vector(npoints)
+let vctl_list = vector(npoints)
+let rail_list = vector(npoints)
+let freq_list = vector(npoints)
+let duty_list = vector(npoints)
+let iring_list = vector(npoints)
+let reg_rail = vector(2)
+let reg_freq = vector(2)
+let div_ratio = -1
+let supply = -1
+let index = 0
+let last_freq = 1e9
+let band = 7
+let step = 0
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
+let control = 0
+let bit = 0
+let rail_set = 0
+let tstop = 0
+let side = 0
+let regulated = 1
+
+op
+let regulated = v(mode)
+
+* RANGE ENDS THROUGH THE REGULATOR
+* band 7 at the top of the control range, then band 0 at the bottom
+while side < 2
+  let bit = 1 - side
+  let control = 0.9 - 0.25 * side
+  alterparam b0 = $&bit
+  alterparam b1 = $&bit
+  alterparam b2 = $&bit
+  alterparam vctl = $&control
+  if regulated > 0.5
+    alterparam regon = 1
+    alterparam rdrive = 1e9
+  else
+    alterparam regon = 0
+    alterparam rdrive = 1
+    alterparam vrail = $&control
+  end
+  reset
+  tran 20p 170n
+
+  let half = v(vdd)[0] / 2
+  let const.supply = v(vdd)[0]
+  let t_start = -1
+  let t_end = -1
+  let rail_avg = -1
+  meas tran t_start when v(clk)=$&half rise=1 td=120n > /dev/null
+  meas tran t_end when v(clk)=$&half rise=11 td=120n > /dev/null
+  if t_start < 0 | t_end < 0
+    echo "ERROR: no clock edges through the regulator at vctl $&control"
+    quit 1
+  end
+  meas tran rail_avg avg v(rail) from=$&t_start to=$&t_end > /dev/null
+  if rail_avg < 0
+    echo "ERROR: no rail average through the regulator at vctl $&control"
+    quit 1
+  end
+  let const.reg_rail[side] = rail_avg
+  let const.reg_freq[side] = 10 / (t_end - t_start)
+
+  * DIVIDER CHECK
+  * 20 periods of div2 must span exactly 40 periods of its input
+  if side = 0
+    let d_start = -1
+    let d_end = -1
+    let c_start = -1
+    let c_end = -1
+    meas tran d_start when v(half)=$&half rise=1 td=100n > /dev/null
+    meas tran d_end when v(half)=$&half rise=21 td=100n > /dev/null
+    if d_start > 0
+      meas tran c_start when v(clk)=$&half rise=1 td=$&d_start > /dev/null
+      meas tran c_end when v(clk)=$&half rise=41 td=$&d_start > /dev/null
+    end
+    if d_start > 0 & d_end > 0 & c_start > 0 & c_end > 0
+      let const.div_ratio = (d_end - d_start) / (c_end - c_start)
+    else
+      let const.div_ratio = 0
+    end
+  end
+  let side = side + 1
+end
+
+* BAND SWEEP ON A DRIVEN RAIL
+* rails are spread evenly between the two regulated ends, one for each control step of 25 mV
+alterparam regon = 0
+alterparam rdrive = 1
+while band >= 0
+  let bit2 = floor(band / 4)
+  let bit1 = floor(band / 2) - 2 * bit2
+  let bit0 = band - 2 * floor(band / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  let step = 0
+
+  while step < 11
+    let control = 0.9 - 0.025 * step
+    let rail_set = reg_rail[0] - (reg_rail[0] - reg_rail[1]) * step / 10
+    alterparam vrail = $&rail_set
+    reset
+
+    * skip 5 cycles and average 10, with margin on the last frequency
+    let tstop = 3e-9 + 1.5 * 16 / last_freq
+    tran 20p $&tstop
+
+    let half = v(vdd)[0] / 2
+    let t_start = -1
+    let t_end = -1
+    let t_fall = -1
+    meas tran t_start when v(clk)=$&half rise=5 > /dev/null
+    meas tran t_end when v(clk)=$&half rise=15 > /dev/null
+    meas tran t_fall when v(clk)=$&half fall=1 td=$&t_start > /dev/null
+    if t_start < 0 | t_end < 0 | t_fall < 0
+      echo "ERROR: no clock edges at band $&band, rail $&rail_set"
+      quit 1
+    end
+    let period = (t_end - t_start) / 10
+    let iring_avg = 0
+    meas tran iring_avg avg i(vsense) from=$&t_start to=$&t_end > /dev/null
+
+    let const.band_list[index] = band
+    let const.vctl_list[index] = control
+    let const.rail_list[index] = rail_set
+    let const.freq_list[index] = 1 / period
+    let const.duty_list[index] = (t_fall - t_start) / period
+    let const.iring_list[index] = iring_avg
+    let last_freq = 1 / period
+    let index = index + 1
+    let step = step + 1
+  end
+
+  let last_freq = freq_list[index - 11] / 1.25
+  let band = band - 1
+end
+
+* DATA FOR THE POST SCRIPT
+setplot new
+let point = vector(npoints)
+let band_no = const.band_list
+let vctl_v = const.vctl_list
+let rail_v = const.rail_list
+let freq_hz = const.freq_list
+let duty_ratio = const.duty_list
+let iring_a = const.iring_list
+let div_ratio_out = const.div_ratio + 0 * point
+let supply_v = const.supply + 0 * point
+let reg_top_rail = const.reg_rail[0] + 0 * point
+let reg_top_freq = const.reg_freq[0] + 0 * point
+let reg_bottom_rail = const.reg_rail[1] + 0 * point
+let reg_bottom_freq = const.reg_freq[1] + 0 * point
+set wr_vecnames
+set wr_singlescale
+wrdata ring_sweep.dat band_no vctl_v rail_v freq_hz duty_ratio iring_a div_ratio_out supply_v reg_top_rail reg_top_freq reg_bottom_rail reg_bottom_freq
+.endc
+.end

@@ -1,0 +1,142 @@
+.subckt ring rail band0 band1 band2 p0 p1 p2 vdd vss
+
+* RING
+* L is 0.26 um for flicker noise and a ring gain near 3 /V in the lock window, at the cost of top speed
+xp0 p0 p2 rail rail sg13_lv_pmos w=96u l=0.26u ng=48 $ 1.5 times the NMOS gave the fastest ring
+xn0 p0 p2 vss vss sg13_lv_nmos w=64u l=0.26u ng=32 $ about 2 mA at 1 GHz, the regulator's design load
+xp1 p1 p0 rail rail sg13_lv_pmos w=96u l=0.26u ng=48 $ same stage
+xn1 p1 p0 vss vss sg13_lv_nmos w=64u l=0.26u ng=32 $ same stage
+xp2 p2 p1 rail rail sg13_lv_pmos w=96u l=0.26u ng=48 $ same stage
+xn2 p2 p1 vss vss sg13_lv_nmos w=64u l=0.26u ng=32 $ same stage
+
+* THERMOMETER DECODER
+* t1 is high below band 7, t2 below band 6 and so on, so each lower band adds the next larger MIM
+xd1p1 t1 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ minimum, static gates
+xd1p2 t1 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd1p3 t1 band0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd1n1 t1 band2 d1a vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum, static gates
+xd1n2 d1a band1 d1b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd1n3 d1b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2p1 t2 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd2p2 t2 band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd2n1 t2 band2 d2a vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd2n2 d2a band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd3p1 t3 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd3p2 d3a band1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd3p3 t3 band0 d3a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd3n1 t3 band2 d3b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd3n2 d3b band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd3n3 d3b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd4p1 t4 band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd4n1 t4 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd5p1 d5a band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd5p2 t5 band1 d5a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd5p3 t5 band0 d5a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd5n1 t5 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd5n2 t5 band1 d5b vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd5n3 d5b band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd6p1 d6a band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd6p2 t6 band1 d6a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd6n1 t6 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd6n2 t6 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd7p1 d7a band2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd7p2 d7b band1 d7a vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd7p3 t7 band0 d7b vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd7n1 t7 band2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd7n2 t7 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xd7n3 t7 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* BAND BANKS
+* Each MIM is 1.14 times the node's total load below it, so every band steps by about 1.14 at tt.
+* An off switch leaves its bottom plate floating on the drain junction, which stays on the node at band 7.
+xc0_1 p0 m0_1 cap_cmim w=7.77u l=7.77u $ 91.7 fF
+xs0_1 m0_1 t1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 $ near 10 ps with its MIM
+xc0_2 p0 m0_2 cap_cmim w=8.31u l=8.31u $ 104.9 fF
+xs0_2 m0_2 t2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=2 $ near 10 ps with its MIM
+xc0_3 p0 m0_3 cap_cmim w=8.89u l=8.89u $ 120.0 fF
+xs0_3 m0_3 t3 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2 $ near 10 ps with its MIM
+xc0_4 p0 m0_4 cap_cmim w=9.47u l=9.47u $ 135.9 fF
+xs0_4 m0_4 t4 vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2 $ near 10 ps with its MIM
+xc0_5 p0 m0_5 cap_cmim w=10.12u l=10.12u $ 155.2 fF
+xs0_5 m0_5 t5 vss vss sg13_lv_nmos w=9.3u l=0.13u ng=2 $ near 10 ps with its MIM
+xc0_6 p0 m0_6 cap_cmim w=10.8u l=10.8u $ 176.6 fF
+xs0_6 m0_6 t6 vss vss sg13_lv_nmos w=10.6u l=0.13u ng=2 $ near 10 ps with its MIM
+xc0_7 p0 m0_7 cap_cmim w=11.56u l=11.56u $ 202.2 fF
+xs0_7 m0_7 t7 vss vss sg13_lv_nmos w=12.1u l=0.13u ng=2 $ near 10 ps with its MIM
+
+xc1_1 p1 m1_1 cap_cmim w=7.77u l=7.77u $ as node p0
+xs1_1 m1_1 t1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 $ as node p0
+xc1_2 p1 m1_2 cap_cmim w=8.31u l=8.31u $ as node p0
+xs1_2 m1_2 t2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=2 $ as node p0
+xc1_3 p1 m1_3 cap_cmim w=8.89u l=8.89u $ as node p0
+xs1_3 m1_3 t3 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2 $ as node p0
+xc1_4 p1 m1_4 cap_cmim w=9.47u l=9.47u $ as node p0
+xs1_4 m1_4 t4 vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2 $ as node p0
+xc1_5 p1 m1_5 cap_cmim w=10.12u l=10.12u $ as node p0
+xs1_5 m1_5 t5 vss vss sg13_lv_nmos w=9.3u l=0.13u ng=2 $ as node p0
+xc1_6 p1 m1_6 cap_cmim w=10.8u l=10.8u $ as node p0
+xs1_6 m1_6 t6 vss vss sg13_lv_nmos w=10.6u l=0.13u ng=2 $ as node p0
+xc1_7 p1 m1_7 cap_cmim w=11.56u l=11.56u $ as node p0
+xs1_7 m1_7 t7 vss vss sg13_lv_nmos w=12.1u l=0.13u ng=2 $ as node p0
+
+xc2_1 p2 m2_1 cap_cmim w=7.77u l=7.77u $ as node p0
+xs2_1 m2_1 t1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 $ as node p0
+xc2_2 p2 m2_2 cap_cmim w=8.31u l=8.31u $ as node p0
+xs2_2 m2_2 t2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=2 $ as node p0
+xc2_3 p2 m2_3 cap_cmim w=8.89u l=8.89u $ as node p0
+xs2_3 m2_3 t3 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2 $ as node p0
+xc2_4 p2 m2_4 cap_cmim w=9.47u l=9.47u $ as node p0
+xs2_4 m2_4 t4 vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2 $ as node p0
+xc2_5 p2 m2_5 cap_cmim w=10.12u l=10.12u $ as node p0
+xs2_5 m2_5 t5 vss vss sg13_lv_nmos w=9.3u l=0.13u ng=2 $ as node p0
+xc2_6 p2 m2_6 cap_cmim w=10.8u l=10.8u $ as node p0
+xs2_6 m2_6 t6 vss vss sg13_lv_nmos w=10.6u l=0.13u ng=2 $ as node p0
+xc2_7 p2 m2_7 cap_cmim w=11.56u l=11.56u $ as node p0
+xs2_7 m2_7 t7 vss vss sg13_lv_nmos w=12.1u l=0.13u ng=2 $ as node p0
+
+* WIRE LOADS
+cw_p0 p0 vss 10f $ 50 um around the bank
+cw_p1 p1 vss 10f $ 50 um around the bank
+cw_p2 p2 vss 10f $ 50 um around the bank
+cw_band0 band0 vss 2f $ 10 um across the decoder
+cw_band1 band1 vss 2f $ 10 um across the decoder
+cw_band2 band2 vss 2f $ 10 um across the decoder
+cw_t1 t1 vss 12f $ 60 um to three banks
+cw_t2 t2 vss 12f $ 60 um to three banks
+cw_t3 t3 vss 12f $ 60 um to three banks
+cw_t4 t4 vss 12f $ 60 um to three banks
+cw_t5 t5 vss 12f $ 60 um to three banks
+cw_t6 t6 vss 12f $ 60 um to three banks
+cw_t7 t7 vss 12f $ 60 um to three banks
+cw_d1a d1a vss 0.2f $ 1 um
+cw_d1b d1b vss 0.2f $ 1 um
+cw_d2a d2a vss 0.2f $ 1 um
+cw_d3a d3a vss 0.2f $ 1 um
+cw_d3b d3b vss 0.2f $ 1 um
+cw_d5a d5a vss 0.2f $ 1 um
+cw_d5b d5b vss 0.2f $ 1 um
+cw_d6a d6a vss 0.2f $ 1 um
+cw_d7a d7a vss 0.2f $ 1 um
+cw_d7b d7b vss 0.2f $ 1 um
+cw_m0_1 m0_1 vss 0.4f $ 2 um
+cw_m0_2 m0_2 vss 0.4f $ 2 um
+cw_m0_3 m0_3 vss 0.4f $ 2 um
+cw_m0_4 m0_4 vss 0.4f $ 2 um
+cw_m0_5 m0_5 vss 0.4f $ 2 um
+cw_m0_6 m0_6 vss 0.4f $ 2 um
+cw_m0_7 m0_7 vss 0.4f $ 2 um
+cw_m1_1 m1_1 vss 0.4f $ 2 um
+cw_m1_2 m1_2 vss 0.4f $ 2 um
+cw_m1_3 m1_3 vss 0.4f $ 2 um
+cw_m1_4 m1_4 vss 0.4f $ 2 um
+cw_m1_5 m1_5 vss 0.4f $ 2 um
+cw_m1_6 m1_6 vss 0.4f $ 2 um
+cw_m1_7 m1_7 vss 0.4f $ 2 um
+cw_m2_1 m2_1 vss 0.4f $ 2 um
+cw_m2_2 m2_2 vss 0.4f $ 2 um
+cw_m2_3 m2_3 vss 0.4f $ 2 um
+cw_m2_4 m2_4 vss 0.4f $ 2 um
+cw_m2_5 m2_5 vss 0.4f $ 2 um
+cw_m2_6 m2_6 vss 0.4f $ 2 um
+cw_m2_7 m2_7 vss 0.4f $ 2 um
+.ends ring

@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the specification, the plan and the locked limits. A second reading of the plan and the specification added six cases (S1 to S6). Nothing in either review was simulated. The table keeps each finding with its failing case, its severity, the fix taken in the plan or the design, and the test or run that covers it. Where that test comes with a later part of the work, the row says so.
+
+Severity: high means a row of the specification or a specified function fails; medium means a row loses its margin; low means no row is at risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR1
+     - Presets at 0.50 and 0.70 V put lock near the ring's threshold, where the gain is 4 to 16 GHz/V, so supply ripple, jitter and bandwidth all fail.
+     - high
+     - Control range 0.65 to 0.90 V at 1.14 V, presets at 0.66, 0.70 and 0.74 of VDD, ring gain at most 3.5 GHz/V in the lock window, pump and pass device designed for 0.24 V of headroom.
+     - Ring bench (kvco_max_ghz_per_v, tt). The supply_ripple row comes with the ripple bench and stands in signoff/pending until it passes at every corner.
+   * - DR2
+     - Counts of feedback-divider edges already scale as Kvco/N, so a code of K·N/Δc made the loop gain proportional to N and no K held both N = 12 and N = 20.
+     - high
+     - Counts are div2 edges through the 4-bit prescaler, which carry no N, and icode = round(K·N/s).
+     - Not built yet: a logic-bench case with equal counts at N = 12 and N = 20 and the model's bandwidth rows over every N come with the sequencer and the model.
+   * - DR3
+     - The loop was centred without the regulator's 25 MHz pole, and phase margin stood in for peaking, so peaking reached 1.5 dB at ff_cold with bcs passives.
+     - high
+     - Loop sized with the regulator's closed-loop response and the RC corners, R·C1 about 0.8 µs, peaking judged directly.
+     - Not built yet: the model rows bandwidth_low, bandwidth_high and peaking at every corner.
+   * - DR4
+     - A two-tap secant differed from the local gain by up to 20%, presets charged C1 through R, and 20 µA sat at the bottom of a coarse pump DAC.
+     - high
+     - Three presets and the local slope of a parabola, presets on C1's top plate from at most 300 Ω, 7-bit pump with a 0.25 µA LSB and codes of 32 or more.
+     - Presets bench (settling of each tap into 180 pF) and pump bench (current per code). The gain computation comes with the sequencer and the model.
+   * - DR5
+     - At ss_hot the chosen band ran near div2's limit at the high preset, and a swallowed edge drove the rail to its top with no error flagged.
+     - high
+     - Release from the low preset, so acquisition runs from below. div2 and lvlshift must divide correctly up to band 7 at the top of the control range.
+     - Ring bench (div2_ok at band 7 and the top of the range, every corner); the loop run at tt releases from the low preset.
+   * - DR6
+     - With no reference at reset the ring never ran and nothing was flagged, and a dropout in lock wound the output down through every frequency.
+     - high
+     - Bias, regulator and low preset come up from reset release, loss of reference holds the pump and sets a pin and a sticky bit, clk_out is gated while unlocked.
+     - Not built yet: cocotb cases for reset with no reference, dropout in lock and return of the reference.
+   * - DR7
+     - The jitter budget took the loop resistor and regulator at a low gain and left the stretch row out of reach.
+     - medium
+     - Ring gain limit of DR1, R about 4.5 kΩ, regulator noise at most 5 nV/√Hz, every term at the largest local gain of its corner.
+     - Edge timing-noise estimates of refbuf and div2 (benches/edge_noise.py, tt). The jitter rows come with the model.
+   * - DR8
+     - At codes of 4 to 10 the mismatch term of the static phase error doubled and the total reached 59 ps.
+     - high
+     - Pump codes of 32 or more (DR4).
+     - Pump bench at the lowest code, 32, and its 20-sample mismatch run (row static_phase_error_mismatch).
+   * - Minor
+     - The regulator's phase margin with the ring load was estimated at 27 to 53°.
+     - medium
+     - At least 60° at every corner.
+     - Regulator bench (reg_phase_margin_deg, tt).
+   * - Minor
+     - The transistor loop is nearer 300 devices than 200, about 15 minutes a corner.
+     - low
+     - Corners run in parallel, and the run records its CPU time.
+     - Loop bench (cpu_time_s).
+   * - S1
+     - Released with no reference, the sequencer has no clock, so the prescaler's enable stays low and a detector counting prescaler edges never sets lor, at power-up or between count windows in lock.
+     - high
+     - The prescaler has a tick output, an always-running divide-by-16 of div2 that no enable or clear stops, which clocks the detector.
+     - Prescaler bench (tick through two count windows). The detector's cocotb cases come with the sequencer (doc/sequencer.md).
+   * - S2
+     - In lock a window whose edges differ by 50 ps from 1280 ns can count 639 or 641 for ever, so locked never rises.
+     - high
+     - Accept 32·N ± 1, with the PFD pulse test over the whole window.
+     - Not built yet: rule in doc/sequencer.md, case in the logic bench.
+   * - S3
+     - A binary bank with steps of at most 1.15 reaches only 2.05 times band 0, so ff_cold and ss_hot targets contradict each other and N = 12 ends in cal_fail.
+     - high
+     - The three band bits are decoded to seven geometrically graded capacitors a node, with the step set from the ring's corner spread.
+     - Ring bench at every corner (coverage and overlap rows).
+   * - S4
+     - Calibrated at 1.26 V and run at 1.14 V, vctrl stays above the control range and the pump current falls 9.5%, so bandwidth can leave its window.
+     - medium
+     - Not fixed yet. The presets and pump bias still scale with VDD.
+     - Listed in signoff/pending.
+   * - S5
+     - Count quantisation of the parabola's slope reaches 8.7% at N = 12, against 1.5% in the budget.
+     - high
+     - Gain counts over at least 168 cycles of div2 edges.
+     - Not built yet: rule in doc/sequencer.md, case in the logic bench.
+   * - S6
+     - The prescaler had no clear and dynamic storage, so a stopped count leaked or carried its old remainder into the next window.
+     - high
+     - Clear input pulsed before each window, static flip-flops that hold the stopped count.
+     - Prescaler bench (two successive windows with a 400 ns wait).
