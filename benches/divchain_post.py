@@ -4,30 +4,17 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from coreclock.waves import crossings, read_table  # noqa: E402
+
 RATIOS = (6, 7, 8, 9, 10)
 REQUIRED_MHZ = (500, 700)
 SKIPPED_EDGES = 2
 CHECKED_PERIODS = 4
 
 
-def rising_edges(time, voltage, level):
-    above = voltage > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 100 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: unreadable or short waveform")
-    return {name: data[:, column] for column, name in enumerate(names)}
-
-
 def divides(waves, ratio, level, input_period):
-    edges = rising_edges(waves["time"], waves[f"v(out{ratio})"], level)
+    edges = crossings(waves["time"], waves[f"v(out{ratio})"], level)
     needed = SKIPPED_EDGES + CHECKED_PERIODS + 1
     if len(edges) < needed:
         return False, f"{len(edges)} output edges"
@@ -46,9 +33,9 @@ def main():
 
     passing = {}
     for rate, path in sorted(rates.items()):
-        waves = load(path)
+        waves = read_table(path, min_rows=100)
         level = 0.5 * float(np.median(waves["v(vdd)"]))
-        inputs = rising_edges(waves["time"], waves["v(in6)"], level)
+        inputs = crossings(waves["time"], waves["v(in6)"], level)
         if len(inputs) < 10:
             print(f"error: input clock missing at {rate} MHz", file=sys.stderr)
             return 1
@@ -77,4 +64,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, ValueError) as error:
+        print(f"divchain_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -16,9 +16,9 @@ whole transistor loop at N = 20, released from the low preset with a reference p
 .include ../circuits/pll.sp
 
 * CODES HELD AT THE SEQUENCER'S PICK (block benches, tt)
-.param divide_p=10 band=4 icode=59
+.param divide_p=10 band=5 icode=55
 .param release=100n ref_delay=2n
-.param cycles=200
+.param cycles=170
 
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 

@@ -4,24 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from coreclock.waves import crossings, read_table  # noqa: E402
+
 FULL = 0.9      # a pulse must reach this share of the supply
 NARROW = 0.8    # and stay above half supply for this share of its source's high time
-
-
-def crossings(time, voltage, level, rising):
-    above = voltage > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 1000 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: unreadable or short waveform")
-    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def pulses(time, voltage, supply):
@@ -57,7 +44,7 @@ def edge_times(time, voltage, supply, rising):
 
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "outbuf.txt"
-    waves = load(path)
+    waves = read_table(path, min_rows=1000)
     time, out = waves["time"], waves["v(out)"]
     supply = float(np.median(waves["v(vdd)"]))
 
@@ -102,4 +89,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, ValueError) as error:
+        print(f"outbuf_post: {error}", file=sys.stderr)
+        sys.exit(1)

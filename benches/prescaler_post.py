@@ -4,23 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from coreclock.waves import crossings, read_table  # noqa: E402
+
 SETTLE = 5e-9  # after en falls, before the held count is first sampled
-
-
-def crossings(time, voltage, level, rising=True):
-    above = voltage > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - voltage[index]) / (voltage[index + 1] - voltage[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[0] < 1000 or data.shape[1] != len(names):
-        raise ValueError(f"{path}: unreadable or short waveform")
-    return {name: data[:, column] for column, name in enumerate(names)}
 
 
 def bits_over(waves, start, stop, supply):
@@ -40,7 +27,7 @@ def bits_over(waves, start, stop, supply):
 
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "prescaler.txt"
-    waves = load(path)
+    waves = read_table(path, min_rows=1000)
     time = waves["time"]
     supply = float(np.median(waves["v(vdd)"]))
     half = 0.5 * supply
@@ -87,4 +74,8 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, ValueError) as error:
+        print(f"prescaler_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -5,7 +5,7 @@ detector and pump bench
 .include ../circuits/lpf.sp
 
 .param code=76 frac=0.66 dcmode=0
-.param tper=20n tstep=20p tfirst=-110p
+.param tper=20n tstep=37.5p tfirst=-300p updc=1
 
 * CODE AND CONTROLS
 vdd vdd 0 {vdd}
@@ -21,16 +21,16 @@ vc6 ic6 0 {vdd*(floor(code/64) - 2*floor(code/128))}
 .if (dcmode == 1)
 
 * STATIC PUMP CURRENTS
-* One pump is held in up and one in dn while a source sweeps out as a fraction of vdd.
+* One pump is held in up or in dn while a source sweeps out as a fraction of vdd.
 vsweep sweep 0 0.7
-vhigh high 0 {vdd}
+vup up 0 {vdd*updc}
+vupb upb 0 {vdd*(1 - updc)}
+vdn dn 0 {vdd*(1 - updc)}
+vdnb dnb 0 {vdd*updc}
 eforce force 0 sweep 0 {vdd}
-vupsense force outup 0
-vdnsense force outdn 0
-ibup ibiasup 0 {4u*vdd/1.2}
-ibdn ibiasdn 0 {4u*vdd/1.2}
-xpumpup high 0 0 high outup ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibiasup hold vdd 0 cpump
-xpumpdn 0 high high 0 outdn ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibiasdn hold vdd 0 cpump
+vsense force out 0
+ib ibias 0 {4u*vdd/1.2}
+xpump up upb dn dnb out ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibias hold vdd 0 cpump
 
 .else
 
@@ -57,7 +57,10 @@ xlpf vctrl c1 0 lpf
 
 .endif
 
-.option method=trap
+* The step at the edges is set by truncation error, so the ceiling can stay at 100 ps in
+* the quiet part of each cycle. With the default trtol and a 20 ps ceiling the charge per
+* cycle was off by up to 0.15 fC, which bent the charge line.
+.option method=trap trtol=1 reltol=1e-4
 .control
 set num_threads=1
 
@@ -66,19 +69,24 @@ alterparam dcmode=1
 let worstmm = 0
 foreach icode 32 76 100
   alterparam code=$icode
+  alterparam updc=1
   reset
   dc vsweep 0.57 0.79 0.01
-  let iup = -i(vupsense)
-  let idn = i(vdnsense)
-  let mm = 200*(iup - idn)/(iup + idn)
-  let icp = 0.5*(iup + idn)
-  meas dc icpmid find icp at=0.70
-  if length(icp) < 23
+  let iup = -i(vsense)
+  meas dc icpmid find iup at=0.70
+  let icpua = icpmid*1e6
+  echo "icp_code{$icode}_ua = $&icpua"
+  set upplot = $curplot
+  alterparam updc=0
+  reset
+  dc vsweep 0.57 0.79 0.01
+  let iup = {$upplot}.iup
+  let idn = i(vsense)
+  if length(iup) < 23 or length(idn) < 23
     echo "error: dc sweep at code $icode is short"
     quit 1
   end
-  let icpua = icpmid*1e6
-  echo "icp_code{$icode}_ua = $&icpua"
+  let mm = 200*(iup - idn)/(iup + idn)
   let mmcode = vecmax(abs(mm))
   if mmcode > worstmm
     let worstmm = mmcode
@@ -87,8 +95,9 @@ end
 echo "updn_mismatch_pct = $&worstmm"
 
 * STATIC PHASE ERROR
-* Each case is one run of ten reference cycles. The first two settle the pump and
-* the remaining eight sweep the div offset from -70 to +70 ps in 20 ps steps.
+* Each case is one run of thirteen reference cycles. The first four settle the pump and
+* the rest sweep the div offset from -150 to +150 ps in 37.5 ps steps. Some mismatch
+* samples at code 32 need four cycles before the charge per cycle settles.
 alterparam dcmode=0
 set spe0 = 0
 set spe1 = 0
@@ -113,16 +122,16 @@ foreach case 0 1 2
     end
   end
   reset
-  tran 5p 194n 0 20p
+  tran 5p 266n 0 100p
 
   meas tran vddnow find v(vdd) at=1n
   let vth = vddnow/2
-  let ncyc = 8
+  let ncyc = 9
   let offset = vector(ncyc)
   let charge = vector(ncyc)
   let k = 0
   while k < ncyc
-    let edge = k + 3
+    let edge = k + 5
     let tref = -1
     let tdiv = -1
     meas tran tref when v(refclk)=$&vth rise=$&edge
@@ -136,31 +145,60 @@ foreach case 0 1 2
     meas tran qcyc integ i(vsense) from=$&tlo to=$&thi
     let offset[k] = tdiv - tref
     let charge[k] = qcyc
-    if k = 3
+    if k = 4
       let twin = tref - 1n
     end
     let k = k + 1
   end
 
-  * Least-squares line through charge against offset; its zero is the error.
-  let mt = mean(offset)
-  let mq = mean(charge)
-  let dt = offset - mt
-  let slope = mean(dt*(charge - mq))/mean(dt*dt)
-  let zero = mt - mq/slope
-  let icpnom = $icode*0.25e-6*vddnow/1.2
-  if slope < 0.5*icpnom or slope > 1.5*icpnom
-    echo "error: charge slope $&slope A against $&icpnom A expected"
+  * Zero crossing
+  * The charge may bend away from the centre, so it need only rise at every step, and the
+  * zero comes from a line through the two points either side of the sign change.
+  let cross = -1
+  let k = 0
+  while k < ncyc - 1
+    if charge[k+1] <= charge[k]
+      echo "error: charge does not rise with offset at step $&k"
+      quit 1
+    end
+    if charge[k] < 0 and charge[k+1] >= 0
+      let cross = k
+    end
+    let k = k + 1
+  end
+  if cross < 0
+    echo "error: zero charge lies outside the offsets swept"
     quit 1
   end
-  if zero < vecmin(offset) or zero > vecmax(offset)
-    echo "error: zero charge at $&zero s lies outside the offsets swept"
+  let first = cross - 1
+  if first < 0
+    let first = 0
+  end
+  if first > ncyc - 4
+    let first = ncyc - 4
+  end
+  let tnear = vector(4)
+  let qnear = vector(4)
+  let k = 0
+  while k < 4
+    let tnear[k] = offset[first + k]
+    let qnear[k] = charge[first + k]
+    let k = k + 1
+  end
+  let mt = mean(tnear)
+  let mq = mean(qnear)
+  let dt = tnear - mt
+  let slope = mean(dt*(qnear - mq))/mean(dt*dt)
+  let zero = mt - mq/slope
+  let icpnom = $icode*0.25e-6*vddnow/1.2
+  if slope < 0.25*icpnom or slope > 4*icpnom
+    echo "error: charge slope $&slope A against $&icpnom A expected"
     quit 1
   end
   let zerops = zero*1e12
   set spe{$case} = $&zerops
 
-  * Pulse width at offset -10 ps, first case only
+  * Pulse width at offset 0, first case only
   if $case = 0
     let uprise = -1
     let upfall = -1

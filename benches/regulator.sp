@@ -18,9 +18,11 @@ xpcp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 xreg vref rail en ibias_reg vdd 0 regulator
 
 * RING LOAD
-* Stand-in for the ring at 1 GHz: 180 ohm draws 3.6, 4.3 and 5.0 mA at
-* 0.65, 0.78 and 0.90 V, the top of the 2 to 5 mA range at the high end.
-rring rail 0 180
+* A running ring has no small-signal operating point, so AC sees a straight-line
+* fit of its rail current at ff_cold, the heaviest corner (1.5 mA at 0.65 V and
+* 5.2 mA at 0.90 V). Its slope, 15 mS, is the ring's own incremental load.
+vring ringfit 0 0.55
+rring rail ringfit 67
 cring rail 0 2p
 
 .control

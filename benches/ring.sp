@@ -20,7 +20,7 @@ vb2 band2 0 {b2*vdd}
 * vctl stands in for the loop filter, whose resistor sets the source impedance
 vctl ctl 0 {vctl}
 rfilt ctl vref 4.5k
-iref ibias 0 20u
+iref ibias 0 {20u*vdd/1.2}
 xreg vref rail en ibias vdd 0 regulator
 
 * The sweep drives the rail through rdrive with the regulator disabled, because
@@ -93,15 +93,16 @@ while side < 2
     alterparam vrail = $&control
   end
   reset
-  tran 20p 170n
+  tran 20p 220n
 
-  let half = v(vdd)[0] / 2
+  * A vector named after a node hides the node from v(), so the threshold is not called half.
+  let vmid = v(vdd)[0] / 2
   let const.supply = v(vdd)[0]
   let t_start = -1
   let t_end = -1
   let rail_avg = -1
-  meas tran t_start when v(clk)=$&half rise=1 td=120n > /dev/null
-  meas tran t_end when v(clk)=$&half rise=11 td=120n > /dev/null
+  meas tran t_start when v(clk)=$&vmid rise=1 td=120n > /dev/null
+  meas tran t_end when v(clk)=$&vmid rise=11 td=120n > /dev/null
   if t_start < 0 | t_end < 0
     echo "ERROR: no clock edges through the regulator at vctl $&control"
     quit 1
@@ -121,11 +122,11 @@ while side < 2
     let d_end = -1
     let c_start = -1
     let c_end = -1
-    meas tran d_start when v(half)=$&half rise=1 td=100n > /dev/null
-    meas tran d_end when v(half)=$&half rise=21 td=100n > /dev/null
+    meas tran d_start when v(half)=$&vmid rise=1 td=100n > /dev/null
+    meas tran d_end when v(half)=$&vmid rise=21 td=100n > /dev/null
     if d_start > 0
-      meas tran c_start when v(clk)=$&half rise=1 td=$&d_start > /dev/null
-      meas tran c_end when v(clk)=$&half rise=41 td=$&d_start > /dev/null
+      meas tran c_start when v(clk)=$&vmid rise=1 td=$&d_start > /dev/null
+      meas tran c_end when v(clk)=$&vmid rise=41 td=$&d_start > /dev/null
     end
     if d_start > 0 & d_end > 0 & c_start > 0 & c_end > 0
       let const.div_ratio = (d_end - d_start) / (c_end - c_start)
@@ -159,18 +160,32 @@ while band >= 0
     let tstop = 3e-9 + 1.5 * 16 / last_freq
     tran 20p $&tstop
 
-    let half = v(vdd)[0] / 2
+    let vmid = v(vdd)[0] / 2
     let t_start = -1
     let t_end = -1
-    let t_fall = -1
-    meas tran t_start when v(clk)=$&half rise=5 > /dev/null
-    meas tran t_end when v(clk)=$&half rise=15 > /dev/null
-    meas tran t_fall when v(clk)=$&half fall=1 td=$&t_start > /dev/null
-    if t_start < 0 | t_end < 0 | t_fall < 0
+    meas tran t_start when v(clk)=$&vmid rise=5 > /dev/null
+    meas tran t_end when v(clk)=$&vmid rise=15 > /dev/null
+    if t_start < 0 | t_end < 0
       echo "ERROR: no clock edges at band $&band, rail $&rail_set"
       quit 1
     end
     let period = (t_end - t_start) / 10
+
+    * high time summed over the same 10 cycles
+    let high_time = 0
+    let cycle = 5
+    while cycle < 15
+      let t_rise = -1
+      let t_fall = -1
+      meas tran t_rise when v(clk)=$&vmid rise=$&cycle > /dev/null
+      meas tran t_fall when v(clk)=$&vmid fall=1 td=$&t_rise > /dev/null
+      if t_rise < 0 | t_fall < 0 | t_fall > t_end
+        echo "ERROR: no falling clock edge at band $&band, rail $&rail_set"
+        quit 1
+      end
+      let high_time = high_time + t_fall - t_rise
+      let cycle = cycle + 1
+    end
     let iring_avg = 0
     meas tran iring_avg avg i(vsense) from=$&t_start to=$&t_end > /dev/null
 
@@ -178,14 +193,14 @@ while band >= 0
     let const.vctl_list[index] = control
     let const.rail_list[index] = rail_set
     let const.freq_list[index] = 1 / period
-    let const.duty_list[index] = (t_fall - t_start) / period
+    let const.duty_list[index] = high_time / (t_end - t_start)
     let const.iring_list[index] = iring_avg
     let last_freq = 1 / period
     let index = index + 1
     let step = step + 1
   end
 
-  let last_freq = freq_list[index - 11] / 1.25
+  let last_freq = freq_list[index - 11] / 1.3
   let band = band - 1
 end
 

@@ -1,7 +1,10 @@
-import math
 import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from coreclock.waves import WaveformError, read_table  # noqa: E402
+from coreclock.worst import worst  # noqa: E402
 
 BANDS = 8
 POINTS = 11
@@ -20,28 +23,14 @@ class DataError(RuntimeError):
 
 
 def read_sweep(path):
-    lines = Path(path).read_text().split("\n")
-    header = lines[0].split()
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise DataError(f"{path}: no column {', '.join(missing)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise DataError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DataError(f"{path}:{number}: not a number")
-        if not all(math.isfinite(value) for value in values):
-            raise DataError(f"{path}:{number}: non-finite value")
-        rows.append({key: values[header.index(name)] for name, key in COLUMNS.items()})
-    if len(rows) != BANDS * POINTS:
-        raise DataError(f"{path}: {len(rows)} points, expected {BANDS * POINTS}")
-    return rows
+    try:
+        table = read_table(path, min_rows=BANDS * POINTS, needed=COLUMNS)
+    except WaveformError as error:
+        raise DataError(str(error)) from None
+    count = len(table["band_no"])
+    if count != BANDS * POINTS:
+        raise DataError(f"{path}: {count} points, expected {BANDS * POINTS}")
+    return [{key: float(table[name][row]) for name, key in COLUMNS.items()} for row in range(count)]
 
 
 def by_band(rows):
@@ -68,32 +57,41 @@ def interpolate(xs, ys, x):
     return None
 
 
+def local_gain(rails, freqs, rail):
+    """df/drail of the segment that holds rail."""
+    for i in range(len(rails) - 1):
+        if rails[i] <= rail <= rails[i + 1]:
+            return (freqs[i + 1] - freqs[i]) / (rails[i + 1] - rails[i])
+    raise DataError(f"rail {rail} outside the sweep")
+
+
 def band_overlap_pct(bands):
     """Smallest overlap of adjacent bands, as a share of the slower band's span."""
-    worst = None
+    shares = []
     for band in range(BANDS - 1):
         slow = [row["freq"] for row in bands[band]]
         fast = [row["freq"] for row in bands[band + 1]]
-        share = 100 * (max(slow) - min(fast)) / (max(slow) - min(slow))
-        worst = share if worst is None else min(worst, share)
-    return worst
+        if max(slow) <= min(slow):
+            raise DataError(f"band {band} does not tune")
+        shares.append((f"b{band}", 100 * (max(slow) - min(fast)) / (max(slow) - min(slow))))
+    return worst(shares, "min")[1]
 
 
 def kvco_max(bands, supply):
     """Largest df/drail over the lock window on bands running at 0.6 to 1.0 GHz there."""
     low, high = LOCK_LOW * supply, LOCK_HIGH * supply
-    worst = None
-    for points in bands.values():
+    gains = []
+    for band, points in sorted(bands.items()):
         for left, right in zip(points, points[1:]):
             if right["vctl"] <= low or left["vctl"] >= high:
                 continue
             if max(left["freq"], right["freq"]) < 0.6e9 or min(left["freq"], right["freq"]) > 1.0e9:
                 continue
             gain = (right["freq"] - left["freq"]) / (right["rail"] - left["rail"])
-            worst = gain if worst is None else max(worst, gain)
-    if worst is None:
+            gains.append((f"b{band}_v{left['vctl']:.3f}", gain))
+    if not gains:
         raise DataError("no band runs at 0.6 to 1.0 GHz inside the lock window")
-    return worst / 1e9
+    return worst(gains, "max")[1] / 1e9
 
 
 def figures(rows):
@@ -106,6 +104,7 @@ def figures(rows):
         raise DataError("the divider check did not run")
 
     out = []
+    spans, lows = [], []
     for band in range(BANDS):
         for row in bands[band]:
             label = f"{row['vctl']:.3f}".replace(".", "p")
@@ -114,12 +113,22 @@ def figures(rows):
         vctls = [row["vctl"] for row in bands[band]]
         freqs = [row["freq"] for row in bands[band]]
         rails = [row["rail"] for row in bands[band]]
-        preset = interpolate(vctls, freqs, LOCK_LOW * supply)
-        if preset is not None:
-            out.append((f"freq_b{band}_preset_low_mhz", preset / 1e6))
+        low = interpolate(vctls, freqs, LOCK_LOW * supply)
+        high = interpolate(vctls, freqs, LOCK_HIGH * supply)
+        if low is not None:
+            out.append((f"freq_b{band}_preset_low_mhz", low / 1e6))
+        if high is not None:
+            out.append((f"freq_b{band}_preset_high_mhz", high / 1e6))
+        if low is not None and high is not None:
+            spans.append(high / low)
+            lows.append(low)
         rail = interpolate(freqs, rails, 1.0e9)
         if rail is not None:
             out.append((f"rail_1ghz_b{band}_v", rail))
+            out.append((f"kvco_1ghz_b{band}_ghz_per_v", local_gain(rails, freqs, rail) / 1e9))
+    if len(lows) == BANDS:
+        out.append(("band_step_max", max(b / a for a, b in zip(lows, lows[1:]))))
+        out.append(("preset_span_min", min(spans)))
 
     out.append(("rail_low_v", rows[0]["bottom_rail"]))
     out.append(("rail_high_v", rows[0]["top_rail"]))
@@ -128,7 +137,7 @@ def figures(rows):
     out.append(("band_overlap_pct", band_overlap_pct(bands)))
     out.append(("kvco_max_ghz_per_v", kvco_max(bands, supply)))
     out.append(("div2_ok", 1 if abs(ratio - 1) < 0.01 else 0))
-    duty = max(rows, key=lambda row: abs(row["duty"] - 0.5))["duty"]
+    duty = worst([(index, row["duty"] - 0.5) for index, row in enumerate(rows)], "magnitude")[1] + 0.5
     out.append(("lvlshift_duty_worst_pct", 100 * duty))
     out.append(("ring_current_max_ma", max(abs(row["iring"]) for row in rows) * 1e3))
     return out

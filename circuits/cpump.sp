@@ -19,39 +19,44 @@ xnk3 iref ic3 s3 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xnk4 iref ic4 s4 vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnk5 iref ic5 s5 vss sg13_lv_nmos w=2u l=0.13u ng=1
 xnk6 iref ic6 s6 vss sg13_lv_nmos w=4u l=0.13u ng=1
-xnref iref iref vss vss sg13_lv_nmos w=4u l=1u ng=2          $ Iref diode, 8 to 25 uA
+xnref iref iref vss vss sg13_lv_nmos w=8u l=2u ng=4          $ Iref diode, 8 to 25 uA, every iref mirror at L 2 um
 
 * UP CURRENT COPY
-xncopy pcopy iref vss vss sg13_lv_nmos w=4u l=1u ng=2        $ equal to the dn sink
-xpcopy pcopy pcopy vdd vdd sg13_lv_pmos w=10.4u l=1u ng=4    $ 7/8 of xpsrc, since the servo supplies Icp/8 at balance
-xpsrc psrc pcopy vdd vdd sg13_lv_pmos w=11.8u l=1u ng=4      $ up source, 0.2 V headroom at out = 0.9 V
-xnsrc nsrc iref vss vss sg13_lv_nmos w=4u l=1u ng=2          $ dn sink
+xncopy pcopy iref vss vss sg13_lv_nmos w=8u l=2u ng=4        $ equal to the dn sink
+xpcopy pcopy pcopy vdd vdd sg13_lv_pmos w=20.8u l=2u ng=8    $ 7/8 of xpsrc, since the servo supplies Icp/8 at balance
+xpsrc psrc pcopy vdd vdd sg13_lv_pmos w=23.6u l=2u ng=8      $ up source, 0.2 V headroom at out = 0.9 V, sigma(Vt) 0.3 mV
+xnsrc nsrc iref vss vss sg13_lv_nmos w=8u l=2u ng=4          $ dn sink, sigma(Vt) 1 mV
 
 * REPLICA AND SERVO
 * The replica paths meet at rep with both switches held on. The servo pair feeds current
 * into pcopy until rep sits at out, so up and dn match at the output voltage.
-xprep prep pcopy vdd vdd sg13_lv_pmos w=11.8u l=1u ng=4      $ copy of xpsrc
+xprep prep pcopy vdd vdd sg13_lv_pmos w=23.6u l=2u ng=8      $ copy of xpsrc
 xprsw rep vss prep vdd sg13_lv_pmos w=4u l=0.13u ng=2        $ copy of xpsw, held on
 xnrsw rep vdd nrep vss sg13_lv_nmos w=1u l=0.13u ng=1        $ copy of xnsw, held on
-xnrep nrep iref vss vss sg13_lv_nmos w=4u l=1u ng=2          $ copy of xnsrc
+xnrep nrep iref vss vss sg13_lv_nmos w=8u l=2u ng=4          $ copy of xnsrc
 xcrep rep vss cap_cmim w=18u l=18u                           $ 0.5 pF, dominant pole of the servo
 xnsv1 sdiode rep stail vss sg13_lv_nmos w=4u l=0.5u ng=1     $ as the follower pair, Vgs under 0.35 V
 xnsv2 vdd out stail vss sg13_lv_nmos w=4u l=0.5u ng=1         $ matched to xnsv1
-xnstail stail iref vss vss sg13_lv_nmos w=1u l=1u ng=1       $ Icp/4 gives a trim range of +/-14 %
+xnstail stail iref vss vss sg13_lv_nmos w=2u l=2u ng=1       $ Icp/4 gives a trim range of +/-14 %
 xpsd sdiode sdiode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ weak inversion, keeps sdiode above the pair's source
 xpinj pcopy sdiode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ 1:1 with xpsd
 
 * SWITCH DRIVE
-* An out switch follows up or dn, which the pfd sets first and resets last. Its dummy
-* switch opens only once upb or dnb has also fallen, and closes as soon as either one
-* rises, so the source is never left floating (make before break at both edges).
+* Each side has its own make-before-break latch, fed from up or dn alone, and both sides
+* have the same gates in their paths. The dummy opens one gate after its out switch closes
+* and closes one gate before it opens, so the source never floats. upb and dnb are unused,
+* because their timing left the two sides unequal overlaps (cpump-overlap-split.md).
 xholdinv holdb hold vdd vss cpump_inv
-xgu gu up holdb vdd vss cpump_nand2
-xgud gud upb gu vdd vss cpump_nor2
-xgdn gdn dn holdb vdd vss cpump_nand2
-xgd gd gdn vdd vss cpump_inv
-xgddn gddn dnb gdn vdd vss cpump_nor2
-xgdd gdd gddn vdd vss cpump_inv
+xua ua up holdb vdd vss cpump_nand2
+xur ur ua vdd vss cpump_inv
+xuon uon ua udum vdd vss cpump_nand2
+xudum udum ur uon vdd vss cpump_nand2
+xgu gu uon vdd vss cpump_inv
+xgud gud udum vdd vss cpump_inv
+xda da dn holdb vdd vss cpump_nand2
+xdr dr da vdd vss cpump_inv
+xgd gd da gdd vdd vss cpump_nand2
+xgdd gdd dr gd vdd vss cpump_nand2
 
 * STEERING SWITCHES
 * The dn switches run in saturation with their gates at vdd, so they also cascode the dn sink.
@@ -67,9 +72,9 @@ xnin1 o1 out tail vss sg13_lv_nmos w=4u l=0.5u ng=1          $ gm/ID near 20, Vg
 xnin2 diode dummy tail vss sg13_lv_nmos w=4u l=0.5u ng=1
 xpld1 o1 diode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4        $ weak inversion, Vsg near 0.38 V, tables/gmid.csv
 xpld2 diode diode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xntail tail iref vss vss sg13_lv_nmos w=2u l=1u ng=1         $ Icp/2
+xntail tail iref vss vss sg13_lv_nmos w=4u l=2u ng=2         $ Icp/2
 xpout dummy o1 vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4        $ same density as the loads, so o1 rests at the diode voltage
-xnout dummy iref vss vss sg13_lv_nmos w=1u l=1u ng=1         $ Icp/4
+xnout dummy iref vss vss sg13_lv_nmos w=2u l=2u ng=1         $ Icp/4
 xrz o1 zc vss rppd w=0.5u l=45u b=0                          $ above 1/gm of xpout at code 32, so the zero stays in the left half-plane
 xcc zc dummy cap_cmim w=18u l=18u                            $ 0.5 pF Miller capacitor
 xcdum dummy vss cap_cmim w=14u l=14u                         $ 0.3 pF holds the dummy node during pulses
@@ -93,11 +98,15 @@ cw_sdiode sdiode vss 1f   $ 5 um
 cw_psrc psrc vss 2f       $ 10 um
 cw_nsrc nsrc vss 2f       $ 10 um
 cw_holdb holdb vss 2f     $ 10 um
+cw_ua ua vss 1f           $ 5 um
+cw_ur ur vss 1f           $ 5 um
+cw_uon uon vss 1f         $ 5 um
+cw_udum udum vss 1f       $ 5 um
 cw_gu gu vss 1f           $ 5 um
 cw_gud gud vss 1f         $ 5 um
-cw_gdn gdn vss 1f         $ 5 um
+cw_da da vss 1f           $ 5 um
+cw_dr dr vss 1f           $ 5 um
 cw_gd gd vss 1f           $ 5 um
-cw_gddn gddn vss 1f       $ 5 um
 cw_gdd gdd vss 1f         $ 5 um
 cw_o1 o1 vss 1f         $ 5 um
 cw_diode diode vss 1f      $ 5 um
@@ -118,10 +127,3 @@ xpb y b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xna y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1      $ series pair at twice the inverter width
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends cpump_nand2
-
-.subckt cpump_nor2 y a b vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    $ series pair at twice the inverter width
-xpb y b mid vdd sg13_lv_pmos w=3u l=0.13u ng=2
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-.ends cpump_nor2

@@ -7,14 +7,16 @@ xc1 p1 a1 cap_cmim w=3.6u l=3.6u $ same as xc0
 * SELF-BIASED INVERTERS
 * The feedback pair holds each input at its own trip point, so the crossing sits at the
 * mean of the ring waveform whatever the rail and VDD.
+* xpf0 conducts while n0 is high and xnf0 while it is low. The PMOS is wider to match them,
+* because an unequal pair moves the bias off the trip point and skewed the duty cycle to 55 %.
 xpa0 n0 a0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ trip point near VDD/2
 xna0 n0 a0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same inverter
 xnf0 n0 vdd a0 vss sg13_lv_nmos w=0.15u l=4u ng=1 $ several hundred kohm, corner near 20 MHz with xc0
-xpf0 n0 vss a0 vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ keeps the feedback on at ss_hot
+xpf0 n0 vss a0 vdd sg13_lv_pmos w=0.7u l=4u ng=1 $ balances xnf0, see above
 xpa1 n1 a1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xpa0
 xna1 n1 a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as xna0
 xnf1 n1 vdd a1 vss sg13_lv_nmos w=0.15u l=4u ng=1 $ as xnf0
-xpf1 n1 vss a1 vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ as xpf0
+xpf1 n1 vss a1 vdd sg13_lv_pmos w=0.7u l=4u ng=1 $ as xpf0
 
 * SECOND STAGE AND CROSS COUPLING
 * x follows p0 and y follows p1. The weak pair forces them apart, so they cross halfway

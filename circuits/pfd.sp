@@ -25,12 +25,8 @@ xdnbinv dnbn qbd vdd vss pfd_inv
 xdnbdrv dnb dnbn vdd vss pfd_drv
 
 * RESET PATH
-* The two inverters after the NAND keep qbu and qbd low for about 160 ps in lock,
-* long enough for the pump's dummy switches to open fully. up and dn then last
-* about 340 ps, which is over the 150 ps target and still to be trimmed.
-xrstnand rst0 qu qd vdd vss pfd_nand2
-xdelay rst1 rst0 vdd vss pfd_inv
-xrstdrv rstb rst1 vdd vss pfd_rstdrv
+* One wide NAND clears both flip-flops, which gives up and dn pulses of about 250 ps at tt.
+xrstnand rstb qu qd vdd vss pfd_rstnand
 
 * WIRE LOADS
 cw_setbu setbu vss 1f     $ 5 um
@@ -43,8 +39,6 @@ cw_qu qu vss 2f           $ 10 um
 cw_qd qd vss 2f           $ 10 um
 cw_qbu qbu vss 1f         $ 5 um
 cw_qbd qbd vss 1f         $ 5 um
-cw_rst0 rst0 vss 1f       $ 5 um
-cw_rst1 rst1 vss 1f       $ 5 um
 cw_rstb rstb vss 3f       $ 15 um, both flip-flops
 cw_upn upn vss 1f         $ 5 um
 cw_upbn upbn vss 1f       $ 5 um
@@ -82,7 +76,9 @@ xp y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1     $ one pump gate and 20 um of
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pfd_drv
 
-.subckt pfd_rstdrv y a vdd vss
-xp y a vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2     $ FO3, drives six latch inputs and 15 um
-xn y a vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
-.ends pfd_rstdrv
+.subckt pfd_rstnand y a b vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2    $ FO3, drives six latch inputs and 15 um
+xpb y b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
+xna y a mid vss sg13_lv_nmos w=3u l=0.13u ng=2      $ series pair at twice the driver width
+xnb mid b vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+.ends pfd_rstnand

@@ -15,35 +15,45 @@ xndiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1      $ 20 uA, one tail u
 xrfilt nbias nfilt vss rppd w=1u l=80u b=0                   $ about 21 kohm
 xcfilt vss nfilt vss vss sg13_lv_nmos w=40u l=20u ng=4       $ about 8 pF of gate
 xnoff nfilt enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1       $ holds the tail off with en low
-xntail tail nfilt vss vss sg13_lv_nmos w=72u l=1u ng=36      $ 36 units, 720 uA
+xntail tail nfilt vss vss sg13_lv_nmos w=160u l=1u ng=80     $ 80 units, 1.6 mA, for loop gain at 40 MHz
 
 * OTA
 * The rail goes to the diode side of the mirror, vref to the output side.
 xnsense d1 rail tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ gm near 7.5 mS for the noise target
 xnref gate vref tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ matched to xnsense
-xpload d1 d1 vdd vdd sg13_lv_pmos w=180u l=1u ng=8           $ Vsg close to the pass device
-xpout gate d1 vdd vdd sg13_lv_pmos w=180u l=1u ng=8          $ matched to xpload
+xpload d1 d1 vdd vdd sg13_lv_pmos w=720u l=0.5u ng=32        $ Vsg near 0.5 V, keeps d1 0.12 V above tail at 1.14 V
+xpout gate d1 vdd vdd sg13_lv_pmos w=720u l=0.5u ng=32       $ matched to xpload
 
 * COMPENSATION
-* Series R and C from the pass gate to vdd give the OTA a zero near 15 MHz and
-* keep the gate on vdd at high frequency, which sets the supply rejection.
-xrz gate zc vss rppd w=2u l=2.5u b=0                         $ about 350 ohm, sets the crossover
-xcz1 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10           $ 7 x 5.5 pF of PMOS gate, about 40 pF
+* Series R and C from the pass gate to vdd give the OTA a zero near 14 MHz and
+* keep the gate on vdd at high frequency. The gate's residual ripple times the
+* pass gm sets the supply rejection at 40 MHz, so R is kept low.
+xrz gate zc vss rppd w=2u l=0.9u b=0                         $ about 130 ohm, sets the crossover
+xcz1 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10           $ 16 x 5.5 pF of PMOS gate, about 90 pF
 xcz2 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz3 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz4 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz5 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz6 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz7 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz8 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz9 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz10 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz11 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz12 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz13 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz14 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz15 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz16 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 
 * PASS DEVICE
-xpass rail gate vdd vdd sg13_lv_pmos w=1200u l=0.26u ng=120  $ 5 mA at Vsd 0.24 V and Vsg 0.55 V, ss_hot
+xpass rail gate vdd vdd sg13_lv_pmos w=2400u l=0.26u ng=240  $ 5 mA at Vsd 0.24 V with the gate near 0.65 V, ss_hot
 xpoff gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1         $ pulls the gate to vdd with en low
 
 * RAIL DECAP
 * NMOS gate capacitance is used instead of cap_cmim, because the loop filter
 * already takes most of the MIM area. About 12.5 fF/um2 over the rail range.
-xdec1 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80        $ 12 x 25 pF, about 300 pF
+xdec1 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80        $ 18 x 25 pF, about 450 pF
 xdec2 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
 xdec3 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
 xdec4 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
@@ -55,10 +65,16 @@ xdec9 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
 xdec10 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
 xdec11 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
 xdec12 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec13 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec14 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec15 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec16 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec17 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
+xdec18 vss rail vss vss sg13_lv_nmos w=400u l=5u ng=80
 
 * WIRE LOADS
 cw_vref vref vss 10f       $ 50 um
-cw_rail rail vss 60f       $ 300 um across the decap
+cw_rail rail vss 90f       $ 450 um across the decap
 cw_en en vss 4f            $ 20 um
 cw_enb enb vss 4f          $ 20 um
 cw_ibias ibias vss 4f      $ 20 um
@@ -67,6 +83,6 @@ cw_nbias nbias vss 2f      $ 10 um
 cw_nfilt nfilt vss 10f     $ 50 um
 cw_tail tail vss 6f        $ 30 um
 cw_d1 d1 vss 6f            $ 30 um
-cw_gate gate vss 40f       $ 200 um along the pass device
+cw_gate gate vss 80f       $ 400 um along the pass device
 cw_zc zc vss 20f           $ 100 um
 .ends regulator

@@ -2,12 +2,12 @@
 
 * RING
 * L is 0.26 um for flicker noise and a ring gain near 3 /V in the lock window, at the cost of top speed
-xp0 p0 p2 rail rail sg13_lv_pmos w=96u l=0.26u ng=48 $ 1.5 times the NMOS gave the fastest ring
-xn0 p0 p2 vss vss sg13_lv_nmos w=64u l=0.26u ng=32 $ about 2 mA at 1 GHz, the regulator's design load
-xp1 p1 p0 rail rail sg13_lv_pmos w=96u l=0.26u ng=48 $ same stage
-xn1 p1 p0 vss vss sg13_lv_nmos w=64u l=0.26u ng=32 $ same stage
-xp2 p2 p1 rail rail sg13_lv_pmos w=96u l=0.26u ng=48 $ same stage
-xn2 p2 p1 vss vss sg13_lv_nmos w=64u l=0.26u ng=32 $ same stage
+xp0 p0 p2 rail rail sg13_lv_pmos w=120u l=0.26u ng=60 $ 1.5 times the NMOS gave the fastest ring
+xn0 p0 p2 vss vss sg13_lv_nmos w=80u l=0.26u ng=40 $ wide against the fixed wire and switch load, for band 7 speed
+xp1 p1 p0 rail rail sg13_lv_pmos w=120u l=0.26u ng=60 $ same stage
+xn1 p1 p0 vss vss sg13_lv_nmos w=80u l=0.26u ng=40 $ same stage
+xp2 p2 p1 rail rail sg13_lv_pmos w=120u l=0.26u ng=60 $ same stage
+xn2 p2 p1 vss vss sg13_lv_nmos w=80u l=0.26u ng=40 $ same stage
 
 * THERMOMETER DECODER
 * t1 is high below band 7, t2 below band 6 and so on, so each lower band adds the next larger MIM
@@ -47,57 +47,58 @@ xd7n2 t7 band1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xd7n3 t7 band0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * BAND BANKS
-* Each MIM is 1.14 times the node's total load below it, so every band steps by about 1.14 at tt.
+* Each MIM is 0.215 times the node's total load below it, so every band steps by about 1.22 at tt.
+* The switches are all the same width because a larger MIM is only switched in at a slower band.
 * An off switch leaves its bottom plate floating on the drain junction, which stays on the node at band 7.
-xc0_1 p0 m0_1 cap_cmim w=7.77u l=7.77u $ 91.7 fF
-xs0_1 m0_1 t1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 $ near 10 ps with its MIM
-xc0_2 p0 m0_2 cap_cmim w=8.31u l=8.31u $ 104.9 fF
-xs0_2 m0_2 t2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=2 $ near 10 ps with its MIM
-xc0_3 p0 m0_3 cap_cmim w=8.89u l=8.89u $ 120.0 fF
-xs0_3 m0_3 t3 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2 $ near 10 ps with its MIM
-xc0_4 p0 m0_4 cap_cmim w=9.47u l=9.47u $ 135.9 fF
-xs0_4 m0_4 t4 vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2 $ near 10 ps with its MIM
-xc0_5 p0 m0_5 cap_cmim w=10.12u l=10.12u $ 155.2 fF
-xs0_5 m0_5 t5 vss vss sg13_lv_nmos w=9.3u l=0.13u ng=2 $ near 10 ps with its MIM
-xc0_6 p0 m0_6 cap_cmim w=10.8u l=10.8u $ 176.6 fF
-xs0_6 m0_6 t6 vss vss sg13_lv_nmos w=10.6u l=0.13u ng=2 $ near 10 ps with its MIM
-xc0_7 p0 m0_7 cap_cmim w=11.56u l=11.56u $ 202.2 fF
-xs0_7 m0_7 t7 vss vss sg13_lv_nmos w=12.1u l=0.13u ng=2 $ near 10 ps with its MIM
+xc0_1 p0 m0_1 cap_cmim w=10.78u l=10.78u $ 176.0 fF
+xs0_1 m0_1 t1 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ RC under a tenth of the band 6 period
+xc0_2 p0 m0_2 cap_cmim w=11.89u l=11.89u $ 214.0 fF
+xs0_2 m0_2 t2 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ RC under a tenth of the band 5 period
+xc0_3 p0 m0_3 cap_cmim w=13.11u l=13.11u $ 259.9 fF
+xs0_3 m0_3 t3 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ RC under a tenth of the band 4 period
+xc0_4 p0 m0_4 cap_cmim w=14.46u l=14.46u $ 316.0 fF
+xs0_4 m0_4 t4 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ RC under a tenth of the band 3 period
+xc0_5 p0 m0_5 cap_cmim w=15.94u l=15.94u $ 383.7 fF
+xs0_5 m0_5 t5 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ RC under a tenth of the band 2 period
+xc0_6 p0 m0_6 cap_cmim w=17.58u l=17.58u $ 466.4 fF
+xs0_6 m0_6 t6 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ RC under a tenth of the band 1 period
+xc0_7 p0 m0_7 cap_cmim w=19.38u l=19.38u $ 566.5 fF
+xs0_7 m0_7 t7 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ RC under a tenth of the band 0 period
 
-xc1_1 p1 m1_1 cap_cmim w=7.77u l=7.77u $ as node p0
-xs1_1 m1_1 t1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 $ as node p0
-xc1_2 p1 m1_2 cap_cmim w=8.31u l=8.31u $ as node p0
-xs1_2 m1_2 t2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=2 $ as node p0
-xc1_3 p1 m1_3 cap_cmim w=8.89u l=8.89u $ as node p0
-xs1_3 m1_3 t3 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2 $ as node p0
-xc1_4 p1 m1_4 cap_cmim w=9.47u l=9.47u $ as node p0
-xs1_4 m1_4 t4 vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2 $ as node p0
-xc1_5 p1 m1_5 cap_cmim w=10.12u l=10.12u $ as node p0
-xs1_5 m1_5 t5 vss vss sg13_lv_nmos w=9.3u l=0.13u ng=2 $ as node p0
-xc1_6 p1 m1_6 cap_cmim w=10.8u l=10.8u $ as node p0
-xs1_6 m1_6 t6 vss vss sg13_lv_nmos w=10.6u l=0.13u ng=2 $ as node p0
-xc1_7 p1 m1_7 cap_cmim w=11.56u l=11.56u $ as node p0
-xs1_7 m1_7 t7 vss vss sg13_lv_nmos w=12.1u l=0.13u ng=2 $ as node p0
+xc1_1 p1 m1_1 cap_cmim w=10.78u l=10.78u $ as node p0
+xs1_1 m1_1 t1 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc1_2 p1 m1_2 cap_cmim w=11.89u l=11.89u $ as node p0
+xs1_2 m1_2 t2 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc1_3 p1 m1_3 cap_cmim w=13.11u l=13.11u $ as node p0
+xs1_3 m1_3 t3 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc1_4 p1 m1_4 cap_cmim w=14.46u l=14.46u $ as node p0
+xs1_4 m1_4 t4 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc1_5 p1 m1_5 cap_cmim w=15.94u l=15.94u $ as node p0
+xs1_5 m1_5 t5 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc1_6 p1 m1_6 cap_cmim w=17.58u l=17.58u $ as node p0
+xs1_6 m1_6 t6 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc1_7 p1 m1_7 cap_cmim w=19.38u l=19.38u $ as node p0
+xs1_7 m1_7 t7 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
 
-xc2_1 p2 m2_1 cap_cmim w=7.77u l=7.77u $ as node p0
-xs2_1 m2_1 t1 vss vss sg13_lv_nmos w=5.5u l=0.13u ng=2 $ as node p0
-xc2_2 p2 m2_2 cap_cmim w=8.31u l=8.31u $ as node p0
-xs2_2 m2_2 t2 vss vss sg13_lv_nmos w=6.3u l=0.13u ng=2 $ as node p0
-xc2_3 p2 m2_3 cap_cmim w=8.89u l=8.89u $ as node p0
-xs2_3 m2_3 t3 vss vss sg13_lv_nmos w=7.2u l=0.13u ng=2 $ as node p0
-xc2_4 p2 m2_4 cap_cmim w=9.47u l=9.47u $ as node p0
-xs2_4 m2_4 t4 vss vss sg13_lv_nmos w=8.2u l=0.13u ng=2 $ as node p0
-xc2_5 p2 m2_5 cap_cmim w=10.12u l=10.12u $ as node p0
-xs2_5 m2_5 t5 vss vss sg13_lv_nmos w=9.3u l=0.13u ng=2 $ as node p0
-xc2_6 p2 m2_6 cap_cmim w=10.8u l=10.8u $ as node p0
-xs2_6 m2_6 t6 vss vss sg13_lv_nmos w=10.6u l=0.13u ng=2 $ as node p0
-xc2_7 p2 m2_7 cap_cmim w=11.56u l=11.56u $ as node p0
-xs2_7 m2_7 t7 vss vss sg13_lv_nmos w=12.1u l=0.13u ng=2 $ as node p0
+xc2_1 p2 m2_1 cap_cmim w=10.78u l=10.78u $ as node p0
+xs2_1 m2_1 t1 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc2_2 p2 m2_2 cap_cmim w=11.89u l=11.89u $ as node p0
+xs2_2 m2_2 t2 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc2_3 p2 m2_3 cap_cmim w=13.11u l=13.11u $ as node p0
+xs2_3 m2_3 t3 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc2_4 p2 m2_4 cap_cmim w=14.46u l=14.46u $ as node p0
+xs2_4 m2_4 t4 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc2_5 p2 m2_5 cap_cmim w=15.94u l=15.94u $ as node p0
+xs2_5 m2_5 t5 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc2_6 p2 m2_6 cap_cmim w=17.58u l=17.58u $ as node p0
+xs2_6 m2_6 t6 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
+xc2_7 p2 m2_7 cap_cmim w=19.38u l=19.38u $ as node p0
+xs2_7 m2_7 t7 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2 $ as node p0
 
 * WIRE LOADS
-cw_p0 p0 vss 10f $ 50 um around the bank
-cw_p1 p1 vss 10f $ 50 um around the bank
-cw_p2 p2 vss 10f $ 50 um around the bank
+cw_p0 p0 vss 16f $ 80 um along the bank
+cw_p1 p1 vss 16f $ 80 um along the bank
+cw_p2 p2 vss 16f $ 80 um along the bank
 cw_band0 band0 vss 2f $ 10 um across the decoder
 cw_band1 band1 vss 2f $ 10 um across the decoder
 cw_band2 band2 vss 2f $ 10 um across the decoder

@@ -2,18 +2,12 @@
 
 import numpy as np
 
+from coreclock.waves import crossings
+
 
 def rising_edges(time, value, threshold):
     """Times at which value rises through threshold, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 2 or time.size != value.size:
-        raise ValueError("waveform is empty or its columns differ in length")
-    below = value[:-1] < threshold
-    above = value[1:] >= threshold
-    index = np.nonzero(below & above)[0]
-    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return crossings(time, value, threshold, rising=True)
 
 
 def phase_errors(reference_edges, divider_edges):

@@ -1,0 +1,284 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.MULTILINE)
+
+
+# SYNTHETIC WAVEFORMS
+
+def pulses_at(time, starts, high, rise, fall, peak=VDD):
+    """Trapezoid pulses that start rising at each start and start falling high later."""
+    starts = np.asarray(starts, dtype=float)
+    high = np.broadcast_to(high, starts.shape)
+    peak = np.broadcast_to(peak, starts.shape)
+    corners, levels = [], []
+    for start, width, top in zip(starts, high, peak):
+        corners += [start, start + rise, start + width, start + width + fall]
+        levels += [0.0, top, top, 0.0]
+    return np.interp(time, corners, levels, left=0.0, right=0.0)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="%.10e", header=" ".join(names), comments="")
+
+
+def garble(path):
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace(".", ",", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def truncate(path):
+    text = path.read_text()
+    cut = text.index("\n", len(text) // 2) + 12
+    path.write_text(text[:cut])
+
+
+def run_post(name, folder):
+    script = ROOT / "benches" / f"{name}_post.py"
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return result, figures
+
+
+# DIVCHAIN
+
+def divchain_columns(rate, actual=None):
+    """The divchain bench's columns at one input rate, each chain dividing by its ratio unless overridden."""
+    actual = actual or {}
+    period = 1 / rate
+    time = np.arange(0, 75 * period + 0.2e-9, 20e-12)
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
+    columns["v(in6)"] = pulses_at(time, 0.2e-9 + period * np.arange(80), period / 2, 60e-12, 60e-12)
+    for ratio in (6, 7, 8, 9, 10):
+        divide = actual.get(ratio, ratio)
+        starts = 0.35e-9 + divide * period * np.arange(80 // divide)
+        columns[f"v(out{ratio})"] = pulses_at(time, starts, divide * period / 2, 60e-12, 60e-12)
+    return columns
+
+
+def write_divchain(folder, rates=(500, 700), broken=None):
+    broken = broken or {}
+    for rate in rates:
+        write_table(folder / f"divchain_{rate}e6.txt", divchain_columns(rate * 1e6, broken.get(rate)))
+
+
+def test_divchain_exact_ratios_pass(tmp_path):
+    write_divchain(tmp_path)
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"divchain_ok": 1}
+    assert "# 700 MHz, divide by 10: pass, periods in input cycles 10.000 10.000 10.000 10.000" in result.stdout
+
+
+@pytest.mark.parametrize("actual", [8, 6])
+def test_divchain_off_by_one_period_fails(tmp_path, actual):
+    write_divchain(tmp_path, broken={700: {7: actual}})
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["divchain_ok"] == 0
+    assert f"# 700 MHz, divide by 7: FAIL, periods in input cycles {' '.join([f'{actual}.000'] * 4)}" in result.stdout
+    assert "# 500 MHz, divide by 7: pass" in result.stdout
+
+
+def test_divchain_fmax_is_the_last_rate_of_the_passing_run(tmp_path):
+    write_divchain(tmp_path, rates=(500, 700, 1000, 1400), broken={1400: {9: 10}})
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"divchain_ok": 1, "divchain_fmax_mhz": 1000}
+
+
+def test_divchain_missing_or_garbled_input_fails(tmp_path):
+    write_divchain(tmp_path, rates=(500,))
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode != 0 and not figures
+
+    write_divchain(tmp_path, rates=(700,))
+    garble(tmp_path / "divchain_700e6.txt")
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode != 0 and not figures
+
+    write_divchain(tmp_path, rates=(700,))
+    truncate(tmp_path / "divchain_700e6.txt")
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode != 0 and not figures
+
+
+# PRESCALER
+
+PERIOD = 1 / 700e6
+
+
+def prescaler_columns(flip_bit=None, drop_tick=None):
+    """The prescaler bench's stimulus, with a counter that counts what the windows let through."""
+    clear1 = 2e-9
+    on1 = 0.2e-9 + 10.75 * PERIOD
+    off1 = on1 + 13 * PERIOD
+    clear2 = off1 + 405e-9
+    on2 = clear2 + 8.75 * PERIOD
+    off2 = on2 + 6 * PERIOD
+    time = np.arange(0, 562e-9, 20e-12)
+
+    inputs = 0.2e-9 + PERIOD * np.arange(int(562e-9 / PERIOD))
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
+    columns["v(in)"] = pulses_at(time, inputs, PERIOD / 2, 60e-12, 60e-12)
+    columns["v(en)"] = pulses_at(time, [on1, on2], [off1 - on1, off2 - on2], 100e-12, 100e-12)
+    columns["v(clr)"] = pulses_at(time, [clear1, clear2], 4e-9, 100e-12, 100e-12)
+
+    # count
+    count = np.zeros(time.size, dtype=int)
+    for edge in inputs + 30e-12:
+        if on1 < edge < off1:
+            count += (time > edge + 150e-12) & (time < clear2)
+        elif on2 < edge < off2:
+            count += time > edge + 150e-12
+    for bit in range(4):
+        columns[f"v(q{bit})"] = VDD * ((count >> bit) & 1)
+    if flip_bit is not None:
+        hold = (time > off1 + 1e-9) & (time < clear2)
+        columns[f"v(q{flip_bit})"] = np.where(hold, VDD - columns[f"v(q{flip_bit})"],
+                                              columns[f"v(q{flip_bit})"])
+
+    # tick
+    ticks = 0.3e-9 + 16 * PERIOD * np.arange(int(562e-9 / (16 * PERIOD)) + 1)
+    if drop_tick is not None:
+        ticks = np.delete(ticks, drop_tick)
+    columns["v(tick)"] = pulses_at(time, ticks, 8 * PERIOD, 60e-12, 60e-12)
+    return columns
+
+
+def test_prescaler_right_counts_and_tick_pass(tmp_path):
+    write_table(tmp_path / "prescaler.txt", prescaler_columns())
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"prescaler_ok": 1}
+    assert "# window 1: expected 13, held 13" in result.stdout
+    assert "# window 2: expected 6, held 6" in result.stdout
+    assert "periods from 16.000 to 16.000 input cycles" in result.stdout
+
+
+def test_prescaler_flipped_bit_fails(tmp_path):
+    write_table(tmp_path / "prescaler.txt", prescaler_columns(flip_bit=1))
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"prescaler_ok": 0}
+    assert "# window 1: expected 13, held 15" in result.stdout
+
+
+def test_prescaler_missing_tick_fails(tmp_path):
+    write_table(tmp_path / "prescaler.txt", prescaler_columns(drop_tick=10))
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"prescaler_ok": 0}
+    assert "periods from 16.000 to 32.000 input cycles" in result.stdout
+
+
+def test_prescaler_missing_or_garbled_input_fails(tmp_path):
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode != 0 and not figures
+
+    write_table(tmp_path / "prescaler.txt", prescaler_columns())
+    garble(tmp_path / "prescaler.txt")
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode != 0 and not figures
+
+    write_table(tmp_path / "prescaler.txt", prescaler_columns())
+    truncate(tmp_path / "prescaler.txt")
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode != 0 and not figures
+
+
+# OUTBUF
+
+GATE_WINDOWS = ((4.45e-9, 9.70e-9), (13.15e-9, 18.45e-9), (22.90e-9, 27.15e-9), (35.30e-9, 65.00e-9))
+BYPASS = (31e-9, 80e-9)
+RISE = 60e-12  # 0 to 100 %, so 36 ps from 20 to 80 %
+FALL = 30e-12  # 18 ps from 80 to 20 %
+
+
+def outbuf_columns(runt=None):
+    """The outbuf bench's stimulus, with an output that passes whole clock pulses while gated."""
+    time = np.arange(0, 85e-9, 5e-12)
+    clock = 0.2e-9 + 1e-9 * np.arange(85)
+    references = 0.5e-9 + 20e-9 * np.arange(5)
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
+    columns["v(in)"] = pulses_at(time, clock, 0.5e-9, 50e-12, 50e-12)
+    columns["v(ref)"] = pulses_at(time, references, 10e-9, 100e-12, 100e-12)
+    columns["v(gate)"] = pulses_at(time, [start for start, _ in GATE_WINDOWS],
+                                   [stop - start for start, stop in GATE_WINDOWS], 100e-12, 100e-12)
+    columns["v(bypass)"] = pulses_at(time, [BYPASS[0]], BYPASS[1] - BYPASS[0], 100e-12, 100e-12)
+
+    # output
+    def gated(edge):
+        return any(start + 50e-12 < edge < stop + 50e-12 for start, stop in GATE_WINDOWS)
+
+    def bypassed(edge):
+        return BYPASS[0] < edge < BYPASS[1]
+
+    starts, highs, peaks = [], [], []
+    for edge in clock:
+        if gated(edge + 25e-12) and not bypassed(edge):
+            starts.append(edge + 100e-12)
+            highs.append(0.5e-9)
+            peaks.append(VDD)
+    for edge in references:
+        if bypassed(edge):
+            starts.append(edge + 100e-12)
+            highs.append(10e-9)
+            peaks.append(VDD)
+    if runt is not None:
+        index = int(np.argmin(np.abs(np.array(starts) - 18.3e-9)))
+        highs[index], peaks[index] = runt
+    order = np.argsort(starts)
+    columns["v(out)"] = pulses_at(time, np.array(starts)[order], np.array(highs)[order],
+                                  RISE, FALL, np.array(peaks)[order])
+    return columns
+
+
+def test_outbuf_edges_duty_and_no_runts(tmp_path):
+    write_table(tmp_path / "outbuf.txt", outbuf_columns())
+    result, figures = run_post("outbuf", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["outbuf_rise_ps"] == pytest.approx(36.0, abs=1.0)
+    assert figures["outbuf_fall_ps"] == pytest.approx(18.0, abs=1.0)
+    assert figures["outbuf_duty_pct"] == pytest.approx(48.5, abs=0.05)
+    assert figures["outbuf_runts"] == 0
+    assert "# full pulses: 15 from in, 2 from ref" in result.stdout
+
+
+@pytest.mark.parametrize("runt", [(0.2e-9, VDD), (0.5e-9, 0.7)], ids=["narrow", "low"])
+def test_outbuf_runt_is_counted(tmp_path, runt):
+    write_table(tmp_path / "outbuf.txt", outbuf_columns(runt))
+    result, figures = run_post("outbuf", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["outbuf_runts"] == 1
+    assert "# runt at 18.3" in result.stdout
+    assert "# full pulses: 14 from in, 2 from ref" in result.stdout
+
+
+def test_outbuf_missing_or_garbled_input_fails(tmp_path):
+    result, figures = run_post("outbuf", tmp_path)
+    assert result.returncode != 0 and not figures
+
+    write_table(tmp_path / "outbuf.txt", outbuf_columns())
+    garble(tmp_path / "outbuf.txt")
+    result, figures = run_post("outbuf", tmp_path)
+    assert result.returncode != 0 and not figures
+
+    write_table(tmp_path / "outbuf.txt", outbuf_columns())
+    truncate(tmp_path / "outbuf.txt")
+    result, figures = run_post("outbuf", tmp_path)
+    assert result.returncode != 0 and not figures

@@ -1,0 +1,182 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.MULTILINE)
+NAMES = ("point", "band_no", "vctl_v", "rail_v", "freq_hz", "duty_ratio", "iring_a", "div_ratio_out",
+         "supply_v", "reg_top_rail", "reg_top_freq", "reg_bottom_rail", "reg_bottom_freq")
+
+SUPPLY = 1.14
+CONTROLS = 0.65 + 0.025 * np.arange(11)
+RAIL_OFFSET = 0.02  # rail = control + 20 mV, 0.67 to 0.92 V
+GAINS = (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4)  # GHz/V of each band before any kink
+BOTTOM_MHZ = 205.0
+
+
+# SYNTHETIC SWEEP
+
+def band_frequencies(overlaps, kinks):
+    """MHz of each band on the control grid, with the given overlaps in percent of the slower
+    band's span. A kink (band, segment, gain) moves gain into that 25 mV segment and takes the
+    same amount out of segment 1, so the band keeps its ends."""
+    segments = [[gain] * 10 for gain in GAINS]
+    for band, segment, gain in kinks:
+        segments[band][1] -= gain - GAINS[band]
+        segments[band][segment] = gain
+    bands, bottom = [], BOTTOM_MHZ
+    for band in range(8):
+        steps = np.concatenate([[0.0], np.cumsum(segments[band]) * 25])
+        bands.append(bottom + steps)
+        if band < 7:
+            span = steps[-1]
+            bottom = bands[band][-1] - overlaps[band] / 100 * span
+    return bands
+
+
+def wrdata_line(fields):
+    return "".join(f" {field:<16} " for field in fields) + "\n"
+
+
+def write_sweep(path, bands, duty=None, current=None, ratio=1.0, supply=SUPPLY):
+    """ring_sweep.dat as the ring bench writes it: band 7 first, control falling within a band."""
+    duty = duty or {}
+    current = current or {}
+    rows = []
+    for band in range(7, -1, -1):
+        for step in range(10, -1, -1):
+            rows.append([band, CONTROLS[step], CONTROLS[step] + RAIL_OFFSET, bands[band][step] * 1e6])
+    text = wrdata_line(NAMES)
+    for point, (band, control, rail, freq) in enumerate(rows):
+        values = [point, band, control, rail, freq, duty.get(point, 0.5), current.get(point, 2e-3), ratio,
+                  supply, CONTROLS[-1] + RAIL_OFFSET, bands[7][-1] * 1e6,
+                  CONTROLS[0] + RAIL_OFFSET, bands[0][0] * 1e6]
+        text += wrdata_line(f"{value:.10e}" for value in values)
+    path.write_text(text)
+
+
+def run_post(folder):
+    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
+    environment["SIGNOFF_DIR"] = str(folder)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    return result, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+# KNOWN ANSWERS
+
+# The two cases swap the smallest and second smallest overlap (bands 0/1 against 6/7) and
+# the steepest and second steepest local gain in the lock window (band 2 against band 3).
+# Duty and current put their worst row first in one case and last in the other.
+CASES = {
+    "worst_first": dict(overlaps=(25, 40, 45, 50, 55, 60, 30), kinks=[(2, 6, 2.6), (3, 5, 2.2)],
+                        duty={0: 0.46, 87: 0.53}, current={0: 4.2e-3, 87: 3.9e-3}),
+    "worst_last": dict(overlaps=(30, 40, 45, 50, 55, 60, 25), kinks=[(2, 6, 2.2), (3, 5, 2.6)],
+                       duty={0: 0.53, 87: 0.46}, current={0: 3.9e-3, 87: 4.2e-3}),
+}
+
+
+def figures_of(tmp_path, overlaps, kinks, duty, current, **options):
+    write_sweep(tmp_path / "ring_sweep.dat", band_frequencies(overlaps, kinks), duty, current, **options)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    return figures
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_worst_figures_in_both_orders(tmp_path, case):
+    figures = figures_of(tmp_path, **CASES[case])
+    assert figures["band_overlap_pct"] == pytest.approx(25, rel=1e-6)
+    assert figures["kvco_max_ghz_per_v"] == pytest.approx(2.6, rel=1e-6)
+    assert figures["lvlshift_duty_worst_pct"] == pytest.approx(46, rel=1e-6)
+    assert figures["ring_current_max_ma"] == pytest.approx(4.2, rel=1e-6)
+
+
+def test_coverage_ends_and_rails(tmp_path):
+    figures = figures_of(tmp_path, **CASES["worst_first"])
+    assert figures["coverage_low_mhz"] == pytest.approx(205, rel=1e-6)
+    assert figures["coverage_high_mhz"] == pytest.approx(2352.5, rel=1e-6)
+    assert figures["rail_low_v"] == pytest.approx(0.67, rel=1e-6)
+    assert figures["rail_high_v"] == pytest.approx(0.92, rel=1e-6)
+    assert figures["freq_b0_v0p650_mhz"] == pytest.approx(205, rel=1e-6)
+    assert figures["freq_b7_v0p900_mhz"] == pytest.approx(2352.5, rel=1e-6)
+    assert figures["div2_ok"] == 1
+
+
+def test_local_gain_at_1ghz(tmp_path):
+    # Band 3 reaches 1 GHz inside its 2.2 GHz/V kink (950 to 1005 MHz from 0.795 V),
+    # where the secant over the band would give 1.6
+    figures = figures_of(tmp_path, **CASES["worst_first"])
+    assert figures["kvco_1ghz_b3_ghz_per_v"] == pytest.approx(2.2, rel=1e-6)
+    assert figures["rail_1ghz_b3_v"] == pytest.approx(0.795 + 0.025 * 50 / 55, rel=1e-5)
+    assert figures["kvco_1ghz_b4_ghz_per_v"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["rail_1ghz_b4_v"] == pytest.approx(0.67 + 0.025 * 35 / 45, rel=1e-5)
+    assert "kvco_1ghz_b2_ghz_per_v" not in figures
+    assert "kvco_1ghz_b5_ghz_per_v" not in figures
+
+
+def test_preset_frequencies(tmp_path):
+    # presets at 0.66 and 0.74 of 1.14 V, that is 0.7524 and 0.8436 V
+    figures = figures_of(tmp_path, **CASES["worst_first"])
+    assert figures["freq_b0_preset_low_mhz"] == pytest.approx(205 + 102.4, rel=1e-6)
+    assert figures["freq_b0_preset_high_mhz"] == pytest.approx(205 + 193.6, rel=1e-6)
+    assert figures["freq_b7_preset_low_mhz"] == pytest.approx(1752.5 + 2.4 * 102.4, rel=1e-6)
+    assert figures["freq_b7_preset_high_mhz"] == pytest.approx(1752.5 + 2.4 * 193.6, rel=1e-6)
+    assert figures["band_step_max"] == pytest.approx((392.5 + 1.2 * 102.4) / 307.4, rel=1e-5)
+    assert figures["preset_span_min"] == pytest.approx(2217.14 / 1998.26, rel=1e-5)
+
+
+def test_gap_between_bands_is_negative(tmp_path):
+    figures = figures_of(tmp_path, overlaps=(40, 45, -10, 50, 55, 60, 30), kinks=[], duty={}, current={})
+    assert figures["band_overlap_pct"] == pytest.approx(-10, rel=1e-6)
+
+
+def test_divider_miscount(tmp_path):
+    figures = figures_of(tmp_path, **CASES["worst_first"], ratio=0.0)
+    assert figures["div2_ok"] == 0
+
+
+# BAD INPUT
+
+def replace_line(path, number, edit):
+    lines = path.read_text().splitlines(keepends=True)
+    lines[number] = edit(lines[number])
+    path.write_text("".join(lines))
+
+
+BAD_INPUTS = {
+    "missing": lambda path: path.unlink(),
+    "empty": lambda path: path.write_text(""),
+    "header_only": lambda path: path.write_text(path.read_text().splitlines(keepends=True)[0]),
+    "comma": lambda path: replace_line(path, 40, lambda line: line.replace(".", ",", 3)),
+    "cut_row": lambda path: path.write_text(path.read_text()[:-60]),
+    "nan": lambda path: replace_line(path, 12, lambda line: line.replace(line.split()[4], "nan")),
+    "no_freq_column": lambda path: path.write_text(path.read_text().replace("freq_hz", "freq", 1)),
+    "row_dropped": lambda path: replace_line(path, 30, lambda line: ""),
+    "band_mislabelled": lambda path: replace_line(path, 12, lambda line: line.replace(line.split()[1], "7.0000000000e+00")),
+    "no_divider_check": None,
+    "supply_zero": None,
+}
+
+
+@pytest.mark.parametrize("fault", BAD_INPUTS)
+def test_bad_input_fails(tmp_path, fault):
+    path = tmp_path / "ring_sweep.dat"
+    case = CASES["worst_first"]
+    bands = band_frequencies(case["overlaps"], case["kinks"])
+    if fault == "no_divider_check":
+        write_sweep(path, bands, ratio=-1.0)
+    elif fault == "supply_zero":
+        write_sweep(path, bands, supply=0.0)
+    else:
+        write_sweep(path, bands)
+        BAD_INPUTS[fault](path)
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert figures == {}
+    assert "ERROR" in result.stderr

@@ -1,3 +1,7 @@
 # Ring band range short of both corner targets
 
-With seven geometrically graded MIMs a node and a step near 1.14 at tt, the ratio of band 7 to band 0 is about 2.5 at one corner. Ring-only runs on a driven rail gave band 0 at 848 MHz at ff_cold (0.832 V, target 600 MHz or below) and band 7 at 1238 MHz at ss_hot (0.844 V, target 1300 MHz or above), with the largest step at 1.15 (ss_hot). The cause is the speed spread of the L = 0.26 um ring between ss_hot and ff_cold, about 1.56 at the same rail, which together with the MIM corners needs a band ratio near 3.4, or a step of about 1.19 with eight bands. Not fixed: the bank is centred so that band 7 keeps 1.0 GHz at ss_hot with margin, and the range needs either a fourth band bit or a larger step than the 1.15 allowed.
+With seven geometrically graded MIMs a node and a step near 1.14 at tt, the ratio of band 7 to band 0 was about 2.5 at one corner. Ring-only runs on a driven rail gave band 0 at 848 MHz at ff_cold (0.832 V, target 600 MHz or below) and band 7 at 1238 MHz at ss_hot (0.844 V, target 1300 MHz or above). The speed spread of the L = 0.26 um ring between ss_hot and ff_cold, about 1.56 at the same rail, together with the MIM corners needs a band ratio near 3.7, which is a step of about 1.21 with eight bands.
+
+The bank now steps by 1.215 (MIMs of 176 to 566 fF a node). A wider step alone left band 7 at ss_hot short, because the fixed load of the off switches and the wire stays on the node. The switches were therefore made equal at 5 um, since a larger MIM is only switched in at a slower band, and the ring devices were widened by 1.25 so that the fixed load is a smaller share. Ring and lvlshift runs on a driven rail then gave band 7 at 1319 MHz at ss_hot (0.844 V) and band 0 at 574 MHz at ff_cold (0.832 V). The band 7 margin is only 1.4 %.
+
+At ff_cold and VDD 1.14 V the ring bench gives kvco_max 3.60 GHz/V against 3.5. It comes from band 4, which reaches 1.0 GHz at a rail of about 0.77 V near the low end of the lock window, where the relative gain of the ring is highest. This is not fixed.
