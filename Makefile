@@ -1,28 +1,36 @@
-PYTHON ?= python3
 CONFIG := signoff/coreclock.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all signoff test loop ring pump tables swaps noise plots
 
 all: signoff
 
-signoff:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-loop ring pump:
+loop ring pump: $(VENV)/installed
 	signoff sim $(CONFIG) $@ --corner tt
 
-tables:
+tables: $(VENV)/installed
 	$(PYTHON) tools/sizing_tables.py
 
-swaps:
+swaps: $(VENV)/installed
 	$(PYTHON) benches/loop_swaps.py
 
-noise:
+noise: $(VENV)/installed
 	$(PYTHON) benches/edge_noise.py
 
-plots:
+plots: $(VENV)/installed
+	signoff sim $(CONFIG) ring --corner tt --at vdd=1.2
 	$(PYTHON) benches/ring_plot.py
-	$(PYTHON) benches/loop_plot.py

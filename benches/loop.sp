@@ -64,6 +64,9 @@ cspine clk_out 0 100f
 .ic v(xpll.ring0)=0
 
 .option method=trap
+
+* only what the post script reads, to keep a long run small
+.save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl)
 .tran 20p {cycles*20n}
 
 .control

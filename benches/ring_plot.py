@@ -8,7 +8,7 @@ import matplotlib.pyplot as plt
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ring_post import BANDS, DataError, by_band, read_sweep
 
-DEFAULT_DATA = Path("build/signoff/cfg.sim.ring/spec/ring/tt_vdd_1.2/ring_sweep.dat")
+DEFAULT_DATA = Path("build/signoff/coreclock.sim.ring/spec/ring/tt_vdd_1.2/ring_sweep.dat")
 OUTPUT = Path("doc/plots/ring_tuning_tt.png")
 
 

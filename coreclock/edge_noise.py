@@ -1,44 +1,17 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import nnls
 
-
-class WaveformError(ValueError):
-    pass
+from coreclock.waves import WaveformError, checked, read_table
 
 
 # NGSPICE OUTPUT
 
 def read_wrdata(path):
     """Columns of a wrdata file written with wr_vecnames and wr_singlescale set."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise WaveformError(f"{path}: header and at least two rows expected")
-
-    names = lines[0]
-    if len(set(names)) != len(names) or any(_is_number(name) for name in names):
-        raise WaveformError(f"{path}: first line is not a list of vector names")
-
-    rows = []
-    for number, tokens in enumerate(lines[1:], start=2):
-        if len(tokens) != len(names):
-            raise WaveformError(f"{path}:{number}: {len(tokens)} columns, {len(names)} named")
-        try:
-            rows.append([float(token) for token in tokens])
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError(f"{path}: {names[0]} runs backwards")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    return read_table(path, min_rows=2)
 
 
 def read_noise(path, vector="onoise_spectrum"):
@@ -56,13 +29,6 @@ def read_noise(path, vector="onoise_spectrum"):
     return freq, density**2
 
 
-def _is_number(token):
-    try:
-        float(token)
-    except ValueError:
-        return False
-    return True
-
 
 # CROSSING AND SLOPE
 
@@ -72,12 +38,7 @@ def crossing(time, voltage, threshold, edge="rising", index=0):
     index counts crossings of the given edge from 0, or from the end if
     negative. A falling edge gives a negative slope.
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.ndim != 1 or time.size < 2 or time.shape != voltage.shape:
-        raise WaveformError("waveform is empty or time and voltage differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise WaveformError("waveform holds a non-finite sample")
+    time, voltage = checked(time, voltage)
 
     above = voltage >= threshold
     if edge == "rising":

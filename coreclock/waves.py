@@ -9,14 +9,20 @@ class WaveformError(ValueError):
 
 # CROSSINGS
 
-def crossings(time, value, level, rising=True):
-    """Times at which value crosses level in the given direction, linearly interpolated."""
+def checked(time, value):
+    """Time and value as float arrays, refused when empty, unequal or not finite."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.size < 2 or time.shape != value.shape:
         raise WaveformError("waveform is empty or its time and value columns differ in length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise WaveformError("waveform holds a non-finite sample")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level in the given direction, linearly interpolated."""
+    time, value = checked(time, value)
 
     # A sample exactly at the level counts as high, so a waveform that only touches the
     # level gives a rising and a falling edge at that sample

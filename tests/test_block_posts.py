@@ -1,15 +1,11 @@
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
+from bench_post import run_post
+
 VDD = 1.2
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.MULTILINE)
 
 
 # SYNTHETIC WAVEFORMS
@@ -44,14 +40,6 @@ def truncate(path):
     path.write_text(text[:cut])
 
 
-def run_post(name, folder):
-    script = ROOT / "benches" / f"{name}_post.py"
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, str(script)], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    return result, figures
 
 
 # DIVCHAIN

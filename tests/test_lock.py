@@ -3,6 +3,8 @@
 import numpy as np
 import pytest
 
+import bench_post
+
 from coreclock.lock import lock_figures, phase_errors, rising_edges
 
 VDD = 1.2
@@ -74,13 +76,7 @@ def test_missing_or_short_waveform_fails():
 
 
 def run_post(folder):
-    import os
-    import subprocess
-    import sys
-    from pathlib import Path
-    script = Path(__file__).resolve().parent.parent / "benches" / "loop_post.py"
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, str(script)], env=environment, capture_output=True, text=True)
+    return bench_post.run_post("loop", folder, SIGNOFF_VDD=VDD)[0]
 
 
 def test_loop_post_reads_a_locked_run(tmp_path):

@@ -1,14 +1,10 @@
-import os
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.MULTILINE)
+import bench_post
+
 NAMES = ("point", "band_no", "vctl_v", "rail_v", "freq_hz", "duty_ratio", "iring_a", "div_ratio_out",
          "supply_v", "reg_top_rail", "reg_top_freq", "reg_bottom_rail", "reg_bottom_freq")
 
@@ -61,11 +57,7 @@ def write_sweep(path, bands, duty=None, current=None, ratio=1.0, supply=SUPPLY):
 
 
 def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ring_post.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    return result, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return bench_post.run_post("ring", folder)
 
 
 # KNOWN ANSWERS

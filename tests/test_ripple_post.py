@@ -1,14 +1,13 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_post
+
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$", re.MULTILINE)
 RIPPLE_HZ = 40e6
 FIRST_EDGE = 150.76e-9
 EDGES = 120
@@ -40,11 +39,7 @@ def write_edges(path, quiet, ripple):
 
 
 def run_post(folder):
-    environment = {key: value for key, value in os.environ.items() if key != "PYTHONPATH"}
-    environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "ripple_post.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    return result, {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    return bench_post.run_post("ripple", folder)
 
 
 def deviations(tmp_path, quiet, ripple, clock_hz=1e9):
