@@ -17,7 +17,9 @@ whole transistor loop at N = 20, released from the low preset with a reference p
 
 * CODES HELD AT THE SEQUENCER'S PICK (block benches, tt)
 .param divide_p=10 band=5 icode=55
-.param release=100n ref_delay=2n
+* The divider runs free until release, so its first edge after release sits at a
+* fixed time; the reference is placed 2 ns ahead of that edge.
+.param release=100n ref_delay=11.9n
 .param cycles=170
 
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
@@ -66,13 +68,13 @@ cspine clk_out 0 100f
 .option method=trap
 
 * only what the post script reads, to keep a long run small
-.save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl)
+.save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen)
 .tran 20p {cycles*20n}
 
 .control
 set num_threads=1
 run
 shell sh $ROOT/benches/cputime.sh
-wrdata loop_waves.txt v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl)
+wrdata loop_waves.txt v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen)
 .endc
 .end

@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from coreclock.lock import lock_figures  # noqa: E402
+from coreclock.lock import lock_figures, rising_edges  # noqa: E402
 
-COLUMNS = ("reference", "divider", "output", "supply_current", "vctrl")
+COLUMNS = ("reference", "divider", "output", "supply_current", "vctrl", "preset_enable")
 
 
 def read_waves(path):
@@ -32,8 +32,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     waves = read_waves(folder / "loop_waves.txt")
+    releases = rising_edges(waves["time"], -waves["preset_enable"], -vdd / 2)
+    if releases.size != 1:
+        raise ValueError(f"expected one release of the presets, found {releases.size}")
     result = lock_figures(waves["time"], waves["reference"], waves["divider"],
-                          waves["output"], waves["supply_current"], vdd)
+                          waves["output"], waves["supply_current"], vdd, release=releases[0])
+    print(f"release_us = {releases[0] * 1e6:.6g}")
     for name in ("locked", "settling_time_us", "initial_phase_error_ps",
                  "final_phase_error_ps", "worst_last_error_ps",
                  "mean_output_period_ps", "power_mw"):

@@ -24,18 +24,20 @@ def phase_errors(reference_edges, divider_edges):
     return divider_edges - closer
 
 
-def lock_figures(time, reference, divider, output, supply_current, vdd,
-                 reference_period=20e-9, output_period=1e-9, window=32,
-                 tolerance=100e-12, period_tolerance=1e-3):
+def lock_figures(time, reference, divider, output, supply_current, vdd, release=0.0,
+                 output_period=1e-9, window=32, tolerance=100e-12, period_tolerance=1e-3):
     """Figures of the loop run: locked, settling time, final error, power.
 
-    Locked means the last `window` divider edges each lie within `tolerance`
-    of their reference edge and the mean output period over those cycles is
-    within `period_tolerance` of `output_period`.
+    Only divider edges after `release` count, and the settling time and the
+    initial error are taken from there. Locked means the last `window` divider
+    edges each lie within `tolerance` of their reference edge and the mean
+    output period over those cycles is within `period_tolerance` of
+    `output_period`.
     """
     threshold = vdd / 2
     reference_edges = rising_edges(time, reference, threshold)
     divider_edges = rising_edges(time, divider, threshold)
+    divider_edges = divider_edges[divider_edges > release]
     if divider_edges.size < window + 1:
         raise ValueError(f"only {divider_edges.size} divider edges, fewer than {window + 1}")
     errors = phase_errors(reference_edges, divider_edges)
@@ -52,7 +54,7 @@ def lock_figures(time, reference, divider, output, supply_current, vdd,
     within = np.abs(errors) < tolerance
     outside = np.nonzero(~within)[0]
     settled_index = 0 if outside.size == 0 else outside[-1] + 1
-    settling_time = divider_edges[settled_index] if settled_index < errors.size else float("nan")
+    settling_time = divider_edges[settled_index] - release if settled_index < errors.size else float("nan")
 
     span = (time >= start) & (time <= stop)
     power = -vdd * np.trapezoid(supply_current[span], time[span]) / (time[span][-1] - time[span][0])

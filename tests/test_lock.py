@@ -81,7 +81,8 @@ def run_post(folder):
 
 def test_loop_post_reads_a_locked_run(tmp_path):
     time, reference, divider, output, current = loop_waves(30e-12)
-    columns = [reference, divider, output, current, np.full_like(time, 0.8)]
+    preset_enable = np.where(time < 50e-9, VDD, 0.0)
+    columns = [reference, divider, output, current, np.full_like(time, 0.8), preset_enable]
     np.savetxt(tmp_path / "loop_waves.txt", np.column_stack([x for c in columns for x in (time, c)]))
     (tmp_path / "cpu_time.txt").write_text("12.5\n")
     result = run_post(tmp_path)
@@ -95,3 +96,13 @@ def test_loop_post_fails_on_garbled_or_missing_input(tmp_path):
     (tmp_path / "loop_waves.txt").write_text("0 0.1 0\n1e-9 garbled\n")
     (tmp_path / "cpu_time.txt").write_text("1\n")
     assert run_post(tmp_path).returncode != 0
+
+
+def test_figures_count_from_the_release():
+    time, reference, divider, output, current = loop_waves(0)
+    divider = np.where(time < 100e-9, square(time, 20e-9, 1e-9 + 7e-9), divider)
+    divider = np.where((time >= 100e-9) & (time < 200e-9), square(time, 20e-9, 1e-9 + 2e-9), divider)
+    result = lock_figures(time, reference, divider, output, current, VDD, release=100e-9)
+    assert result["initial_phase_error_ps"] == pytest.approx(2000, abs=1)
+    assert result["settling_time_us"] == pytest.approx(0.101, abs=0.002)
+    assert result["locked"] == 1
