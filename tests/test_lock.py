@@ -99,7 +99,7 @@ def test_loop_post_fails_on_garbled_or_missing_input(tmp_path):
 
 
 def test_figures_count_from_the_release():
-    time, reference, divider, output, current = loop_waves(0)
+    time, reference, divider, output, current = loop_waves(0, cycles=60)
     divider = np.where(time < 100e-9, square(time, 20e-9, 1e-9 + 7e-9), divider)
     divider = np.where((time >= 100e-9) & (time < 200e-9), square(time, 20e-9, 1e-9 + 2e-9), divider)
     result = lock_figures(time, reference, divider, output, current, VDD, release=100e-9)
