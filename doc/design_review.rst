@@ -93,4 +93,4 @@ Severity: high means a row of the specification or a specified function fails; m
      - The prescaler had no clear and dynamic storage, so a stopped count leaked or carried its old remainder into the next window.
      - high
      - Clear input pulsed before each window, static flip-flops that hold the stopped count.
-     - Prescaler bench (two successive windows with a 400 ns wait).
+     - Prescaler bench (two successive windows with a 400 ns wait), kept as the row prescaler_two_windows of signoff/cases.toml at tt, ss_hot and ff_cold.

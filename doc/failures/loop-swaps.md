@@ -1,6 +1,6 @@
 # Loop: behavioural closure and block swaps
 
-The loop was first closed at tt on behavioural stand-ins (benches/standins.sp, bench only) and then moved to transistors one group of blocks at a time with `python3 benches/loop_swaps.py STAGE`. Each stage keeps the earlier swaps. Figures are from those runs (standalone ngspice, tt, 1.2 V, N = 20, band and code of the loop bench at the time).
+The loop was first closed at tt on behavioural stand-ins (benches/standins.sp, bench only) and then moved to transistors one group of blocks at a time with `python3 benches/loop_swaps.py STAGE`. Each stage keeps the earlier swaps. Figures are from those runs (standalone ngspice, schematic, tt, 1.2 V, N = 20), with the reference delayed by 2 ns at the start of the run and times counted from there. The first four stages ran with icode 59 and the later ones with icode 55; the behavioural ring ignores the band.
 
 | stage | blocks on transistors | locked | settling (µs) | final error (ps) | CPU (s) |
 |---|---|---|---|---|---|
@@ -8,7 +8,12 @@ The loop was first closed at tt on behavioural stand-ins (benches/standins.sp, b
 | detector | refbuf, pfd | 1 | 2.40 | 23 | 500 |
 | pump | + cpump, bias | 1 | 2.42 | 39 | 996 |
 | filter | + lpf, presets | 1 | 2.78 | 46 | 1291 |
-SWAP_ROWS
+| divider | + divchain, div23, prescaler | 1 | 2.18 | 18 | 3092 |
+| div2 | + div2 | 1 | 2.42 | 27 | 3001 |
+| regulator | + regulator | REGULATOR_ROW |
+| whole loop | + ring, lvlshift, outbuf | 1 | 2.38 | 28 | 2342 |
+
+The last two stages of the script (oscillator, then output) were not run apart. The whole transistor deck was run in their place with `signoff sim signoff/coreclock.toml loop --corner tt` at band 5 and icode 55, which is the last row.
 
 Two things broke on the way, both in the bench rather than the IP:
 
