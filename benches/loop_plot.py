@@ -24,7 +24,7 @@ def main(folder, caption):
     top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e9, ".-", markersize=3)
     top.axhspan(-0.1, 0.1, color="tab:green", alpha=0.2, label="lock window, 100 ps")
     top.set_ylabel("phase error (ns)")
-    top.legend(loc="lower right")
+    top.legend(loc="upper right")
     bottom.plot(waves[:, 0] * 1e6, waves[:, 1])
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")

@@ -61,6 +61,8 @@ atheta excess theta ring_phase
 bp0 p0 vss v = v(rail)*0.5*(1 + tanh(8*sin(6.283185307*({f0}*time + v(theta)))))
 bp1 p1 vss v = v(rail)*0.5*(1 + tanh(8*sin(6.283185307*({f0}*time + v(theta)) - 2.0944 + 3.14159)))
 bp2 p2 vss v = v(rail)*0.5*(1 + tanh(8*sin(6.283185307*({f0}*time + v(theta)) - 4.1888)))
+* the ring's mean current at 1 GHz, about 4 mA, which the pass device needs to pull the rail down
+rload rail vss 200
 .ends bhv_ring
 
 .subckt bhv_lvlshift p0 p1 out outb rail vdd vss

@@ -35,7 +35,33 @@ The sequencer (doc/sequencer.md) and the loop model are not built yet. In the lo
 
 Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. `signoff run` is `signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run.
 
-RESULTS_TABLE
+| figure | value | limit | run | source |
+|---|---|---|---|---|
+| whole transistor loop at N = 20, tt: locked | 1 | 1 | `signoff run`, loop bench, tt | schematic |
+| settling time from release, phase error 2 ns | 2.55 µs | | `signoff run`, loop bench, tt | schematic |
+| final phase error (mean of the last 32 edges) | 45 (worst edge 78) ps | 100 ps an edge | `signoff run`, loop bench, tt | schematic |
+| supply power at 1.0 GHz in lock | 6.18 mW | 14 mW | `signoff run`, loop bench, tt | schematic |
+| CPU time of the loop run, one thread | 2477 s | | `signoff run`, loop bench, tt | schematic |
+| coverage, slowest band at the lowest rail, 1.14 V | 189 / 151 / 274 MHz | at most 600 MHz | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
+| coverage, fastest band at the highest rail, 1.14 V | 1908 / 1538 / 2408 MHz | at least 1000 MHz | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
+| smallest overlap of adjacent bands, 1.14 V | 82.9 / 78.5 / 85.0 % | at least 10 % | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
+| largest local ring gain in the lock window, 1.14 V | 3.33 / 2.91 / 3.57 GHz/V | plan: 3.5 GHz/V | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
+| div2 divides at band 7, top of the range | 1 / 1 / 1 | 1 | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
+| static phase error, worst of code 76 at both presets and code 32 | 4.6 / 4.8 / 2.3 ps | at most 50 ps | `signoff run`, pump bench, tt / ss_hot / ff_cold | schematic |
+| static phase error, 20 fixed-seed mismatch samples, worst | 69.1 ps (sample 7, code 32) | at most 50 ps | `signoff run`, pump bench, tt | schematic, unmet |
+| reference spur | −68.8 / −66.8 / −56.6 dBc | at most −35 dBc | `signoff run`, spur bench, tt / ss_hot / ff_cold | schematic |
+| phase deviation for 10 mV at 40 MHz on the supply | 10.3 / 13.5 / 8.4 ps | at most 12 ps | `signoff run`, ripple bench, tt / ss_hot / ff_cold | schematic, unmet at ss_hot |
+| regulator bandwidth, phase margin, PSR at 40 MHz | 45.8 MHz, 69.4°, −32.4 dB | plan: 25 MHz, 60°, −30 dB | `signoff sim signoff/coreclock.toml regulator --corner tt` | schematic, fitted ring load |
+| regulator output noise at 10 MHz | 2.44 nV/√Hz | plan: 5 nV/√Hz | same run | schematic, estimate |
+| refbuf timing jitter, 10 kHz to 25 MHz, in band | 75 fs | plan: 0.7 ps with the pfd | `python3 benches/edge_noise.py`, tt | schematic, estimate |
+| div2 timing jitter, 10 kHz to 25 MHz, in band | 118 fs | plan: 0.7 ps with divchain | `python3 benches/edge_noise.py`, tt | schematic, estimate |
+| bandwidth, peaking, jitter, lock time, model agreement | not built | | | model, later |
+
+The tuning curves (doc/plots/ring_tuning_tt.png, ring bench, tt, 1.2 V) and the lock transient (doc/plots/lock_transient_tt.png, loop bench, tt) are plotted from those runs.
+
+![tuning curves](doc/plots/ring_tuning_tt.png)
+
+![lock transient](doc/plots/lock_transient_tt.png)
 
 Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
@@ -46,7 +72,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml, which includes the whole transistor loop at tt. `make test` runs the measurement and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs, and prints signoff/pending at the end.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml, which includes the whole transistor loop at tt. `make test` runs the measurement and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs, runs `signoff run` on every configuration in signoff/ (coreclock.toml and cases.toml) and prints signoff/pending at the end. On the 8-core machine one such run took 3158 s before signoff/cases.toml was added (that configuration takes about 80 s on its own), most of it the whole transistor loop, which runs at all three corners in parallel at about 40 CPU minutes each. That is over the 30 minutes aimed at.
 
 Other targets: `make loop`, `make ring` and `make pump` run one bench at tt with `signoff sim`; `make tables` regenerates the sizing tables; `make swaps` reruns the behavioural-to-transistor swap sequence of the loop; `make noise` runs the edge timing-noise estimates.
 
