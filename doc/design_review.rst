@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the specification, the plan and the locked limits. A second reading of the plan and the specification added six cases (S1 to S6). Nothing in either review was simulated. The table keeps each finding with its failing case, its severity, the fix taken in the plan or the design, and the test or run that covers it. Where that test comes with a later part of the work, the row says so.
+The plan was reviewed before design work, as recorded in the design review of the architecture (findings DR1 to DR8 and the minor findings). A second reading of the plan and the specification added six cases (S1 to S6). Neither review simulated anything; the runs named below were made here afterwards. The table keeps each finding with its failing case, its severity, the fix taken in the plan or the design, and the test or run that covers it. Where that test comes with a later part of the work, the row says so.
 
 Severity: high means a row of the specification or a specified function fails; medium means a row loses its margin; low means no row is at risk.
 
@@ -18,7 +18,7 @@ Severity: high means a row of the specification or a specified function fails; m
      - Presets at 0.50 and 0.70 V put lock near the ring's threshold, where the gain is 4 to 16 GHz/V, so supply ripple, jitter and bandwidth all fail.
      - high
      - Control range 0.65 to 0.90 V at 1.14 V, presets at 0.66, 0.70 and 0.74 of VDD, ring gain at most 3.5 GHz/V in the lock window, pump and pass device designed for 0.24 V of headroom.
-     - Ring bench (kvco_max_ghz_per_v, tt). The supply_ripple row comes with the ripple bench and stands in signoff/pending until it passes at every corner.
+     - Ring bench (kvco_max_ghz_per_v at every corner: 3.57 GHz/V at ff_cold, listed in signoff/pending) and the supply_ripple row (ripple bench: met at tt and ff_cold, 13.5 ps at ss_hot, listed).
    * - DR2
      - Counts of feedback-divider edges already scale as Kvco/N, so a code of K·N/Δc made the loop gain proportional to N and no K held both N = 12 and N = 20.
      - high
@@ -38,7 +38,7 @@ Severity: high means a row of the specification or a specified function fails; m
      - At ss_hot the chosen band ran near div2's limit at the high preset, and a swallowed edge drove the rail to its top with no error flagged.
      - high
      - Release from the low preset, so acquisition runs from below. div2 and lvlshift must divide correctly up to band 7 at the top of the control range.
-     - Ring bench (div2_ok at band 7 and the top of the range, every corner); the loop run at tt releases from the low preset.
+     - Ring bench (div2_ok at band 7 and the top of the range, 1 at tt, ss_hot and ff_cold); the loop run at tt releases from the low preset and locks.
    * - DR6
      - With no reference at reset the ring never ran and nothing was flagged, and a dropout in lock wound the output down through every frequency.
      - high
@@ -53,7 +53,7 @@ Severity: high means a row of the specification or a specified function fails; m
      - At codes of 4 to 10 the mismatch term of the static phase error doubled and the total reached 59 ps.
      - high
      - Pump codes of 32 or more (DR4).
-     - Pump bench at the lowest code, 32, and its 20-sample mismatch run (row static_phase_error_mismatch).
+     - Pump bench at the lowest code, 32 (row static_phase_error, met at every corner), and its 20-sample mismatch run (row static_phase_error_mismatch, 69.1 ps worst, listed).
    * - Minor
      - The regulator's phase margin with the ring load was estimated at 27 to 53°.
      - medium
