@@ -174,19 +174,20 @@ def test_prescaler_missing_tick_fails(tmp_path):
     assert "periods from 16.000 to 32.000 input cycles" in result.stdout
 
 
+def refuses_missing_or_damaged_table(folder, name, columns):
+    """The post script must fail with no figure on a missing, garbled or cut-off table."""
+    path = folder / f"{name}.txt"
+    result, figures = run_post(name, folder)
+    assert result.returncode != 0 and not figures
+    for damage in (garble, truncate):
+        write_table(path, columns())
+        damage(path)
+        result, figures = run_post(name, folder)
+        assert result.returncode != 0 and not figures, damage.__name__
+
+
 def test_prescaler_missing_or_garbled_input_fails(tmp_path):
-    result, figures = run_post("prescaler", tmp_path)
-    assert result.returncode != 0 and not figures
-
-    write_table(tmp_path / "prescaler.txt", prescaler_columns())
-    garble(tmp_path / "prescaler.txt")
-    result, figures = run_post("prescaler", tmp_path)
-    assert result.returncode != 0 and not figures
-
-    write_table(tmp_path / "prescaler.txt", prescaler_columns())
-    truncate(tmp_path / "prescaler.txt")
-    result, figures = run_post("prescaler", tmp_path)
-    assert result.returncode != 0 and not figures
+    refuses_missing_or_damaged_table(tmp_path, "prescaler", prescaler_columns)
 
 
 # OUTBUF
@@ -258,15 +259,4 @@ def test_outbuf_runt_is_counted(tmp_path, runt):
 
 
 def test_outbuf_missing_or_garbled_input_fails(tmp_path):
-    result, figures = run_post("outbuf", tmp_path)
-    assert result.returncode != 0 and not figures
-
-    write_table(tmp_path / "outbuf.txt", outbuf_columns())
-    garble(tmp_path / "outbuf.txt")
-    result, figures = run_post("outbuf", tmp_path)
-    assert result.returncode != 0 and not figures
-
-    write_table(tmp_path / "outbuf.txt", outbuf_columns())
-    truncate(tmp_path / "outbuf.txt")
-    result, figures = run_post("outbuf", tmp_path)
-    assert result.returncode != 0 and not figures
+    refuses_missing_or_damaged_table(tmp_path, "outbuf", outbuf_columns)
