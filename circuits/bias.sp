@@ -26,7 +26,7 @@ xnen ntb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1           $ cuts the OTA bias
 * OTA
 * PMOS input because tap and the resistor top sit at 0.36 V.
 xptail ots ptb vdd vdd sg13_lv_pmos w=2u l=1u ng=1           $ copy of xptb
-xpa oa rtop ots vdd sg13_lv_pmos w=8u l=0.5u ng=2            $ weak inversion pair
+xpa oa rtop ots vdd sg13_lv_pmos w=8u l=0.5u ng=2            $ weak inversion, gm/ID 19.5 at 0.45 uA/um, L 0.5 (tables/gmid.csv)
 xpb og tap ots vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xnla oa oa vss vss sg13_lv_nmos w=2u l=1u ng=1               $ mirror load
 xnlb og oa vss vss sg13_lv_nmos w=2u l=1u ng=1

@@ -38,7 +38,7 @@ xcrep rep vss cap_cmim w=18u l=18u                           $ 0.5 pF, dominant 
 xnsv1 sdiode rep stail vss sg13_lv_nmos w=4u l=0.5u ng=1     $ as the follower pair, Vgs under 0.35 V
 xnsv2 vdd out stail vss sg13_lv_nmos w=4u l=0.5u ng=1         $ matched to xnsv1
 xnstail stail iref vss vss sg13_lv_nmos w=2u l=2u ng=1       $ Icp/4 gives a trim range of +/-14 %
-xpsd sdiode sdiode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ weak inversion, keeps sdiode above the pair's source
+xpsd sdiode sdiode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ weak inversion, gm/ID 25 at 0.15 uA/um, L 0.5 (tables/gmid.csv)
 xpinj pcopy sdiode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4    $ 1:1 with xpsd
 
 * SWITCH DRIVE
@@ -68,7 +68,7 @@ xndum dummy gdd nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1
 * DUMMY FOLLOWER
 * Two-stage Miller amplifier. The diode load sits on the dummy side and o1 on the out
 * side, so the PMOS second stage makes the whole follower non-inverting from out.
-xnin1 o1 out tail vss sg13_lv_nmos w=4u l=0.5u ng=1          $ gm/ID near 20, Vgs under 0.35 V leaves drain room at out = 0.9 V
+xnin1 o1 out tail vss sg13_lv_nmos w=4u l=0.5u ng=1          $ gm/ID 20.6 at 1.08 uA/um, L 0.5 (tables/gmid.csv), drain room at out 0.9 V
 xnin2 diode dummy tail vss sg13_lv_nmos w=4u l=0.5u ng=1
 xpld1 o1 diode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4        $ weak inversion, Vsg near 0.38 V, tables/gmid.csv
 xpld2 diode diode vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4

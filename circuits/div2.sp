@@ -15,7 +15,7 @@ xn5 s3 st2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same stack
 * OUTPUTS
 xpob outb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, keeps the load off the dynamic node
 xnob outb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same inverter
-xpo out outb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ FO4 into 10 fF of divchain, prescaler and wire
+xpo out outb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ FO4 into 10 fF of loads, 77.6 ps at 1.2 V (tables/inverter_delay.csv)
 xno out outb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ same inverter
 
 * WIRE LOADS

@@ -37,7 +37,7 @@ xnm7 modout modoutb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ same inverter
 * CLOCK OUTPUT
 xpo1 qb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, keeps the load off the dynamic node
 xno1 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same inverter
-xpo2 out qb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ FO4 into the next cell's eight clock gates
+xpo2 out qb vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 $ FO4 into eight clock gates, 77.6 ps at 1.2 V (tables/inverter_delay.csv)
 xno2 out qb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 $ same inverter
 
 * WIRE LOADS

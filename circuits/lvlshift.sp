@@ -31,7 +31,7 @@ xply y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ weak latch
 xnly y x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak latch
 
 * OUTPUT DRIVERS
-xpo out y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ FO4 into div2, outbuf and 50 um of wire
+xpo out y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ FO4 into div2, outbuf and wire, 77.6 ps at 1.2 V (tables/inverter_delay.csv)
 xno out y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter
 xpob outb x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches out
 xnob outb x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter

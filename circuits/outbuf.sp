@@ -38,7 +38,7 @@ xpdrv1 drive1 gated vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ first taper stage
 xndrv1 drive1 gated vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ same inverter
 xpdrv2 drive2 drive1 vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ second taper stage
 xndrv2 drive2 drive1 vss vss sg13_lv_nmos w=5u l=0.13u ng=1 $ same inverter
-xpdrv3 out drive2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ under 80 ps into 100 fF at ss_hot
+xpdrv3 out drive2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 $ under 80 ps into 100 fF, FO4 107.8 ps at ss_hot 1.14 V (tables/inverter_delay.csv)
 xndrv3 out drive2 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 $ same inverter
 
 * WIRE LOADS

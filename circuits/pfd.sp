@@ -77,7 +77,7 @@ xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends pfd_drv
 
 .subckt pfd_rstnand y a b vdd vss
-xpa y a vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2    $ FO3, drives six latch inputs and 15 um
+xpa y a vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2    $ FO3 into six latch inputs, FO4 77.6 ps at 1.2 V (tables/inverter_delay.csv)
 xpb y b vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=2
 xna y a mid vss sg13_lv_nmos w=3u l=0.13u ng=2      $ series pair at twice the driver width
 xnb mid b vss vss sg13_lv_nmos w=3u l=0.13u ng=2

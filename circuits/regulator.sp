@@ -19,9 +19,9 @@ xntail tail nfilt vss vss sg13_lv_nmos w=160u l=1u ng=80     $ 80 units, 1.6 mA,
 
 * OTA
 * The rail goes to the diode side of the mirror, vref to the output side.
-xnsense d1 rail tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ gm near 7.5 mS for the noise target
+xnsense d1 rail tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ gm/ID 17.5 at 2.8 uA/um, L 0.26 (tables/gmid.csv)
 xnref gate vref tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ matched to xnsense
-xpload d1 d1 vdd vdd sg13_lv_pmos w=720u l=0.5u ng=32        $ Vsg near 0.5 V, keeps d1 0.12 V above tail at 1.14 V
+xpload d1 d1 vdd vdd sg13_lv_pmos w=720u l=0.5u ng=32        $ gm/ID 14.8 at 1.05 uA/um, L 0.5 (tables/gmid.csv), d1 headroom
 xpout gate d1 vdd vdd sg13_lv_pmos w=720u l=0.5u ng=32       $ matched to xpload
 
 * COMPENSATION
@@ -47,7 +47,7 @@ xcz15 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz16 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 
 * PASS DEVICE
-xpass rail gate vdd vdd sg13_lv_pmos w=2400u l=0.26u ng=240  $ 5 mA at Vsd 0.24 V with the gate near 0.65 V, ss_hot
+xpass rail gate vdd vdd sg13_lv_pmos w=2400u l=0.26u ng=240  $ 5 mA at Vsd 0.24 V in ss_hot, 2.9 uA/um at VSG 0.5 V, L 0.26 (tables/gmid.csv)
 xpoff gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1         $ pulls the gate to vdd with en low
 
 * RAIL DECAP

@@ -3,7 +3,7 @@
 * RING
 * L is 0.26 um for flicker noise and a ring gain near 3 /V in the lock window, at the cost of top speed
 xp0 p0 p2 rail rail sg13_lv_pmos w=120u l=0.26u ng=60 $ 1.5 times the NMOS gave the fastest ring
-xn0 p0 p2 vss vss sg13_lv_nmos w=80u l=0.26u ng=40 $ wide against the fixed wire and switch load, for band 7 speed
+xn0 p0 p2 vss vss sg13_lv_nmos w=80u l=0.26u ng=40 $ band 7 speed, FO1 104 ps at 0.9 V, L 0.26 (tables/inverter_delay.csv)
 xp1 p1 p0 rail rail sg13_lv_pmos w=120u l=0.26u ng=60 $ same stage
 xn1 p1 p0 vss vss sg13_lv_nmos w=80u l=0.26u ng=40 $ same stage
 xp2 p2 p1 rail rail sg13_lv_pmos w=120u l=0.26u ng=60 $ same stage
