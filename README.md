@@ -57,7 +57,7 @@ Every figure below comes from the schematic (no layout is drawn yet) and names t
 | div2 timing jitter, 10 kHz to 25 MHz, in band | 118 fs | plan: 0.7 ps with divchain | `python3 benches/edge_noise.py`, tt | schematic, estimate |
 | bandwidth, peaking, jitter, lock time, model agreement | not built | | | model, later |
 
-The tuning curves (doc/plots/ring_tuning_tt.png, ring bench, tt, 1.2 V) and the lock transient (doc/plots/lock_transient_tt.png, loop bench, tt) are plotted from those runs.
+The tuning curves (doc/plots/ring_tuning_tt.png) come from a ring bench run with `signoff sim` at tt and 1.2 V, drawn by benches/ring_plot.py. The lock transient (doc/plots/lock_transient_tt.png) comes from the loop bench of the `signoff run` above, drawn by benches/loop_plot.py.
 
 ![tuning curves](doc/plots/ring_tuning_tt.png)
 
