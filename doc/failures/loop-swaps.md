@@ -11,7 +11,7 @@ The loop was first closed at tt on behavioural stand-ins (benches/standins.sp, b
 | divider | + divchain, div23, prescaler | 1 | 2.18 | 18 | 3092 |
 | div2 | + div2 | 1 | 2.42 | 27 | 3001 |
 | regulator, first run | + regulator | 0 | none | −4410 | 3291 |
-| regulator, stand-in ring loaded | + regulator | REGROW |
+| regulator, stand-in ring loaded | + regulator | 1 | 2.45 from release | 35 | 3337 |
 | whole loop | + ring, lvlshift, outbuf | 1 | 2.38 | 28 | 2342 |
 
 The last two stages of the script (oscillator, then output) were not run apart. The whole transistor deck was run in their place with `signoff sim signoff/coreclock.toml loop --corner tt` at band 5 and icode 55, which is the last row.
