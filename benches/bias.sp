@@ -11,7 +11,7 @@ ren ensrc en 50
 * In the chip they feed the diode-connected PMOS inputs of cpump and regulator.
 vreg oreg 0 dc 0.6
 vcp ocp 0 dc 0.6
-xbias en ocp oreg vdd 0 bias
+xbias en vbg ocp oreg vdd 0 bias
 
 * R_B REPLICA
 * Eight loop-filter units, as inside the block, to read R_b at the corner.

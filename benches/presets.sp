@@ -16,7 +16,7 @@ rsel0 sel0src sel0 50
 rsel1 sel1src sel1 50
 
 * PRESETS INTO THE FILTER
-xpre c1 sel0 sel1 en vdd 0 presets
+xpre c1 vbg sel0 sel1 en vdd 0 presets
 xlpf vctrl c1 0 lpf
 cregin vctrl 0 0.5p
 .ic v(c1)=0 v(vctrl)=0
@@ -24,7 +24,7 @@ cregin vctrl 0 0.5p
 * LEAKAGE COPY
 * A second copy held off, with c1 forced, gives the leakage in one op sweep.
 vleak c1leak 0 dc 0.9
-xoff c1leak 0 0 0 vdd 0 presets
+xoff c1leak vbg 0 0 0 vdd 0 presets
 
 .control
 set num_threads=1

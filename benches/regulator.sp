@@ -13,7 +13,7 @@ vsrc src 0 dc 0.78 ac 1
 rsrc src vref 50
 
 * BIAS AND REGULATOR
-xbias en ibias_cp ibias_reg vdd 0 bias
+xbias en vbg ibias_cp ibias_reg vdd 0 bias
 xpcp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 xreg vref rail en ibias_reg vdd 0 regulator
 

@@ -14,7 +14,7 @@ vdd vdd 0 dc {vdd} sin({vdd} {ripple} 40meg 0 0 0)
 vnom nom 0 {vdd}
 
 * BIAS AND REGULATOR
-xbias vdd ibias_cp ibias_reg vdd 0 bias
+xbias vdd vbg ibias_cp ibias_reg vdd 0 bias
 xpcp ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=8u l=1u ng=4   $ pump input diode
 xreg vref rail vdd ibias_reg vdd 0 regulator
 

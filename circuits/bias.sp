@@ -1,11 +1,11 @@
-.subckt bias en ibias_cp ibias_reg vdd vss
+.subckt bias en vbg ibias_cp ibias_reg vdd vss
 
 * ENABLE
 xpinv enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          $ minimum inverter
 xninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * SUPPLY DIVIDER
-* tap = 0.3 VDD (3 of 10 equal units)
+* vbg = 0.3 VDD (3 of 10 equal units)
 xpdiv dtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1         $ 13 uA, drop under 1 mV
 xrd1 dtop d1 vss rppd w=1u l=34u b=0                         $ divider units, about 9 kohm
 xrd2 d1 d2 vss rppd w=1u l=34u b=0
@@ -13,8 +13,8 @@ xrd3 d2 d3 vss rppd w=1u l=34u b=0
 xrd4 d3 d4 vss rppd w=1u l=34u b=0
 xrd5 d4 d5 vss rppd w=1u l=34u b=0
 xrd6 d5 d6 vss rppd w=1u l=34u b=0
-xrd7 d6 tap vss rppd w=1u l=34u b=0
-xrd8 tap d8 vss rppd w=1u l=34u b=0
+xrd7 d6 vbg vss rppd w=1u l=34u b=0
+xrd8 vbg d8 vss rppd w=1u l=34u b=0
 xrd9 d8 d9 vss rppd w=1u l=34u b=0
 xrd10 d9 vss vss rppd w=1u l=34u b=0
 
@@ -24,10 +24,10 @@ xrtb ptb ntb vss rppd w=1u l=240u b=0                        $ about 62 kohm
 xnen ntb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1           $ cuts the OTA bias with en low
 
 * OTA
-* PMOS input because tap and the resistor top sit at 0.36 V.
+* PMOS input because vbg and the resistor top sit at 0.36 V.
 xptail ots ptb vdd vdd sg13_lv_pmos w=2u l=1u ng=1           $ copy of xptb
 xpa oa rtop ots vdd sg13_lv_pmos w=8u l=0.5u ng=2            $ weak inversion, gm/ID 19.5 at 0.45 uA/um, L 0.5 (tables/gmid.csv)
-xpb og tap ots vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xpb og vbg ots vdd sg13_lv_pmos w=8u l=0.5u ng=2
 xnla oa oa vss vss sg13_lv_nmos w=2u l=1u ng=1               $ mirror load
 xnlb og oa vss vss sg13_lv_nmos w=2u l=1u ng=1
 xccomp vss og vss vss sg13_lv_nmos w=10u l=10u ng=1          $ about 1.2 pF, dominant pole at og
@@ -62,7 +62,7 @@ cw_d3 d3 vss 2f            $ 10 um
 cw_d4 d4 vss 2f            $ 10 um
 cw_d5 d5 vss 2f            $ 10 um
 cw_d6 d6 vss 2f            $ 10 um
-cw_tap tap vss 4f          $ 20 um
+cw_vbg vbg vss 4f          $ 20 um
 cw_d8 d8 vss 2f            $ 10 um
 cw_d9 d9 vss 2f            $ 10 um
 cw_ptb ptb vss 4f          $ 20 um

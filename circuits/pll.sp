@@ -7,10 +7,10 @@ xrefbuf ref_in refclk vdd vss refbuf
 xpfd refclk fb up upb dn dnb vdd vss pfd
 
 * PUMP, FILTER AND PRESETS
-xbias en ibias_cp ibias_reg vdd vss bias
+xbias en vbg ibias_cp ibias_reg vdd vss bias
 xcpump up upb dn dnb vctrl ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibias_cp hold vdd vss cpump
 xlpf vctrl c1 vss lpf
-xpresets c1 psel0 psel1 pen vdd vss presets
+xpresets c1 vbg psel0 psel1 pen vdd vss presets
 
 * RAIL AND OSCILLATOR
 xregulator vctrl rail en ibias_reg vdd vss regulator
@@ -34,6 +34,7 @@ cw_dn dn vss 4f             $ 20 um
 cw_dnb dnb vss 4f           $ 20 um
 cw_vctrl vctrl vss 20f      $ 100 um across the filter to the regulator
 cw_c1 c1 vss 20f            $ 100 um to the preset switches
+cw_vbg vbg vss 20f          $ 100 um from bias to presets
 cw_ibias_cp ibias_cp vss 10f   $ 50 um
 cw_ibias_reg ibias_reg vss 10f $ 50 um
 cw_rail rail vss 20f        $ 100 um from pass device to ring

@@ -1,4 +1,4 @@
-.subckt presets c1 sel0 sel1 en vdd vss
+.subckt presets c1 vbg sel0 sel1 en vdd vss
 
 * DECODE
 * sel1 sel0 = 00, 01 and 10 pick 0.66, 0.70 and 0.74 VDD. 11 is taken as 10.
