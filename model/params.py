@@ -30,6 +30,7 @@ class Params:
     ring_current_a: list = None       # 8 bands over rail_v
     reg_zero_hz: float = None
     reg_q: float = None
+    reg_natural_hz: float = None      # second-order regulator, with reg_q
     preset_r_ohm: float = 300.0       # source resistance of the presets on c1
     div2_delay_s: float = None
     extra: dict = field(default_factory=dict)

@@ -1,0 +1,162 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from model.loop import (LoopError, LoopValues, bandwidth_and_peaking, closed_continuous, closed_loop,
+                        closed_sampled, loop_values, step_response)
+from model.params import Params
+
+
+def second_order(icp, kvco, n, r, c1):
+    """Natural frequency, damping, -3 dB bandwidth (Hz) and peaking (dB) of the
+    continuous type-II loop with a series R C1 filter."""
+    wn = math.sqrt(icp * kvco / (n * c1))
+    zeta = r / 2 * math.sqrt(icp * kvco * c1 / n)
+    a = 1 + 2 * zeta ** 2
+    w3 = wn * math.sqrt(a + math.sqrt(a * a + 1))
+    x = (math.sqrt(1 + 8 * zeta ** 2) - 1) / (4 * zeta ** 2)
+    peak = (1 + 4 * zeta ** 2 * x) / ((1 - x) ** 2 + 4 * zeta ** 2 * x)
+    return wn, zeta, w3 / (2 * math.pi), 10 * math.log10(peak)
+
+
+def slow_loop(**change):
+    # bandwidth about 1/2000 of the reference, C2 and the regulator out of the way
+    values = LoopValues(icp_a=1e-6, kvco_hz_per_v=1e8, divide_n=20, r_ohm=12.6e3,
+                        c1_f=5e-9, c2_f=5e-14)
+    return dataclasses.replace(values, **change)
+
+
+# KNOWN ANSWERS
+def test_continuous_matches_second_order_formula():
+    values = slow_loop()
+    _, zeta, bandwidth, peaking = second_order(values.icp_a, values.kvco_hz_per_v, values.divide_n,
+                                               values.r_ohm, values.c1_f)
+    assert 0.5 < zeta < 3
+    found = bandwidth_and_peaking(lambda f: closed_continuous(values, f), 1e9, bottom_hz=10)
+    assert found[0] == pytest.approx(bandwidth, rel=2e-3)
+    assert found[1] == pytest.approx(peaking, abs=0.01)
+
+
+def test_sampled_converges_to_continuous_at_low_bandwidth():
+    values = slow_loop()
+    _, _, bandwidth, peaking = second_order(values.icp_a, values.kvco_hz_per_v, values.divide_n,
+                                            values.r_ohm, values.c1_f)
+    assert bandwidth < 25e6 / 1000
+    found = bandwidth_and_peaking(lambda f: closed_sampled(values, f), 24.9e6, bottom_hz=10)
+    assert found[0] == pytest.approx(bandwidth, rel=5e-3)
+    assert found[1] == pytest.approx(peaking, abs=0.02)
+
+
+def test_factor_of_two_in_pump_current_is_seen():
+    values = slow_loop()
+    one = bandwidth_and_peaking(lambda f: closed_sampled(values, f), 24.9e6, bottom_hz=10)[0]
+    doubled = dataclasses.replace(values, icp_a=2 * values.icp_a)
+    two = bandwidth_and_peaking(lambda f: closed_sampled(doubled, f), 24.9e6, bottom_hz=10)[0]
+    _, _, expected, _ = second_order(2 * values.icp_a, values.kvco_hz_per_v, values.divide_n,
+                                     values.r_ohm, values.c1_f)
+    assert two == pytest.approx(expected, rel=5e-3)
+    assert two / one > 1.3
+
+
+def test_sampling_adds_peaking_at_high_bandwidth():
+    # at a tenth of the reference the sampled loop peaks more than its average
+    values = LoopValues(icp_a=100e-6, kvco_hz_per_v=2.5e9, divide_n=20, r_ohm=4.5e3,
+                        c1_f=180e-12, c2_f=5.8e-12)
+    sampled = bandwidth_and_peaking(lambda f: closed_sampled(values, f), 24.9e6)
+    averaged = bandwidth_and_peaking(lambda f: closed_continuous(values, f), 1e9)
+    assert sampled[1] > averaged[1] + 0.3
+
+
+def test_regulator_pole_raises_peaking():
+    params = Params.typical()
+    fast = closed_loop(params, 20, 5, 76)
+    params.reg_bandwidth_hz = 10e6
+    slow = closed_loop(params, 20, 5, 76)
+    assert slow.peaking_db > fast.peaking_db + 0.1
+
+
+def test_gain_is_the_local_slope_over_n():
+    params = Params.typical()
+    rail = params.lock_rail(5, 1e9)
+    values = loop_values(params, 20, 5, 76)
+    step = 1e-4
+    slope = (params.ring_frequency(5, rail + step) - params.ring_frequency(5, rail - step)) / (2 * step)
+    assert values.kvco_hz_per_v == pytest.approx(slope, rel=0.02)
+    assert params.ring_frequency(5, rail) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_mismatch_takes_the_longer_pulse_side():
+    params = Params.typical()
+    params.icp_up_a = [1.1 * value for value in params.icp_up_a]
+    values = loop_values(params, 20, 5, 76)
+    assert values.icp_a == params.icp_dn_a[76]
+    assert values.static_error_s < 0
+
+
+# STEP RESPONSE
+def test_step_starts_at_minus_step_and_settles():
+    params = Params.typical()
+    errors = step_response(params, 20, 5, 76, None, 1e-9, 400)
+    assert errors[0] == pytest.approx(-1e-9)
+    assert abs(errors[-1]) < 1e-12
+    assert min(errors) >= -1e-9 - 1e-15
+
+
+def test_step_agrees_with_time_domain_loop():
+    from model.sampled import Controls, SampledLoop
+    params = Params.typical()
+    loop = SampledLoop(params)
+    controls = Controls(band=5, divide_p=10, preset=1, reference_offset_ns=10.0)
+    for _ in range(40):
+        loop.cycle(controls)
+    controls.preset_en = False
+    controls.hold = False
+    controls.icode = 76
+    for _ in range(600):
+        cycle = loop.cycle(controls)
+    rail = cycle.rail_v
+
+    def error(cycle, offset):
+        edges = cycle.feedback_edges_ns
+        assert len(edges) == 1
+        return edges[0] - offset
+
+    settled = error(cycle, 10.0)
+    controls.reference_offset_ns = 10.5
+    measured = []
+    for _ in range(60):
+        cycle = loop.cycle(controls)
+        measured.append((error(cycle, 10.5) - settled) * 1e-9)
+    predicted = step_response(params, 20, 5, 76, rail, 0.5e-9, 60)
+    difference = max(abs(m - p) for m, p in zip(measured, predicted))
+    assert measured[0] == pytest.approx(-0.5e-9, abs=5e-12)
+    assert difference < 0.02 * 0.5e-9
+
+
+# FAILURES
+def test_band_that_cannot_reach_fails():
+    with pytest.raises(LoopError):
+        closed_loop(Params.typical(), 20, 0, 76)
+
+
+def test_zero_pump_current_fails():
+    with pytest.raises(LoopError):
+        closed_loop(Params.typical(), 20, 5, 0)
+
+
+def test_unstable_loop_fails():
+    values = slow_loop(icp_a=1.0, c2_f=1e-15)
+    with pytest.raises(LoopError):
+        bandwidth_and_peaking(lambda f: closed_sampled(values, f), 24.9e6)
+    params = Params.typical()
+    params.icp_up_a = [value * 400 for value in params.icp_up_a]
+    params.icp_dn_a = list(params.icp_up_a)
+    with pytest.raises(LoopError):
+        closed_loop(params, 20, 5, 100)
+
+
+def test_response_that_never_falls_fails():
+    with pytest.raises(LoopError):
+        bandwidth_and_peaking(lambda f: np.ones(np.size(f)), 1e6)
