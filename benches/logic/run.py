@@ -1,0 +1,111 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+from xml.etree import ElementTree
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "logic"
+SOURCES = [ROOT / "rtl" / name for name in
+           ("registers.sv", "count_window.sv", "ref_monitor.sv", "gain_calc.sv", "sequencer.sv")]
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def reset_test(out):
+    """Unknown output bits after reset, from the Icarus reset test."""
+    image = out / "reset_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES),
+                    str(BENCH / "reset_test.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    (out / "reset_test.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"^reset_unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
+    if not found:
+        raise RuntimeError("the reset test printed no count")
+    return int(found.group(1))
+
+
+def build(out, gain_k=None):
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    parameters = {"GAIN_K": gain_k} if gain_k is not None else {}
+    runner.build(sources=SOURCES, hdl_toplevel="sequencer", build_dir=out / "sim_build",
+                 timescale=("1ns", "1ps"), parameters=parameters, always=True,
+                 log_file=out / "build.log")
+    return runner
+
+
+def run_cases(runner, out, test_module, extra_env=None, testcase=None):
+    """Run a cocotb module; returns (name, passed) for each case in the results file."""
+    results = out / f"{test_module}.xml"
+    if results.exists():
+        results.unlink()
+    # the runner passes its own sys.path on as the simulator's PYTHONPATH
+    for folder in (str(BENCH), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    env = {
+        "PYTHONDONTWRITEBYTECODE": "1",
+        "COCOTB_RANDOM_SEED": "1",
+        **(extra_env or {}),
+    }
+    runner.test(test_module=test_module, hdl_toplevel="sequencer", build_dir=out / "sim_build",
+                test_dir=out, results_xml=str(results), extra_env=env, testcase=testcase,
+                log_file=out / f"{test_module}.log")
+    if not results.is_file():
+        raise RuntimeError(f"no results file from {test_module}")
+    cases = []
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        if case.find("skipped") is not None:
+            continue
+        failed = case.find("failure") is not None or case.find("error") is not None
+        cases.append((case.get("name"), not failed))
+    return cases
+
+
+def main():
+    parser = argparse.ArgumentParser(description="cocotb cases and reset test of the sequencer")
+    parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR or build/logic)")
+    parser.add_argument("--case", help="run one case only")
+    args = parser.parse_args()
+    out = args.out or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    out = out.resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    unknown = reset_test(out)
+    runner = build(out)
+    record = out / "cases.jsonl"
+    if record.exists():
+        record.unlink()
+    cases = run_cases(runner, out, "test_sequencer", {"LOGIC_RECORD": str(record)}, args.case)
+    if not cases:
+        raise RuntimeError("no cocotb case ran")
+
+    for name, passed in cases:
+        print(f"case {name}: {'pass' if passed else 'FAIL'}")
+    failed = [name for name, passed in cases if not passed]
+    if failed:
+        print("failing cases: " + ", ".join(failed))
+    print(f"cases_run = {len(cases)}")
+    print(f"failures = {len(failed)}")
+    print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_time_s = {cpu_seconds():.1f}")
+    print(f"wall_time_s = {time.time() - started:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, subprocess.CalledProcessError, OSError) as error:
+        print(f"logic bench did not run: {error}", file=sys.stderr)
+        sys.exit(1)
