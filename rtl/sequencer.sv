@@ -160,13 +160,14 @@ module sequencer #(
     assign lor_flag = lor_toggle_sync[1] != lor_ack;
 
     // LOCK DETECTOR INPUT
-    logic [1:0] wide_sync;
+    // lockdet moves wide on the falling edge of the reference, so one flop takes it cleanly
+    logic wide_sample;
 
     always_ff @(posedge clk or negedge rst_ref_n) begin
         if (!rst_ref_n)
-            wide_sync <= 2'b00;
+            wide_sample <= 1'b0;
         else
-            wide_sync <= {wide_sync[0], wide};
+            wide_sample <= wide;
     end
 
     // COUNT WINDOWS
@@ -359,7 +360,7 @@ module sequencer #(
             lol_set <= 1'b0;
             lor_set <= 1'b0;
 
-            if (window_open && wide_sync[1])
+            if (window_open && wide_sample)
                 wide_seen <= 1'b1;
 
             // interruptions first, then the step in hand
@@ -536,7 +537,7 @@ module sequencer #(
 
                     // a wide pulse ends lock at once; the window in hand then cannot declare it again
                     LOCKED:
-                        if (wide_sync[1]) begin
+                        if (wide_sample) begin
                             locked_reg <= 1'b0;
                             lol_set <= 1'b1;
                             wide_seen <= 1'b1;

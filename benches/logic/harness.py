@@ -190,10 +190,11 @@ class Harness:
             events.append((PERIOD_PS // 4, "rst_n", 1))
             self.release_next = False
             self.release_cycle = self.cycle + 1
+        # lockdet moves wide on the falling edge of the reference and holds it while the reference is missing
         if self.reference:
+            wide = int(abs(cycle.pfd_pulse_ns) > self.params.lockdet_s * 1e9)
             events.append((PERIOD_PS // 2, "clk", 0))
-        wide = int(abs(cycle.pfd_pulse_ns) > self.params.lockdet_s * 1e9)
-        events.append((PERIOD_PS - 1000, "wide", wide))
+            events.append((PERIOD_PS // 2, "wide", wide))
         self._output_clock(cycle, out)
         if self.on_cycle is not None:
             self.on_cycle(self, cycle)
