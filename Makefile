@@ -34,3 +34,7 @@ noise: $(VENV)/installed
 plots: $(VENV)/installed
 	signoff sim $(CONFIG) ring --corner tt --at vdd=1.2
 	$(PYTHON) benches/ring_plot.py
+
+.PHONY: logic
+logic: $(VENV)/installed
+	$(PYTHON) benches/logic/run.py --out build/logic

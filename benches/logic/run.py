@@ -33,6 +33,36 @@ def reset_test(out):
     return int(found.group(1))
 
 
+def lint_warnings(out):
+    """Warnings of Verilator's lint with every warning on."""
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "sequencer",
+                          *map(str, SOURCES)], capture_output=True, text=True)
+    (out / "lint.log").write_text(run.stdout + run.stderr)
+    warnings = len(re.findall(r"^%Warning", run.stderr, re.MULTILINE))
+    if re.search(r"^%Error(?!: Exiting due to \d+ warning)", run.stderr, re.MULTILINE):
+        raise RuntimeError("Verilator's lint stopped on an error, see lint.log")
+    if run.returncode and not warnings:
+        raise RuntimeError("Verilator's lint failed without a warning, see lint.log")
+    return warnings
+
+
+def latches(out):
+    """Latches left after a generic Yosys synthesis."""
+    report = out / "latches.txt"
+    if report.exists():
+        report.unlink()
+    cells = " ".join(f"t:{cell}" for cell in ("$_DLATCH_*", "$_DLATCHSR_*", "$_SR_*", "$dlatch",
+                                                "$adlatch", "$dlatchsr", "$sr"))
+    script = (f"read_slang {' '.join(map(str, SOURCES))} --top sequencer; synth -top sequencer; "
+              f"tee -o {report} select -count {cells}")
+    run = subprocess.run(["yosys", "-q", "-p", script], cwd=out, capture_output=True, text=True)
+    (out / "yosys.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"^(\d+) objects\.$", report.read_text() if report.exists() else "", re.MULTILINE)
+    if run.returncode or not found:
+        raise RuntimeError("Yosys did not synthesise the sequencer, see yosys.log")
+    return int(found.group(1))
+
+
 def build(out, gain_k=None):
     from cocotb_tools.runner import get_runner
 
@@ -82,6 +112,8 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
+    warnings = lint_warnings(out)
+    latch_count = latches(out)
     unknown = reset_test(out)
     runner = build(out)
     record = out / "cases.jsonl"
@@ -99,6 +131,8 @@ def main():
     print(f"cases_run = {len(cases)}")
     print(f"failures = {len(failed)}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"lint_warnings = {warnings}")
+    print(f"latches = {latch_count}")
     print(f"cpu_time_s = {cpu_seconds():.1f}")
     print(f"wall_time_s = {time.time() - started:.1f}")
 
