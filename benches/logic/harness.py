@@ -93,6 +93,7 @@ class Harness:
         self.last_gate = 0
         self.last_bypass = 0
         self.last_locked = 0
+        self.last_setting = None
         self.last_edge_ns = None
         self.clock_edges = 0
         self.worst_period_error = 0.0
@@ -252,6 +253,10 @@ class Harness:
         gate, bypass, locked = out["gate"], out["bypass"], out["locked"]
         if bypass != self.last_bypass and (gate or self.last_gate):
             self.fail("bypass switched while the output gate was open")
+        pll_shown = (gate and not bypass) or (self.last_gate and not self.last_bypass)
+        if (out["band"], out["p"]) != self.last_setting and pll_shown:
+            self.fail("band or P changed while the PLL clock could reach clk_out")
+        self.last_setting = (out["band"], out["p"])
         if gate and not bypass and not (locked or self.last_locked):
             self.fail("output gate open while not locked")
 
