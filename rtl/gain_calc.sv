@@ -16,11 +16,12 @@ module gain_calc #(
     typedef enum logic [2:0] {
         IDLE     = 3'd0,
         PRODUCTS = 3'd1,
-        RADICAND = 3'd2,
-        ROOT     = 3'd3,
-        LOAD     = 3'd4,
-        DIVIDE   = 3'd5,
-        FINISH   = 3'd6
+        MULTIPLY = 3'd2,
+        RADICAND = 3'd3,
+        ROOT     = 3'd4,
+        LOAD     = 3'd5,
+        DIVIDE   = 3'd6,
+        FINISH   = 3'd7
     } step_t;
 
     localparam logic [21:0] GAIN = 22'(GAIN_K);
@@ -33,6 +34,12 @@ module gain_calc #(
     logic signed [27:0] span_square;
     logic signed [27:0] bend_offset;
     logic signed [31:0] excess;
+    logic [13:0]        multiplier;
+    logic [27:0]        multiplicand;
+    logic [27:0]        product;
+    logic [27:0]        sum;
+    logic               negative;
+    logic               second;
     logic [35:0]        radicand;
     logic [19:0]        remainder;
     logic [17:0]        root;
@@ -46,6 +53,11 @@ module gain_calc #(
     assign excess = 32'(span_square) + (32'(bend_offset) <<< 3);
     assign shifted = {remainder[19:0], radicand[35:34]};
     assign trial = {2'd0, root, 2'b01};
+    assign sum = product + (multiplier[0] ? multiplicand : 28'd0);
+
+    function automatic logic [13:0] magnitude(input logic signed [13:0] value);
+        return value < 0 ? 14'(-value) : 14'(value);
+    endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -56,6 +68,11 @@ module gain_calc #(
             offset <= 14'sd0;
             span_square <= 28'sd0;
             bend_offset <= 28'sd0;
+            multiplier <= 14'd0;
+            multiplicand <= 28'd0;
+            product <= 28'd0;
+            negative <= 1'b0;
+            second <= 1'b0;
             radicand <= 36'd0;
             remainder <= 20'd0;
             root <= 18'd0;
@@ -75,10 +92,35 @@ module gain_calc #(
                         step <= PRODUCTS;
                     end
 
+                // both products on one shift-and-add multiplier, span squared first
                 PRODUCTS: begin
-                    span_square <= 28'(span) * 28'(span);
-                    bend_offset <= 28'(bend) * 28'(offset);
-                    step <= RADICAND;
+                    multiplier <= magnitude(span);
+                    multiplicand <= {14'd0, magnitude(span)};
+                    product <= 28'd0;
+                    negative <= 1'b0;
+                    second <= 1'b0;
+                    iteration <= 5'd13;
+                    step <= MULTIPLY;
+                end
+
+                MULTIPLY: begin
+                    product <= sum;
+                    multiplier <= multiplier >> 1;
+                    multiplicand <= multiplicand << 1;
+                    if (iteration != 5'd0) begin
+                        iteration <= iteration - 5'd1;
+                    end else if (!second) begin
+                        span_square <= $signed(sum);
+                        multiplier <= magnitude(bend);
+                        multiplicand <= {14'd0, magnitude(offset)};
+                        product <= 28'd0;
+                        negative <= bend[13] ^ offset[13];
+                        second <= 1'b1;
+                        iteration <= 5'd13;
+                    end else begin
+                        bend_offset <= negative ? -$signed(sum) : $signed(sum);
+                        step <= RADICAND;
+                    end
                 end
 
                 // no real crossing: fall back to the chord slope

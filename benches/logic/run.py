@@ -63,18 +63,18 @@ def latches(out):
     return int(found.group(1))
 
 
-def build(out, gain_k=None):
+def build(out, gain_k=None, toplevel="sequencer"):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     parameters = {"GAIN_K": gain_k} if gain_k is not None else {}
-    runner.build(sources=SOURCES, hdl_toplevel="sequencer", build_dir=out / "sim_build",
+    runner.build(sources=SOURCES, hdl_toplevel=toplevel, build_dir=out / f"sim_{toplevel}",
                  timescale=("1ns", "1ps"), parameters=parameters, always=True,
-                 log_file=out / "build.log")
+                 log_file=out / f"build_{toplevel}.log")
     return runner
 
 
-def run_cases(runner, out, test_module, extra_env=None, testcase=None):
+def run_cases(runner, out, test_module, extra_env=None, testcase=None, toplevel="sequencer"):
     """Run a cocotb module; returns (name, passed) for each case in the results file."""
     results = out / f"{test_module}.xml"
     if results.exists():
@@ -88,7 +88,7 @@ def run_cases(runner, out, test_module, extra_env=None, testcase=None):
         "COCOTB_RANDOM_SEED": "1",
         **(extra_env or {}),
     }
-    runner.test(test_module=test_module, hdl_toplevel="sequencer", build_dir=out / "sim_build",
+    runner.test(test_module=test_module, hdl_toplevel=toplevel, build_dir=out / f"sim_{toplevel}",
                 test_dir=out, results_xml=str(results), extra_env=env, testcase=testcase,
                 log_file=out / f"{test_module}.log")
     if not results.is_file():
@@ -120,6 +120,9 @@ def main():
     if record.exists():
         record.unlink()
     cases = run_cases(runner, out, "test_sequencer", {"LOGIC_RECORD": str(record)}, args.case)
+    if args.case is None:
+        arithmetic = build(out, toplevel="gain_calc")
+        cases += run_cases(arithmetic, out, "test_gain_calc", toplevel="gain_calc")
     if not cases:
         raise RuntimeError("no cocotb case ran")
 
