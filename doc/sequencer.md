@@ -53,10 +53,10 @@ A run at N = 20 around the model's typical set went through these steps as follo
 | start | 0 | 1.0 µs |
 | band search | 1.0 µs | 2.7 µs |
 | gain | 3.7 µs | 5.3 µs |
-| code calculation | 9.1 µs | 0.9 µs |
-| release | 10.0 µs | 0.4 µs |
-| lock test | 10.4 µs | 2.8 µs (two windows) |
-| locked | 13.26 µs | |
+| code calculation | 9.1 µs | 1.5 µs |
+| release | 10.6 µs | 0.4 µs |
+| lock test | 11.0 µs | 2.8 µs (two windows) |
+| locked | 13.82 µs | |
 
 ## Pump code
 
@@ -67,7 +67,7 @@ The code is icode = round(K·N/s), where s is the slope at the target count 32·
 - r = floor(sqrt(16·x)), which is 8·s to within one count
 - icode = floor((8·K·N + floor(r/2)) / r), limited to 1 to 127, and 127 when r = 0
 
-The square root and the division are sequential, one bit a cycle, and take 46 cycles with the products. benches/logic/reference.py holds the same arithmetic in Python (gain_code), with tests in tests/test_logic_reference.py.
+The two products share one shift-and-add multiplier, and the square root and the division are sequential too, one bit a cycle. The whole calculation takes at most 73 cycles. benches/logic/reference.py holds the same arithmetic in Python (gain_code), with tests in tests/test_logic_reference.py.
 
 ## Ends of the search
 
@@ -105,7 +105,7 @@ The logic bench (benches/logic/run.py, bench logic of signoff/coreclock.toml, `m
 
 | case | what it shows | result |
 |---|---|---|
-| startup_n12, startup_n16, startup_n20 | lock from reset release, band and code, lock held for 200 cycles | pass, lock at 13.36, 13.36, 13.26 µs |
+| startup_n12, startup_n16, startup_n20 | lock from reset release, band and code, lock held for 200 cycles | pass, lock at 13.91, 15.34, 13.81 µs |
 | equal_count_slopes | a ring linear at 2.5 GHz/V in every band gives codes 46 and 76 at N = 12 and 20, in the ratio 12:20 | pass |
 | cal_fail_slow_ring | ring at 0.5 of typical, N = 20: band 7 too slow at the high preset | pass |
 | cal_fail_fast_ring | ring at 2.5 times typical, N = 12: band 0 too fast at the low preset | pass |
@@ -118,11 +118,12 @@ The logic bench (benches/logic/run.py, bench logic of signoff/coreclock.toml, `m
 | restart | rerun from the band search and relock | pass |
 | loss_of_lock_phase_step | a 3 ns reference step while locked sets lol, then relock | pass |
 | bypass_pd_lock, six orders | lock, bypass and power-down in every order, then both cleared | pass |
+| gain_arithmetic | gain_calc alone against gain_code on 410 count tables, including flat, reversed and full-scale ones | pass |
 
-One run of the whole bench took 62 s of CPU time, with 0 lint warnings, 0 latches and 0 unknown output bits after reset (`make logic`, model, typical set).
+One run of the whole bench took 53 s of CPU time, with 0 lint warnings, 0 latches and 0 unknown output bits after reset (`make logic`, model, typical set).
 
 In reference_loss_between_windows (N = 16), lor was set 49 cycles after the last reference edge. Until then the PFD holds dn on, so vctrl fell 103 mV and the output slowed by up to 76% before the gate closed. This is a slow clock, never a fast one, and the band search after the return starts again from the presets.
 
-The logic fault (tests/faults/logic_farther_band.patch) makes the search keep the band farther from the target. With it applied, 8 of the 20 cases fail on the band check.
+The logic fault (tests/faults/logic_farther_band.patch) makes the search keep the band farther from the target. With it applied, 8 of the 21 cases fail on the band check.
 
 benches/logic/startup.py runs the same start-up for the model and loop benches on a parameter file and prints lock_time_us, band, icode, cal_fail, locked and lock_rail_v. Its --phase-ns delays div2 into the prescaler, which moves the count windows against the ring, and --run-params swaps the parameters when the pump is released (calibration at one supply and lock at the other).
