@@ -10,6 +10,7 @@ from coreclock.waves import crossings, read_table  # noqa: E402
 RATIOS = (6, 7, 8, 9, 10)
 REQUIRED_MHZ = (500, 700)
 SKIPPED_EDGES = 2
+CYCLES = 75  # input cycles a rate runs in benches/divchain.sp, after a 0.2 ns start
 CHECKED_PERIODS = 4
 
 
@@ -26,6 +27,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     files = sorted(folder.glob("divchain_*e6.txt"), key=lambda p: float(p.stem.split("_")[1]))
     rates = {round(float(path.stem.split("_")[1]) / 1e6): path for path in files}
+    stops = {rate: CYCLES / float(path.stem.split("_")[1]) + 0.2e-9 for rate, path in rates.items()}
     missing = [rate for rate in REQUIRED_MHZ if rate not in rates]
     if missing:
         print(f"error: no waveform for {missing} MHz in {folder}", file=sys.stderr)
@@ -33,7 +35,7 @@ def main():
 
     passing = {}
     for rate, path in sorted(rates.items()):
-        waves = read_table(path, min_rows=100)
+        waves = read_table(path, min_rows=100, stop=stops[rate])
         level = 0.5 * float(np.median(waves["v(vdd)"]))
         inputs = crossings(waves["time"], waves["v(in6)"], level)
         if len(inputs) < 10:

@@ -9,6 +9,7 @@ from coreclock.waves import crossings, read_table  # noqa: E402
 
 FULL = 0.9      # a pulse must reach this share of the supply
 NARROW = 0.8    # and stay above half supply for this share of its source's high time
+STOP = 85e-9    # tran stop in benches/outbuf.sp
 
 
 def pulses(time, voltage, supply):
@@ -44,7 +45,7 @@ def edge_times(time, voltage, supply, rising):
 
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "outbuf.txt"
-    waves = read_table(path, min_rows=1000)
+    waves = read_table(path, min_rows=1000, stop=STOP)
     time, out = waves["time"], waves["v(out)"]
     supply = float(np.median(waves["v(vdd)"]))
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from coreclock.waves import crossings, read_table  # noqa: E402
 
 SETTLE = 5e-9  # after en falls, before the held count is first sampled
+STOP = 562e-9  # tran stop in benches/prescaler.sp
 
 
 def bits_over(waves, start, stop, supply):
@@ -27,7 +28,7 @@ def bits_over(waves, start, stop, supply):
 
 def main():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "prescaler.txt"
-    waves = read_table(path, min_rows=1000)
+    waves = read_table(path, min_rows=1000, stop=STOP)
     time = waves["time"]
     supply = float(np.median(waves["v(vdd)"]))
     half = 0.5 * supply

@@ -13,11 +13,10 @@ VDD = 1.2
 def pulses_at(time, starts, high, rise, fall, peak=VDD):
     """Trapezoid pulses that start rising at each start and start falling high later."""
     starts = np.asarray(starts, dtype=float)
-    high = np.broadcast_to(high, starts.shape)
-    peak = np.broadcast_to(peak, starts.shape)
+    high, rise, fall, peak = (np.broadcast_to(value, starts.shape) for value in (high, rise, fall, peak))
     corners, levels = [], []
-    for start, width, top in zip(starts, high, peak):
-        corners += [start, start + rise, start + width, start + width + fall]
+    for start, width, up, down, top in zip(starts, high, rise, fall, peak):
+        corners += [start, start + up, start + width, start + width + down]
         levels += [0.0, top, top, 0.0]
     return np.interp(time, corners, levels, left=0.0, right=0.0)
 
@@ -40,6 +39,21 @@ def truncate(path):
     path.write_text(text[:cut])
 
 
+def stop_early(path):
+    """Whole rows, ending a tenth of the run before its stop time."""
+    lines = path.read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:len(lines) * 9 // 10]))
+
+
+def cut_last_row(path):
+    """Every field of the last row present, the last one cut to a shorter number."""
+    text = path.read_text().rstrip("\n")
+    last = text.split()[-1]
+    path.write_text(text[:len(text) - len(last)] + last[:4])
+
+
+DAMAGES = (garble, truncate, stop_early, cut_last_row)
+
 
 
 # DIVCHAIN
@@ -48,7 +62,8 @@ def divchain_columns(rate, actual=None):
     """The divchain bench's columns at one input rate, each chain dividing by its ratio unless overridden."""
     actual = actual or {}
     period = 1 / rate
-    time = np.arange(0, 75 * period + 0.2e-9, 20e-12)
+    stop = 75 * period + 0.2e-9
+    time = np.linspace(0, stop, int(round(stop / 20e-12)) + 1)
     columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
     columns["v(in6)"] = pulses_at(time, 0.2e-9 + period * np.arange(80), period / 2, 60e-12, 60e-12)
     for ratio in (6, 7, 8, 9, 10):
@@ -94,15 +109,11 @@ def test_divchain_missing_or_garbled_input_fails(tmp_path):
     result, figures = run_post("divchain", tmp_path)
     assert result.returncode != 0 and not figures
 
-    write_divchain(tmp_path, rates=(700,))
-    garble(tmp_path / "divchain_700e6.txt")
-    result, figures = run_post("divchain", tmp_path)
-    assert result.returncode != 0 and not figures
-
-    write_divchain(tmp_path, rates=(700,))
-    truncate(tmp_path / "divchain_700e6.txt")
-    result, figures = run_post("divchain", tmp_path)
-    assert result.returncode != 0 and not figures
+    for damage in DAMAGES:
+        write_divchain(tmp_path, rates=(700,))
+        damage(tmp_path / "divchain_700e6.txt")
+        result, figures = run_post("divchain", tmp_path)
+        assert result.returncode != 0 and not figures, damage.__name__
 
 
 # PRESCALER
@@ -110,15 +121,19 @@ def test_divchain_missing_or_garbled_input_fails(tmp_path):
 PERIOD = 1 / 700e6
 
 
-def prescaler_columns(flip_bit=None, drop_tick=None):
-    """The prescaler bench's stimulus, with a counter that counts what the windows let through."""
+def prescaler_columns(flip_bit=None, drop_tick=None, first=13, top=None, tick_shift=0.0):
+    """The prescaler bench's stimulus, with a counter that counts what the windows let through.
+
+    first is the number of input edges in the first window, top a count at which the counter
+    sticks instead of wrapping, and tick_shift moves the tenth tick edge, in input periods.
+    """
     clear1 = 2e-9
     on1 = 0.2e-9 + 10.75 * PERIOD
-    off1 = on1 + 13 * PERIOD
+    off1 = on1 + first * PERIOD
     clear2 = off1 + 405e-9
     on2 = clear2 + 8.75 * PERIOD
     off2 = on2 + 6 * PERIOD
-    time = np.arange(0, 562e-9, 20e-12)
+    time = np.linspace(0, 562e-9, 28101)
 
     inputs = 0.2e-9 + PERIOD * np.arange(int(562e-9 / PERIOD))
     columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
@@ -133,6 +148,8 @@ def prescaler_columns(flip_bit=None, drop_tick=None):
             count += (time > edge + 150e-12) & (time < clear2)
         elif on2 < edge < off2:
             count += time > edge + 150e-12
+    if top is not None:
+        count = np.minimum(count, top)
     for bit in range(4):
         columns[f"v(q{bit})"] = VDD * ((count >> bit) & 1)
     if flip_bit is not None:
@@ -142,6 +159,7 @@ def prescaler_columns(flip_bit=None, drop_tick=None):
 
     # tick
     ticks = 0.3e-9 + 16 * PERIOD * np.arange(int(562e-9 / (16 * PERIOD)) + 1)
+    ticks[10] += tick_shift * PERIOD
     if drop_tick is not None:
         ticks = np.delete(ticks, drop_tick)
     columns["v(tick)"] = pulses_at(time, ticks, 8 * PERIOD, 60e-12, 60e-12)
@@ -174,12 +192,38 @@ def test_prescaler_missing_tick_fails(tmp_path):
     assert "periods from 16.000 to 32.000 input cycles" in result.stdout
 
 
+def test_prescaler_count_wraps_past_fifteen(tmp_path):
+    write_table(tmp_path / "prescaler.txt", prescaler_columns(first=19))
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"prescaler_ok": 1}
+    assert "# window 1: expected 3, held 3" in result.stdout
+
+
+def test_prescaler_count_that_sticks_at_fifteen_fails(tmp_path):
+    write_table(tmp_path / "prescaler.txt", prescaler_columns(first=19, top=15))
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"prescaler_ok": 0}
+    assert "# window 1: expected 3, held 15" in result.stdout
+
+
+@pytest.mark.parametrize("shift, good", [(0.2, 1), (-0.2, 1), (0.3, 0), (-0.3, 0)])
+def test_prescaler_tick_tolerance_is_a_quarter_cycle(tmp_path, shift, good):
+    write_table(tmp_path / "prescaler.txt", prescaler_columns(tick_shift=shift))
+    result, figures = run_post("prescaler", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"prescaler_ok": good}
+    low, high = sorted((16 - abs(shift), 16 + abs(shift)))
+    assert f"periods from {low:.3f} to {high:.3f} input cycles" in result.stdout
+
+
 def refuses_missing_or_damaged_table(folder, name, columns):
-    """The post script must fail with no figure on a missing, garbled or cut-off table."""
+    """The post script must fail with no figure on a missing, garbled, short or cut-off table."""
     path = folder / f"{name}.txt"
     result, figures = run_post(name, folder)
     assert result.returncode != 0 and not figures
-    for damage in (garble, truncate):
+    for damage in DAMAGES:
         write_table(path, columns())
         damage(path)
         result, figures = run_post(name, folder)
@@ -198,9 +242,9 @@ RISE = 60e-12  # 0 to 100 %, so 36 ps from 20 to 80 %
 FALL = 30e-12  # 18 ps from 80 to 20 %
 
 
-def outbuf_columns(runt=None):
+def outbuf_columns(runt=None, slow=None):
     """The outbuf bench's stimulus, with an output that passes whole clock pulses while gated."""
-    time = np.arange(0, 85e-9, 5e-12)
+    time = np.linspace(0, 85e-9, 17001)
     clock = 0.2e-9 + 1e-9 * np.arange(85)
     references = 0.5e-9 + 20e-9 * np.arange(5)
     columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
@@ -231,9 +275,13 @@ def outbuf_columns(runt=None):
     if runt is not None:
         index = int(np.argmin(np.abs(np.array(starts) - 18.3e-9)))
         highs[index], peaks[index] = runt
+    rises, falls = np.full(len(starts), RISE), np.full(len(starts), FALL)
+    if slow is not None:
+        index = int(np.argmin(np.abs(np.array(starts) - slow[0])))
+        rises[index], falls[index] = slow[1:]
     order = np.argsort(starts)
     columns["v(out)"] = pulses_at(time, np.array(starts)[order], np.array(highs)[order],
-                                  RISE, FALL, np.array(peaks)[order])
+                                  rises[order], falls[order], np.array(peaks)[order])
     return columns
 
 
@@ -258,5 +306,94 @@ def test_outbuf_runt_is_counted(tmp_path, runt):
     assert "# full pulses: 14 from in, 2 from ref" in result.stdout
 
 
+@pytest.mark.parametrize("start", [7.3e-9, 9.3e-9], ids=["first", "last"])
+def test_outbuf_slowest_rise_is_reported(tmp_path, start):
+    # 150 ps from 0 to 100 %, so 90 ps from 20 to 80 %, on the first or the last edge judged
+    write_table(tmp_path / "outbuf.txt", outbuf_columns(slow=(start, 150e-12, FALL)))
+    result, figures = run_post("outbuf", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["outbuf_rise_ps"] == pytest.approx(90.0, abs=1.0)
+    assert figures["outbuf_fall_ps"] == pytest.approx(18.0, abs=1.0)
+
+
+@pytest.mark.parametrize("start", [6.3e-9, 8.3e-9], ids=["first", "last"])
+def test_outbuf_slowest_fall_is_reported(tmp_path, start):
+    write_table(tmp_path / "outbuf.txt", outbuf_columns(slow=(start, RISE, 150e-12)))
+    result, figures = run_post("outbuf", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["outbuf_rise_ps"] == pytest.approx(36.0, abs=1.0)
+    assert figures["outbuf_fall_ps"] == pytest.approx(90.0, abs=1.0)
+
+
 def test_outbuf_missing_or_garbled_input_fails(tmp_path):
     refuses_missing_or_damaged_table(tmp_path, "outbuf", outbuf_columns)
+
+
+# LOCKDET
+
+LOCKDET_STOP = 2e-9 + 41 * 20e-9
+LOCKDET_COPIES = {"up": "late", "dn": "early"}
+
+
+def lockdet_columns(thresholds, moved=None, out_of_order=None):
+    """Reference, widening pump pulses and a wide that flags each pulse wider than its copy's
+    threshold from the falling reference edge after it until the next falling edge.
+
+    Pulse k is 0.45 ns + k * 50 ps wide. moved puts one change of a wide onto a rising reference
+    edge, and out_of_order clears the flag of one wide pulse.
+    """
+    time = np.linspace(0, LOCKDET_STOP, int(round(LOCKDET_STOP / 20e-12)) + 1)
+    references = 2e-9 + 20e-9 * np.arange(42)
+    columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
+    for signal, copy in LOCKDET_COPIES.items():
+        widths = 0.45e-9 + 50e-12 * np.arange(41)
+        flags = widths > thresholds[signal]
+        if out_of_order is not None:
+            flags[out_of_order] = False
+        columns[f"v(ref_{copy})"] = pulses_at(time, references, 10e-9, 100e-12, 100e-12)
+        starts = references[:41] + 0.2e-9 - (widths if signal == "dn" else 0)
+        pulse = pulses_at(time, starts, widths, 60e-12, 60e-12)
+        reset = pulses_at(time, starts + widths - 0.25e-9, 0.19e-9, 60e-12, 60e-12)
+        columns[f"v(up_{copy})"] = pulse if signal == "up" else reset
+        columns[f"v(dn_{copy})"] = pulse if signal == "dn" else reset
+        rises = references[:41][flags] + 10.3e-9
+        if moved is not None and signal == "up":
+            rises = np.where(np.isclose(rises, references[moved] + 10.3e-9), references[moved + 1], rises)
+        columns[f"v(wide_{copy})"] = pulses_at(time, rises, 19.9e-9, 50e-12, 50e-12) if rises.size else 0 * time
+    return columns
+
+
+@pytest.mark.parametrize("up, dn", [(1.02e-9, 0.82e-9), (0.82e-9, 1.02e-9)])
+def test_lockdet_threshold_between_the_last_passed_and_first_flagged(tmp_path, up, dn):
+    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": up, "dn": dn}))
+    result, figures = run_post("lockdet", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["threshold_up_ns"] == pytest.approx(up * 1e9 + 0.005, abs=0.002)
+    assert figures["threshold_dn_ns"] == pytest.approx(dn * 1e9 + 0.005, abs=0.002)
+    assert figures["threshold_ns"] == pytest.approx(1.025, abs=0.002)
+
+
+@pytest.mark.parametrize("threshold", [0.3e-9, 3e-9], ids=["all flagged", "none flagged"])
+def test_lockdet_threshold_outside_the_sweep_fails(tmp_path, threshold):
+    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": threshold, "dn": 1e-9}))
+    result, figures = run_post("lockdet", tmp_path)
+    assert result.returncode != 0 and not figures
+    assert "does not reach both sides" in result.stderr
+
+
+def test_lockdet_wide_moving_at_the_sampling_edge_fails(tmp_path):
+    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": 1e-9, "dn": 1e-9}, moved=20))
+    result, figures = run_post("lockdet", tmp_path)
+    assert result.returncode != 0 and not figures
+    assert "not settled" in result.stderr
+
+
+def test_lockdet_flags_out_of_order_fail(tmp_path):
+    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": 1e-9, "dn": 1e-9}, out_of_order=30))
+    result, figures = run_post("lockdet", tmp_path)
+    assert result.returncode != 0 and not figures
+    assert "out of order" in result.stderr
+
+
+def test_lockdet_missing_or_garbled_input_fails(tmp_path):
+    refuses_missing_or_damaged_table(tmp_path, "lockdet", lambda: lockdet_columns({"up": 1e-9, "dn": 1e-9}))

@@ -10,6 +10,7 @@ CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 PORTS = {
     "refbuf": "in out vdd vss",
     "pfd": "ref div up upb dn dnb vdd vss",
+    "lockdet": "up dn ref wide vdd vss",
     "cpump": "up upb dn dnb out ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibias hold vdd vss",
     "bias": "en vbg ibias_cp ibias_reg vdd vss",
     "lpf": "vctrl c1 vss",

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from coreclock.waves import WaveformError, crossings, read_table
+from coreclock.waves import WaveformError, crossings, pulses, read_table
+
+CASES = Path(__file__).parent / "cases"
 
 
 def write_table(path, columns):
@@ -62,6 +66,17 @@ def test_empty_short_or_mismatched_waveform_fails(time, value):
         crossings(time, value, 0.5)
 
 
+def test_pulses_pair_each_rise_with_the_next_fall():
+    # starts high, then pulses of 200 and 300 ps, then a rise that never falls
+    time = np.arange(0, 2e-9, 7e-12)
+    corners = np.array([0, 0.09, 0.11, 0.49, 0.51, 0.69, 0.71, 0.99, 1.01, 1.29, 1.31, 1.79, 1.81, 2]) * 1e-9
+    value = np.interp(time, corners, [1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2, 0, 0, 1.2, 1.2])
+    found = pulses(time, value, 0.6)
+    assert found.shape == (2, 2)
+    assert found[:, 1] - found[:, 0] == pytest.approx([0.2e-9, 0.3e-9], abs=1e-11)
+    assert pulses(time, np.zeros(time.size), 0.6).shape == (0, 2)
+
+
 # TABLES
 
 def test_table_reads_back_by_name(tmp_path):
@@ -115,4 +130,30 @@ def test_missing_short_or_incomplete_table_fails(tmp_path):
 def test_ragged_row_is_reported_by_line(tmp_path):
     (tmp_path / "run.txt").write_text(GOOD.replace("1e-10 0.2", "\n1e-10"))
     with pytest.raises(WaveformError, match=r"run.txt:4: 1 values under 2 names"):
+        read_table(tmp_path / "run.txt")
+
+
+# STOP TIME AND CUT ROWS
+
+def test_table_must_reach_the_stop_time(tmp_path):
+    (tmp_path / "run.txt").write_text(GOOD)
+    assert len(read_table(tmp_path / "run.txt", stop=2e-10)["time"]) == 3
+    assert len(read_table(tmp_path / "run.txt", stop=2.0000001e-10)["time"]) == 3
+    for stop in (3e-10, 1e-10, 2.001e-10):
+        with pytest.raises(WaveformError, match="ends at"):
+            read_table(tmp_path / "run.txt", stop=stop)
+
+
+@pytest.mark.parametrize("name", ["stopped_wrdata.txt", "cut_row_wrdata.txt"])
+def test_stopped_or_cut_file_fails(name):
+    assert len(read_table(CASES / "ramp_wrdata.txt", stop=5e-10)["time"]) == 11
+    with pytest.raises(WaveformError):
+        read_table(CASES / name, stop=5e-10)
+
+
+def test_cut_last_number_fails(tmp_path):
+    # every field is there and parses, but the row ends without its newline
+    text = (CASES / "ramp_wrdata.txt").read_text().rstrip()
+    (tmp_path / "run.txt").write_text(text[:-8])
+    with pytest.raises(WaveformError, match="last row is cut"):
         read_table(tmp_path / "run.txt")
