@@ -81,7 +81,6 @@ class Harness:
         self.read_address = REG_STATUS
         self.rdata_address = REG_STATUS
         self.swap_at_release = None
-        self.on_cycle = None
         self.release_next = False
 
         # prescaler and tick
@@ -197,8 +196,6 @@ class Harness:
             events.append((PERIOD_PS // 2, "clk", 0))
             events.append((PERIOD_PS // 2, "wide", wide))
         self._output_clock(cycle, out)
-        if self.on_cycle is not None:
-            self.on_cycle(self, cycle)
 
         now = 2
         for at, name, value in sorted(events, key=lambda event: event[0]):
