@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 from scipy.optimize import brentq, minimize_scalar
+from scipy.signal import tf2ss
 
 from model.params import REFERENCE_HZ, REFERENCE_PERIOD_S
 
@@ -20,10 +21,9 @@ class LoopValues:
     r_ohm: float
     c1_f: float
     c2_f: float
-    reg_bandwidth_hz: float = None    # first-order regulator pole; None for an ideal copy
-    reg_natural_hz: float = None      # second-order regulator, used when reg_q is set
-    reg_q: float = None
-    reg_zero_hz: float = None
+    reg_bandwidth_hz: float = None    # None for an ideal copy
+    reg_num: list = None              # s in units of 2 pi reg_bandwidth_hz; None for one pole there
+    reg_den: list = None
     delay_s: float = 0.0              # ring edge to feedback edge
     period_s: float = REFERENCE_PERIOD_S
     static_error_s: float = 0.0       # fb minus ref in lock, from pump mismatch
@@ -46,8 +46,9 @@ def loop_values(params, divide_n, band, icode, rail=None, slow=1.0):
     kvco = params.ring_slope(band, rail) * slow
     if not kvco > 0:
         raise LoopError(f"ring gain {kvco} Hz/V at band {band}, rail {rail} V")
-    up = params.icp_up_a[icode]
-    dn = params.icp_dn_a[icode]
+    # a real code interpolates between the measured codes, for centring the gain constant
+    up = float(np.interp(icode, range(len(params.icp_up_a)), params.icp_up_a))
+    dn = float(np.interp(icode, range(len(params.icp_dn_a)), params.icp_dn_a))
     if not (up > 0 and dn > 0):
         raise LoopError(f"pump code {icode} gives up {up} A and dn {dn} A")
 
@@ -59,8 +60,8 @@ def loop_values(params, divide_n, band, icode, rail=None, slow=1.0):
     return LoopValues(
         icp_a=icp, kvco_hz_per_v=kvco, divide_n=divide_n,
         r_ohm=params.r_ohm, c1_f=params.c1_f, c2_f=params.c2_f,
-        reg_bandwidth_hz=params.reg_bandwidth_hz, reg_natural_hz=params.reg_natural_hz, reg_q=params.reg_q,
-        reg_zero_hz=params.reg_zero_hz, delay_s=params.div_delay_s, static_error_s=static)
+        reg_bandwidth_hz=params.reg_bandwidth_hz, reg_num=params.reg_num, reg_den=params.reg_den,
+        delay_s=params.div_delay_s, static_error_s=static)
 
 
 # CONTINUOUS-TIME CHAIN
@@ -76,30 +77,24 @@ def chain(values):
     size = 2
 
     # regulator
-    if v.reg_q:
-        wn = 2 * math.pi * v.reg_natural_hz
-        reg = [[0.0, 1.0], [-wn * wn, -wn / v.reg_q]]
-        reg_in = [0.0, wn * wn]
-        reg_out = [1.0, 1 / (2 * math.pi * v.reg_zero_hz) if v.reg_zero_hz else 0.0]
-    elif v.reg_bandwidth_hz:
-        wr = 2 * math.pi * v.reg_bandwidth_hz
-        reg, reg_in, reg_out = [[-wr]], [wr], [1.0]
+    if v.reg_bandwidth_hz:
+        w0 = 2 * math.pi * v.reg_bandwidth_hz
+        reg, reg_in, reg_out, reg_through = tf2ss(v.reg_num or [1.0], v.reg_den or [1.0, 1.0])
+        reg, reg_in = w0 * reg, w0 * reg_in[:, 0]
+        reg_out, reg_through = reg_out[0], float(reg_through[0, 0])
     else:
-        reg, reg_in, reg_out = [], [], []
+        reg, reg_in, reg_out, reg_through = np.zeros((0, 0)), np.zeros(0), np.zeros(0), 1.0
     order = len(reg)
     size += order + 1
     a = np.zeros((size, size))
     a[:2, :2] = rows
-    for i in range(order):
-        a[2 + i, 2:2 + order] = reg[i]
-        a[2 + i, 0] = reg_in[i]
+    a[2:2 + order, 2:2 + order] = reg
+    a[2:2 + order, 0] = reg_in
 
     # ring and dividers
     gain = -v.kvco_hz_per_v / v.divide_n * v.period_s
-    if order:
-        a[-1, 2:2 + order] = gain * np.array(reg_out)
-    else:
-        a[-1, 0] = gain
+    a[-1, 2:2 + order] = gain * reg_out
+    a[-1, 0] = gain * reg_through
     charge = np.zeros(size)
     charge[0] = 1 / v.c2_f
     out = np.zeros(size)

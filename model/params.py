@@ -28,9 +28,8 @@ class Params:
     presets_v: list                   # low, middle, high
     lockdet_s: float                  # narrowest PFD pulse that lockdet flags
     ring_current_a: list = None       # 8 bands over rail_v
-    reg_zero_hz: float = None
-    reg_q: float = None
-    reg_natural_hz: float = None      # second-order regulator, with reg_q
+    reg_num: list = None              # rail over vref, highest power first, s in units of
+    reg_den: list = None              # 2 pi reg_bandwidth_hz; None for a single pole there
     preset_r_ohm: float = 300.0       # source resistance of the presets on c1
     div2_delay_s: float = None
     extra: dict = field(default_factory=dict)
