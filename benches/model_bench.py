@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from coreclock.spice import SimulationError  # noqa: E402
 from model.loop import LoopError, closed_loop  # noqa: E402
-from model.measure import MeasureError, add_regulator, measure, pump_droop_pct  # noqa: E402
+from model.measure import CONTROL_TOP_V, MeasureError, add_regulator, measure, pump_droop_pct  # noqa: E402
 from model.params import REFERENCE_HZ  # noqa: E402
 from model.sequencer import exact_code, gain_k, picks  # noqa: E402
 
@@ -20,7 +20,6 @@ DIVIDE_P = [6, 7, 8, 9, 10]
 PHASES = 4                              # window phases a divide ratio, spread over one div2 period
 STARTUP = ROOT / "benches" / "logic" / "startup.py"
 CENTRE_HZ = 2.4e6
-CONTROL_TOP_V = 0.90
 STARTUP_LINE = re.compile(r"^(lock_time_us|band|icode|cal_fail|locked|lock_rail_v) = (\S+)$")
 
 
@@ -74,13 +73,13 @@ def startup(params_path, p, phase, folder, run_params=None):
             "locked": found["locked"] == "1", "lock_time_us": float(found["lock_time_us"])}
 
 
-def sequencer_runs(params_path, folder, run_params=None):
+def sequencer_runs(params_path, folder, run_params=None, phases=PHASES):
     """Start-up runs of the RTL for every divide ratio, keyed by (P, phase index)."""
-    jobs = [(p, j) for p in DIVIDE_P for j in range(PHASES)]
+    jobs = [(p, j) for p in DIVIDE_P for j in range(phases)]
 
     def one(job):
         p, j = job
-        phase = j * 2 / (2 * p * REFERENCE_HZ) / PHASES * 1e9
+        phase = j * 2 / (2 * p * REFERENCE_HZ) / phases * 1e9
         return startup(params_path, p, round(phase, 4), Path(folder) / f"startup_n{2 * p}_{j}", run_params)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -94,7 +93,7 @@ def loop_figures(calibrated, running, k, runs):
     for p in DIVIDE_P:
         predicted = picks(calibrated, p, k)
         chosen = {(pick.band, pick.icode, pick.cal_fail) for pick in predicted}
-        mine = [runs[(p, j)] for j in range(PHASES)] if runs else []
+        mine = [run for (ratio, _), run in runs.items() if ratio == p]
         for run in mine:
             chosen.add((run["band"], run["icode"], run["cal_fail"]))
         for band, icode, cal_fail in sorted(chosen):
@@ -172,8 +171,11 @@ def corner_run(folder, corner, vdd):
         "c1_pf": params.c1_f * 1e12,
         "c2_pf": params.c2_f * 1e12,
         "reg_bandwidth_mhz": params.reg_bandwidth_hz / 1e6,
+        "reg_bandwidth_heavy_mhz": regulator["heavy"]["bandwidth"] / 1e6,
         "reg_bandwidth_light_mhz": regulator["light"]["bandwidth"] / 1e6,
         "reg_offset_mv": params.reg_offset_v * 1e3,
+        "reg_offset_top_mv": regulator["top"]["offset"] * 1e3,
+        "pump_droop_top_pct": pump_droop_pct(details["pump"], CONTROL_TOP_V),
         "reg_noise_nv_rthz": params.reg_noise_v_rthz * 1e9,
         "pfd_reset_ps": params.pfd_reset_s * 1e12,
         "div2_delay_ps": params.div2_delay_s * 1e12,
@@ -209,7 +211,9 @@ def supply_run(folder, corner):
     figures = {}
     for calibrate, running in ((1.26, 1.14), (1.14, 1.26)):
         paths = [folder / f"vdd_{vdd}" / "params.json" for vdd in (calibrate, running)]
-        runs = sequencer_runs(paths[0], folder / f"sequencer_{calibrate}_{running}", paths[1]) if use_rtl else {}
+        # two window phases here, because the prediction already covers every phase
+        runs = sequencer_runs(paths[0], folder / f"sequencer_{calibrate}_{running}", paths[1],
+                              phases=2) if use_rtl else {}
         these = loop_figures(measured[calibrate][0], measured[running][0], k, runs)
         print(f"calibrated at {calibrate} V, running at {running} V")
         print_rows(these)
@@ -230,7 +234,7 @@ def supply_run(folder, corner):
         "peaking_db": max(row["peaking"] for row in rows),
         "lock_vctrl_max_v": top,
         "pump_droop_pct": pump_droop_pct(details["pump"], CONTROL_TOP_V),
-        "pass_offset_mv": max(abs(regulator[name]["offset"]) for name in ("heavy", "light")) * 1e3,
+        "pass_offset_mv": max(abs(regulator[name]["offset"]) for name in ("heavy", "light", "top")) * 1e3,
         "vbg_shift_pct": abs(measured[1.26][0].vbg_v / low.vbg_v - 1) * 100,
         "preset_shift_mv": max(abs(a - b) for a, b in zip(measured[1.26][0].presets_v, low.presets_v)) * 1e3,
     })

@@ -18,6 +18,7 @@ RAIL_GRID = [round(0.70 + 0.04 * i, 3) for i in range(7)]
 FLATNESS_CODES = [32, 76, 100]
 FLATNESS_VOUT = [0.74, 0.78, 0.82, 0.86, 0.90]
 PUMP_VOUT = 0.82
+CONTROL_TOP_V = 0.90
 SELECTS = [(0, 0), (1, 0), (0, 1)]          # sel0, sel1 for low, middle, high
 PFD_OFFSETS_NS = [0.0, 0.0] + [round(0.3 + 0.15 * i, 3) for i in range(12)]
 STEPS_PER_CYCLE = 50
@@ -271,11 +272,11 @@ def pump_figures(pump):
 
 
 def pump_droop_pct(pump, vout):
-    """Largest fall of the up or dn current at vout against the middle, over the flatness codes."""
+    """Largest change of the up or dn current at vout against the middle, over the flatness codes."""
     worst = 0.0
     for code in FLATNESS_CODES:
         for side in ("up", "dn"):
-            worst = max(worst, (1 - pump[(side, code, vout)] / pump[(side, code, PUMP_VOUT)]) * 100)
+            worst = max(worst, abs(1 - pump[(side, code, vout)] / pump[(side, code, PUMP_VOUT)]) * 100)
     return worst
 
 
@@ -574,9 +575,12 @@ def add_regulator(params, details, lock_points):
     ends = [currents[-1], currents[0]]
     jobs = [(regulator_point, (bench, f"regulator_{name}", points, rail))
             for name, (_, band, rail, points) in zip(("heavy", "light"), ends)]
-    heavy, light = run_all(jobs)
 
-    # the heavier load has the slower response, which is the worse case for peaking
+    # pass-device headroom at the top of the control range, with the heaviest band's load
+    jobs.append((regulator_point, (bench, "regulator_top", ends[0][3], CONTROL_TOP_V)))
+    heavy, light, top = run_all(jobs)
+
+    # the slower response of the two is kept, the worse case for peaking
     worst = heavy if heavy["bandwidth"] <= light["bandwidth"] else light
     params.reg_bandwidth_hz = worst["bandwidth"]
     params.reg_num = worst["num"]
@@ -584,5 +588,5 @@ def add_regulator(params, details, lock_points):
     params.reg_offset_v = (heavy["offset"] + light["offset"]) / 2
     params.reg_noise_v_rthz = max(heavy["noise_10m"], light["noise_10m"])
     params.extra["reg_noise_1mhz_v_rthz"] = max(heavy["noise_1m"], light["noise_1m"])
-    details["regulator"] = {"heavy": heavy, "light": light}
+    details["regulator"] = {"heavy": heavy, "light": light, "top": top}
     return params
