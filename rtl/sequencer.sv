@@ -42,6 +42,7 @@ module sequencer #(
 
     localparam logic [5:0] START_CYCLES  = 6'd48;
     localparam logic [5:0] SETTLE_CYCLES = 6'd20;
+    localparam logic [2:0] LOCK_TRIES    = 3'd7;      // failed lock windows before the search reruns
 
     typedef enum logic [3:0] {
         START        = 4'd0,
@@ -313,6 +314,7 @@ module sequencer #(
     end_kind_t  end_kind;
     logic [1:0] gain_step;
     logic       wide_seen;
+    logic [2:0] lock_tries;
     logic       need_start;
     logic [1:0] psel_reg;
     logic       pen_reg;
@@ -338,6 +340,7 @@ module sequencer #(
             count_high <= 12'd0;
             calc_start <= 1'b0;
             wide_seen <= 1'b0;
+            lock_tries <= 3'd0;
             need_start <= 1'b1;
             psel_reg <= PRESET_MID;
             pen_reg <= 1'b1;
@@ -515,6 +518,7 @@ module sequencer #(
                             pen_reg <= 1'b0;
                             hold_reg <= 1'b0;
                             window_armed <= 1'b0;
+                            lock_tries <= 3'd0;
                             state <= ACQUIRE;
                         end else begin
                             timer <= timer - 6'd1;
@@ -529,9 +533,12 @@ module sequencer #(
                             wide_seen <= 1'b0;
                         end else if (window_done) begin
                             window_armed <= 1'b0;
+                            lock_tries <= lock_tries + 3'd1;
                             if (lock_good && !wide_seen) begin
                                 locked_reg <= 1'b1;
                                 state <= LOCKED;
+                            end else if (lock_tries == LOCK_TRIES) begin
+                                state <= CALIBRATE;
                             end
                         end
 
@@ -541,6 +548,7 @@ module sequencer #(
                             locked_reg <= 1'b0;
                             lol_set <= 1'b1;
                             wide_seen <= 1'b1;
+                            lock_tries <= 3'd0;
                             state <= ACQUIRE;
                         end else if (!window_armed) begin
                             window_settle <= 5'd2;
@@ -553,6 +561,7 @@ module sequencer #(
                             if (lock_lost) begin
                                 locked_reg <= 1'b0;
                                 lol_set <= 1'b1;
+                                lock_tries <= 3'd0;
                                 state <= ACQUIRE;
                             end
                         end

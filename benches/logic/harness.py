@@ -69,6 +69,7 @@ class Harness:
         self.tolerance = tolerance
         self.reference = True
         self.reference_offset_ns = 0.0
+        self.lockdet_stuck = False
         self.cycle = 0
         self.release_cycle = None
         self.locked_cycle = None
@@ -192,7 +193,7 @@ class Harness:
             self.release_cycle = self.cycle + 1
         # lockdet moves wide on the falling edge of the reference and holds it while the reference is missing
         if self.reference:
-            wide = int(abs(cycle.pfd_pulse_ns) > self.params.lockdet_s * 1e9)
+            wide = int(abs(cycle.pfd_pulse_ns) > self.params.lockdet_s * 1e9 and not self.lockdet_stuck)
             events.append((PERIOD_PS // 2, "clk", 0))
             events.append((PERIOD_PS // 2, "wide", wide))
         self._output_clock(cycle, out)

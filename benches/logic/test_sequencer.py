@@ -319,6 +319,39 @@ async def loss_of_lock_phase_step(dut):
     finish(harness, "loss_of_lock_phase_step")
 
 
+@cocotb.test()
+async def loss_of_lock_count(dut):
+    """With lockdet's output held low, a loop that cannot follow must lose lock on the count.
+
+    The model's pump delivers no current and the ring steps 10% slower, so the count
+    falls off the target, lol is set and the search reruns after eight failed windows.
+    With the pump back, the loop locks again.
+    """
+    params = Params.typical()
+    harness = await start_up(dut, 20, params=params)
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock")
+    await harness.run(100)
+    dead_pump = copy.deepcopy(params)
+    dead_pump.icp_up_a = [0.0] * len(params.icp_up_a)
+    dead_pump.icp_dn_a = [0.0] * len(params.icp_dn_a)
+    harness.loop.use_params(dead_pump)
+    harness.lockdet_stuck = True
+    harness.loop.slow = 0.9
+    harness.check(await harness.run(150, until=unlocked), "the count did not end lock")
+    await harness.run(2)
+    harness.check(harness.status().lol == 1, "sticky lol bit not set")
+    since = harness.cycle
+    harness.check(await harness.run(800, until=lambda h: h.search_counts(since)[0]),
+                  "the search did not rerun after the lock test failed")
+    harness.loop.use_params(params)
+    harness.lockdet_stuck = False
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock with the pump back")
+    check_calibration(harness, 20, since, slow=0.9)
+    harness.write(REG_STATUS, 2)
+    await hold_lock(harness, 100)
+    finish(harness, "loss_of_lock_count")
+
+
 # BYPASS, POWER-DOWN AND LOCK IN EACH ORDER
 def expect_output(harness, bypass, pd):
     """clk_out's priority: bypass gives the reference, else the PLL clock while locked, else low."""

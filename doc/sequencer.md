@@ -82,6 +82,8 @@ After cal_fail the sequencer stays with locked low, hold high, the gate closed a
 
 Once locked, the windows continue. Loss of lock is taken when a window counts 32·N ± 4 or further out, or at once when wide is seen. lockdet's threshold spreads from 0.6 to 1.5 ns, so every PFD pulse of 2 ns or more raises wide. On loss of lock, locked falls, the sticky lol bit is set and the lock test starts again with the same band and code.
 
+If the lock test fails in eight windows in a row (about 11 µs), after release or after a loss of lock, the sequence reruns from the band search. Without this rule a band that can no longer reach the target would leave the loop unlocked for ever.
+
 ## Modes
 
 Writes to div, band, band_override_en and pd, and a restart, go to shadow registers. The sequencer first clears locked and holds the pump. It applies the shadow values only after the PLL clock has been kept off clk_out for two full cycles, either by the closed gate or by bypass. A band or divider change therefore never reaches the spine. The sequence then reruns from the band search, or from the 48-cycle start after power-down. With band_override_en set, the search is skipped and the gain is measured in the written band. A band write while band_override_en is clear has no effect on the ring.
@@ -117,13 +119,14 @@ The logic bench (benches/logic/run.py, bench logic of signoff/coreclock.toml, `m
 | write_band_while_locked | override band written twice while locked | pass |
 | restart | rerun from the band search and relock | pass |
 | loss_of_lock_phase_step | a 3 ns reference step while locked sets lol, then relock | pass |
+| loss_of_lock_count | lockdet held low, the model's pump at zero current and the ring 10% slower: lol from the count, search rerun after eight failed windows, relock with the pump back | pass |
 | bypass_pd_lock, six orders | lock, bypass and power-down in every order, then both cleared | pass |
 | gain_arithmetic | gain_calc alone against gain_code on 410 count tables, including flat, reversed and full-scale ones | pass |
 
-One run of the whole bench took 53 s of CPU time, with 0 lint warnings, 0 latches and 0 unknown output bits after reset (`make logic`, model, typical set).
+One run of the whole bench took 46 s of CPU time, with 0 lint warnings, 0 latches and 0 unknown output bits after reset (`make logic`, model, typical set).
 
 In reference_loss_between_windows (N = 16), lor was set 49 cycles after the last reference edge. Until then the PFD holds dn on, so vctrl fell 103 mV and the output slowed by up to 76% before the gate closed. This is a slow clock, never a fast one, and the band search after the return starts again from the presets.
 
-The logic fault (tests/faults/logic_farther_band.patch) makes the search keep the band farther from the target. With it applied, 8 of the 21 cases fail on the band check.
+The logic fault (tests/faults/logic_farther_band.patch) makes the search keep the band farther from the target. With it applied, 9 of the 22 cases fail on the band check.
 
 benches/logic/startup.py runs the same start-up for the model and loop benches on a parameter file and prints lock_time_us, band, icode, cal_fail, locked and lock_rail_v. Its --phase-ns delays div2 into the prescaler, which moves the count windows against the ring, and --run-params swaps the parameters when the pump is released (calibration at one supply and lock at the other).
