@@ -42,7 +42,7 @@ module sequencer #(
 
     localparam logic [5:0] START_CYCLES  = 6'd48;
     localparam logic [5:0] SETTLE_CYCLES = 6'd20;
-    localparam logic [2:0] LOCK_TRIES    = 3'd7;      // failed lock windows before the search reruns
+    localparam logic [2:0] LOCK_TRIES    = 3'd7;      // eight failed windows, doc/failures/sequencer-lock-retry.md
 
     typedef enum logic [3:0] {
         START        = 4'd0,
