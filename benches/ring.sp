@@ -3,6 +3,7 @@ ring bench: regulator, ring, lvlshift and div2 over every band and the control r
 .include ../circuits/ring.sp
 .include ../circuits/lvlshift.sp
 .include ../circuits/div2.sp
+.include ../circuits/outbuf.sp
 
 .param vctl=0.9 b0=1 b1=1 b2=1 regon=1 vrail=0.8 rdrive=1e9
 * regulated=0 drives the rail to the control voltage everywhere, for runs without a working regulator
@@ -33,10 +34,16 @@ rdrive drive rail {rdrive}
 vsense rail rail_ring 0
 xring rail_ring band0 band1 band2 p0 p1 p2 vdd 0 ring
 xls p0 p1 clk clkb rail vdd 0 lvlshift
-xdiv clk half halfb vdd 0 div2
-cclk clk 0 10f    $ outbuf input and 50 um of wire
+cclk clk 0 10f    $ 50 um to div2 and outbuf
 cclkb clkb 0 2f   $ 10 um of wire
-chalf half 0 10f  $ divchain and prescaler clock inputs with wire
+xout clk 0 vdd 0 clk_out vdd 0 outbuf
+cspine clk_out 0 100f
+
+* DIVIDER
+* divchain and prescaler are a capacitor here. With both as transistors a tt run of this
+* bench was on course for well over an hour, against the 30 minutes a bench may take.
+xdiv clk half halfb vdd 0 div2
+chalf half 0 20f  $ divchain and prescaler clock inputs and 50 um of wire
 chalfb halfb 0 2f $ 10 um of wire
 
 * The ring starts from its metastable operating point, so a one-shot kick on p0 starts it.
@@ -156,25 +163,25 @@ while band >= 0
     alterparam vrail = $&rail_set
     reset
 
-    * skip 5 cycles and average 10, with margin on the last frequency
-    let tstop = 3e-9 + 1.5 * 16 / last_freq
+    * skip 4 cycles and average 8, with margin on the last frequency
+    let tstop = 2e-9 + 1.4 * 13 / last_freq
     tran 20p $&tstop
 
     let vmid = v(vdd)[0] / 2
     let t_start = -1
     let t_end = -1
-    meas tran t_start when v(clk)=$&vmid rise=5 > /dev/null
-    meas tran t_end when v(clk)=$&vmid rise=15 > /dev/null
+    meas tran t_start when v(clk)=$&vmid rise=4 > /dev/null
+    meas tran t_end when v(clk)=$&vmid rise=12 > /dev/null
     if t_start < 0 | t_end < 0
       echo "ERROR: no clock edges at band $&band, rail $&rail_set"
       quit 1
     end
-    let period = (t_end - t_start) / 10
+    let period = (t_end - t_start) / 8
 
-    * high time summed over the same 10 cycles
+    * high time summed over the same 8 cycles
     let high_time = 0
-    let cycle = 5
-    while cycle < 15
+    let cycle = 4
+    while cycle < 12
       let t_rise = -1
       let t_fall = -1
       meas tran t_rise when v(clk)=$&vmid rise=$&cycle > /dev/null

@@ -5,8 +5,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from ring_post import BANDS, DataError, by_band, read_sweep
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from coreclock.ring import BANDS, DataError, by_band, lock_points, read_sweep  # noqa: E402
 
 DEFAULT_DATA = Path("build/signoff/coreclock.sim.ring/spec/ring/tt_vdd_1.2/ring_sweep.dat")
 OUTPUT = Path("doc/plots/ring_tuning_tt.png")
@@ -17,6 +17,7 @@ def main():
     try:
         rows = read_sweep(data)
         bands = by_band(rows)
+        locks = lock_points(bands)
     except (OSError, DataError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1
@@ -28,6 +29,8 @@ def main():
         freqs = [row["freq"] / 1e6 for row in bands[band]]
         axes.plot(rails, freqs, marker=".", label=f"band {band}")
     axes.axhspan(600, 1000, color="0.9", zorder=0)
+    axes.plot([lock[2] for lock in locks.values()], [target / 1e6 for target in locks], "kx",
+              label="lock, nearest band at 0.82 V")
     axes.set_xlabel("rail (V)")
     axes.set_ylabel("frequency (MHz)")
     low, high = rows[0]["bottom_rail"], rows[0]["top_rail"]

@@ -1,5 +1,15 @@
 .subckt lvlshift p0 p1 out outb rail vdd vss
 
+* LOCAL SUPPLY
+* The shifter runs from vdd through a low-pass of about 2 MHz, because its delay is on the
+* output's phase path and moved by 14.6 ps p-p for 10 mV of 40 MHz ripple at ss_hot.
+* The resistor drops about 40 mV at 1 GHz. See doc/failures/lvlshift-supply-ripple.md.
+xrls vdd vls vss rppd w=8u l=9u b=0 $ about 300 ohm, low drop for 130 to 200 uA
+xcls1 vss vls vss vss sg13_lv_nmos w=1000u l=5u ng=200 $ 4 x 62 pF of gate, 75 ns with xrls
+xcls2 vss vls vss vss sg13_lv_nmos w=1000u l=5u ng=200
+xcls3 vss vls vss vss sg13_lv_nmos w=1000u l=5u ng=200
+xcls4 vss vls vss vss sg13_lv_nmos w=1000u l=5u ng=200
+
 * INPUT COUPLING
 xc0 p0 a0 cap_cmim w=3.6u l=3.6u $ 20 fF, about 5 times the first gate so the swing survives
 xc1 p1 a1 cap_cmim w=3.6u l=3.6u $ same as xc0
@@ -9,31 +19,31 @@ xc1 p1 a1 cap_cmim w=3.6u l=3.6u $ same as xc0
 * mean of the ring waveform whatever the rail and VDD.
 * xpf0 conducts while n0 is high and xnf0 while it is low. The PMOS is wider to match them,
 * because an unequal pair moves the bias off the trip point and skewed the duty cycle to 55 %.
-xpa0 n0 a0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ trip point near VDD/2
+xpa0 n0 a0 vls vls sg13_lv_pmos w=2u l=0.13u ng=1 $ trip point near VDD/2
 xna0 n0 a0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same inverter
-xnf0 n0 vdd a0 vss sg13_lv_nmos w=0.15u l=4u ng=1 $ several hundred kohm, corner near 20 MHz with xc0
-xpf0 n0 vss a0 vdd sg13_lv_pmos w=0.7u l=4u ng=1 $ balances xnf0, see above
-xpa1 n1 a1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xpa0
+xnf0 n0 vls a0 vss sg13_lv_nmos w=0.15u l=4u ng=1 $ several hundred kohm, corner near 20 MHz with xc0
+xpf0 n0 vss a0 vls sg13_lv_pmos w=0.7u l=4u ng=1 $ balances xnf0, see above
+xpa1 n1 a1 vls vls sg13_lv_pmos w=2u l=0.13u ng=1 $ as xpa0
 xna1 n1 a1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as xna0
-xnf1 n1 vdd a1 vss sg13_lv_nmos w=0.15u l=4u ng=1 $ as xnf0
-xpf1 n1 vss a1 vdd sg13_lv_pmos w=0.7u l=4u ng=1 $ as xpf0
+xnf1 n1 vls a1 vss sg13_lv_nmos w=0.15u l=4u ng=1 $ as xnf0
+xpf1 n1 vss a1 vls sg13_lv_pmos w=0.7u l=4u ng=1 $ as xpf0
 
 * SECOND STAGE AND CROSS COUPLING
 * x follows p0 and y follows p1. The weak pair forces them apart, so they cross halfway
 * between the p0 and p1 edges, where the duty cycle is 50 % by symmetry.
-xpx x n0 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the latch strength
+xpx x n0 vls vls sg13_lv_pmos w=2u l=0.13u ng=1 $ twice the latch strength
 xnx x n0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same inverter
-xpy y n1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xpx
+xpy y n1 vls vls sg13_lv_pmos w=2u l=0.13u ng=1 $ as xpx
 xny y n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as xnx
-xplx x y vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ weak latch
+xplx x y vls vls sg13_lv_pmos w=1u l=0.13u ng=1 $ weak latch
 xnlx x y vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak latch
-xply y x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ weak latch
+xply y x vls vls sg13_lv_pmos w=1u l=0.13u ng=1 $ weak latch
 xnly y x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ weak latch
 
 * OUTPUT DRIVERS
-xpo out y vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ FO4 into div2, outbuf and wire, 77.6 ps at 1.2 V (tables/inverter_delay.csv)
+xpo out y vls vls sg13_lv_pmos w=4u l=0.13u ng=2 $ FO4 into div2, outbuf and wire, 77.6 ps at 1.2 V (tables/inverter_delay.csv)
 xno out y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter
-xpob outb x vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ matches out
+xpob outb x vls vls sg13_lv_pmos w=4u l=0.13u ng=2 $ matches out
 xnob outb x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter
 
 * WIRE LOADS
@@ -45,6 +55,7 @@ cw_n0 n0 vss 0.6f $ 3 um
 cw_n1 n1 vss 0.6f $ 3 um
 cw_x x vss 1f $ 5 um
 cw_y y vss 1f $ 5 um
+cw_vls vls vss 20f $ 100 um across the decap
 cw_out out vss 1f $ 5 um to the cell edge
 cw_outb outb vss 1f $ 5 um to the cell edge
 .ends lvlshift

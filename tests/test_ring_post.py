@@ -11,7 +11,7 @@ NAMES = ("point", "band_no", "vctl_v", "rail_v", "freq_hz", "duty_ratio", "iring
 SUPPLY = 1.14
 CONTROLS = 0.65 + 0.025 * np.arange(11)
 RAIL_OFFSET = 0.02  # rail = control + 20 mV, 0.67 to 0.92 V
-GAINS = (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4)  # GHz/V of each band before any kink
+GAINS = (2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2, 3.4)  # GHz/V of each band before any kink
 BOTTOM_MHZ = 205.0
 
 
@@ -62,8 +62,7 @@ def run_post(folder):
 
 # KNOWN ANSWERS
 
-# The two cases swap the smallest and second smallest overlap (bands 0/1 against 6/7) and
-# the steepest and second steepest local gain in the lock window (band 2 against band 3).
+# The two cases swap the smallest and second smallest overlap (bands 0/1 against 6/7).
 # Duty and current put their worst row first in one case and last in the other.
 CASES = {
     "worst_first": dict(overlaps=(25, 40, 45, 50, 55, 60, 30), kinks=[(2, 6, 2.6), (3, 5, 2.2)],
@@ -84,7 +83,6 @@ def figures_of(tmp_path, overlaps, kinks, duty, current, **options):
 def test_worst_figures_in_both_orders(tmp_path, case):
     figures = figures_of(tmp_path, **CASES[case])
     assert figures["band_overlap_pct"] == pytest.approx(25, rel=1e-6)
-    assert figures["kvco_max_ghz_per_v"] == pytest.approx(2.6, rel=1e-6)
     assert figures["lvlshift_duty_worst_pct"] == pytest.approx(46, rel=1e-6)
     assert figures["ring_current_max_ma"] == pytest.approx(4.2, rel=1e-6)
 
@@ -92,35 +90,80 @@ def test_worst_figures_in_both_orders(tmp_path, case):
 def test_coverage_ends_and_rails(tmp_path):
     figures = figures_of(tmp_path, **CASES["worst_first"])
     assert figures["coverage_low_mhz"] == pytest.approx(205, rel=1e-6)
-    assert figures["coverage_high_mhz"] == pytest.approx(2352.5, rel=1e-6)
+    # band 7 starts at 2740 MHz and spans 850 MHz
+    assert figures["coverage_high_mhz"] == pytest.approx(3590, rel=1e-6)
     assert figures["rail_low_v"] == pytest.approx(0.67, rel=1e-6)
     assert figures["rail_high_v"] == pytest.approx(0.92, rel=1e-6)
     assert figures["freq_b0_v0p650_mhz"] == pytest.approx(205, rel=1e-6)
-    assert figures["freq_b7_v0p900_mhz"] == pytest.approx(2352.5, rel=1e-6)
+    assert figures["freq_b7_v0p900_mhz"] == pytest.approx(3590, rel=1e-6)
     assert figures["div2_ok"] == 1
 
 
-def test_local_gain_at_1ghz(tmp_path):
-    # Band 3 reaches 1 GHz inside its 2.2 GHz/V kink (950 to 1005 MHz from 0.795 V),
-    # where the secant over the band would give 1.6
-    figures = figures_of(tmp_path, **CASES["worst_first"])
-    assert figures["kvco_1ghz_b3_ghz_per_v"] == pytest.approx(2.2, rel=1e-6)
-    assert figures["rail_1ghz_b3_v"] == pytest.approx(0.795 + 0.025 * 50 / 55, rel=1e-5)
-    assert figures["kvco_1ghz_b4_ghz_per_v"] == pytest.approx(1.8, rel=1e-6)
-    assert figures["rail_1ghz_b4_v"] == pytest.approx(0.67 + 0.025 * 35 / 45, rel=1e-5)
-    assert "kvco_1ghz_b2_ghz_per_v" not in figures
-    assert "kvco_1ghz_b5_ghz_per_v" not in figures
+# LOCK POINTS AND PRESETS
+
+# Every band is a straight line, m (1 + 3 (vctl - 0.82)) MHz, with m = 550 x 1.2^band unless
+# replaced, so a lock is at vctl = 0.82 + (target / m - 1) / 3 with a relative gain of 3 m / target
+def linear_bands(middles=None, relative=3.0):
+    middles = middles or {}
+    return [middles.get(band, 550 * 1.2 ** band) * (1 + relative * (CONTROLS - 0.82)) for band in range(8)]
+
+
+def lock_figures(tmp_path, middles=None, relative=3.0):
+    write_sweep(tmp_path / "ring_sweep.dat", linear_bands(middles, relative))
+    return run_post(tmp_path)
+
+
+def test_nearest_band_and_lock_points(tmp_path):
+    # 600 MHz is 50 MHz from band 0 and 60 MHz from band 1; 1000 MHz stays in band 3
+    result, figures = lock_figures(tmp_path)
+    assert result.returncode == 0, result.stderr
+    expected = {600: (0, 550), 700: (1, 660), 800: (2, 792), 900: (3, 950.4), 1000: (3, 950.4)}
+    for target, (band, middle) in expected.items():
+        assert figures[f"lock_band_{target}mhz"] == band
+        control = 0.82 + (target / middle - 1) / 3
+        assert figures[f"lock_rail_{target}mhz_v"] == pytest.approx(control + RAIL_OFFSET, abs=1e-6)
+        assert figures[f"relative_gain_{target}mhz_per_v"] == pytest.approx(3 * middle / target, rel=1e-6)
+
+
+# The lowest lock and the largest gain fall on 900 MHz in one case and on 600 MHz, listed
+# first, in the other
+LOWEST = {
+    "last": (None, 900, 0.82 + (900 / 950.4 - 1) / 3, 3 * 950.4 / 900),
+    "first": ({0: 650}, 600, 0.82 + (600 / 650 - 1) / 3, 3 * 650 / 600),
+}
+
+
+@pytest.mark.parametrize("case", LOWEST)
+def test_lowest_lock_in_both_orders(tmp_path, case):
+    middles, target, control, gain = LOWEST[case]
+    result, figures = lock_figures(tmp_path, middles)
+    assert result.returncode == 0, result.stderr
+    assert figures["lock_target_low_mhz"] == pytest.approx(target)
+    assert figures["lock_control_low_v"] == pytest.approx(control, abs=1e-6)
+    assert figures["lock_rail_low_v"] == pytest.approx(control + RAIL_OFFSET, abs=1e-6)
+    assert figures["relative_gain_low_lock_per_v"] == pytest.approx(gain, rel=1e-6)
+    assert figures["relative_gain_max_per_v"] == pytest.approx(gain, rel=1e-6)
+    # the steepest absolute gain is band 3's, 3 x 950.4 MHz/V, in both cases
+    assert figures["kvco_lock_max_ghz_per_v"] == pytest.approx(2.8512, rel=1e-5)
 
 
 def test_preset_frequencies(tmp_path):
-    # presets at 0.66 and 0.74 of 1.14 V, that is 0.7524 and 0.8436 V
-    figures = figures_of(tmp_path, **CASES["worst_first"])
-    assert figures["freq_b0_preset_low_mhz"] == pytest.approx(205 + 102.4, rel=1e-6)
-    assert figures["freq_b0_preset_high_mhz"] == pytest.approx(205 + 193.6, rel=1e-6)
-    assert figures["freq_b7_preset_low_mhz"] == pytest.approx(1752.5 + 2.4 * 102.4, rel=1e-6)
-    assert figures["freq_b7_preset_high_mhz"] == pytest.approx(1752.5 + 2.4 * 193.6, rel=1e-6)
-    assert figures["band_step_max"] == pytest.approx((392.5 + 1.2 * 102.4) / 307.4, rel=1e-5)
-    assert figures["preset_span_min"] == pytest.approx(2217.14 / 1998.26, rel=1e-5)
+    # presets at 0.75 and 0.89 V of control, whatever the supply
+    result, figures = lock_figures(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["freq_b0_preset_low_mhz"] == pytest.approx(550 * 0.79, rel=1e-6)
+    assert figures["freq_b0_preset_high_mhz"] == pytest.approx(550 * 1.21, rel=1e-6)
+    assert figures["freq_b7_preset_high_mhz"] == pytest.approx(550 * 1.2 ** 7 * 1.21, rel=1e-5)
+    assert figures["band_step_max"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["preset_span_min"] == pytest.approx(1.21 / 0.79, rel=1e-5)
+    assert figures["preset_span_over_step_min"] == pytest.approx(1.21 / 0.79 / 1.2, rel=1e-5)
+
+
+def test_lock_out_of_the_control_range_fails(tmp_path):
+    # at 0.5 /V band 0 tops out at 572 MHz, short of 600 MHz
+    result, _ = lock_figures(tmp_path, relative=0.5)
+    assert result.returncode != 0
+    assert "band 0 does not reach 600 MHz" in result.stderr
 
 
 def test_gap_between_bands_is_negative(tmp_path):
