@@ -15,21 +15,26 @@ xndiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1      $ 20 uA, one tail u
 xrfilt nbias nfilt vss rppd w=1u l=80u b=0                   $ about 21 kohm
 xcfilt vss nfilt vss vss sg13_lv_nmos w=40u l=20u ng=4       $ about 8 pF of gate
 xnoff nfilt enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1       $ holds the tail off with en low
-xntail tail nfilt vss vss sg13_lv_nmos w=160u l=1u ng=80     $ 80 units, 1.6 mA, for loop gain at 40 MHz
+xntail tail nfilt vss vss sg13_lv_nmos w=240u l=1u ng=120    $ 120 units, 2.4 mA, crossover above 25 MHz at the lightest ring load
 
 * OTA
 * The rail goes to the diode side of the mirror, vref to the output side.
-xnsense d1 rail tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ gm/ID 17.5 at 2.8 uA/um, L 0.26 (tables/gmid.csv)
-xnref gate vref tail vss sg13_lv_nmos w=240u l=0.26u ng=12   $ matched to xnsense
-xpload d1 d1 vdd vdd sg13_lv_pmos w=720u l=0.5u ng=32        $ gm/ID 14.8 at 1.05 uA/um, L 0.5 (tables/gmid.csv), d1 headroom
-xpout gate d1 vdd vdd sg13_lv_pmos w=720u l=0.5u ng=32       $ matched to xpload
+* The pair is kept small because both drains follow vdd, and its gate capacitance
+* couples that ripple into vref, which sees only the loop filter's 4.5 kohm and C2.
+xnsense d1 rail tail vss sg13_lv_nmos w=120u l=0.26u ng=6    $ gm/ID 11 at 10 uA/um, L 0.26 (tables/gmid.csv)
+xnref gate vref tail vss sg13_lv_nmos w=120u l=0.26u ng=6    $ matched to xnsense
+xpload d1 d1 vdd vdd sg13_lv_pmos w=1080u l=0.5u ng=48       $ gm/ID 14.8 at 1.1 uA/um, L 0.5 (tables/gmid.csv), d1 headroom
+xpout gate d1 vdd vdd sg13_lv_pmos w=1080u l=0.5u ng=48      $ matched to xpload
 
 * COMPENSATION
-* Series R and C from the pass gate to vdd give the OTA a zero near 14 MHz and
+* Series R and C from the pass gate to vdd give the OTA a zero near 3.4 MHz and
 * keep the gate on vdd at high frequency. The gate's residual ripple times the
-* pass gm sets the supply rejection at 40 MHz, so R is kept low.
-xrz gate zc vss rppd w=2u l=0.9u b=0                         $ about 130 ohm, sets the crossover
-xcz1 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10           $ 16 x 5.5 pF of PMOS gate, about 90 pF
+* pass gm sets the supply rejection at 40 MHz, so R is kept low. The zero sits
+* well below the crossover of the lightest ring load (1.6 mA in ss_hot), and
+* R C_gate of the pass device limits the margin at the heaviest (4.8 mA in ff_cold).
+* See doc/failures/regulator-ring-load.md.
+xrz gate zc vss rppd w=2u l=1.8u b=0                         $ about 270 ohm, sets the crossover
+xcz1 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10           $ 32 x 5.5 pF of PMOS gate, about 180 pF
 xcz2 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz3 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz4 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
@@ -45,9 +50,25 @@ xcz13 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz14 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz15 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz16 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz17 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz18 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz19 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz20 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz21 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz22 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz23 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz24 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz25 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz26 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz27 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz28 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz29 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz30 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz31 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
+xcz32 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 
 * PASS DEVICE
-xpass rail gate vdd vdd sg13_lv_pmos w=2400u l=0.26u ng=240  $ 5 mA at Vsd 0.24 V in ss_hot, 2.9 uA/um at VSG 0.5 V, L 0.26 (tables/gmid.csv)
+xpass rail gate vdd vdd sg13_lv_pmos w=2000u l=0.26u ng=200  $ 2.8 mA at Vsd 0.24 V in ss_hot and 4.8 mA in ff_cold, no wider because its gm carries supply ripple
 xpoff gate en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1         $ pulls the gate to vdd with en low
 
 * RAIL DECAP
@@ -84,5 +105,5 @@ cw_nfilt nfilt vss 10f     $ 50 um
 cw_tail tail vss 6f        $ 30 um
 cw_d1 d1 vss 6f            $ 30 um
 cw_gate gate vss 80f       $ 400 um along the pass device
-cw_zc zc vss 20f           $ 100 um
+cw_zc zc vss 40f           $ 200 um
 .ends regulator
