@@ -1,6 +1,7 @@
-whole transistor loop at N = 20, released from the low preset with a reference phase error
+whole transistor loop at N = 20, released from the middle preset with a reference phase error
 .include ../circuits/refbuf.sp
 .include ../circuits/pfd.sp
+.include ../circuits/lockdet.sp
 .include ../circuits/cpump.sp
 .include ../circuits/bias.sp
 .include ../circuits/lpf.sp
@@ -47,7 +48,7 @@ vi5 ic5 0 {vdd*bit(icode, 5)}
 vi6 ic6 0 {vdd*bit(icode, 6)}
 vhold hold 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 ven en 0 {vdd}
-vpsel0 psel0 0 0
+vpsel0 psel0 0 {vdd}
 vpsel1 psel1 0 0
 vpen pen 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 vcnt cnt_en 0 0
@@ -57,24 +58,26 @@ vbypass bypass 0 0
 
 xpll ref_in clk_out refclk p0 p1 p2 p3 band0 band1 band2
 + ic0 ic1 ic2 ic3 ic4 ic5 ic6 hold en psel0 psel1 pen
-+ cnt_en cnt_clr q0 q1 q2 q3 tick gate bypass vdd 0 pll
++ cnt_en cnt_clr q0 q1 q2 q3 tick gate bypass wide vdd 0 pll
 
 * CLOCK SPINE
 cspine clk_out 0 100f
 
-* LOW PRESET UNTIL RELEASE, RING KICKED
+* MIDDLE PRESET UNTIL RELEASE, RING KICKED
 .ic v(xpll.ring0)=0
 
 .option method=trap
 
 * only what the post script reads, to keep a long run small
-.save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen)
+.save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen) v(wide)
 .tran 20p {cycles*20n}
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 run
 shell sh $ROOT/benches/cputime.sh
-wrdata loop_waves.txt v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen)
+wrdata loop_waves.txt v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen) v(wide)
 .endc
 .end

@@ -1,5 +1,3 @@
-"""Lock figures of the loop bench, from the waveforms it wrote."""
-
 import os
 import sys
 from pathlib import Path
@@ -8,23 +6,31 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from coreclock.lock import lock_figures, rising_edges  # noqa: E402
+from coreclock.waves import read_table  # noqa: E402
 
-COLUMNS = ("reference", "divider", "output", "supply_current", "vctrl", "preset_enable")
+COLUMNS = {"reference": "v(refclk)", "divider": "v(xpll.fb)", "output": "v(clk_out)",
+           "supply_current": "i(vdd)", "vctrl": "v(xpll.vctrl)", "preset_enable": "v(pen)"}
 
 
 def read_waves(path):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * len(COLUMNS):
-        raise ValueError(f"{path}: expected {2 * len(COLUMNS)} columns, found {data.shape}")
-    waves = {name: data[:, 2 * k + 1] for k, name in enumerate(COLUMNS)}
-    waves["time"] = data[:, 0]
+    table = read_table(path, needed=("time", *COLUMNS.values()))
+    waves = {name: table[column] for name, column in COLUMNS.items()}
+    waves["time"] = table["time"]
     return waves
 
 
+def release_time(time, preset_enable, vdd):
+    """The one falling edge of the presets' enable."""
+    releases = rising_edges(time, -preset_enable, -vdd / 2)
+    if releases.size != 1:
+        raise ValueError(f"expected one release of the presets, found {releases.size}")
+    return float(releases[0])
+
+
 def cpu_seconds(path):
-    text = path.read_text().strip()
+    text = path.read_text().strip() if path.is_file() else ""
     if not text:
-        raise ValueError(f"{path} is empty")
+        raise ValueError(f"{path} is missing or empty")
     return float(text)
 
 
@@ -32,15 +38,12 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     waves = read_waves(folder / "loop_waves.txt")
-    releases = rising_edges(waves["time"], -waves["preset_enable"], -vdd / 2)
-    if releases.size != 1:
-        raise ValueError(f"expected one release of the presets, found {releases.size}")
+    release = release_time(waves["time"], waves["preset_enable"], vdd)
     result = lock_figures(waves["time"], waves["reference"], waves["divider"],
-                          waves["output"], waves["supply_current"], vdd, release=releases[0])
-    print(f"release_us = {releases[0] * 1e6:.6g}")
-    for name in ("locked", "settling_time_us", "initial_phase_error_ps",
-                 "final_phase_error_ps", "worst_last_error_ps",
-                 "mean_output_period_ps", "power_mw"):
+                          waves["output"], waves["supply_current"], vdd, release=release)
+    print(f"release_us = {release * 1e6:.6g}")
+    for name in ("locked", "settling_time_us", "initial_phase_error_ps", "final_phase_error_ps",
+                 "worst_last_error_ps", "final_drift_ps", "mean_output_period_ps", "power_mw"):
         print(f"{name} = {result[name]:.6g}")
     print(f"vctrl_final_v = {waves['vctrl'][-1]:.6g}")
     print(f"cpu_time_s = {cpu_seconds(folder / 'cpu_time.txt'):.6g}")

@@ -1,10 +1,11 @@
 .subckt pll ref_in clk_out refclk p0 p1 p2 p3 band0 band1 band2
 + ic0 ic1 ic2 ic3 ic4 ic5 ic6 hold en psel0 psel1 pen
-+ cnt_en cnt_clr q0 q1 q2 q3 tick gate bypass vdd vss
++ cnt_en cnt_clr q0 q1 q2 q3 tick gate bypass wide vdd vss
 
 * REFERENCE AND DETECTOR
 xrefbuf ref_in refclk vdd vss refbuf
 xpfd refclk fb up upb dn dnb vdd vss pfd
+xlockdet up dn refclk wide vdd vss lockdet
 
 * PUMP, FILTER AND PRESETS
 xbias en vbg ibias_cp ibias_reg vdd vss bias
@@ -32,6 +33,7 @@ cw_up up vss 4f             $ 20 um
 cw_upb upb vss 4f           $ 20 um
 cw_dn dn vss 4f             $ 20 um
 cw_dnb dnb vss 4f           $ 20 um
+cw_wide wide vss 16f        $ 80 um to the sequencer
 cw_vctrl vctrl vss 20f      $ 100 um across the filter to the regulator
 cw_c1 c1 vss 20f            $ 100 um to the preset switches
 cw_vbg vbg vss 20f          $ 100 um from bias to presets

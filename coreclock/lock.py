@@ -4,6 +4,15 @@ import numpy as np
 
 from coreclock.waves import crossings
 
+WINDOW = 32                 # reference edges in the lock window
+EDGE_TOLERANCE = 100e-12    # every edge of the window
+MEAN_TOLERANCE = 50e-12     # the static phase error limit
+# The error left in the window may still be a tail of the filter's time constant
+# (R·C1, about 0.8 us, longer than the 0.64 us window). Such a tail moves on past the
+# window by at most 1.25 times its drift across it, so a 10 ps bound keeps the settled
+# error within 12.5 ps of the window's mean.
+DRIFT_LIMIT = 10e-12
+
 
 def rising_edges(time, value, threshold):
     """Times at which value rises through threshold, linearly interpolated."""
@@ -24,51 +33,219 @@ def phase_errors(reference_edges, divider_edges):
     return divider_edges - closer
 
 
-def lock_figures(time, reference, divider, output, supply_current, vdd, release=0.0,
-                 output_period=1e-9, window=32, tolerance=100e-12, period_tolerance=1e-3):
-    """Figures of the loop run: locked, settling time, final error, power.
+def reference_period(reference_edges):
+    if reference_edges.size < 3:
+        raise ValueError(f"only {reference_edges.size} reference edges")
+    return float(np.median(np.diff(reference_edges)))
 
-    Only divider edges after `release` count, and the settling time and the
-    initial error are taken from there. Locked means the last `window` divider
-    edges each lie within `tolerance` of their reference edge and the mean
-    output period over those cycles is within `period_tolerance` of
-    `output_period`.
+
+def window_errors(reference_edges, divider_edges, stop, window=WINDOW):
+    """Phase error at each of the last `window` reference edges before `stop`.
+
+    A reference edge counts when its whole period, less half a period, lies in the run.
+    Each one must have exactly one divider edge within half a period of it, otherwise
+    its entry is nan and the count of edges found for it is returned too.
     """
+    period = reference_period(reference_edges)
+    usable = reference_edges[reference_edges <= stop - period / 2]
+    if usable.size < window:
+        raise ValueError(f"only {usable.size} reference edges in the run, fewer than {window}")
+    chosen = usable[-window:]
+    low = np.searchsorted(divider_edges, chosen - period / 2)
+    high = np.searchsorted(divider_edges, chosen + period / 2)
+    counts = high - low
+    errors = np.full(window, np.nan)
+    single = counts == 1
+    errors[single] = divider_edges[low[single]] - chosen[single]
+    return chosen, errors, counts
+
+
+def drift(errors):
+    """Change of the least-squares line through errors across the window."""
+    index = np.arange(errors.size)
+    slope = np.polyfit(index, errors, 1)[0]
+    return float(slope * (errors.size - 1))
+
+
+def lock_test(reference_edges, divider_edges, stop, window=WINDOW):
+    """Whether the loop is locked over the last window of the run, and the window's figures."""
+    chosen, errors, counts = window_errors(reference_edges, divider_edges, stop, window)
+    one_each = bool(np.all(counts == 1))
+    figures = {
+        "window_start": float(chosen[0]),
+        "window_edges_ok": int(one_each),
+        "missing_or_extra_edges": int(np.sum(counts != 1)),
+    }
+    if not one_each:
+        figures.update(locked=0, mean_error=float("nan"), worst_error=float("nan"), drift=float("nan"))
+        return figures
+    mean = float(np.mean(errors))
+    worst = float(errors[np.argmax(np.abs(errors))])
+    change = drift(errors)
+    locked = (np.all(np.abs(errors) < EDGE_TOLERANCE) and abs(mean) < MEAN_TOLERANCE
+              and abs(change) < DRIFT_LIMIT)
+    figures.update(locked=int(locked), mean_error=mean, worst_error=worst, drift=change)
+    return figures
+
+
+def settling_time(divider_edges, errors, release):
+    """Time from release to the first divider edge of the final run of edges within tolerance."""
+    outside = np.nonzero(np.abs(errors) >= EDGE_TOLERANCE)[0]
+    settled = 0 if outside.size == 0 else outside[-1] + 1
+    if settled >= errors.size:
+        return float("nan")
+    return float(divider_edges[settled] - release)
+
+
+def lock_figures(time, reference, divider, output, supply_current, vdd, release=0.0,
+                 output_period=1e-9, window=WINDOW, period_tolerance=1e-3):
+    """Figures of a loop run: locked, settling time, final error, power.
+
+    Only divider edges after `release` count. With output set to None the output
+    clock is not checked and the power is taken over the lock window anyway.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2:
+        raise ValueError("empty waveform")
     threshold = vdd / 2
+    stop = float(time[-1])
     reference_edges = rising_edges(time, reference, threshold)
     divider_edges = rising_edges(time, divider, threshold)
     divider_edges = divider_edges[divider_edges > release]
-    if divider_edges.size < window + 1:
-        raise ValueError(f"only {divider_edges.size} divider edges, fewer than {window + 1}")
+    if divider_edges.size < 2:
+        raise ValueError(f"only {divider_edges.size} divider edges after release")
     errors = phase_errors(reference_edges, divider_edges)
+    test = lock_test(reference_edges, divider_edges, stop, window)
 
-    last = errors[-window:]
-    start = divider_edges[-window - 1]
-    stop = divider_edges[-1]
-    output_edges = rising_edges(time, output, threshold)
-    inside = output_edges[(output_edges >= start) & (output_edges <= stop)]
-    if inside.size < 2:
-        raise ValueError("no output edges in the lock window")
-    mean_period = (inside[-1] - inside[0]) / (inside.size - 1)
+    start = test["window_start"]
+    locked = bool(test["locked"])
+    mean_period = float("nan")
+    if output is not None:
+        output_edges = rising_edges(time, output, threshold)
+        inside = output_edges[output_edges >= start]
+        if inside.size < 2:
+            raise ValueError("no output edges in the lock window")
+        mean_period = (inside[-1] - inside[0]) / (inside.size - 1)
+        locked = locked and abs(mean_period / output_period - 1) < period_tolerance
 
-    within = np.abs(errors) < tolerance
-    outside = np.nonzero(~within)[0]
-    settled_index = 0 if outside.size == 0 else outside[-1] + 1
-    settling_time = divider_edges[settled_index] - release if settled_index < errors.size else float("nan")
-
-    span = (time >= start) & (time <= stop)
+    span = time >= start
     power = -vdd * np.trapezoid(supply_current[span], time[span]) / (time[span][-1] - time[span][0])
 
-    locked = bool(np.all(np.abs(last) < tolerance)
-                  and abs(mean_period / output_period - 1) < period_tolerance)
     return {
         "locked": int(locked),
-        "settling_time_us": settling_time * 1e6,
+        "window_edges_ok": test["window_edges_ok"],
+        "settling_time_us": settling_time(divider_edges, errors, release) * 1e6,
         "initial_phase_error_ps": errors[0] * 1e12,
-        "final_phase_error_ps": float(np.mean(last)) * 1e12,
-        "worst_last_error_ps": float(np.max(np.abs(last))) * 1e12,
+        "final_phase_error_ps": test["mean_error"] * 1e12,
+        "worst_last_error_ps": test["worst_error"] * 1e12,
+        "final_drift_ps": test["drift"] * 1e12,
         "mean_output_period_ps": mean_period * 1e12,
         "power_mw": power * 1e3,
         "errors": errors,
         "divider_edges": divider_edges,
     }
+
+
+# TRANSISTOR STEP RUN
+
+def next_edge(time, value, threshold, after):
+    """Next rising edge after `after` of a steady clock, from its last edges, and its period."""
+    edges = rising_edges(time, value, threshold)
+    if edges.size < 3:
+        raise ValueError(f"only {edges.size} divider edges before release")
+    periods = np.diff(edges[-3:])
+    if abs(periods[1] / periods[0] - 1) > 0.01:
+        raise ValueError(f"divider periods {periods[0]:.4g} and {periods[1]:.4g} s differ by over 1%")
+    period = float(periods[1])
+    count = np.ceil((after - edges[-1]) / period)
+    return float(edges[-1] + max(count, 1) * period), period
+
+
+def matched_errors(reference_edges, divider_edges, period):
+    """Divider minus reference edge for each reference edge, nan where it has no single divider edge."""
+    low = np.searchsorted(divider_edges, reference_edges - period / 2)
+    high = np.searchsorted(divider_edges, reference_edges + period / 2)
+    errors = np.full(reference_edges.size, np.nan)
+    single = high - low == 1
+    errors[single] = divider_edges[low[single]] - reference_edges[single]
+    return errors
+
+
+def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vdd, divide_n,
+                 count_cycles, step, divider_period, c1_over_c2=31.0):
+    """Figures of the transistor run: count, sign of the correction, power and the step response.
+
+    Reference edge 0 is the one placed on a divider edge; the phase step moves every
+    reference edge after edge count_cycles. Errors after the step are counted from the
+    mean of the last three before it.
+    """
+    threshold = vdd / 2
+    reference_edges = rising_edges(time, reference, threshold)
+    divider_edges = rising_edges(time, divider, threshold)
+    output_edges = rising_edges(time, output, threshold)
+    period = reference_period(reference_edges)
+    if reference_edges.size < count_cycles + 4:
+        raise ValueError(f"only {reference_edges.size} reference edges")
+    errors = matched_errors(reference_edges, divider_edges, period)
+    before = errors[:count_cycles + 1]
+    after = errors[count_cycles + 1:]
+
+    # count: one divider edge for each reference edge and N output edges in each divider period
+    paired = np.all(np.isfinite(before))
+    counts = []
+    if paired:
+        own = reference_edges[:count_cycles + 1] + before
+        counts = [int(np.sum((output_edges >= own[k]) & (output_edges < own[k + 1]))) for k in range(count_cycles)]
+    count_ok = bool(paired and all(count == divide_n for count in counts))
+
+    # sign: the pump's charge over the ten cycles follows the error, and the step pulls c1 down
+    def at(values, moment):
+        return float(np.interp(moment, time, values))
+
+    start, end = reference_edges[0], reference_edges[count_cycles]
+    charge = c1_over_c2 * (at(c1, end) - at(c1, start)) + (at(vctrl, end) - at(vctrl, start))
+    summed = float(np.nansum(before[1:]))
+    early_sign = True if abs(summed) < 50e-12 else bool(np.sign(charge) == np.sign(summed))
+    step_edge = reference_edges[count_cycles + 1]
+    late_sign = at(c1, reference_edges[count_cycles + 4]) < at(c1, step_edge)
+    sign_ok = bool(paired and early_sign and late_sign and np.sign(step) > 0)
+
+    baseline = float(np.mean(before[-3:])) if paired else float("nan")
+    span = (time >= reference_edges[1]) & (time <= end)
+    power = -vdd * np.trapezoid(supply_current[span], time[span]) / (time[span][-1] - time[span][0])
+    return {
+        "residual_frequency_error_ppm": (period / divider_period - 1) * 1e6,
+        "first_phase_error_ps": before[0] * 1e12,
+        "count_ok": int(count_ok),
+        "counts": counts,
+        "sign_ok": int(sign_ok),
+        "power_mw": power * 1e3,
+        "errors_after_step": after - baseline,
+    }
+
+
+def step_error_pct(measured, predicted, step):
+    """Largest difference of two step responses, as a share of the step."""
+    measured = np.asarray(measured, dtype=float)
+    predicted = np.asarray(predicted, dtype=float)
+    if measured.size == 0 or measured.shape != predicted.shape:
+        raise ValueError(f"step responses of {measured.size} and {predicted.size} edges")
+    if not np.all(np.isfinite(measured)):
+        raise ValueError("a reference edge after the step has no single divider edge")
+    return float(100 * np.max(np.abs(measured - predicted)) / abs(step))
+
+
+# RING FIT
+
+def ring_fit(time, clock, rail_current, vdd, starts, ends):
+    """Mean frequency of the clock and mean current into the ring in each window from starts to ends."""
+    edges = rising_edges(time, clock, vdd / 2)
+    frequencies, currents = [], []
+    for start, end in zip(starts, ends):
+        inside = edges[(edges >= start) & (edges <= end)]
+        if inside.size < 5:
+            raise ValueError(f"only {inside.size} clock edges from {start:.4g} to {end:.4g} s")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        span = (time >= inside[0]) & (time <= inside[-1])
+        currents.append(np.trapezoid(rail_current[span], time[span]) / (time[span][-1] - time[span][0]))
+    return np.array(frequencies), np.array(currents)

@@ -24,7 +24,7 @@ PORTS = {
     "prescaler": "in en clr q0 q1 q2 q3 tick vdd vss",
     "outbuf": "in ref gate bypass out vdd vss",
     "pll": "ref_in clk_out refclk p0 p1 p2 p3 band0 band1 band2 ic0 ic1 ic2 ic3 ic4 ic5 ic6"
-           " hold en psel0 psel1 pen cnt_en cnt_clr q0 q1 q2 q3 tick gate bypass vdd vss",
+           " hold en psel0 psel1 pen cnt_en cnt_clr q0 q1 q2 q3 tick gate bypass wide vdd vss",
 }
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 

@@ -5,7 +5,8 @@ import pytest
 
 import bench_post
 
-from coreclock.lock import lock_figures, phase_errors, rising_edges
+from coreclock.lock import (lock_figures, next_edge, phase_errors, ring_fit, rising_edges, step_error_pct,
+                            step_figures)
 
 VDD = 1.2
 
@@ -40,10 +41,29 @@ def test_phase_error_has_the_sign_of_a_late_divider():
     assert phase_errors(reference, reference[2:5] - 50e-12) == pytest.approx([-50e-12] * 3, abs=1e-18)
 
 
-def test_small_error_and_right_period_is_locked():
+def edges_clock(time, edges, width=10e-9, vdd=VDD, edge=20e-12):
+    """Clock whose rising edges start at the given times, each high for width."""
+    value = np.zeros_like(time)
+    for start in edges:
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((time - start - width) / edge, 0, 1)
+        value += vdd * (rise - fall)
+    return value
+
+
+def divider_case(edges, width=10e-9, with_output=True):
+    time, reference, _, output, current = loop_waves(0)
+    return time, reference, edges_clock(time, edges, width), output if with_output else None, current
+
+
+REFERENCE_EDGES = 1e-9 + 20e-9 * np.arange(40)
+
+
+def test_clean_lock_is_locked():
     result = lock_figures(*loop_waves(40e-12), VDD)
     assert result["locked"] == 1
     assert result["final_phase_error_ps"] == pytest.approx(40, abs=0.5)
+    assert abs(result["final_drift_ps"]) < 0.5
     assert result["mean_output_period_ps"] == pytest.approx(1000, abs=0.1)
     assert result["power_mw"] == pytest.approx(6.0, rel=1e-3)
 
@@ -51,6 +71,63 @@ def test_small_error_and_right_period_is_locked():
 def test_error_past_100_ps_is_not_locked():
     assert lock_figures(*loop_waves(150e-12), VDD)["locked"] == 0
     assert lock_figures(*loop_waves(-150e-12), VDD)["locked"] == 0
+
+
+def test_mean_past_50_ps_is_not_locked():
+    result = lock_figures(*loop_waves(-60e-12), VDD)
+    assert result["locked"] == 0
+    assert result["final_phase_error_ps"] == pytest.approx(-60, abs=0.5)
+
+
+def test_loop_200_ppm_fast_is_not_locked():
+    # centred on the window so that neither the mean nor any edge is out of bounds
+    period = 20e-9 * (1 - 200e-6)
+    edges = REFERENCE_EDGES[24] + period * (np.arange(40) - 24)
+    result = lock_figures(*divider_case(edges), VDD)
+    assert result["locked"] == 0
+    assert abs(result["final_phase_error_ps"]) < 50
+    assert abs(result["worst_last_error_ps"]) < 100
+    assert result["final_drift_ps"] == pytest.approx(-124, abs=1)
+
+
+def test_dropped_divider_edge_is_not_locked():
+    edges = np.delete(REFERENCE_EDGES, 30) + 20e-12
+    result = lock_figures(*divider_case(edges), VDD)
+    assert result["locked"] == 0
+    assert result["window_edges_ok"] == 0
+
+
+def test_divider_that_stalls_before_the_end_is_not_locked():
+    edges = REFERENCE_EDGES[:36] + 20e-12
+    result = lock_figures(*divider_case(edges, with_output=False), VDD)
+    assert result["locked"] == 0
+    assert result["window_edges_ok"] == 0
+
+
+def test_divider_at_half_rate_is_not_locked():
+    edges = REFERENCE_EDGES[::2] + 20e-12
+    assert lock_figures(*divider_case(edges), VDD)["locked"] == 0
+
+
+def test_divider_at_twice_the_rate_is_not_locked():
+    edges = np.sort(np.concatenate([REFERENCE_EDGES, REFERENCE_EDGES + 10e-9])) + 20e-12
+    result = lock_figures(*divider_case(edges, width=4e-9), VDD)
+    assert result["locked"] == 0
+    assert result["window_edges_ok"] == 0
+
+
+def test_window_mixing_errors_inside_and_outside_100_ps_is_not_locked():
+    offsets = np.where(np.arange(40) % 2 == 0, 110e-12, -90e-12)
+    result = lock_figures(*divider_case(REFERENCE_EDGES + offsets), VDD)
+    assert result["locked"] == 0
+    assert abs(result["final_phase_error_ps"]) < 50
+    assert result["worst_last_error_ps"] == pytest.approx(110, abs=0.5)
+
+
+def test_run_without_an_output_clock_is_judged_on_the_divider():
+    result = lock_figures(*divider_case(REFERENCE_EDGES + 30e-12, with_output=False), VDD)
+    assert result["locked"] == 1
+    assert np.isnan(result["mean_output_period_ps"])
 
 
 def test_output_period_off_by_two_per_mille_is_not_locked():
@@ -79,21 +156,50 @@ def run_post(folder):
     return bench_post.run_post("loop", folder, SIGNOFF_VDD=VDD)[0]
 
 
+def post_figures(folder):
+    return bench_post.run_post("loop", folder, SIGNOFF_VDD=VDD)[1]
+
+
+def write_loop_run(folder, preset_enable=None, cpu="12.5\n", divider_offset=30e-12):
+    time, reference, divider, output, current = loop_waves(divider_offset)
+    preset_enable = VDD * (time < 50e-9) if preset_enable is None else preset_enable(time)
+    columns = {"v(refclk)": reference, "v(xpll.fb)": divider, "v(clk_out)": output, "i(vdd)": current,
+               "v(xpll.vctrl)": np.full_like(time, 0.8), "v(pen)": preset_enable}
+    rows = np.column_stack([time, *columns.values()])
+    text = " ".join(["time", *columns]) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows)
+    (folder / "loop_waves.txt").write_text(text + "\n")
+    (folder / "cpu_time.txt").write_text(cpu)
+    return time
+
+
 def test_loop_post_reads_a_locked_run(tmp_path):
-    time, reference, divider, output, current = loop_waves(30e-12)
-    preset_enable = np.where(time < 50e-9, VDD, 0.0)
-    columns = [reference, divider, output, current, np.full_like(time, 0.8), preset_enable]
-    np.savetxt(tmp_path / "loop_waves.txt", np.column_stack([x for c in columns for x in (time, c)]))
-    (tmp_path / "cpu_time.txt").write_text("12.5\n")
+    write_loop_run(tmp_path)
     result = run_post(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "locked = 1" in result.stdout
-    assert "cpu_time_s = 12.5" in result.stdout
+    figures = post_figures(tmp_path)
+    assert figures["locked"] == 1
+    assert figures["release_us"] == pytest.approx(0.05, abs=1e-5)
+    assert figures["initial_phase_error_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["cpu_time_s"] == 12.5
+
+
+def test_loop_post_needs_exactly_one_release(tmp_path):
+    write_loop_run(tmp_path, preset_enable=lambda time: np.full_like(time, VDD))
+    assert run_post(tmp_path).returncode != 0
+    write_loop_run(tmp_path, preset_enable=lambda time: VDD * ((time < 50e-9) | ((time > 100e-9) & (time < 150e-9))))
+    assert run_post(tmp_path).returncode != 0
+
+
+def test_loop_post_fails_on_an_empty_cpu_time(tmp_path):
+    write_loop_run(tmp_path, cpu="")
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "cpu_time.txt" in result.stderr
 
 
 def test_loop_post_fails_on_garbled_or_missing_input(tmp_path):
     assert run_post(tmp_path).returncode != 0
-    (tmp_path / "loop_waves.txt").write_text("0 0.1 0\n1e-9 garbled\n")
+    (tmp_path / "loop_waves.txt").write_text("time v(refclk)\n0 0.1\n1e-9 garbled\n")
     (tmp_path / "cpu_time.txt").write_text("1\n")
     assert run_post(tmp_path).returncode != 0
 
@@ -106,3 +212,86 @@ def test_figures_count_from_the_release():
     assert result["initial_phase_error_ps"] == pytest.approx(2000, abs=1)
     assert result["settling_time_us"] == pytest.approx(0.101, abs=0.002)
     assert result["locked"] == 1
+
+
+# TRANSISTOR STEP RUN AND RING FIT
+
+def test_next_edge_continues_a_steady_clock():
+    time = np.arange(0, 70e-9, 5e-12)
+    clock = square(time, 20.1e-9, 3e-9)
+    first, period = next_edge(time, clock, VDD / 2, 73e-9)
+    assert period == pytest.approx(20.1e-9, rel=1e-4)
+    assert first == pytest.approx(3e-9 + 4 * 20.1e-9 + 10e-12, abs=2e-12)
+
+
+def test_next_edge_refuses_an_unsteady_or_missing_clock():
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(ValueError):
+        next_edge(time, edges_clock(time, [5e-9, 25e-9, 50e-9], width=5e-9), VDD / 2, 70e-9)
+    with pytest.raises(ValueError):
+        next_edge(time, np.zeros_like(time), VDD / 2, 70e-9)
+
+
+def step_run(residual=0.0, step=2e-9, divide_n=20, response=None, c1_rise=1e-3):
+    """Reference edges from 10 ns, stepped after edge 10; divider following a given response."""
+    time = np.arange(0, 45 * 20e-9, 5e-12)
+    reference_edges = 10e-9 + 20e-9 * np.arange(44) + step * (np.arange(44) > 10)
+    if response is None:
+        response = -step * np.exp(-np.arange(33) / 4.0)
+    errors = np.concatenate([residual * np.arange(11), response])
+    divider_edges = reference_edges[:44] + errors
+    output_edges = np.concatenate([edge + np.arange(divide_n) * 1e-9 for edge in divider_edges])
+    reference = edges_clock(time, reference_edges)
+    divider = edges_clock(time, divider_edges)
+    output = edges_clock(time, output_edges, width=0.5e-9)
+    current = np.full_like(time, -5e-3)
+    stepped = time > reference_edges[11]
+    c1 = 0.8 + c1_rise * np.clip((time - 10e-9) / 200e-9, 0, 1) - 2e-3 * stepped * (time - reference_edges[11]) / 1e-6
+    vctrl = c1.copy()
+    return time, reference, divider, output, current, c1, vctrl, response
+
+
+def test_step_figures_of_a_clean_run():
+    time, reference, divider, output, current, c1, vctrl, response = step_run(residual=10e-12)
+    result = step_figures(time, reference, divider, output, current, c1, vctrl, VDD, 20, 10, 2e-9, 20.004e-9)
+    assert result["count_ok"] == 1
+    assert result["counts"] == [20] * 10
+    assert result["sign_ok"] == 1
+    assert result["power_mw"] == pytest.approx(6.0, rel=1e-3)
+    assert result["residual_frequency_error_ppm"] == pytest.approx(-200, abs=1)
+    assert result["errors_after_step"][:30] == pytest.approx(response[:30] - 90e-12, abs=1e-13)
+
+
+def test_wrong_count_fails():
+    time, reference, divider, output, current, c1, vctrl, _ = step_run(divide_n=18)
+    result = step_figures(time, reference, divider, output, current, c1, vctrl, VDD, 20, 10, 2e-9, 20e-9)
+    assert result["count_ok"] == 0
+
+
+def test_correction_of_the_wrong_sign_fails():
+    # divider late by more each cycle, while the pump's charge pulls c1 down
+    time, reference, divider, output, current, c1, vctrl, _ = step_run(residual=10e-12, c1_rise=-1e-3)
+    result = step_figures(time, reference, divider, output, current, c1, vctrl, VDD, 20, 10, 2e-9, 20e-9)
+    assert result["sign_ok"] == 0
+
+
+def test_step_error_is_the_largest_difference_as_a_share_of_the_step():
+    measured = np.array([-2e-9, -1.5e-9, -1e-9])
+    assert step_error_pct(measured, measured + [0, 0.1e-9, 0.3e-9], 2e-9) == pytest.approx(15)
+    assert step_error_pct(measured, measured + [0.3e-9, 0.1e-9, 0], 2e-9) == pytest.approx(15)
+    assert step_error_pct(measured, measured * 2, 2e-9) == pytest.approx(100)
+    with pytest.raises(ValueError):
+        step_error_pct(measured, measured[:2], 2e-9)
+    with pytest.raises(ValueError):
+        step_error_pct([np.nan, 0, 0], [0, 0, 0], 2e-9)
+
+
+def test_ring_fit_of_a_known_clock():
+    time = np.arange(0, 40e-9, 2e-12)
+    clock = np.where(time < 20e-9, square(time, 1e-9, 0.1e-9), square(time, 0.8e-9, 0.1e-9))
+    current = np.where(time < 20e-9, 2e-3, 3e-3)
+    frequency, rail_current = ring_fit(time, clock, current, VDD, [3e-9, 23e-9], [20e-9, 40e-9])
+    assert frequency == pytest.approx([1e9, 1.25e9], rel=1e-4)
+    assert rail_current == pytest.approx([2e-3, 3e-3], rel=1e-4)
+    with pytest.raises(ValueError):
+        ring_fit(time, np.zeros_like(time), current, VDD, [3e-9], [20e-9])
