@@ -29,7 +29,7 @@ swaps: $(VENV)/installed
 	$(PYTHON) benches/loop_swaps.py
 
 noise: $(VENV)/installed
-	$(PYTHON) benches/edge_noise.py
+	$(PYTHON) benches/edge_noise_run.py
 
 plots: $(VENV)/installed
 	signoff sim $(CONFIG) ring --corner tt --at vdd=1.2

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import nnls
 
-from coreclock.waves import WaveformError, checked, read_table
+from coreclock.waves import WaveformError, read_table
 
 
 # NGSPICE OUTPUT
@@ -28,43 +28,6 @@ def read_noise(path, vector="onoise_spectrum"):
     # ngspice writes the spectrum in V/sqrt(Hz)
     return freq, density**2
 
-
-
-# CROSSING AND SLOPE
-
-def crossing(time, voltage, threshold, edge="rising", index=0):
-    """Instant and slope dV/dt of one threshold crossing, interpolated.
-
-    index counts crossings of the given edge from 0, or from the end if
-    negative. A falling edge gives a negative slope.
-    """
-    time, voltage = checked(time, voltage)
-
-    above = voltage >= threshold
-    if edge == "rising":
-        starts = np.flatnonzero(~above[:-1] & above[1:])
-    elif edge == "falling":
-        starts = np.flatnonzero(above[:-1] & ~above[1:])
-    else:
-        raise ValueError(f"edge must be rising or falling, not {edge!r}")
-    if not -len(starts) <= index < len(starts):
-        raise WaveformError(
-            f"no {edge} crossing {index} of {threshold} V ({len(starts)} found)")
-
-    i = starts[index]
-    step = time[i + 1] - time[i]
-    if step <= 0:
-        raise WaveformError(f"repeated time point at {time[i]} s")
-    t_cross = time[i] + (threshold - voltage[i]) * step / (voltage[i + 1] - voltage[i])
-
-    # Quadratic through the two samples either side, in units of the local step
-    lo, hi = max(i - 1, 0), min(i + 3, time.size)
-    if hi - lo >= 3:
-        x = (time[lo:hi] - t_cross) / step
-        slope = np.polyfit(x, voltage[lo:hi], 2)[1] / step
-    else:
-        slope = (voltage[i + 1] - voltage[i]) / step
-    return float(t_cross), float(slope)
 
 
 # TIMING NOISE AT THE CROSSING

@@ -7,7 +7,7 @@ class WaveformError(ValueError):
     pass
 
 
-STOP_TOLERANCE = 1e-6  # relative, wrdata prints nine digits
+STOP_TOLERANCE = 1e-5  # relative, ngspice puts a computed stop time into tran with six digits
 
 
 # CROSSINGS
