@@ -23,8 +23,7 @@ vc4 ic4 0 {supply*bit(code, 4)}
 vc5 ic5 0 {supply*bit(code, 5)}
 vc6 ic6 0 {supply*bit(code, 6)}
 
-* The bias block now makes k vbg / R_b, which does not follow the supply.
-ib ibias 0 4u
+ib ibias 0 4u                $ k vbg / R_b, which does not follow the supply
 
 .if (dcmode == 1)
 

@@ -1,4 +1,4 @@
-reference spur bench: ring gain through the regulator, then the pump in lock into the loop filter
+reference spur bench
 .include ../circuits/regulator.sp
 .include ../circuits/ring.sp
 .include ../circuits/lvlshift.sp
@@ -7,11 +7,13 @@ reference spur bench: ring gain through the regulator, then the pump in lock int
 .include ../circuits/pfd.sp
 .include ../circuits/cpump.sp
 .include ../circuits/lpf.sp
+.include ../circuits/presets.sp
 
 * part 1 is the ring's gain, part 2 the pump in lock
-.param part=1 frac=0.6667 offset=0
+.param part=1 vgain=0.76 offset=0 tstep=0
 .param band=4 code=59 tper=20n
-.param lockfrac=0.6833  $ midpoint of the two gain points, inside the 0.66 to 0.74 lock window
+.param vlock=0.82            $ middle preset, centre of the 0.76 to 0.88 V lock window
+.param vbgnom=0.616          $ vbg at tt
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
 
 vdd vdd 0 {vdd}
@@ -20,10 +22,10 @@ vdd vdd 0 {vdd}
 
 * REGULATOR
 * The loop filter is replaced by its series resistor in front of a stiff source.
-vctl ctl 0 {frac*vdd}
+vctl ctl 0 {vgain}
 rfilt ctl vref 4.5k
 ven en 0 {vdd}
-ireg ibias 0 {20u*vdd/1.2}
+ireg ibias 0 20u
 xreg vref rail en ibias vdd 0 regulator
 
 * RING AND ITS LOADS
@@ -52,10 +54,12 @@ vc3 ic3 0 {vdd*bit(code, 3)}
 vc4 ic4 0 {vdd*bit(code, 4)}
 vc5 ic5 0 {vdd*bit(code, 5)}
 vc6 ic6 0 {vdd*bit(code, 6)}
+ib ibias 0 4u
 
 * CLOCK SOURCES
+* With tstep above zero div runs slower than ref, so its offset grows by tstep every cycle.
 vref refsrc 0 pulse(0 {vdd} 2n 100p 100p {tper/2-100p} {tper})
-vdiv divsrc 0 pulse(0 {vdd} {2n+offset} 100p 100p {tper/2-100p} {tper})
+vdiv divsrc 0 pulse(0 {vdd} {2n+offset} 100p 100p {tper/2-100p} {tper+tstep})
 rref refsrc refin 50
 rdiv divsrc divin 50
 xrefbuf refin refclk vdd 0 refbuf
@@ -65,13 +69,21 @@ cseqdiv divclk 0 15f
 
 * DETECTOR, PUMP AND FILTER
 xpfd refclk divclk up upb dn dnb vdd 0 pfd
-ib ibias 0 {4u*vdd/1.2}
 xpump up upb dn dnb out ic0 ic1 ic2 ic3 ic4 ic5 ic6 ibias hold vdd 0 cpump
 vsense out vctrl 0
 xlpf vctrl c1 0 lpf
 
+* PRESETS
+* Held off on c1 as in lock. The pump replaces their leakage once a cycle.
+vpre c1 c1pre 0
+xpre c1pre vbg sel0 sel1 en vdd 0 presets
+vvbg vbg 0 {vbgnom}
+ven en 0 0
+vsel0 sel0 0 {vdd}
+vsel1 sel1 0 0
+
 * vctrl starts at the lock voltage with C1 charged to match, so only R C2 has to settle.
-.ic v(vctrl)={lockfrac*vdd} v(c1)={lockfrac*vdd}
+.ic v(vctrl)={vlock} v(c1)={vlock}
 
 .endif
 
@@ -83,25 +95,22 @@ set num_threads=1
 * Vectors made before the first analysis sit in the constants plot and outlive every run.
 let fpoint = vector(2)
 let vpoint = vector(2)
-let offsets = vector(4)
-let charges = vector(4)
 let side = 0
-let trial = 0
 let kvco = 0
-let icpnom = 0
+let icpnom = 59*0.25e-6
+let slope = 0
 let lockoffset = 0
-let run = 0
-let best = 0
 let residual = 0
+let attempt = 0
 let pass = 0
 let amplitude = 0
 
 * RING GAIN
-* vref at 2/3 and 0.7 of vdd, which is 0.80 and 0.84 V at tt
+* vref at 0.76 and 0.78 V, the bottom of the lock window, where the gain is largest
 while side < 2
-  let fraction = 2/3 + (0.7 - 2/3)*side
+  let vnow = 0.76 + 0.02*side
   alterparam part=1
-  alterparam frac=$&fraction
+  alterparam vgain=$&vnow
   reset
   tran 20p 220n
 
@@ -113,18 +122,18 @@ while side < 2
   meas tran tmid when v(clk)=$&half rise=16 td=130n > /dev/null
   meas tran tend when v(clk)=$&half rise=31 td=130n > /dev/null
   if tstart < 0 | tmid < 0 | tend < 0
-    echo "ERROR: fewer than 30 clock cycles after 130 ns at $&fraction of vdd"
+    echo "ERROR: fewer than 30 clock cycles after 130 ns at $&vnow V"
     quit 1
   end
 
   * Both halves of the count must agree, or the regulator has not settled.
   let drift = abs((tend - tmid)/(tmid - tstart) - 1)
   if drift > 0.002
-    echo "ERROR: ring frequency still moving by $&drift at $&fraction of vdd"
+    echo "ERROR: ring frequency still moving by $&drift at $&vnow V"
     quit 1
   end
   let fpoint[side] = 30/(tend - tstart)
-  let vpoint[side] = fraction*v(vdd)[0]
+  let vpoint[side] = vnow
   let side = side + 1
 end
 
@@ -150,88 +159,104 @@ if kvcotop > kvco
 end
 
 * ZERO-CHARGE OFFSET
-* Short runs give the net charge per cycle, starting with div 0 and 30 ps late and then
-* moving it by secant steps. The charge is neither smooth nor monotonic in the offset
-* near zero, so the search stops after four runs and keeps the smallest charge found.
-* Nominal Icp is taken at code 59, as set in the netlist.
-let icpnom = 59*0.25e-6*v(vdd)[0]/1.2
-let best = 0
-let run = 0
-while run < 4
-  if run = 0
-    let trial = 0
-  end
-  if run = 1
-    let trial = 30e-12
-  end
-  if run > 1
-    let trial = offsets[run - 1] - charges[run - 1]/icpnom
-    let step = charges[run - 1] - charges[run - 2]
-    if step*(offsets[run - 1] - offsets[run - 2]) > 0
-      let trial = offsets[run - 1] - charges[run - 1]*(offsets[run - 1] - offsets[run - 2])/step
-    end
-    if trial > 150e-12
-      let trial = 150e-12
-    end
-    if trial < -100e-12
-      let trial = -100e-12
-    end
-  end
-  alterparam part=2
-  alterparam offset=$&trial
-  reset
-  tran 5p 80n 0 20p
-
-  let vth = v(vdd)[0]/2
-  let qsum = 0
-  let k = 3
-  while k < 5
-    let tref = -1
-    let qcycle = 1
-    meas tran tref when v(refclk)=$&vth rise=$&k > /dev/null
-    if tref < 0
-      echo "ERROR: reference edge $&k not found"
-      quit 1
-    end
-    let tlo = tref - 10n
-    let thi = tref + 10n
-    meas tran qcycle integ i(vsense) from=$&tlo to=$&thi > /dev/null
-    if qcycle = 1
-      echo "ERROR: no charge measured in reference cycle $&k"
-      quit 1
-    end
-    let qsum = qsum + qcycle
-    let k = k + 1
-  end
-  let offsets[run] = trial
-  let charges[run] = qsum/2
-  if abs(charges[run]) < abs(charges[best])
-    let best = run
-  end
-  if abs(charges[run]) < 3e-12*icpnom
-    break
-  end
-  let run = run + 1
-end
-let lockoffset = offsets[best]
-let lockps = lockoffset*1e12
-echo "lock_offset_ps = $&lockps"
-
-* PUMP IN LOCK
-* Four cycles settle R C2 (26 ns) and the next 20 are analysed.
-alterparam offset=$&lockoffset
+* One run of thirteen cycles, as in the pump bench. Four settle the pump and the rest
+* step div from -150 to +150 ps. The charge is taken on the filter, after the presets'
+* leakage.
+alterparam part=2
+alterparam offset=-300p
+alterparam tstep=37.5p
 reset
-tran 5p 482n 0 20p
 
-let qnet = 1
-meas tran qnet integ i(vsense) from=82n to=482n > /dev/null
-if qnet = 1
-  echo "ERROR: no net charge measured in the main run"
+* The pump runs take the step control of the pump bench, because the default trtol and
+* chgtol left up to 0.27 fC of numerical charge a cycle (cpump-bench-timestep.md). A
+* reset restores the deck's options, so they are set again after each one.
+option trtol=1 reltol=1e-4 chgtol=1e-17
+tran 5p 266n 0 100p
+
+let vth = v(vdd)[0]/2
+let ncycles = 9
+let offsets = vector(ncycles)
+let charges = vector(ncycles)
+let k = 0
+while k < ncycles
+  let edge = k + 5
+  let tref = -1
+  let tdiv = -1
+  meas tran tref when v(refclk)=$&vth rise=$&edge > /dev/null
+  meas tran tdiv when v(divclk)=$&vth rise=$&edge > /dev/null
+  if tref < 0 or tdiv < 0
+    echo "ERROR: clock edge $&edge not found"
+    quit 1
+  end
+  let tstart = tref - 10n
+  let tstop = tref + 10n
+  let qpump = 1
+  let qleak = 1
+  meas tran qpump integ i(vsense) from=$&tstart to=$&tstop > /dev/null
+  meas tran qleak integ i(vpre) from=$&tstart to=$&tstop > /dev/null
+  if qpump = 1 or qleak = 1
+    echo "ERROR: no charge measured at edge $&edge"
+    quit 1
+  end
+  let offsets[k] = tdiv - tref
+  let charges[k] = qpump - qleak
+  let k = k + 1
+end
+
+let cross = -1
+let k = 0
+while k < ncycles - 1
+  if charges[k] < 0 and charges[k+1] >= 0
+    let cross = k
+  end
+  let k = k + 1
+end
+if cross < 0
+  echo "ERROR: zero charge lies outside the offsets swept"
   quit 1
 end
-let residual = qnet/20
+let slope = (charges[cross+1] - charges[cross])/(offsets[cross+1] - offsets[cross])
+let lockoffset = offsets[cross] - charges[cross]/slope
+if slope < 0.25*icpnom or slope > 4*icpnom
+  echo "ERROR: charge slope $&slope A against $&icpnom A expected"
+  quit 1
+end
+
+* PUMP IN LOCK
+* Four cycles settle R C2 (26 ns) and the next 20 are analysed. A run that leaves more
+* than 0.02 fC a cycle is moved by a secant step and repeated, at most twice.
+alterparam tstep=0
+while attempt < 3
+  alterparam offset=$&lockoffset
+  reset
+  option trtol=1 reltol=1e-4 chgtol=1e-17
+  tran 5p 482n 0 100p
+
+  let qpump = 1
+  let qleak = 1
+  meas tran qpump integ i(vsense) from=82n to=482n > /dev/null
+  meas tran qleak integ i(vpre) from=82n to=482n > /dev/null
+  if qpump = 1 or qleak = 1
+    echo "ERROR: no net charge measured in the main run"
+    quit 1
+  end
+  let residual = (qpump - qleak)/20
+  if abs(residual) < 0.02e-15
+    break
+  end
+  let lockoffset = lockoffset - residual/slope
+  let attempt = attempt + 1
+end
+if abs(residual) >= 0.02e-15
+  echo "ERROR: $&residual C a cycle left after three runs"
+  quit 1
+end
+let lockps = lockoffset*1e12
 let residualfc = residual*1e15
+let leakna = qleak/400e-9*1e9
+echo "lock_offset_ps = $&lockps"
 echo "net_charge_fc = $&residualfc"
+echo "presets_leak_na = $&leakna"
 linearize v(vctrl)
 
 * RIPPLE AT THE REFERENCE FREQUENCY
@@ -276,21 +301,14 @@ if amplitude <= 0
   echo "ERROR: no ripple found on vctrl"
   quit 1
 end
+let rippleuv = amplitude*1e6
+echo "vctrl_ripple_uv = $&rippleuv"
 
 * SPUR
-* Charge left over each cycle adds a 50 MHz term of at most Q/(pi C2) to vctrl, which
-* in a real lock the loop would remove. That bound is added to the measured ripple
-* rather than subtracted, with 5 pF standing below C2 at every corner.
-let rippleuv = amplitude*1e6
-let bound = amplitude + abs(residual)/(pi*5e-12)
-let bounduv = bound*1e6
-echo "vctrl_ripple_uv = $&rippleuv"
-echo "ripple_bound_uv = $&bounduv"
-
 * Narrowband FM gives a sideband of Kvco V1/(2 fref). The regulator's attenuation of
 * the ripple at 50 MHz and its input load on vctrl are both left out, so the figure
 * is pessimistic.
-let spur = 20*log10(kvco*bound/(2*50e6))
+let spur = 20*log10(kvco*amplitude/(2*50e6))
 echo "reference_spur_dbc = $&spur"
 .endc
 .end
