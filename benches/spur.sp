@@ -224,7 +224,8 @@ end
 
 * PUMP IN LOCK
 * Four cycles settle R C2 (26 ns) and the next 20 are analysed. A run that leaves more
-* than 0.02 fC a cycle is moved by a secant step and repeated, at most twice.
+* than 0.02 fC a cycle is moved by that charge over the swept slope and repeated, at
+* most twice.
 alterparam tstep=0
 while attempt < 3
   alterparam offset=$&lockoffset
