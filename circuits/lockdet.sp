@@ -9,7 +9,7 @@ xdelay2 delay2 delay1 vdd vss lockdet_slow
 xdelay3 delay3 delay2 vdd vss lockdet_slow
 xdelay4 delay4 delay3 vdd vss lockdet_slow
 xdelay5 delay5 delay4 vdd vss lockdet_slow
-xdelay6 delay6 delay5 vdd vss lockdet_slow
+xdelay6 delay6 delay5 vdd vss lockdet_trim             $ centres the corners in 0.6 to 1.5 ns
 xlate late pulseb delay6 vdd vss lockdet_nor2            $ high once a pulse outlasts the line
 
 * CAPTURE LATCH
@@ -18,7 +18,8 @@ xcapture capture clear captureb vdd vss lockdet_nor2
 
 * CLOCK AND CLEAR
 * The clear pulse starts three gates after the master below has closed on the falling edge
-* of ref, so the flop keeps the cycle's result before the latch is emptied.
+* of ref, so the flop keeps the cycle's result before the latch is emptied. It must last
+* about 0.5 ns to turn the latch over (doc/failures/lockdet-clear-pulse.md).
 xrefb refb ref vdd vss lockdet_inv
 xrefc refc refb vdd vss lockdet_inv
 xclock1 clock1 refc vdd vss lockdet_inv
@@ -72,6 +73,11 @@ xn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xp y a vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1        $ long channel, FO1 160 ps at tt 1.2 V (tables/inverter_delay.csv)
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 .ends lockdet_slow
+
+.subckt lockdet_trim y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.26u ng=1       $ FO1 61 ps at tt 1.2 V (tables/inverter_delay.csv), line 0.92 ns
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1
+.ends lockdet_trim
 
 .subckt lockdet_keep y a vdd vss
 xp y a vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1      $ holds the node while its input gate is shut
