@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test loop ring pump tables swaps noise plots
+.PHONY: all signoff test loop loop-full ring pump tables swaps noise plots
 
 all: signoff
 
@@ -24,6 +24,10 @@ loop ring pump: $(VENV)/installed
 
 tables: $(VENV)/installed
 	$(PYTHON) tools/sizing_tables.py
+
+# whole transistor loop from the middle preset at tt, about 40 CPU minutes
+loop-full: $(VENV)/installed
+	$(PYTHON) benches/loop_swaps.py output
 
 swaps: $(VENV)/installed
 	$(PYTHON) benches/loop_swaps.py

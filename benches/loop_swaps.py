@@ -1,10 +1,3 @@
-"""Close the loop on behavioural stand-ins, then swap in one block at a time.
-
-Each stage runs the loop bench at tt with the listed cells still behavioural
-and writes its lock figures to doc/loop_swaps.md. Usage:
-    python3 benches/loop_swaps.py [STAGE ...]   (default: every stage)
-"""
-
 import argparse
 import os
 import re
@@ -47,6 +40,8 @@ def stage_deck(stage_index, corner="tt"):
 
     lines = [f"{title} ({STAGES[stage_index][0]} stage)", spice.kit_header(corner)]
     lines.append(f".include {ROOT / 'benches' / 'standins.sp'}")
+    # lockdet only reads the detector, so it stays on transistors at every stage
+    lines.append(f".include {ROOT / 'circuits' / 'lockdet.sp'}")
     lines += [f".include {ROOT / 'circuits' / (cell + '.sp')}" for cell in CELLS if cell in transistor]
     lines.append(pll)
     lines += [line.replace("$ROOT", str(ROOT)) for line in body]

@@ -1,7 +1,25 @@
-* Behavioural stand-ins for the loop bench, one per cell with the cell's own ports.
-* Bench use only: loop_swaps.py puts these in place of transistor cells to close the
-* loop first and then swap one block at a time. Never part of the IP.
+* OSCILLATOR AND DIVIDERS OF THE SETTLING RUN
+* One stand-in for ring, lvlshift, div2 and divchain that runs at the divider's rate.
+* prescaler and outbuf are left out of the settling run, because nothing clocks them.
+* The including deck defines divider_hz(rail) and ring_a(rail), tables fitted to the
+* ring and its dividers at the same corner, and sets xtrtol. Until run rises the output
+* stays at fref with its first rising edge at first, so the bench sets the phase error
+* at release exactly.
+.subckt divider_standin rail run fb vdd vss params: fref=50meg first=10n
+bcontrol control vss v = (divider_hz(v(rail)) - {fref})*v(run) + {fref}
+* d_osc rises where its phase passes 180 degrees
+aosc control fb_digital standin_osc
+.model standin_osc d_osc(cntl_array=[1e6 1e10] freq_array=[1e6 1e10] duty_cycle=0.5
++ init_phase={360*(1.5 - fref*first + floor(fref*first) - floor(1.5 - fref*first + floor(fref*first)))}
++ rise_delay=1p fall_delay=1p)
+* The bridge's edges are breakpoints, so every divider edge is resolved however long the step.
+adac [fb_digital] [fb] standin_dac
+.model standin_dac dac_bridge(out_low=0 out_high={vdd} t_rise=60p t_fall=60p)
+* the ring and lvlshift draw their fitted mean current from the rail
+bload rail vss i = ring_a(v(rail))
+.ends divider_standin
 
+* BLOCK STAND-INS OF THE SWAP SEQUENCE
 .subckt bhv_refbuf in out vdd vss
 bout out vss v = v(vdd)*0.5*(1 + tanh(20*(v(in)/v(vdd) - 0.5)))
 .ends bhv_refbuf

@@ -1,0 +1,349 @@
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from coreclock.lock import lock_figures, next_edge, ring_fit, step_error_pct, step_figures  # noqa: E402
+from coreclock.waves import read_table  # noqa: E402
+
+REFERENCE_PERIOD = 20e-9
+DIVIDE_P = 10
+PHASE_ERROR = 2e-9          # divider late at release of the settling run
+STEP = 2e-9                 # reference phase step of the transistor run
+FIRST_CHECK = 60            # cycles after release before the first lock test
+CHECK_EVERY = 10
+MAX_CYCLES = 400            # bound of the settling run
+ALIGN_TIME = 60e-9          # divider phase read from here in the transistor run
+COUNT_CYCLES = 10
+STEP_CYCLES = 30
+FIT_RAILS = (0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95)
+FIT_SEGMENT = 14e-9         # each rail step, of which the first FIT_SKIP is left out
+FIT_SKIP = 3e-9
+
+# codes of the ring and pump benches at tt, used where the sequencer's run is missing
+TT_BAND = 5
+TT_ICODE = 55
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def compose(deck, folder, settings, includes):
+    """The deck with the corner's header, the cells and the levels above them in place of its own includes."""
+    lines = (ROOT / "benches" / deck).read_text().splitlines()
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]
+            if not re.match(r"(?i)\.include\s+\.\./", line)]
+    text = [lines[0], f".include {settings['header']}", f".include {settings['netlist']}"]
+    text += [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in includes]
+    text += [f".include {ROOT / 'benches' / 'standins.sp'}"] * ("standins" in deck or deck == "loop_settle.sp")
+    (folder / deck).write_text("\n".join(text + body) + "\n")
+    (folder / "next.sh").write_text(f'exec "{sys.executable}" "{Path(__file__).resolve()}" "$1" "{folder}"\n')
+    return folder / deck
+
+
+def run_deck(deck, folder):
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / (deck.stem + ".log")).write_text(log)
+    bad = [line for line in log.splitlines() if re.search(r"^\s*(Error|ERROR)\b|\berror:|failed!|Timestep too small", line)]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"{deck.name}: ngspice exited {result.returncode}: {'; '.join(bad[:3])}")
+    return log
+
+
+def cpu_seconds(folder):
+    path = folder / "cpu_time.txt"
+    text = path.read_text().strip() if path.is_file() else ""
+    if not text:
+        raise BenchError(f"{path} is missing or empty")
+    return float(text)
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+
+
+def script(path, lines):
+    write(path, ["*ng_script", ".control", *lines, ".endc"])
+
+
+# CODES
+
+def sequencer_codes(folder, settings):
+    """Band, icode and the model's parameters, from the model bench and the sequencer run at this corner."""
+    model_bench = ROOT / "benches" / "model_bench.py"
+    startup = ROOT / "benches" / "logic" / "startup.py"
+    if not (model_bench.is_file() and startup.is_file()):
+        return {"band": TT_BAND, "icode": TT_ICODE, "from_sequencer": 0, "params": None}
+
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(model_folder))
+    done = subprocess.run([sys.executable, str(model_bench)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    (model_folder / "model_bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"model bench failed, see {model_folder / 'model_bench.log'}")
+    model_cpu = re.findall(r"(?m)^cpu_time_s = (\S+)", done.stdout)
+    if not model_cpu:
+        raise BenchError("model bench printed no cpu_time_s")
+    print(f"model_cpu_s = {float(model_cpu[-1]):.6g}")
+    params = model_folder / f"vdd_{settings['vdd']}" / "params.json"
+    if not params.is_file():
+        raise BenchError(f"model bench wrote no {params}")
+
+    startup_folder = folder / "startup"
+    done = subprocess.run([sys.executable, str(startup), "--params", str(params),
+                           "--divide-n", str(2 * DIVIDE_P), "--phase-ns", "0", "--out", str(startup_folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (folder / "startup.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"sequencer run failed, see {folder / 'startup.log'}")
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)", done.stdout))
+    try:
+        if int(float(printed["locked"])) != 1 or int(float(printed["cal_fail"])) != 0:
+            raise BenchError(f"the sequencer run did not lock: {printed}")
+        return {"band": int(float(printed["band"])), "icode": int(float(printed["icode"])),
+                "from_sequencer": 1, "params": params}
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"sequencer run printed no {error}") from None
+
+
+# FIT
+
+def run_fit(folder, settings, band):
+    fit = folder / "fit"
+    fit.mkdir(exist_ok=True)
+    bits = [(band >> k) & 1 for k in range(3)]
+    steps = []
+    for k, rail in enumerate(FIT_RAILS):
+        start = k * FIT_SEGMENT
+        steps += [f"{start + 100e-12 * (k > 0):.6g} {rail:.6g}", f"{start + FIT_SEGMENT:.6g} {rail:.6g}"]
+    tstop = len(FIT_RAILS) * FIT_SEGMENT
+    write(fit / "fit_params.sp", [f".param b0={bits[0]} b1={bits[1]} b2={bits[2]} tstop={tstop:.6g}",
+                                  f"vrail rail 0 pwl({' '.join(steps)})"])
+    run_deck(compose("loop_fit.sp", fit, settings, []), fit)
+    waves = read_table(fit / "loop_fit_waves.txt", needed=("time", "v(clk)", "i(vsense)", "v(rail)"))
+    starts = np.arange(len(FIT_RAILS)) * FIT_SEGMENT + FIT_SKIP
+    ends = (np.arange(len(FIT_RAILS)) + 1) * FIT_SEGMENT
+    ring_hz, ring_a = ring_fit(waves["time"], waves["v(clk)"], waves["i(vsense)"], settings["vdd"], starts, ends)
+    rail = np.array(FIT_RAILS)
+    if np.any(np.diff(ring_hz) <= 0):
+        raise BenchError("the fitted ring frequency does not rise with the rail")
+    return rail, ring_hz, ring_a
+
+
+def pwl_function(name, xs, ys):
+    pairs = ", ".join(f"{x:.6g}, {y:.8g}" for x, y in zip(xs, ys))
+    return f".func {name}(rail) {{pwl(rail, {pairs})}}"
+
+
+# SETTLING RUN
+
+def settle_netlist():
+    """pll with the stand-in in place of the blocks that run at ring rate, and their outputs held low."""
+    text = (ROOT / "circuits" / "pll.sp").read_text()
+    replaced = ("xring", "xlvlshift", "xdiv2", "xdivchain", "xprescaler", "xoutbuf")
+    kept = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and (words[0].lower() in replaced
+                      or words[0].startswith("cw_") and words[1] in ("clk", "clkb", "half", "halfb")):
+            continue
+        kept.append(line)
+    text = "\n".join(kept) + "\n"
+    text = re.sub(r"(?m)^\.subckt pll (.*)$", r".subckt pll_settle \1", text, count=1)
+    text = re.sub(r"(?m)^(\+.*\bvdd vss)$", r"\1 run", text, count=1)
+    held = [f"rheld_{node} {node} vss 100k" for node in ("clk_out", "q0", "q1", "q2", "q3", "tick")]
+    return text.replace(".ends pll", "\n".join([
+        "xstandin rail run fb vdd vss divider_standin fref={1/20n} first={first}", *held, ".ends pll_settle"]))
+
+
+def run_settle(folder, settings, codes, fit):
+    settle = folder / "settle"
+    settle.mkdir(exist_ok=True)
+    rail, ring_hz, ring_a = fit
+    divide_n = 2 * DIVIDE_P
+    ref_delay = 5e-9
+    release = ref_delay + 5 * REFERENCE_PERIOD + 12e-9
+    tstop = release + (MAX_CYCLES + 1) * REFERENCE_PERIOD
+    write(settle / "settle_params.sp", [
+        f".param divide_p={DIVIDE_P} band={codes['band']} icode={codes['icode']}",
+        f".param ref_delay={ref_delay:.6g} release={release:.6g} tstop={tstop:.6g}",
+        f".param first={ref_delay + PHASE_ERROR:.6g}"])
+    write(settle / "fit_tables.sp", [pwl_function("divider_hz", rail, ring_hz / divide_n),
+                                     pwl_function("ring_a", rail, ring_a)])
+    (settle / "pll_settle.sp").write_text(settle_netlist())
+    first_check = release + FIRST_CHECK * REFERENCE_PERIOD
+    checks = (MAX_CYCLES - FIRST_CHECK) // CHECK_EVERY + 1
+    script(settle / "settle_start.cir", [f"let t_check = {first_check:.6g}", f"let checks = {checks}"])
+    write(settle / "run.json", [json.dumps({"release": release, "vdd": settings["vdd"]})])
+    deck = compose("loop_settle.sp", settle, settings, [])
+    run_deck(deck, settle)
+    if (settle / "check_error.txt").is_file():
+        raise BenchError((settle / "check_error.txt").read_text().strip())
+    return settle_result(settle, release, settings["vdd"]) | {"cpu_s": cpu_seconds(settle)}
+
+
+def settle_waves(settle):
+    return read_table(settle / "settle_waves.txt", needed=("time", "v(refclk)", "v(xpll.fb)", "v(xpll.vctrl)",
+                                                           "v(xpll.c1)", "v(xpll.rail)"))
+
+
+def settle_result(settle, release, vdd):
+    waves = settle_waves(settle)
+    time = waves["time"]
+    figures = lock_figures(time, waves["v(refclk)"], waves["v(xpll.fb)"], None, np.zeros_like(time),
+                           vdd, release=release)
+    figures["cycles"] = (time[-1] - release) / REFERENCE_PERIOD
+    figures["vctrl_v"] = float(waves["v(xpll.vctrl)"][-1])
+    figures["c1_v"] = float(waves["v(xpll.c1)"][-1])
+    figures["rail_v"] = float(waves["v(xpll.rail)"][-1])
+    return figures
+
+
+def check_settle(settle):
+    """Answer of one lock test during the settling run, for check.cir."""
+    setup = json.loads((settle / "run.json").read_text())
+    try:
+        figures = settle_result(settle, setup["release"], setup["vdd"])
+        now = settle_waves(settle)["time"][-1]
+        script(settle / "check.cir", [f"let locked = {figures['locked']}",
+                                      f"let t_check = {now + CHECK_EVERY * REFERENCE_PERIOD:.6g}"])
+    except (OSError, ValueError) as error:
+        (settle / "check_error.txt").write_text(f"lock test during the settling run: {error}\n")
+        script(settle / "check.cir", ["let locked = 0", "let checks = 0"])
+
+
+# TRANSISTOR RUN
+
+def lock_rail(fit, frequency):
+    rail, ring_hz, _ = fit
+    if not ring_hz[0] <= frequency <= ring_hz[-1]:
+        raise BenchError(f"{frequency / 1e6:.1f} MHz is outside the fitted band, "
+                         f"{ring_hz[0] / 1e6:.1f} to {ring_hz[-1] / 1e6:.1f} MHz")
+    return float(np.interp(frequency, ring_hz, rail))
+
+
+def run_step(folder, settings, codes, fit, settle):
+    step = folder / "step"
+    step.mkdir(exist_ok=True)
+    divide_n = 2 * DIVIDE_P
+    rail_start = lock_rail(fit, divide_n / REFERENCE_PERIOD)
+    # the regulator's offset in lock, from the end of the settling run
+    vctrl_start = rail_start - (settle["rail_v"] - settle["vctrl_v"])
+    tstop = ALIGN_TIME + 2 * REFERENCE_PERIOD + (COUNT_CYCLES + STEP_CYCLES + 1) * REFERENCE_PERIOD
+    write(step / "step_params.sp", [
+        f".param divide_p={DIVIDE_P} band={codes['band']} icode={codes['icode']}",
+        f".param vctrl_start={vctrl_start:.6g} rail_start={rail_start:.6g} tstop={tstop:.6g}"])
+    script(step / "step_start.cir", [f"let t_align = {ALIGN_TIME:.6g}"])
+    write(step / "run.json", [json.dumps({"vdd": settings["vdd"], "tstop": tstop})])
+    deck = compose("loop_step.sp", step, settings, ["divchain", "pll"])
+    run_deck(deck, step)
+    if (step / "align_error.txt").is_file():
+        raise BenchError((step / "align_error.txt").read_text().strip())
+    result = step_result(step, settings["vdd"], divide_n)
+    return result | {"cpu_s": cpu_seconds(step), "rail_start_v": rail_start, "vctrl_start_v": vctrl_start}
+
+
+def align_step(step):
+    """Place the reference on the next divider edge, release the pump there and set up the phase step."""
+    setup = json.loads((step / "run.json").read_text())
+    vdd = setup["vdd"]
+    try:
+        waves = read_table(step / "step_start_waves.txt", needed=("time", "v(xpll.fb)"))
+        first, period = next_edge(waves["time"], waves["v(xpll.fb)"], vdd / 2, waves["time"][-1] + 3e-9)
+        release = first + 1e-9
+        step_stop = first + COUNT_CYCLES * REFERENCE_PERIOD + 15e-9
+        setup.update(first=first, divider_period=period, release=release)
+        write(step / "run.json", [json.dumps(setup)])
+        pulse = f"0 {vdd} {{}} 100p 100p 9.9n 20n"
+        script(step / "align.cir", [f"alter @vref[pulse] = [ {pulse.format(f'{first:.9g}')} ]",
+                                    f"alter @vhold[pulse] = [ {vdd} 0 {release:.9g} 100p 100p 1 2 ]",
+                                    f"let t_step = {step_stop:.9g}"])
+        script(step / "phase_step.cir", [f"alter @vref[pulse] = [ {pulse.format(f'{first + STEP:.9g}')} ]"])
+    except (OSError, ValueError) as error:
+        (step / "align_error.txt").write_text(f"divider phase before release: {error}\n")
+        script(step / "align.cir", [f"let t_step = {setup['tstop']:.6g}"])
+        script(step / "phase_step.cir", ["echo no phase step"])
+
+
+def step_result(step, vdd, divide_n):
+    setup = json.loads((step / "run.json").read_text())
+    waves = read_table(step / "step_waves.txt",
+                       needed=("time", "v(refclk)", "v(xpll.fb)", "v(clk_out)", "i(vdd)", "v(xpll.c1)",
+                               "v(xpll.vctrl)"))
+    return step_figures(waves["time"], waves["v(refclk)"], waves["v(xpll.fb)"], waves["v(clk_out)"],
+                        waves["i(vdd)"], waves["v(xpll.c1)"], waves["v(xpll.vctrl)"], vdd, divide_n,
+                        COUNT_CYCLES, STEP, setup["divider_period"])
+
+
+# MODEL
+
+def model_step_error(codes, rail, transistor):
+    if codes["params"] is None:
+        return None
+    from model.loop import step_response
+    from model.params import Params
+    params = Params.from_json(codes["params"])
+    predicted = step_response(params, 2 * DIVIDE_P, codes["band"], codes["icode"], rail, STEP, len(transistor))
+    return step_error_pct(transistor, predicted, STEP)
+
+
+# MAIN
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    settings = {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "corner": os.environ["SIGNOFF_CORNER"]}
+
+    codes = sequencer_codes(folder, settings)
+    print(f"band = {codes['band']}")
+    print(f"icode = {codes['icode']}")
+    print(f"codes_from_sequencer = {codes['from_sequencer']}")
+
+    fit = run_fit(folder, settings, codes["band"])
+    print(f"fit_cpu_s = {cpu_seconds(folder / 'fit'):.6g}")
+
+    settle = run_settle(folder, settings, codes, fit)
+    print(f"settle_locked = {settle['locked']}")
+    print(f"settle_cycles = {settle['cycles']:.6g}")
+    for name in ("settling_time_us", "initial_phase_error_ps", "final_phase_error_ps",
+                 "worst_last_error_ps", "final_drift_ps"):
+        print(f"settle_{name} = {settle[name]:.6g}")
+    print(f"settle_vctrl_v = {settle['vctrl_v']:.6g}")
+    print(f"settle_rail_v = {settle['rail_v']:.6g}")
+    print(f"settle_cpu_s = {settle['cpu_s']:.6g}")
+
+    step = run_step(folder, settings, codes, fit, settle)
+    for name in ("rail_start_v", "vctrl_start_v", "residual_frequency_error_ppm", "first_phase_error_ps",
+                 "count_ok", "sign_ok", "power_mw", "cpu_s"):
+        print(f"step_{name} = {step[name]:.6g}")
+    np.savetxt(folder / "step_errors.txt", step["errors_after_step"], header="phase error after the step (s)")
+
+    error_pct = model_step_error(codes, step["rail_start_v"], step["errors_after_step"])
+    if error_pct is not None:
+        print(f"step_error_pct = {error_pct:.6g}")
+    print(f"power_mw = {step['power_mw']:.6g}")
+    locked = settle["locked"] and step["count_ok"] and step["sign_ok"]
+    print(f"locked = {int(locked)}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] in ("check", "align"):
+        (check_settle if sys.argv[1] == "check" else align_step)(Path(sys.argv[2]))
+        sys.exit(0)
+    try:
+        main()
+    except (OSError, KeyError, ValueError, BenchError) as error:
+        print(f"loop_bench: {error}", file=sys.stderr)
+        sys.exit(1)
