@@ -1,5 +1,3 @@
-"""Runs a bench's post script the way the sign-off tool does."""
-
 import os
 import re
 import subprocess
