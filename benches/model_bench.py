@@ -193,11 +193,13 @@ def corner_run(folder, corner, vdd):
             raise BenchError("a sequencer run ended without lock")
 
     # JITTER
-    # model.jitter_rms_ps comes from the noise budget (model/noise.py) once it is written
-    noise = ROOT / "model" / "noise.py"
-    if noise.is_file():
+    # The loop figures are printed first, so that they stay in the log when the noise
+    # budget (model/noise.py, which prints model.jitter_rms_ps) fails.
+    show(figures)
+    figures = {}
+    if (ROOT / "model" / "noise.py").is_file():
         from model import noise as budget
-        figures.update(budget.figures(params, rows))
+        figures = budget.figures(params, rows)
     return figures
 
 
@@ -244,6 +246,14 @@ def supply_run(folder, corner):
     return figures
 
 
+def show(figures):
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        raise BenchError(f"{bad[0]} is {figures[bad[0]]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="block measurements and loop model at one corner")
     parser.add_argument("--supply-case", action="store_true",
@@ -265,11 +275,11 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         print(f"cpu_time_s = {cpu_seconds():.1f}")
         return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
+    try:
+        show(figures)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"cpu_time_s = {cpu_seconds():.1f}")
     return 0
 

@@ -114,13 +114,13 @@ def ring_guess(band, rail):
 
 
 def ring_plan(band):
-    fastest = ring_guess(band, RAIL_GRID[-1]) * 1.35
+    fastest = ring_guess(band, RAIL_GRID[-1]) * 1.6
     step = 1 / (STEPS_PER_CYCLE * fastest)
     levels = []
     time = 0.0
     for index, rail in enumerate(RAIL_GRID):
         settle = 3e-9 if index == 0 else 1e-9
-        length = settle + 4.5 / (0.7 * ring_guess(band, rail))
+        length = settle + 4.0 / (0.7 * ring_guess(band, rail))
         levels.append((rail, time, time + settle, time + length))
         time += length
     return step, levels
@@ -371,7 +371,10 @@ def fit_regulator(frequency, response, reach=4.0, magnitude_db=0.2, phase_deg=1.
             def level(f):
                 x = 1j * f / bandwidth
                 return 20 * np.log10(abs(np.polyval(numerator[::-1], x) / np.polyval(denominator[::-1], x))) + 3
-            exact = brentq(level, frequency[i - 1], frequency[i])
+            lo, hi = frequency[i - 1], frequency[i]
+            while level(lo) * level(hi) > 0 and hi / lo < 4:
+                lo, hi = lo / 1.1, hi * 1.1
+            exact = brentq(level, lo, hi) if level(lo) * level(hi) <= 0 else bandwidth
             scale = exact / bandwidth
             numerator = numerator * scale ** np.arange(len(numerator))
             denominator = denominator * scale ** np.arange(len(denominator))

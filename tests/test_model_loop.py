@@ -160,3 +160,18 @@ def test_unstable_loop_fails():
 def test_response_that_never_falls_fails():
     with pytest.raises(LoopError):
         bandwidth_and_peaking(lambda f: np.ones(np.size(f)), 1e6)
+
+
+def test_regulator_polynomials_match_the_single_pole():
+    params = Params.typical()
+    single = closed_loop(params, 20, 5, 76)
+    params.reg_num = [2.0]
+    params.reg_den = [2.0, 2.0]
+    same = closed_loop(params, 20, 5, 76)
+    assert same.bandwidth_hz == pytest.approx(single.bandwidth_hz, rel=1e-9)
+    assert same.peaking_db == pytest.approx(single.peaking_db, rel=1e-9)
+
+    # a second pole at the same frequency adds phase lag, so more peaking
+    params.reg_num = [1.0]
+    params.reg_den = [1.0, 2.0, 1.0]
+    assert closed_loop(params, 20, 5, 76).peaking_db > single.peaking_db
