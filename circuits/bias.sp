@@ -4,81 +4,155 @@
 xpinv enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          $ minimum inverter
 xninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* SUPPLY DIVIDER
-* vbg = 0.3 VDD (3 of 10 equal units)
-xpdiv dtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1         $ 13 uA, drop under 1 mV
-xrd1 dtop d1 vss rppd w=1u l=34u b=0                         $ divider units, about 9 kohm
-xrd2 d1 d2 vss rppd w=1u l=34u b=0
-xrd3 d2 d3 vss rppd w=1u l=34u b=0
-xrd4 d3 d4 vss rppd w=1u l=34u b=0
-xrd5 d4 d5 vss rppd w=1u l=34u b=0
-xrd6 d5 d6 vss rppd w=1u l=34u b=0
-xrd7 d6 vbg vss rppd w=1u l=34u b=0
-xrd8 vbg d8 vss rppd w=1u l=34u b=0
-xrd9 d8 d9 vss rppd w=1u l=34u b=0
-xrd10 d9 vss vss rppd w=1u l=34u b=0
+* THRESHOLD REFERENCE
+* xn1 holds its own Vgs across R1. Its density (about 1.4 uA a square at L = 2 um)
+* puts ss_hot and ff_cold at the same vbg, 3% under tt, so vbg is centred between them.
+xn1 nd1 na vss vss sg13_lv_nmos w=6.5u l=2u ng=4             $ Vgs near 0.33 V at 8.7 uA
+xn2 pg nd1 na vss sg13_lv_nmos w=8u l=1u ng=2                $ follower into R1, low Vgs keeps nd1 under 0.7 V
+xr1_1 na na1 vss rppd w=1u l=8.5u b=0                $ R1, 18 loop-filter units
+xr1_2 na1 na2 vss rppd w=1u l=8.5u b=0
+xr1_3 na2 na3 vss rppd w=1u l=8.5u b=0
+xr1_4 na3 na4 vss rppd w=1u l=8.5u b=0
+xr1_5 na4 na5 vss rppd w=1u l=8.5u b=0
+xr1_6 na5 na6 vss rppd w=1u l=8.5u b=0
+xr1_7 na6 na7 vss rppd w=1u l=8.5u b=0
+xr1_8 na7 na8 vss rppd w=1u l=8.5u b=0
+xr1_9 na8 na9 vss rppd w=1u l=8.5u b=0
+xr1_10 na9 na10 vss rppd w=1u l=8.5u b=0
+xr1_11 na10 na11 vss rppd w=1u l=8.5u b=0
+xr1_12 na11 na12 vss rppd w=1u l=8.5u b=0
+xr1_13 na12 na13 vss rppd w=1u l=8.5u b=0
+xr1_14 na13 na14 vss rppd w=1u l=8.5u b=0
+xr1_15 na14 na15 vss rppd w=1u l=8.5u b=0
+xr1_16 na15 na16 vss rppd w=1u l=8.5u b=0
+xr1_17 na16 na17 vss rppd w=1u l=8.5u b=0
+xr1_18 na17 vss vss rppd w=1u l=8.5u b=0
+xpd pg pg vdd vdd sg13_lv_pmos w=16u l=4u ng=4               $ mirror, L 4 um for supply rejection
+xp1 nd1 pg vdd vdd sg13_lv_pmos w=16u l=4u ng=4
 
-* OTA BIAS
-xptb ptb ptb vdd vdd sg13_lv_pmos w=2u l=1u ng=1             $ about 8 uA through xrtb
-xrtb ptb ntb vss rppd w=1u l=240u b=0                        $ about 62 kohm
-xnen ntb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1           $ cuts the OTA bias with en low
+* START-UP
+* With the core at zero current na sits at 0 V, so st stays high and xnst pushes
+* current from the mirror into R1. Once na passes about 0.25 V xnsd pulls st down.
+xpsu st enb vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1           $ weak pull-up, under 1 uA
+xnsd st na vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xnsoff st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnst pg st na vss sg13_lv_nmos w=1u l=1u ng=1
 
-* OTA
-* PMOS input because vbg and the resistor top sit at 0.36 V.
-xptail ots ptb vdd vdd sg13_lv_pmos w=2u l=1u ng=1           $ copy of xptb
-xpa oa rtop ots vdd sg13_lv_pmos w=8u l=0.5u ng=2            $ weak inversion, gm/ID 19.5 at 0.45 uA/um, L 0.5 (tables/gmid.csv)
-xpb og vbg ots vdd sg13_lv_pmos w=8u l=0.5u ng=2
-xnla oa oa vss vss sg13_lv_nmos w=2u l=1u ng=1               $ mirror load
-xnlb og oa vss vss sg13_lv_nmos w=2u l=1u ng=1
-xccomp vss og vss vss sg13_lv_nmos w=10u l=10u ng=1          $ about 1.2 pF, dominant pole at og
-xpoff og en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1           $ holds the current devices off with en low
-
-* V TO I
-* R_b is 8 units of the loop-filter resistor unit (w=1u l=8.5u), so Icp R tracks.
-xpvi rtop og vdd vdd sg13_lv_pmos w=4u l=2u ng=2             $ 20 uA into R_b, Vsg keeps og low for xpb
-xrb1 rtop rb1 vss rppd w=1u l=8.5u b=0                       $ R_b, 8 x 2.25 kohm
-xrb2 rb1 rb2 vss rppd w=1u l=8.5u b=0
-xrb3 rb2 rb3 vss rppd w=1u l=8.5u b=0
-xrb4 rb3 rb4 vss rppd w=1u l=8.5u b=0
-xrb5 rb4 rb5 vss rppd w=1u l=8.5u b=0
-xrb6 rb5 rb6 vss rppd w=1u l=8.5u b=0
-xrb7 rb6 rb7 vss rppd w=1u l=8.5u b=0
-xrb8 rb7 vss vss rppd w=1u l=8.5u b=0
+* VBG
+* vbg = Vgs1 R_b / R1, so it sets Icp R_b to Vgs1 R_b / R1 as well.
+xpx vbg pg vdd vdd sg13_lv_pmos w=16.04u l=4u ng=4           $ trimmed so the taps on c1 sit as far over 0.75, 0.82, 0.89 V at tt as under at ss_hot
+xr2_1 vbg vb1 vss rppd w=1u l=8.5u b=0               $ R_b, 33 loop-filter units
+xr2_2 vb1 vb2 vss rppd w=1u l=8.5u b=0
+xr2_3 vb2 vb3 vss rppd w=1u l=8.5u b=0
+xr2_4 vb3 vb4 vss rppd w=1u l=8.5u b=0
+xr2_5 vb4 vb5 vss rppd w=1u l=8.5u b=0
+xr2_6 vb5 vb6 vss rppd w=1u l=8.5u b=0
+xr2_7 vb6 vb7 vss rppd w=1u l=8.5u b=0
+xr2_8 vb7 vb8 vss rppd w=1u l=8.5u b=0
+xr2_9 vb8 vb9 vss rppd w=1u l=8.5u b=0
+xr2_10 vb9 vb10 vss rppd w=1u l=8.5u b=0
+xr2_11 vb10 vb11 vss rppd w=1u l=8.5u b=0
+xr2_12 vb11 vb12 vss rppd w=1u l=8.5u b=0
+xr2_13 vb12 vb13 vss rppd w=1u l=8.5u b=0
+xr2_14 vb13 vb14 vss rppd w=1u l=8.5u b=0
+xr2_15 vb14 vb15 vss rppd w=1u l=8.5u b=0
+xr2_16 vb15 vb16 vss rppd w=1u l=8.5u b=0
+xr2_17 vb16 vb17 vss rppd w=1u l=8.5u b=0
+xr2_18 vb17 vb18 vss rppd w=1u l=8.5u b=0
+xr2_19 vb18 vb19 vss rppd w=1u l=8.5u b=0
+xr2_20 vb19 vb20 vss rppd w=1u l=8.5u b=0
+xr2_21 vb20 vb21 vss rppd w=1u l=8.5u b=0
+xr2_22 vb21 vb22 vss rppd w=1u l=8.5u b=0
+xr2_23 vb22 vb23 vss rppd w=1u l=8.5u b=0
+xr2_24 vb23 vb24 vss rppd w=1u l=8.5u b=0
+xr2_25 vb24 vb25 vss rppd w=1u l=8.5u b=0
+xr2_26 vb25 vb26 vss rppd w=1u l=8.5u b=0
+xr2_27 vb26 vb27 vss rppd w=1u l=8.5u b=0
+xr2_28 vb27 vb28 vss rppd w=1u l=8.5u b=0
+xr2_29 vb28 vb29 vss rppd w=1u l=8.5u b=0
+xr2_30 vb29 vb30 vss rppd w=1u l=8.5u b=0
+xr2_31 vb30 vb31 vss rppd w=1u l=8.5u b=0
+xr2_32 vb31 vb32 vss rppd w=1u l=8.5u b=0
+xr2_33 vb32 vss vss rppd w=1u l=8.5u b=0
 
 * OUTPUT MIRRORS
-xpcopy ncopy og vdd vdd sg13_lv_pmos w=4u l=2u ng=2          $ copy of xpvi
-xndiode ncopy ncopy vss vss sg13_lv_nmos w=10u l=2u ng=5     $ 5 units of 2u/2u
-xnoff ncopy enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xnreg ibias_reg ncopy vss vss sg13_lv_nmos w=10u l=2u ng=5   $ 5 units, 20 uA
-xncp ibias_cp ncopy vss vss sg13_lv_nmos w=2u l=2u ng=1      $ 1 unit, 4 uA
+xpc ncopy pg vdd vdd sg13_lv_pmos w=15.5u l=4u ng=4           $ 8 uA at tt
+xnd ncopy ncopy vss vss sg13_lv_nmos w=4u l=2u ng=2           $ 2 units of 2u/2u
+* The cascodes hold both sinks near 0.3 V, so Icp does not follow VDD through the
+* pump's input diode. Their gate is nd1, about 0.65 V.
+xncp ncp ncopy vss vss sg13_lv_nmos w=2u l=2u ng=1            $ 1 unit, 4 uA
+xncpc ibias_cp nd1 ncp vss sg13_lv_nmos w=4u l=0.5u ng=1
+xnreg nreg ncopy vss vss sg13_lv_nmos w=10.15u l=2u ng=5      $ 5 units, 20 uA with its cascode
+xnregc ibias_reg nd1 nreg vss sg13_lv_nmos w=10u l=0.5u ng=2
+
+* POWER-DOWN
+* nd1 is grounded as well as pg lifted. With pg alone the loop of xp1 and xn2 can
+* hold itself on against xpoff.
+xpoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xnd1off nd1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnoff na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xncoff ncopy enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * WIRE LOADS
-cw_en en vss 4f            $ 20 um
+cw_en en vss 4f           $ 20 um
 cw_enb enb vss 4f          $ 20 um
-cw_dtop dtop vss 2f        $ 10 um
-cw_d1 d1 vss 2f            $ 10 um
-cw_d2 d2 vss 2f            $ 10 um
-cw_d3 d3 vss 2f            $ 10 um
-cw_d4 d4 vss 2f            $ 10 um
-cw_d5 d5 vss 2f            $ 10 um
-cw_d6 d6 vss 2f            $ 10 um
+cw_na na vss 4f           $ 20 um
+cw_nd1 nd1 vss 4f          $ 20 um
+cw_pg pg vss 8f           $ 40 um
+cw_st st vss 2f           $ 10 um
 cw_vbg vbg vss 4f          $ 20 um
-cw_d8 d8 vss 2f            $ 10 um
-cw_d9 d9 vss 2f            $ 10 um
-cw_ptb ptb vss 4f          $ 20 um
-cw_ntb ntb vss 2f          $ 10 um
-cw_ots ots vss 4f          $ 20 um
-cw_oa oa vss 4f            $ 20 um
-cw_og og vss 6f            $ 30 um
-cw_rtop rtop vss 4f        $ 20 um
-cw_rb1 rb1 vss 2f          $ 10 um
-cw_rb2 rb2 vss 2f          $ 10 um
-cw_rb3 rb3 vss 2f          $ 10 um
-cw_rb4 rb4 vss 2f          $ 10 um
-cw_rb5 rb5 vss 2f          $ 10 um
-cw_rb6 rb6 vss 2f          $ 10 um
-cw_rb7 rb7 vss 2f          $ 10 um
-cw_ncopy ncopy vss 6f      $ 30 um
-cw_ibias_cp ibias_cp vss 10f   $ 50 um
-cw_ibias_reg ibias_reg vss 10f $ 50 um
+cw_ncopy ncopy vss 6f        $ 30 um
+cw_ncp ncp vss 1f          $ 5 um
+cw_nreg nreg vss 1f         $ 5 um
+cw_ibias_cp ibias_cp vss 10f     $ 50 um
+cw_ibias_reg ibias_reg vss 10f    $ 50 um
+cw_na1 na1 vss 1f          $ 5 um
+cw_na2 na2 vss 1f          $ 5 um
+cw_na3 na3 vss 1f          $ 5 um
+cw_na4 na4 vss 1f          $ 5 um
+cw_na5 na5 vss 1f          $ 5 um
+cw_na6 na6 vss 1f          $ 5 um
+cw_na7 na7 vss 1f          $ 5 um
+cw_na8 na8 vss 1f          $ 5 um
+cw_na9 na9 vss 1f          $ 5 um
+cw_na10 na10 vss 1f         $ 5 um
+cw_na11 na11 vss 1f         $ 5 um
+cw_na12 na12 vss 1f         $ 5 um
+cw_na13 na13 vss 1f         $ 5 um
+cw_na14 na14 vss 1f         $ 5 um
+cw_na15 na15 vss 1f         $ 5 um
+cw_na16 na16 vss 1f         $ 5 um
+cw_na17 na17 vss 1f         $ 5 um
+cw_vb1 vb1 vss 1f          $ 5 um
+cw_vb2 vb2 vss 1f          $ 5 um
+cw_vb3 vb3 vss 1f          $ 5 um
+cw_vb4 vb4 vss 1f          $ 5 um
+cw_vb5 vb5 vss 1f          $ 5 um
+cw_vb6 vb6 vss 1f          $ 5 um
+cw_vb7 vb7 vss 1f          $ 5 um
+cw_vb8 vb8 vss 1f          $ 5 um
+cw_vb9 vb9 vss 1f          $ 5 um
+cw_vb10 vb10 vss 1f         $ 5 um
+cw_vb11 vb11 vss 1f         $ 5 um
+cw_vb12 vb12 vss 1f         $ 5 um
+cw_vb13 vb13 vss 1f         $ 5 um
+cw_vb14 vb14 vss 1f         $ 5 um
+cw_vb15 vb15 vss 1f         $ 5 um
+cw_vb16 vb16 vss 1f         $ 5 um
+cw_vb17 vb17 vss 1f         $ 5 um
+cw_vb18 vb18 vss 1f         $ 5 um
+cw_vb19 vb19 vss 1f         $ 5 um
+cw_vb20 vb20 vss 1f         $ 5 um
+cw_vb21 vb21 vss 1f         $ 5 um
+cw_vb22 vb22 vss 1f         $ 5 um
+cw_vb23 vb23 vss 1f         $ 5 um
+cw_vb24 vb24 vss 1f         $ 5 um
+cw_vb25 vb25 vss 1f         $ 5 um
+cw_vb26 vb26 vss 1f         $ 5 um
+cw_vb27 vb27 vss 1f         $ 5 um
+cw_vb28 vb28 vss 1f         $ 5 um
+cw_vb29 vb29 vss 1f         $ 5 um
+cw_vb30 vb30 vss 1f         $ 5 um
+cw_vb31 vb31 vss 1f         $ 5 um
+cw_vb32 vb32 vss 1f         $ 5 um
 .ends bias
