@@ -4,4 +4,4 @@ With seven geometrically graded MIMs a node and a step near 1.14 at tt, the rati
 
 The bank now steps by 1.215 (MIMs of 176 to 566 fF a node). A wider step alone left band 7 at ss_hot short, because the fixed load of the off switches and the wire stays on the node. The switches were therefore made equal at 5 um, since a larger MIM is only switched in at a slower band, and the ring devices were widened by 1.25 so that the fixed load is a smaller share. Ring and lvlshift runs on a driven rail then gave band 7 at 1319 MHz at ss_hot (0.844 V) and band 0 at 574 MHz at ff_cold (0.832 V). The band 7 margin is only 1.4 %.
 
-At ff_cold and VDD 1.14 V the ring bench gives kvco_max 3.60 GHz/V against 3.5. It comes from band 4, which reaches 1.0 GHz at a rail of about 0.77 V near the low end of the lock window, where the relative gain of the ring is highest. This is not fixed.
+At ff_cold and VDD 1.14 V the ring bench gave kvco_max 3.60 GHz/V against 3.5. It came from band 4, which reached 1.0 GHz at a rail of about 0.77 V near the low end of the old lock window of 0.66 to 0.74 VDD, where the relative gain of the ring is highest. With the absolute presets and the nearest-band search, the bench now finds the lock point of every N and prints the relative gain there (relative_gain_max_per_v), which the budgets use in place of a fixed GHz/V limit. At tt it is 3.43 /V, at the lowest lock point (band 4, 800 MHz, rail 0.802 V).
