@@ -15,25 +15,25 @@ xndiode nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1      $ 20 uA, one tail u
 xrfilt nbias nfilt vss rppd w=1u l=80u b=0                   $ about 21 kohm
 xcfilt vss nfilt vss vss sg13_lv_nmos w=40u l=20u ng=4       $ about 8 pF of gate
 xnoff nfilt enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1       $ holds the tail off with en low
-xntail tail nfilt vss vss sg13_lv_nmos w=240u l=1u ng=120    $ 120 units, 2.4 mA, crossover above 25 MHz at the lightest ring load
+xntail tail nfilt vss vss sg13_lv_nmos w=280u l=1u ng=140    $ 140 units, 2.8 mA, crossover above 25 MHz at the lightest ring load
 
 * OTA
 * The rail goes to the diode side of the mirror, vref to the output side.
 * The pair is kept small because both drains follow vdd, and its gate capacitance
 * couples that ripple into vref, which sees only the loop filter's 4.5 kohm and C2.
-xnsense d1 rail tail vss sg13_lv_nmos w=120u l=0.26u ng=6    $ gm/ID 11 at 10 uA/um, L 0.26 (tables/gmid.csv)
+xnsense d1 rail tail vss sg13_lv_nmos w=120u l=0.26u ng=6    $ gm/ID 11 at 12 uA/um, L 0.26 (tables/gmid.csv)
 xnref gate vref tail vss sg13_lv_nmos w=120u l=0.26u ng=6    $ matched to xnsense
-xpload d1 d1 vdd vdd sg13_lv_pmos w=1080u l=0.5u ng=48       $ gm/ID 14.8 at 1.1 uA/um, L 0.5 (tables/gmid.csv), d1 headroom
+xpload d1 d1 vdd vdd sg13_lv_pmos w=1080u l=0.5u ng=48       $ gm/ID 13 at 1.3 uA/um, L 0.5 (tables/gmid.csv), d1 headroom
 xpout gate d1 vdd vdd sg13_lv_pmos w=1080u l=0.5u ng=48      $ matched to xpload
 
 * COMPENSATION
-* Series R and C from the pass gate to vdd give the OTA a zero near 3.4 MHz and
+* Series R and C from the pass gate to vdd give the OTA a zero near 4 MHz and
 * keep the gate on vdd at high frequency. The gate's residual ripple times the
 * pass gm sets the supply rejection at 40 MHz, so R is kept low. The zero sits
 * well below the crossover of the lightest ring load (1.6 mA in ss_hot), and
 * R C_gate of the pass device limits the margin at the heaviest (4.8 mA in ff_cold).
 * See doc/failures/regulator-ring-load.md.
-xrz gate zc vss rppd w=2u l=1.8u b=0                         $ about 270 ohm, sets the crossover
+xrz gate zc vss rppd w=2u l=1.5u b=0                         $ about 230 ohm, sets the crossover
 xcz1 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10           $ 32 x 5.5 pF of PMOS gate, about 180 pF
 xcz2 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
 xcz3 vdd zc vdd vdd sg13_lv_pmos w=100u l=5u ng=10
