@@ -295,3 +295,23 @@ def test_ring_fit_of_a_known_clock():
     assert rail_current == pytest.approx([2e-3, 3e-3], rel=1e-4)
     with pytest.raises(ValueError):
         ring_fit(time, np.zeros_like(time), current, VDD, [3e-9], [20e-9])
+
+
+# SETTLING RUN TOP LEVEL
+
+def test_settling_top_keeps_every_block_but_those_at_ring_rate():
+    import re
+    import sys
+    from pathlib import Path
+    benches = Path(__file__).resolve().parent.parent / "benches"
+    sys.path.insert(0, str(benches))
+    import loop_bench
+
+    pll = (benches.parent / "circuits" / "pll.sp").read_text()
+    settle = loop_bench.settle_netlist()
+    instances = set(re.findall(r"(?m)^(x\w+)", pll))
+    kept = set(re.findall(r"(?m)^(x\w+)", settle))
+    assert instances - kept == {"xring", "xlvlshift", "xdiv2", "xdivchain", "xprescaler", "xoutbuf"}
+    assert kept - instances == {"xstandin"}
+    assert re.search(r"(?m)^\.subckt pll_settle .*", settle)
+    assert "bypass wide vdd vss run" in settle
