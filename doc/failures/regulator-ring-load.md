@@ -49,7 +49,7 @@ The rail decap stays at about 450 pF. The extra C_z is 8000 um2 of PMOS gate, an
 
 ## Result
 
-Every figure below is the worst over bands 0 and 7 and vref 0.76, 0.82 and 0.88 V, with headroom taken at vref 0.90 V and VDD 1.14 V. They come from the regulator bench on the schematic, `signoff sim signoff/coreclock.toml regulator --corner CORNER`. The crossing ran the same bench through a scratch configuration (ff, 125 °C, 1.14 V, bcs passives).
+Every figure below is the worst over bands 0 and 7 and vref 0.76, 0.82 and 0.88 V, with headroom taken at vref 0.90 V and VDD 1.14 V. They come from the regulator bench on the schematic, `signoff sim signoff/coreclock.toml regulator --corner CORNER`. The two crossings ran the same bench through a scratch configuration (wcs passives with ss, bcs with ff).
 
 | corner | ring load | phase margin | bandwidth | copy error | PSR at 40 MHz | noise at 10 MHz | pass headroom |
 |---|---|---|---|---|---|---|---|
@@ -57,6 +57,7 @@ Every figure below is the worst over bands 0 and 7 and vref 0.76, 0.82 and 0.88 
 | ss_hot | 1.63 to 2.78 mA | 78.3° | 25.4 MHz | 9.2 mV | -33.0 dB | 3.43 nV/√Hz | 50 mV |
 | ff_cold | 2.77 to 4.78 mA | 67.1° | 76.3 MHz | 4.4 mV | -32.2 dB | 2.05 nV/√Hz | 95 mV |
 | ff, 125 °C, 1.14 V | 2.77 to 4.45 mA | 79.9° | 27.6 MHz | 5.8 mV | -30.6 dB | 3.41 nV/√Hz | 39 mV |
+| ss, -40 °C, 1.14 V | 1.47 to 2.93 mA | 69.2° | 56.9 MHz | 6.2 mV | -34.2 dB | 2.15 nV/√Hz | 110 mV |
 
 Note that the margins are thin in two places. The bandwidth in ss_hot is 1.6% above 25 MHz, and the PSR at the fast and hot crossing is 0.6 dB inside -30 dB.
 
