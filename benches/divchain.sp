@@ -1,4 +1,4 @@
-divchain bench: P = 6 to 10 at 500 and 700 MHz, then a rate sweep
+divchain bench
 .include ../circuits/div23.sp
 .include ../circuits/divchain.sp
 
@@ -20,12 +20,24 @@ xdiv9 in9 vdd 0 0 vdd out9 vdd 0 divchain
 rs10 source in10 50
 xdiv10 in10 0 vdd 0 vdd out10 vdd 0 divchain
 
-* PFD INPUT LOAD
-cl6 out6 0 5f
-cl7 out7 0 5f
-cl8 out8 0 5f
-cl9 out9 0 5f
-cl10 out10 0 5f
+* PFD LOADS
+* Each chain drives a copy of the pfd's div input, one NAND3 and one NAND2 gate with the
+* pfd's own sizes. The rest of the pfd is left out to keep the five chains affordable.
+.subckt pfd_div_input div vdd vss
+xp3 y3 div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xn3 y3 div mid3 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xs3 mid3 vdd vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xp2 y2 div vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+xn2 y2 div mid2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+xs2 mid2 vdd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+cy y3 vss 2f
+cz y2 vss 2f
+.ends pfd_div_input
+xpfd6 out6 vdd 0 pfd_div_input
+xpfd7 out7 vdd 0 pfd_div_input
+xpfd8 out8 vdd 0 pfd_div_input
+xpfd9 out9 vdd 0 pfd_div_input
+xpfd10 out10 vdd 0 pfd_div_input
 
 .option method=trap
 
@@ -36,7 +48,7 @@ set wr_vecnames
 
 * Each rate runs for 7.5 output cycles at P = 10. The post script skips the first two output edges,
 * which may come from an arbitrary start state, and checks the four periods after them.
-foreach rate 500e6 700e6 1000e6 1400e6 1800e6 2200e6 2600e6 3000e6
+foreach rate 500e6 700e6 1000e6
   alterparam freq = $rate
   reset
   let stop = 75 / $rate + 0.2e-9

@@ -22,11 +22,18 @@ ren en_source en 50
 xdut in en clr q0 q1 q2 q3 tick vdd 0 prescaler
 
 * SEQUENCER INPUT LOAD
-cl0 q0 0 5f
-cl1 q1 0 5f
-cl2 q2 0 5f
-cl3 q3 0 5f
-cltick tick 0 5f
+* q0 to q3 and tick each reach one standard-cell input over about 40 um of wire.
+.subckt cell_input a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+cy y vss 1f
+ca a vss 8f
+.ends cell_input
+xload0 q0 vdd 0 cell_input
+xload1 q1 vdd 0 cell_input
+xload2 q2 vdd 0 cell_input
+xload3 q3 vdd 0 cell_input
+xloadtick tick vdd 0 cell_input
 
 .option method=trap
 

@@ -1,16 +1,26 @@
 reference buffer bench
 .include ../circuits/refbuf.sp
 .include ../circuits/pfd.sp
+.include ../circuits/lockdet.sp
 
-* SOURCE AND LOAD
-* The load is the pfd's ref input plus 15 fF for the sequencer clock tree.
+* SUPPLY AND SOURCES
 vdd vdd 0 {vdd}
 vref src 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
 rsrc src in 50
+vdiv div_source 0 pulse(0 {vdd} 2.1n 60p 60p 9.94n 20n)
+rdiv div_source div 50
+
 xdut in out vdd 0 refbuf
-cseq out 0 15f
-vdiv div 0 0
+
+* LOADS
+* The buffered reference runs 80 um to pfd, lockdet and the sequencer, whose clock tree
+* starts at one buffer input.
 xpfd out div up upb dn dnb vdd 0 pfd
+xlockdet up dn out wide vdd 0 lockdet
+cwire out 0 16f
+xpclock clock out vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2
+xnclock clock out 0 0 sg13_lv_nmos w=1.48u l=0.13u ng=2
+cclock clock 0 15f
 
 .option method=trap
 .control
