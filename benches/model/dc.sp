@@ -1,4 +1,4 @@
-model dc bench: pump current per code, presets and vbg
+model dc bench
 .include @HEADER@
 .include @NETLIST@
 

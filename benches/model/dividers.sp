@@ -1,4 +1,4 @@
-model divider bench: div2 and divchain delays
+model divider bench
 .include @HEADER@
 .include @NETLIST@
 .include @DIVCHAIN@

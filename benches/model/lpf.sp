@@ -1,4 +1,4 @@
-model filter bench: impedance of the loop filter at vctrl
+model filter bench
 .include @HEADER@
 .include @NETLIST@
 

@@ -1,4 +1,4 @@
-model detector bench: reset pulse and lock detector threshold
+model detector bench
 .include @HEADER@
 .include @NETLIST@
 

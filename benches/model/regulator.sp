@@ -1,4 +1,4 @@
-model regulator bench: response, offset and noise with the ring's load
+model regulator bench
 .include @HEADER@
 .include @NETLIST@
 

@@ -1,4 +1,4 @@
-model ring bench: ring with lvlshift and div2 on a stepped rail
+model ring bench
 .include @HEADER@
 .include @NETLIST@
 
