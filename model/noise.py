@@ -122,12 +122,16 @@ def ssb_dbc(timing_psd, f_out=F_OUT):
 def gated(psd, width_s, rate_hz=REFERENCE_HZ):
     """Noise of a current that reaches the filter only for width_s in every cycle.
 
-    The white part scales with the duty cycle. So does the flicker part here, although
-    a slow noise gated this way scales with its square, so the estimate is high there.
+    The floor of the spectrum is taken as white, which scales with the duty cycle d.
+    What lies above the floor is slow against the reference, so the filter sees d times
+    its value and its density scales with d squared.
     """
     if not width_s > 0:
         raise ValueError(f"pulse width {width_s} s")
-    return np.asarray(psd, dtype=float) * width_s * rate_hz
+    psd = np.asarray(psd, dtype=float)
+    duty = width_s * rate_hz
+    floor = float(np.min(psd))
+    return duty * floor + duty ** 2 * (psd - floor)
 
 
 def thermal_current_psd(r_ohm, temperature_c):

@@ -90,8 +90,10 @@ def test_thermal_current_of_a_resistor():
 
 
 def test_pump_noise_is_gated_by_the_reset_pulse():
-    psd = np.array([1e-24, 4e-24])
-    assert noise.gated(psd, 400e-12) == pytest.approx(psd * 0.02, rel=1e-12)
+    # a floor of 1e-24 scales with the 2 % duty cycle, the slow part above it with its square
+    psd = np.array([4e-24, 1e-24, 1e-24])
+    assert noise.gated(psd, 400e-12) == pytest.approx([0.02e-24 + 0.0004 * 3e-24, 0.02e-24, 0.02e-24],
+                                                      rel=1e-12)
     with pytest.raises(ValueError):
         noise.gated(psd, 0.0)
 
