@@ -80,11 +80,15 @@ echo "bias_tap82_v = $&bias_tap82_v"
 echo "bias_tap89_v = $&bias_tap89_v"
 
 * HEADROOM OF THE OUTPUT SINKS
-* Vds of each sink against its Vgs minus the threshold read from the reference diode.
-let bias_cp_vds_v = v(ibias_cp)
-let bias_reg_vds_v = v(ibias_reg)
-echo "bias_cp_vds_v = $&bias_cp_vds_v"
-echo "bias_reg_vds_v = $&bias_reg_vds_v"
+* Drain-source voltage of each sink under its cascode, and of the cascode itself.
+let bias_cp_sink_vds_v = v(xbias.ncp)
+let bias_cp_cascode_vds_v = v(ibias_cp) - v(xbias.ncp)
+let bias_reg_sink_vds_v = v(xbias.nreg)
+let bias_reg_cascode_vds_v = v(ibias_reg) - v(xbias.nreg)
+echo "bias_cp_sink_vds_v = $&bias_cp_sink_vds_v"
+echo "bias_cp_cascode_vds_v = $&bias_cp_cascode_vds_v"
+echo "bias_reg_sink_vds_v = $&bias_reg_sink_vds_v"
+echo "bias_reg_cascode_vds_v = $&bias_reg_cascode_vds_v"
 
 * DISABLED
 alter ven dc=0

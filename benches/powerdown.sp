@@ -62,11 +62,11 @@ set num_threads=1
 * With every block off no operating point converges (refbuf and the ring nodes have
 * no defined level), so the deck starts from zero and waits for the supply current
 * to settle. Nodes that only leakage can charge (c1, vctrl) stay near 0 V.
-tran 0.1n 400n uic
+tran 0.2n 1500n uic
 let supply_current_ua = -1
 let late_ua = -1
-meas tran supply avg i(vdd) from=300n to=400n
-meas tran late avg i(vdd) from=350n to=400n
+meas tran supply avg i(vdd) from=1300n to=1500n
+meas tran late avg i(vdd) from=1400n to=1500n
 let supply_current_ua = -supply * 1e6
 let late_ua = -late * 1e6
 if supply_current_ua <= 0

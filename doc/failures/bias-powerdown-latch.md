@@ -5,3 +5,7 @@ With en low the bias bench read under 0.13 uA, but the power-down bench of the w
 ## Fix
 
 xnd1off now grounds nd1 with en low as well, which turns xn2 off and breaks the loop. The bias bench alone did not show this state because its operating point started from a different guess, so the power-down bench (benches/powerdown.sp) is the run that covers it.
+
+## Open
+
+The power-down bench starts from zero (no operating point converges with every block off) and runs 1.5 us. At ff_cold the transient stops at 753 ns with a time step too small on refclk, so that corner has no figure yet.
