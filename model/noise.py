@@ -33,6 +33,7 @@ GRID = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 601)
 PLOT_GRID = np.logspace(3, math.log10(2e8), 421)
 EDGE_SWEEP = "dec 20 1k 1t"
 PIN_HENRY = 1e9                       # open above a few Hz, a short at DC
+RESONANCE = 100                       # power over the 25 MHz level that marks a resonant frozen circuit
 WORKERS = 2
 
 # ring kicks
@@ -397,6 +398,23 @@ def slowest_edge(time, value, level, edges, edge_rate):
     return min(found, key=lambda pair: abs(pair[1]))
 
 
+def check_resonance(name, freq, psd, limit=RESONANCE):
+    """Refuse a frozen spectrum that peaks above the band's top level.
+
+    A regenerative stage frozen near its trip point can leave the linearised circuit with
+    poles close to the imaginary axis. Its spectrum then peaks far above the band and the
+    folding turns that peak into timing noise that the running circuit does not have.
+    """
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    top = float(np.exp(np.interp(math.log(BAND[1]), np.log(freq), np.log(psd))))
+    above = freq > BAND[1]
+    if np.any(above) and np.max(psd[above]) > limit * top:
+        peak = freq[above][np.argmax(psd[above])]
+        raise NoiseError(f"{name}: frozen circuit peaks {np.max(psd[above]) / top:.3g} times over its "
+                         f"{BAND[1] / 1e6:.0f} MHz level at {peak / 1e6:.0f} MHz, so its edge noise is no estimate")
+
+
 def edge_noise(decks, name, block):
     nodes = [f"{net}_src" for net in block.sources]
     outer = re.findall(r"=(\S+)", block.instance)
@@ -429,6 +447,7 @@ def edge_noise(decks, name, block):
         raise NoiseError(f"{name}: output froze away from its crossing")
     try:
         freq, psd = read_noise(folder / "noise.dat")
+        check_resonance(name, freq, psd)
         own = edge_timing_noise(freq, psd, slope, block.edge_rate, BAND)
     except WaveformError as error:
         raise NoiseError(f"{name}: {error}") from None

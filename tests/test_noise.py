@@ -259,6 +259,15 @@ def test_missing_or_garbled_spectrum_fails(tmp_path):
         noise.read_spectrum(garbled)
 
 
+def test_resonant_frozen_spectrum_fails():
+    freq = np.logspace(3, 11, 161)
+    flat = 1e-12 * (1 + 1e5 / freq) / (1 + (freq / 2e9) ** 2)
+    noise.check_resonance("flat", freq, flat)
+    peaked = flat * (1 + 1e3 / (1 + ((freq - 5.6e8) / 2e7) ** 2))
+    with pytest.raises(noise.NoiseError):
+        noise.check_resonance("peaked", freq, peaked)
+
+
 def test_spectrum_must_cover_the_grid():
     freq = np.logspace(3, 8, 51)
     with pytest.raises(noise.NoiseError):
