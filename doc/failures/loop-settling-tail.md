@@ -15,3 +15,5 @@ A partial run at tt (band 5 and icode 55, the tt codes of the ring and pump benc
 From cycle 60 to 130 the error fell by a factor of 6.2, a time constant of 38 cycles. The lock test is then expected to hold after about 280 cycles (5.6 µs), within the run's bound of 400. The 130 cycles took 316 s of CPU with the step limited to 500 ps, on a machine shared with other runs. The step limit is now 1 ns.
 
 The run is not made shorter by releasing nearer the lock voltage, because the release from the middle preset is what the sequencer does.
+
+With the sequencer's codes at tt (band 4, icode 64, from `signoff sim signoff/coreclock.toml loop --corner tt --out build/scratch/loop/loop.tt`), the settling run released from the middle preset with the divider 2.88 ns late at its first edge. The lock test held after 240 cycles: settling time 3.03 µs, mean error of the last 32 edges −33.3 ps, worst edge −43.8 ps and drift −3.4 ps. The run took 531 s of CPU on the shared machine (about 2.2 s a cycle with the 1 ns step limit).
