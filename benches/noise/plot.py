@@ -31,6 +31,8 @@ def main(arguments):
     parser.add_argument("spectrum", help="phase_noise.csv in the model bench's noise folder")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--run", required=True, help="the command that made the spectrum, for the title")
+    parser.add_argument("--omit", nargs="*", default=[], choices=SOURCES,
+                        help="sources whose estimate was refused, left out of the total")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
     try:
@@ -40,8 +42,11 @@ def main(arguments):
         return 1
 
     freq = data["frequency_hz"]
+    shown = [name for name in SOURCES if name not in options.omit]
+    if options.omit:
+        data["total"] = sum(data[name] for name in shown)
     figure, axes = plt.subplots(figsize=(8, 5))
-    for name in [*SOURCES, "total"]:
+    for name in [*shown, "total"]:
         share = jitter(freq, data[name]) * 1e12
         style = {"color": "black", "linewidth": 2} if name == "total" else {"linewidth": 1}
         axes.semilogx(freq, ssb_dbc(np.maximum(data[name], 1e-60)), label=f"{name} ({share:.2f} ps)", **style)
@@ -50,8 +55,10 @@ def main(arguments):
     axes.set_ylim(-180, -60)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Output phase noise at {F_OUT / 1e9:.1f} GHz, {options.corner}, model estimate\n{options.run}",
-                   fontsize=9)
+    title = f"Output phase noise at {F_OUT / 1e9:.1f} GHz, {options.corner}, model estimate\n{options.run}"
+    if options.omit:
+        title += f"\n{', '.join(options.omit)} refused and left out of the total"
+    axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2, loc="upper right")
     figure.tight_layout()
