@@ -336,6 +336,7 @@ class Edge:
     ratio: int           # division that follows, to the reference or the output
     step: str = "1p"
     source_ohm: float = 50.0
+    held: tuple = ()     # inner nets held by a source, a short over the sweep
 
 
 def edge_blocks(vdd, lock_rail):
@@ -362,13 +363,15 @@ def edge_blocks(vdd, lock_rail):
             "cl_out out 0 8f    $ pfd div input and 40 um of wire",
             50e6, 70e-9, range(1, 3), 1, "4p"),
         # lvlshift sees the ring's near-sinusoidal phases, 120 degrees apart, from about
-        # the output resistance of a ring stage
+        # the output resistance of a ring stage. x is held by a source in the noise run,
+        # because frozen at the out crossing the weak x/y latch resonated at 562 MHz at
+        # ff_cold (doc/failures/lvlshift-frozen-resonance.md).
         "lvlshift": Edge(
             "lvlshift", f"xdut lvlshift p0=p0 p1=p1 out=out outb=outb rail=rail vdd=vdd vss=0",
             {"p0": f"sin({half} {half} 1g 0 0 0)", "p1": f"sin({half} {half} 1g 0 0 -120)",
              "rail": f"dc {lock_rail:.4f}"}, "out",
             "cl_out out 0 12f   $ div2 and outbuf inputs with wire\ncl_outb outb 0 2f",
-            1e9, 50e-9, range(40, 43), 1, "2p", 200.0),
+            1e9, 50e-9, range(40, 43), 1, "2p", 200.0, ("xdut.x",)),
         "outbuf": Edge(
             "outbuf", "xdut outbuf in=in ref=0 gate=vdd bypass=0 out=out vdd=vdd vss=0",
             {"in": "pulse(0 {vdd} 0.5n 30p 30p 0.47n 1n)"}, "out",
@@ -436,7 +439,9 @@ def edge_noise(decks, name, block):
 
     pins = []
     for number, (node, value) in enumerate(bias.items()):
-        if not node.endswith("_src"):
+        if node in block.held:
+            pins.append(f"vpin{number} {node} 0 dc {value:.6f}")
+        elif not node.endswith("_src"):
             pins += [f"vpin{number} pin{number} 0 dc {value:.6f}",
                      f"lpin{number} pin{number} {node} {PIN_HENRY:g}"]
     first = next(iter(block.sources))
