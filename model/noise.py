@@ -667,6 +667,8 @@ def main(arguments):
     parser.add_argument("--netlist", required=True)
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--icode", type=int, required=True)
+    parser.add_argument("--relative-gain", type=float,
+                        help="largest relative ring gain over the corner's lock points, 1/V")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
     params = Params.from_json(options.params)
@@ -676,6 +678,10 @@ def main(arguments):
         return 1
     rows = [{"n": DIVIDE_N, "band": options.band, "icode": options.icode, "rail": rail,
              "kvco": params.ring_slope(options.band, rail)}]
+    if options.relative_gain:
+        # a row at N = 1 carries the relative gain into operating_point
+        rows.append({"n": 1, "band": None, "icode": None, "rail": None,
+                     "kvco": options.relative_gain * REFERENCE_HZ})
     try:
         found = budget(params, rows, Path(options.out), options.header, options.netlist, params.corner)
     except (MeasureError, spice.SimulationError, ValueError, OSError) as error:
