@@ -1,51 +1,106 @@
-# Edge timing noise
+# Noise budget
 
-The timing noise of an edge-driven block is taken at the threshold crossing of its output, where a voltage error turns into a time error through the slope of the edge. We follow Terrovitis, "Simulating the Phase Noise Contribution of the Divider in a Phase Lock Loop": the timing-noise density is S_t = S_v/λ² (equations 1 and 2), the white part is folded by the ratio of the division that follows (equations 4 and 9), and the flicker part is left unaliased (equation 7). ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from device noise at a frozen bias.
+The integrated jitter of clk_out is estimated at 1.0 GHz (N = 20) from 10 kHz to 25 MHz at every corner. Each noise source is simulated on its own at the bias it sees in lock, and its spectrum is carried to the output through the closed-loop transfer from its own injection point. The sources are independent, so their output spectra add. ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an estimate from device noise at frozen bias points and from simulated sensitivities. The jitter of a noiseless transient is never quoted as random jitter.
 
-The code is in coreclock/edge_noise.py and the bench is benches/edge_noise.py.
+The budget runs inside the model bench (benches/model_bench.py), after the block measurements and the sequencer runs of that corner, through the corner's own header and netlist. The code is in model/noise.py and the decks are in benches/noise/. Every deck runs in its own folder under the bench's noise/ folder, and nothing is read from another run.
 
-## Method
+## Operating point
 
-For each block we run a transient with real edges and the real load, then freeze the circuit at one output crossing and run .noise there.
+The loop is taken at N = 20 with the band, pump code and lock rail that the sequencer picks at the corner (the row of the model bench with the largest ring gain where several codes are possible). The ring gain is then raised to the largest relative gain found over every N at that corner, times 1.0 GHz. Lock can fall anywhere in the window, and the resistor and regulator terms grow with the gain, so this is the pessimistic point.
 
-- The transient uses a 1 ps maximum step. The output crosses VDD/2 on its rising edge, because that is the edge the next stage acts on. λ is the derivative at the crossing of a quadratic through the two samples on either side.
-- We measure three settled edges and keep the one with the smallest slope. The bench also checks that the edges are one output period apart, so a divider that stops dividing fails the run.
-- Every net of the bench is held at its value at the crossing instant by a DC source behind a 1 GH inductor. The inductor sets the operating point and is open at every frequency of the sweep. The dynamic nodes of the TSPC stage are held the same way. The input source sits at its value at that instant.
-- The 50 Ω source resistor is marked noiseless, because the reference source is budgeted apart.
-- .noise runs at the output from 1 kHz to 1 THz, 20 points a decade, with the sparse solver. The bench checks that the operating point put the output at VDD/2 within 1 mV and that the spectrum integrates to ngspice's own onoise_total within 5%.
+The transfers come from the continuous-time chain of model/loop.py (filter, fitted regulator response, ring and divider, the divider's delay) with the averaged pump. The reference rate is 20 times the highest offset of the band, so the averaged form is adequate there.
 
-S_v is fitted to A + B/f from 10 kHz to 25 MHz, with each point weighted by its own level. A fit that misses any point by more than 25% fails.
+| injection point | transfer to output timing |
+|---|---|
+| reference or divider timing | H = L/(1 + L) |
+| pump current into vctrl | G_pump/(1 + L) |
+| resistor noise current across R | G_R/(1 + L) |
+| rail voltage | G_rail/(1 + L), with G_rail = Kvco T/(N s) |
+| free-running ring timing | 1/(1 + L) |
+| clk_out timing after the loop | 1 |
 
-Equation 1 takes the voltage sampled once per edge, while .noise gives a continuous spectrum. We therefore fold everything above half the block's own edge rate onto the baseband, which is equation 4 with every alias. The white level becomes A plus 2/f_e times the noise power above f_e/2. This raises the white level by about 110 times over the spot density A for refbuf (50 MHz edges) and by about 9 times for div2 (500 MHz edges). The flicker part B/f is not aliased.
+Output timing noise S_t (s²/Hz, one-sided) becomes phase noise as (2π f_out)² S_t, and the single-sideband level is half of that.
 
-After division by the ratio K that follows the block, the white level is K times larger and the flicker part is unchanged. The in-band phase noise at the output is (2π f_out)² S_t by equations 5 and 6, which is N² times the phase noise at the reference. We quote the single-sideband level, half of the one-sided phase spectrum. The rms jitter is the closed-form integral of S_t = W + B/f from 10 kHz to 25 MHz.
+## Edge-driven blocks
 
-| block | edge of interest | edge rate | load | later division K |
+The timing noise of an edge-driven block is taken at the threshold crossing of its output. We follow Terrovitis, "Simulating the Phase Noise Contribution of the Divider in a Phase Lock Loop": S_t = S_v/λ² (equations 1 and 2), the white part is folded by the ratio of the division that follows (equations 4 and 9), and the flicker part is left unaliased (equation 7).
+
+- A transient with real edges and the next stage's load gives the output crossing at VDD/2 on the rising edge. λ is the derivative at the crossing of a quadratic through the two samples on either side. Of two or three settled edges the one with the smallest slope is kept, and the edges must be one output period apart, so a divider that stops dividing fails the run.
+- Every net, the dynamic nodes included, is then held at its value at the crossing by a DC source behind a 1 GH inductor, and .noise runs at the output from 1 kHz to 1 THz with the sparse solver. The deck checks that the output froze within 1 mV of its crossing level.
+- S_v is fitted to A + B/f from 10 kHz to 25 MHz. Because equation 1 takes the voltage once per edge, everything above half the block's edge rate is folded onto the baseband and added to the white level.
+- The source resistors of the bench inputs are noiseless, because the reference source is not part of the IP.
+
+| block | edge rate | inputs | load | later division |
 |---|---|---|---|---|
-| refbuf | out rising, 0.6 V | 50 MHz | 15 fF, 50 Ω source with 100 ps edges | 1 (drives the PFD) |
-| div2 | out rising, 0.6 V | 500 MHz | 10 fF, 1.0 GHz clock from 50 Ω with 50 ps edges | 10 (divchain at P = 10, N = 20) |
+| refbuf | 50 MHz | 100 ps edges from 50 Ω | 20 fF (pfd input and 80 µm) | 1 |
+| pfd (up) | 50 MHz | ref and div, 60 to 100 ps edges from 50 Ω | 4 fF on up and dn | 1 |
+| div2 | 500 MHz | 1 GHz, 50 ps edges from 50 Ω | 10 fF | 10 |
+| divchain (P = 10) | 50 MHz | 500 MHz, 60 ps edges from 50 Ω | 8 fF | 1 |
+| lvlshift | 1 GHz | two sines 120° apart from 200 Ω, rail at the lock point | 12 fF | 1 and 20 |
+| outbuf | 1 GHz | 30 ps edges from 50 Ω | 100 fF spine | 1 |
+
+The lvlshift output drives both clk_out and div2, so its own noise reaches the output through 1/(1 + L), and the same noise folded by 20 enters the feedback and reaches the output through H. The sum of the two slightly overstates the term. In the lvlshift noise run the latch partner x is held by a source instead of an inductor. Frozen at the out crossing, the weak x/y latch otherwise resonated at 562 MHz at ff_cold (doc/failures/lvlshift-frozen-resonance.md), so the noise of x reaching y through the latch is left out. outbuf is outside the loop and passes straight to the output.
+
+A frozen spectrum that peaks more than 100 times (in power) over its 25 MHz level anywhere above the band is refused, because the folding would turn a resonance of the frozen circuit into timing noise.
+
+## Pump, resistor and regulator
+
+- Pump and bias: bias and cpump with both switches on and out held at the lock vctrl by a source, whose current is read through a noiseless one-ohm sense. In lock the pump reaches the filter only during the reset pulse, a duty cycle d of the pfd reset width times 50 MHz. The floor of the spectrum is taken as white and scaled by d. What lies above the floor is slow against the reference, so the filter sees d times its value, and its density is scaled by d².
+- Loop resistor: a current noise of 4kT/R across R, at the corner's temperature and fitted R.
+- Regulator: bias and regulator at the lock vref, loaded by the straight line through the ring's current at the lock rail. The load resistor stands for a conductance and is noiseless. .noise at the rail gives the rail noise, which the ring turns into frequency noise through Kvco.
+
+## Ring
+
+The ring's free-running timing noise comes from its impulse sensitivity and the noise current of its devices at the same instants of the cycle.
+
+- The ring runs at the lock band on a rail held at the lock point, with lvlshift and div2 as its load. A first run without kicks gives the edges of p0. A second run places 20 small charge kicks on p0 (2 fC triangles, 10 ps wide, about half a percent of the node's charge swing), one every two cycles, at phases 0.025 to 0.975 of the cycle. The shift that each kick leaves on the later edges, against the run without kicks, divided by the charge gives the sensitivity h(φ) in s/C.
+- The quiet run is read at each kick instant, and .noise runs at each of these bias points with p0, p1 and p2 held by sources and every inner net held through an inductor. The current into the p0 source is the node's short-circuit noise current. Its white level A(φ) is read at the ring frequency, and its flicker coefficient B(φ) from the 1 to 10 kHz decade.
+- The white part gives S_t = 3·mean(h²A)/(2πf)², and the flicker part S_t = 3·mean(h√B)²/(f·(2πf)²). The factor 3 counts the three nodes, which are taken to behave alike.
+
+Note that the ring's unused band capacitors leave bottom plates floating on their switch junctions. These charge up slowly over hundreds of nanoseconds and move the period by about 1 ps in 100 cycles. Comparing the kicked run with a quiet run, instead of fitting each run on its own, keeps this drift out of the sensitivity.
 
 ## Results
 
-Run: `python3 benches/edge_noise.py`, schematic, tt, VDD 1.2 V, 27 °C. All figures except the slope are estimates. Timing densities are one-sided, at the reference rate after folding. Phase noise is referred to a 1.0 GHz output at N = 20.
+The tt and ss_hot figures come from `signoff sim signoff/coreclock.toml model --corner CORNER --out build/scratch/noise/model.CORNER` with the working tree at commit 670337e. At ff_cold the model bench stopped in its ring measurement at that commit (a rail of 0.94 V outside the measured 0.697 to 0.927 V), so the budget was run on its own by `build/venv/bin/python -m model.noise --params PARAMS --header HEADER --netlist NETLIST --band 3 --icode 60 --relative-gain 3.494 --out build/scratch/noise/budget.ff_cold`, with the parameters, header and netlist of the ff_cold model bench run at commit 542409c. Every figure comes from the schematic and is an estimate in ps rms from 10 kHz to 25 MHz at 1.0 GHz. The model bench prints them as model.jitter_SOURCE_ps and model.jitter_rms_ps. The reference source is not included.
 
-| figure | refbuf | div2 |
-|---|---|---|
-| slope at VDD/2 (V/ns) | 26.7 | 23.1 |
-| white timing noise (zs²/Hz) | 1.84e8 | 4.41e8 |
-| flicker timing noise at 1 MHz (zs²/Hz) | 1.37e8 | 3.66e8 |
-| rms jitter, 10 kHz to 25 MHz (fs) | 75 | 118 |
-| phase noise at 1 MHz offset (dBc/Hz) | −142 | −138 |
+| source | tt | ss_hot | ff_cold | allowance, worst corner |
+|---|---|---|---|---|
+| refbuf | 0.04 | 0.07 | 0.03 | 0.7 with pfd |
+| pfd | 0.08 | 0.13 | 0.04 |  |
+| div2 | 0.07 | 0.13 | 0.04 | 0.7 with divchain |
+| divchain | 0.07 | 0.12 | 0.04 |  |
+| cpump and bias | 0.70 | 0.92 | 0.58 | 1.0 |
+| loop-filter R | 4.18 | 5.18 | 3.59 | 4.5 |
+| regulator | 2.26 | 3.09 | 1.82 | 3.0 |
+| ring | 1.37 | 1.78 | 1.17 | 3.0 |
+| lvlshift | 0.16 | 0.18 | 0.23 | 0.5 with outbuf |
+| outbuf | 0.02 | 0.03 | 0.01 |  |
+| total, root sum of squares | **5.00** | **6.36** | **4.24** | 6.4 (limit 15, stretch 11) |
 
-Both are well inside the architecture's allowances of 0.7 ps for refbuf with the PFD and 0.7 ps for div2 with divchain. The jitter figures are in-band and not yet shaped by the loop, so they overstate what reaches the output above the loop bandwidth.
+| operating point and run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band at N = 20 | 4 | 6 | 3 |
+| pump code | 63 | 67 | 60 |
+| ring gain used (GHz/V at 1.0 GHz) | 3.37 | 3.33 | 3.49 |
+| phase noise at 1 MHz (dBc/Hz) | -98.0 | -96.0 | -99.3 |
+| mean ring sensitivity (fs/fC) | -38.2 | -53.1 | -36.1 |
+| spread of the kick shifts (fs) | 0.66 | 0.76 | 0.31 |
+| CPU time of the budget (s) | 193 | 247 | 263 |
+
+The loop-filter resistor is the largest term at every corner and exceeds its allowance at ss_hot, where R is 5.0 kΩ at 125 °C. The term grows with the ring gain, which is taken here at 3.3 to 3.5 GHz/V. The regulator at ss_hot is also slightly above its line. Every total stays below the stretch limit.
+
+The plots in doc/plots/phase_noise_CORNER.png show the same spectra by source and are drawn by `build/venv/bin/python benches/noise/plot.py` from the phase_noise.csv of each run.
 
 ## Limits of the estimate
 
-- A frozen output node integrates noise over its own time constant (output resistance times load) rather than over the edge, which lasts only a few tens of picoseconds. We expect this to make the flicker part in particular pessimistic.
-- Only the rising edge at VDD/2 is used. The next stage's real switching threshold differs somewhat from VDD/2.
-- Only tt at 1.2 V has been run. The other corners and the extracted slope of the drawn div2 are not yet in.
-- PFD, divchain, pump, loop resistor, regulator and ring terms are not yet covered. They come later, through the loop model's transfer functions.
+- A frozen output node integrates noise over its own time constant rather than over the edge, which lasts a few tens of picoseconds. We expect this to make the edge terms, the flicker part in particular, pessimistic.
+- Only the rising edge at VDD/2 is used, and the next stage's threshold differs somewhat from VDD/2.
+- The ring's three nodes are taken to be alike, although lvlshift loads only p0 and p1. Noise of the band decoder's supply filter is not included.
+- The pump's noise between reset pulses (off-state leakage) is left out.
+- In the lvlshift run the latch partner x is held, which leaves out the noise that reaches y through the weak latch.
+- The ring sensitivity was taken with one kick size (2 fC). Its linearity in the kick charge has not been checked.
+- The loop transfers use the averaged pump, with the pfd and divider delay as a pure delay.
 
 ## Tests
 
-tests/test_edge_noise.py checks the slope on ramps of known dV/dt in both directions, a swapped edge, the folding of a white-plus-flicker spectrum at a level that catches a factor of 2 or an inverted ratio, the aliasing of a single-pole spectrum against its closed form, and a 1 kΩ, 1 pF network run in ngspice against 4kTR and kT/C. A garbled netlist, a garbled or truncated wrdata file and a missing file must fail. tests/test_worst.py checks the worst-case picker with unequal values in both orders for max, min and magnitude. The test inputs are in tests/cases/.
+tests/test_noise.py checks the loop transfers against closed forms (in-band pump noise gives T/Icp, resistor and rail noise out of band are integrated by the ring, H and 1/(1 + L) add to one), the integral of flat and 1/f spectra, the single-sideband level, 4kT/R, the duty-cycle scaling of the pump, the ring's weighting of white and flicker noise with a constant and a sinusoidal sensitivity (which catches a factor of 2), the recovery of kick shifts of both signs under a drifting period, and the picking of the operating point and the slowest edge with unequal values in both orders. A lost edge, an unknown device in the netlist, a missing or garbled spectrum and a spectrum that does not cover the band must fail. tests/test_edge_noise.py holds the tests of the edge method itself.
