@@ -8,7 +8,7 @@ The budget runs inside the model bench (benches/model_bench.py), after the block
 
 The loop is taken at N = 20 with the band, pump code and lock rail that the sequencer picks at the corner (the row of the model bench with the largest ring gain where several codes are possible). The ring gain is then raised to the largest relative gain found over every N at that corner, times 1.0 GHz. Lock can fall anywhere in the window, and the resistor and regulator terms grow with the gain, so this is the pessimistic point.
 
-The transfers come from the continuous-time chain of model/loop.py (filter, fitted regulator response, ring and divider, the divider's delay) with the averaged pump. The reference rate is 20 times the highest offset of the band, so the averaged form is adequate there.
+The transfers come from the continuous-time chain of model/loop.py (filter, fitted regulator response, ring and divider, the divider's delay) with the averaged pump. The loop bandwidth is about a twentieth of the 50 MHz reference, so the averaged form holds in band. Near 25 MHz, half the reference rate, it is approximate, but the loop has little gain there.
 
 | injection point | transfer to output timing |
 |---|---|
@@ -53,11 +53,11 @@ A frozen spectrum that peaks more than 100 times (in power) over its 25 MHz leve
 
 The ring's free-running timing noise comes from its impulse sensitivity and the noise current of its devices at the same instants of the cycle.
 
-- The ring runs at the lock band on a rail held at the lock point, with lvlshift and div2 as its load. A first run without kicks gives the edges of p0. A second run places 20 small charge kicks on p0 (2 fC triangles, 10 ps wide, about half a percent of the node's charge swing), one every two cycles, at phases 0.025 to 0.975 of the cycle. The shift that each kick leaves on the later edges, against the run without kicks, divided by the charge gives the sensitivity h(φ) in s/C.
+- The ring runs at the lock band on a rail held at the lock point, with lvlshift and div2 as its load. A first run without kicks gives the edges of p0. A second run places 20 small charge kicks on p0 (2 fC triangles, 10 ps wide), one every two cycles, at phases 0.025 to 0.975 of the cycle. The shift that each kick leaves on the later edges, against the run without kicks, divided by the charge gives the sensitivity h(φ) in s/C.
 - The quiet run is read at each kick instant, and .noise runs at each of these bias points with p0, p1 and p2 held by sources and every inner net held through an inductor. The current into the p0 source is the node's short-circuit noise current. Its white level A(φ) is read at the ring frequency, and its flicker coefficient B(φ) from the 1 to 10 kHz decade.
 - The white part gives S_t = 3·mean(h²A)/(2πf)², and the flicker part S_t = 3·mean(h√B)²/(f·(2πf)²). The factor 3 counts the three nodes, which are taken to behave alike.
 
-Note that the ring's unused band capacitors leave bottom plates floating on their switch junctions. These charge up slowly over hundreds of nanoseconds and move the period by about 1 ps in 100 cycles. Comparing the kicked run with a quiet run, instead of fitting each run on its own, keeps this drift out of the sensitivity.
+Note that the ring's unused band capacitors leave bottom plates floating on their switch junctions. These charge up slowly over hundreds of nanoseconds and lengthened the period by 1.4 ps over 130 cycles at ss_hot. Comparing the kicked run with a quiet run, instead of fitting each run on its own, keeps this drift out of the sensitivity.
 
 ## Results
 

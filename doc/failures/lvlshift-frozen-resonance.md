@@ -7,4 +7,4 @@ The out crossing is judged while y passes through the output inverter's trip poi
 ## Fix
 
 - The estimate refuses any frozen spectrum that peaks more than 100 times (in power) above its 25 MHz level, with the block, the ratio and the frequency in the message.
-- In the lvlshift noise run the latch partner x is held by a source, which breaks the latch loop over the sweep. The noise of x that reaches y through the weak latch is left out. At tt the term fell from 0.92 ps to 0.16 ps, which suggests that the latch loop also inflated the earlier tt figure.
+- In the lvlshift noise run the latch partner x is held by a source, which breaks the latch loop over the sweep. The noise of x that reaches y through the weak latch is left out. At tt the term fell from 0.92 ps to 0.16 ps, which suggests that the latch loop also inflated the earlier tt figure, and at ff_cold it is 0.23 ps.

@@ -6,4 +6,4 @@ A cubic drift term in the fit did not help. The kicks were placed at phases that
 
 ## Fix
 
-The kicked run is now compared with the same run without kicks, edge by edge, so the drift drops out of the difference. The kicks are placed from the quiet run's own edges, which makes their phases exact. The spread of the difference over the settled edges between two kicks is printed as ring_isf_fit_residual_fs (0.88 fs at ss_hot and 0.66 fs at tt) and must stay under a quarter of the largest shift.
+The kicked run is now compared with the same run without kicks, edge by edge, so the drift drops out of the difference. The kicks are placed from the quiet run's own edges, which makes their phases exact. The spread of the difference over the settled edges between two kicks is printed as ring_isf_fit_residual_fs (0.66 fs at tt, 0.76 fs at ss_hot and 0.31 fs at ff_cold) and must stay under a quarter of the largest shift.
