@@ -1,8 +1,8 @@
 # Ring: kick shifts lost in the slow drift of the period
 
-The first sensitivity run fitted the edges of one kicked transient as a straight line in the edge index plus one step a kick. At ss_hot, band 6, the edges left that fit by 1.4 to 2.5 ps, several times the shifts themselves (0.1 to 0.9 ps for 2 fC). The period was still rising by about 0.1 ps every ten cycles after 100 ns. The off band capacitors leave their bottom plates floating on the switch junctions, and these nets charge from about 40 mV to 120 mV over the run, which moves the load on each ring node.
+The first sensitivity run fitted the edges of one kicked transient as a straight line in the edge index plus one step a kick. At ss_hot, band 6, the edges left that fit by 1.4 to 2.5 ps, several times the shifts themselves (up to 0.8 ps for 2 fC). The period was still rising by about 0.1 ps every ten cycles after 100 ns. The off band capacitors leave their bottom plates floating on the switch junctions, and these nets charge from about 40 mV to 120 mV over the run, which moves the load on each ring node.
 
-A cubic drift term in the fit did not help. The kicks were placed at phases that rise with time, so a smooth change of the shift with phase could pass for drift, and the shifts moved by up to 1 ps with the start of the fitted window. Scrambling the order of the phases left jumps of several hundred femtoseconds between kicks of neighbouring phase.
+A cubic drift term in the fit did not help. The kicks were placed at phases that rise with time, so a smooth change of the shift with phase could pass for drift, and the shifts moved by several hundred femtoseconds with the start of the fitted window. Scrambling the order of the phases left jumps of several hundred femtoseconds between kicks of neighbouring phase.
 
 ## Fix
 
