@@ -16,7 +16,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from coreclock import spice  # noqa: E402
-from coreclock.edge_noise import TimingNoise, edge_timing_noise, read_noise  # noqa: E402
+from coreclock.edge_noise import edge_timing_noise, read_noise  # noqa: E402
 from coreclock.waves import WaveformError, crossings, edge, read_table  # noqa: E402
 from model.loop import chain, loop_values  # noqa: E402
 from model.measure import MeasureError, expand, regulator_load, subckt_ports  # noqa: E402
@@ -367,7 +367,7 @@ def edge_blocks(vdd, lock_rail):
         # because frozen at the out crossing the weak x/y latch resonated at 562 MHz at
         # ff_cold (doc/failures/lvlshift-frozen-resonance.md).
         "lvlshift": Edge(
-            "lvlshift", f"xdut lvlshift p0=p0 p1=p1 out=out outb=outb rail=rail vdd=vdd vss=0",
+            "lvlshift", "xdut lvlshift p0=p0 p1=p1 out=out outb=outb rail=rail vdd=vdd vss=0",
             {"p0": f"sin({half} {half} 1g 0 0 0)", "p1": f"sin({half} {half} 1g 0 0 -120)",
              "rail": f"dc {lock_rail:.4f}"}, "out",
             "cl_out out 0 12f   $ div2 and outbuf inputs with wire\ncl_outb outb 0 2f",
