@@ -98,7 +98,7 @@ The plots in doc/plots/phase_noise_CORNER.png show the same spectra by source an
 - The ring's three nodes are taken to be alike, although lvlshift loads only p0 and p1. Noise of the band decoder's supply filter is not included.
 - The pump's noise between reset pulses (off-state leakage) is left out.
 - In the lvlshift run the latch partner x is held, which leaves out the noise that reaches y through the weak latch.
-- The ring sensitivity was taken with one kick size (2 fC). Its linearity in the kick charge has not been checked.
+- The ring sensitivity is taken with 2 fC kicks. A one-off run outside CI at tt (model.noise.ring_sensitivity on the tt run's parameters, band 4, with 1 fC and with 4 fC, in build/scratch/noise/linearity.tt) gave the same rms sensitivity within 1% and means of -38.4 and -39.2 fs/fC against -38.2 at 2 fC, so the kicks are small enough.
 - The loop transfers use the averaged pump, with the pfd and divider delay as a pure delay.
 
 ## Tests
