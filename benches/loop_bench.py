@@ -1,6 +1,8 @@
+import importlib.util
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +21,7 @@ STEP = 2e-9                 # reference phase step of the transistor run
 FIRST_CHECK = 60            # cycles after release before the first lock test
 CHECK_EVERY = 10
 MAX_CYCLES = 400            # bound of the settling run
-ALIGN_TIME = 60e-9          # divider phase read from here in the transistor run
+ALIGN_TIME = 90e-9          # divider phase read from here, four divider edges after the start
 COUNT_CYCLES = 10
 STEP_CYCLES = 30
 FIT_RAILS = (0.65, 0.70, 0.75, 0.80, 0.85, 0.90, 0.95)
@@ -68,6 +70,12 @@ def cpu_seconds(folder):
     return float(text)
 
 
+def cpu_seconds_used():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def write(path, lines):
     path.write_text("\n".join(lines) + "\n")
 
@@ -78,28 +86,33 @@ def script(path, lines):
 
 # CODES
 
+def model_blocks():
+    """The model bench's block measurements, without its sequencer sweep and noise budget."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def sequencer_codes(folder, settings):
-    """Band, icode and the model's parameters, from the model bench and the sequencer run at this corner."""
-    model_bench = ROOT / "benches" / "model_bench.py"
+    """Band, icode and the model's parameters, from the block measurements and the sequencer run at this corner."""
     startup = ROOT / "benches" / "logic" / "startup.py"
-    if not (model_bench.is_file() and startup.is_file()):
+    if not ((ROOT / "benches" / "model_bench.py").is_file() and startup.is_file()):
         return {"band": TT_BAND, "icode": TT_ICODE, "from_sequencer": 0, "params": None}
 
+    from model import measure
+    from model.sequencer import gain_k
+    model_bench = model_blocks()
+    # The block benches run one at a time, so that the loop bench never holds more than
+    # one simulator while other corners run beside it.
+    measure.run_all.__defaults__ = (1,)
     model_folder = folder / "model"
-    model_folder.mkdir(exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(model_folder))
-    done = subprocess.run([sys.executable, str(model_bench)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-    (model_folder / "model_bench.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"model bench failed, see {model_folder / 'model_bench.log'}")
-    model_cpu = re.findall(r"(?m)^cpu_time_s = (\S+)", done.stdout)
-    if not model_cpu:
-        raise BenchError("model bench printed no cpu_time_s")
-    print(f"model_cpu_s = {float(model_cpu[-1]):.6g}")
-    params = model_folder / f"vdd_{settings['vdd']}" / "params.json"
+    start = cpu_seconds_used()
+    model_bench.blocks(model_folder, settings["corner"], settings["vdd"], gain_k())
+    print(f"model_cpu_s = {cpu_seconds_used() - start:.6g}")
+    params = model_folder / "params.json"
     if not params.is_file():
-        raise BenchError(f"model bench wrote no {params}")
+        raise BenchError(f"the block measurements wrote no {params}")
 
     startup_folder = folder / "startup"
     done = subprocess.run([sys.executable, str(startup), "--params", str(params),
@@ -251,7 +264,7 @@ def run_step(folder, settings, codes, fit, settle):
     run_deck(deck, step)
     if (step / "align_error.txt").is_file():
         raise BenchError((step / "align_error.txt").read_text().strip())
-    result = step_result(step, settings["vdd"], divide_n)
+    result = step_result(step, settings["vdd"], divide_n, settle["final_phase_error_ps"] * 1e-12)
     return result | {"cpu_s": cpu_seconds(step), "rail_start_v": rail_start, "vctrl_start_v": vctrl_start}
 
 
@@ -277,14 +290,14 @@ def align_step(step):
         script(step / "phase_step.cir", ["echo no phase step"])
 
 
-def step_result(step, vdd, divide_n):
+def step_result(step, vdd, divide_n, static_error):
     setup = json.loads((step / "run.json").read_text())
     waves = read_table(step / "step_waves.txt",
                        needed=("time", "v(refclk)", "v(xpll.fb)", "v(clk_out)", "i(vdd)", "v(xpll.c1)",
                                "v(xpll.vctrl)"))
     return step_figures(waves["time"], waves["v(refclk)"], waves["v(xpll.fb)"], waves["v(clk_out)"],
                         waves["i(vdd)"], waves["v(xpll.c1)"], waves["v(xpll.vctrl)"], vdd, divide_n,
-                        COUNT_CYCLES, STEP, setup["divider_period"])
+                        COUNT_CYCLES, STEP_CYCLES, STEP, setup["divider_period"], static_error)
 
 
 # MODEL
@@ -325,7 +338,8 @@ def main():
     print(f"settle_cpu_s = {settle['cpu_s']:.6g}")
 
     step = run_step(folder, settings, codes, fit, settle)
-    for name in ("rail_start_v", "vctrl_start_v", "residual_frequency_error_ppm", "first_phase_error_ps",
+    for name in ("rail_start_v", "vctrl_start_v", "start_frequency_error_ppm", "residual_frequency_error_ppm",
+                 "first_phase_error_ps", "summed_error_ps",
                  "count_ok", "sign_ok", "power_mw", "cpu_s"):
         print(f"step_{name} = {step[name]:.6g}")
     np.savetxt(folder / "step_errors.txt", step["errors_after_step"], header="phase error after the step (s)")
@@ -344,6 +358,6 @@ if __name__ == "__main__":
         sys.exit(0)
     try:
         main()
-    except (OSError, KeyError, ValueError, BenchError) as error:
+    except (OSError, KeyError, ValueError, RuntimeError) as error:
         print(f"loop_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,8 +13,20 @@ COLUMNS = {"reference": "v(refclk)", "divider": "v(xpll.fb)", "output": "v(clk_o
            "supply_current": "i(vdd)", "vctrl": "v(xpll.vctrl)", "preset_enable": "v(pen)"}
 
 
-def read_waves(path):
-    table = read_table(path, needed=("time", *COLUMNS.values()))
+def run_stop(folder):
+    """Stop time of the deck in folder, from its cycles parameter and its .tran line."""
+    decks = sorted(folder.glob("*.sp"))
+    if len(decks) != 1:
+        raise ValueError(f"expected one deck in {folder}, found {len(decks)}")
+    text = decks[0].read_text()
+    cycles = re.search(r"(?mi)^\.param\b.*\bcycles\s*=\s*(\d+)", text)
+    if not cycles or not re.search(r"(?mi)^\.tran\s+\S+\s+\{cycles\*20n\}", text):
+        raise ValueError(f"{decks[0].name} gives no stop time as cycles*20n")
+    return int(cycles.group(1)) * 20e-9
+
+
+def read_waves(path, stop):
+    table = read_table(path, needed=("time", *COLUMNS.values()), stop=stop)
     waves = {name: table[column] for name, column in COLUMNS.items()}
     waves["time"] = table["time"]
     return waves
@@ -37,7 +50,7 @@ def cpu_seconds(path):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    waves = read_waves(folder / "loop_waves.txt")
+    waves = read_waves(folder / "loop_waves.txt", run_stop(folder))
     release = release_time(waves["time"], waves["preset_enable"], vdd)
     result = lock_figures(waves["time"], waves["reference"], waves["divider"],
                           waves["output"], waves["supply_current"], vdd, release=release)

@@ -45,9 +45,10 @@ bout vss out i = 0.25u*(u(v(ic0)-0.6) + 2*u(v(ic1)-0.6) + 4*u(v(ic2)-0.6) + 8*u(
 rbias ibias vdd 50k
 .ends bhv_cpump
 
-.subckt bhv_bias en ibias_cp ibias_reg vdd vss
-bcp ibias_cp vss i = 4u*v(vdd)/1.2*u(v(en)-0.6)
-breg ibias_reg vss i = 20u*v(vdd)/1.2*u(v(en)-0.6)
+.subckt bhv_bias en vbg ibias_cp ibias_reg vdd vss
+bvbg vbg vss v = 0.36*u(v(en)-0.6)
+bcp ibias_cp vss i = 4u*v(vbg)/0.36
+breg ibias_reg vss i = 20u*v(vbg)/0.36
 .ends bhv_bias
 
 .subckt bhv_lpf vctrl c1 vss
@@ -56,8 +57,9 @@ cc1 c1 vss 180p
 cc2 vctrl vss 5.8p
 .ends bhv_lpf
 
-.subckt bhv_presets c1 sel0 sel1 en vdd vss
-btap tap vss v = v(vdd)*(0.66 + 0.04*u(v(sel0)-0.6) + 0.08*u(v(sel1)-0.6))
+.subckt bhv_presets c1 vbg sel0 sel1 en vdd vss
+* taps of 0.75, 0.82 and 0.89 V at vbg = 0.36 V, with 11 taken as 10
+btap tap vss v = v(vbg)/0.36*(0.75 + 0.07*u(v(sel0)-0.6)*(1 - u(v(sel1)-0.6)) + 0.14*u(v(sel1)-0.6))
 bdrive tap c1 i = (v(tap) - v(c1))/300*u(v(en)-0.6)
 .ends bhv_presets
 

@@ -12,6 +12,8 @@ MEAN_TOLERANCE = 50e-12     # the static phase error limit
 # window by at most 1.25 times its drift across it, so a 10 ps bound keeps the settled
 # error within 12.5 ps of the window's mean.
 DRIFT_LIMIT = 10e-12
+# Ten count cycles, each within the 12.5 ps that the drift bound leaves on the settled error
+SIGN_FLOOR = 125e-12
 
 
 def rising_edges(time, value, threshold):
@@ -172,53 +174,67 @@ def matched_errors(reference_edges, divider_edges, period):
 
 
 def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vdd, divide_n,
-                 count_cycles, step, divider_period, c1_over_c2=31.0):
+                 count_cycles, step_cycles, step, divider_period, static_error=0.0, c1_over_c2=31.0):
     """Figures of the transistor run: count, sign of the correction, power and the step response.
 
-    Reference edge 0 is the one placed on a divider edge; the phase step moves every
+    Reference edge 0 is the one placed on a divider edge, and the phase step moves every
     reference edge after edge count_cycles. Errors after the step are counted from the
-    mean of the last three before it.
+    mean of the last three before it. static_error is the loop's settled error from the
+    settling run, where the pump's net charge is zero.
     """
+    time = np.asarray(time, dtype=float)
     threshold = vdd / 2
     reference_edges = rising_edges(time, reference, threshold)
     divider_edges = rising_edges(time, divider, threshold)
     output_edges = rising_edges(time, output, threshold)
     period = reference_period(reference_edges)
-    if reference_edges.size < count_cycles + 4:
-        raise ValueError(f"only {reference_edges.size} reference edges")
+    needed = count_cycles + 1 + step_cycles
+    if reference_edges.size < needed:
+        raise ValueError(f"only {reference_edges.size} reference edges, fewer than {needed}")
+    reference_edges = reference_edges[:needed]
+    if reference_edges[-1] + period / 2 > time[-1]:
+        raise ValueError("the run stops before the divider edge of the last reference edge")
     errors = matched_errors(reference_edges, divider_edges, period)
     before = errors[:count_cycles + 1]
     after = errors[count_cycles + 1:]
 
     # count: one divider edge for each reference edge and N output edges in each divider period
-    paired = np.all(np.isfinite(before))
+    paired = bool(np.all(np.isfinite(before)))
     counts = []
     if paired:
         own = reference_edges[:count_cycles + 1] + before
         counts = [int(np.sum((output_edges >= own[k]) & (output_edges < own[k + 1]))) for k in range(count_cycles)]
     count_ok = bool(paired and all(count == divide_n for count in counts))
 
-    # sign: the pump's charge over the ten cycles follows the error, and the step pulls c1 down
-    def at(values, moment):
-        return float(np.interp(moment, time, values))
+    # sign: the net charge on C1 and C2 over a span, in volts on C2
+    def charge(start, end):
+        def at(values, moment):
+            return float(np.interp(moment, time, values))
+        return c1_over_c2 * (at(c1, end) - at(c1, start)) + (at(vctrl, end) - at(vctrl, start))
 
-    start, end = reference_edges[0], reference_edges[count_cycles]
-    charge = c1_over_c2 * (at(c1, end) - at(c1, start)) + (at(vctrl, end) - at(vctrl, start))
-    summed = float(np.nansum(before[1:]))
-    early_sign = True if abs(summed) < 50e-12 else bool(np.sign(charge) == np.sign(summed))
-    step_edge = reference_edges[count_cycles + 1]
-    late_sign = at(c1, reference_edges[count_cycles + 4]) < at(c1, step_edge)
-    sign_ok = bool(paired and early_sign and late_sign and np.sign(step) > 0)
+    # The pump's net charge follows the error less the static error, not the error itself.
+    # Below SIGN_FLOOR summed over the count cycles the sign is set by the static error's own
+    # uncertainty, so only the phase step, 40 times the static error limit, decides it.
+    summed = float(np.nansum(before[1:] - static_error))
+    early = charge(reference_edges[0], reference_edges[count_cycles])
+    early_sign = abs(summed) < SIGN_FLOOR or np.sign(early) == np.sign(summed)
+    late = charge(reference_edges[count_cycles] + period / 2, reference_edges[count_cycles + 4])
+    late_sign = np.sign(late) == -np.sign(step)
+    sign_ok = bool(paired and early_sign and late_sign)
 
     baseline = float(np.mean(before[-3:])) if paired else float("nan")
-    span = (time >= reference_edges[1]) & (time <= end)
+    span = (time >= reference_edges[1]) & (time <= reference_edges[count_cycles])
     power = -vdd * np.trapezoid(supply_current[span], time[span]) / (time[span][-1] - time[span][0])
     return {
-        "residual_frequency_error_ppm": (period / divider_period - 1) * 1e6,
+        "start_frequency_error_ppm": (period / divider_period - 1) * 1e6,
+        "residual_frequency_error_ppm": -(before[-1] - before[0]) / (count_cycles * period) * 1e6,
         "first_phase_error_ps": before[0] * 1e12,
+        "summed_error_ps": summed * 1e12,
         "count_ok": int(count_ok),
         "counts": counts,
         "sign_ok": int(sign_ok),
+        "early_charge_v": early,
+        "late_charge_v": late,
         "power_mw": power * 1e3,
         "errors_after_step": after - baseline,
     }

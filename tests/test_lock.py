@@ -160,8 +160,9 @@ def post_figures(folder):
     return bench_post.run_post("loop", folder, SIGNOFF_VDD=VDD)[1]
 
 
-def write_loop_run(folder, preset_enable=None, cpu="12.5\n", divider_offset=30e-12):
+def write_loop_run(folder, preset_enable=None, cpu="12.5\n", divider_offset=30e-12, deck_cycles=40):
     time, reference, divider, output, current = loop_waves(divider_offset)
+    time = time + (40 * 20e-9 - time[-1])  # last row at the stop time
     preset_enable = VDD * (time < 50e-9) if preset_enable is None else preset_enable(time)
     columns = {"v(refclk)": reference, "v(xpll.fb)": divider, "v(clk_out)": output, "i(vdd)": current,
                "v(xpll.vctrl)": np.full_like(time, 0.8), "v(pen)": preset_enable}
@@ -169,6 +170,7 @@ def write_loop_run(folder, preset_enable=None, cpu="12.5\n", divider_offset=30e-
     text = " ".join(["time", *columns]) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row) for row in rows)
     (folder / "loop_waves.txt").write_text(text + "\n")
     (folder / "cpu_time.txt").write_text(cpu)
+    (folder / "run.sp").write_text(f"whole loop\n.param cycles={deck_cycles}\n.tran 20p {{cycles*20n}}\n.end\n")
     return time
 
 
@@ -204,6 +206,27 @@ def test_loop_post_fails_on_garbled_or_missing_input(tmp_path):
     assert run_post(tmp_path).returncode != 0
 
 
+def test_loop_post_fails_on_a_run_that_stops_early_or_a_cut_row(tmp_path):
+    write_loop_run(tmp_path, deck_cycles=41)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "not at" in result.stderr
+    write_loop_run(tmp_path)
+    waves = tmp_path / "loop_waves.txt"
+    waves.write_text(waves.read_text()[:-20])
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "cut" in result.stderr
+
+
+def test_loop_post_needs_the_stop_time_of_its_deck(tmp_path):
+    write_loop_run(tmp_path)
+    (tmp_path / "run.sp").write_text("whole loop\n.tran 20p 800n\n.end\n")
+    assert run_post(tmp_path).returncode != 0
+    (tmp_path / "run.sp").unlink()
+    assert run_post(tmp_path).returncode != 0
+
+
 def test_figures_count_from_the_release():
     time, reference, divider, output, current = loop_waves(0, cycles=60)
     divider = np.where(time < 100e-9, square(time, 20e-9, 1e-9 + 7e-9), divider)
@@ -232,13 +255,14 @@ def test_next_edge_refuses_an_unsteady_or_missing_clock():
         next_edge(time, np.zeros_like(time), VDD / 2, 70e-9)
 
 
-def step_run(residual=0.0, step=2e-9, divide_n=20, response=None, c1_rise=1e-3):
+def step_run(residual=0.0, step=2e-9, divide_n=20, response=None, c1_rise=1e-3, offset=0.0, c1_step=-2e-3,
+             stop=45 * 20e-9):
     """Reference edges from 10 ns, stepped after edge 10; divider following a given response."""
-    time = np.arange(0, 45 * 20e-9, 5e-12)
+    time = np.arange(0, stop, 5e-12)
     reference_edges = 10e-9 + 20e-9 * np.arange(44) + step * (np.arange(44) > 10)
     if response is None:
         response = -step * np.exp(-np.arange(33) / 4.0)
-    errors = np.concatenate([residual * np.arange(11), response])
+    errors = np.concatenate([offset + residual * np.arange(11), response])
     divider_edges = reference_edges[:44] + errors
     output_edges = np.concatenate([edge + np.arange(divide_n) * 1e-9 for edge in divider_edges])
     reference = edges_clock(time, reference_edges)
@@ -246,33 +270,74 @@ def step_run(residual=0.0, step=2e-9, divide_n=20, response=None, c1_rise=1e-3):
     output = edges_clock(time, output_edges, width=0.5e-9)
     current = np.full_like(time, -5e-3)
     stepped = time > reference_edges[11]
-    c1 = 0.8 + c1_rise * np.clip((time - 10e-9) / 200e-9, 0, 1) - 2e-3 * stepped * (time - reference_edges[11]) / 1e-6
+    c1 = 0.8 + c1_rise * np.clip((time - 10e-9) / 200e-9, 0, 1) + c1_step * stepped * (time - reference_edges[11]) / 1e-6
     vctrl = c1.copy()
     return time, reference, divider, output, current, c1, vctrl, response
 
 
+def figures_of(run, divider_period=20e-9, static_error=0.0, divide_n=20):
+    time, reference, divider, output, current, c1, vctrl, _ = run
+    return step_figures(time, reference, divider, output, current, c1, vctrl, VDD, divide_n, 10, 30, 2e-9,
+                        divider_period, static_error)
+
+
 def test_step_figures_of_a_clean_run():
-    time, reference, divider, output, current, c1, vctrl, response = step_run(residual=10e-12)
-    result = step_figures(time, reference, divider, output, current, c1, vctrl, VDD, 20, 10, 2e-9, 20.004e-9)
+    run = step_run(residual=10e-12)
+    result = figures_of(run, divider_period=20.004e-9)
     assert result["count_ok"] == 1
     assert result["counts"] == [20] * 10
     assert result["sign_ok"] == 1
     assert result["power_mw"] == pytest.approx(6.0, rel=1e-3)
-    assert result["residual_frequency_error_ppm"] == pytest.approx(-200, abs=1)
-    assert result["errors_after_step"][:30] == pytest.approx(response[:30] - 90e-12, abs=1e-13)
+    assert result["start_frequency_error_ppm"] == pytest.approx(-200, abs=1)
+    # divider 10 ps later each 20 ns cycle, so 500 ppm slow
+    assert result["residual_frequency_error_ppm"] == pytest.approx(-500, abs=1)
+    assert result["summed_error_ps"] == pytest.approx(550, abs=1)
+    assert result["errors_after_step"].size == 30
+    assert result["errors_after_step"] == pytest.approx(run[-1][:30] - 90e-12, abs=1e-13)
 
 
 def test_wrong_count_fails():
-    time, reference, divider, output, current, c1, vctrl, _ = step_run(divide_n=18)
-    result = step_figures(time, reference, divider, output, current, c1, vctrl, VDD, 20, 10, 2e-9, 20e-9)
-    assert result["count_ok"] == 0
+    assert figures_of(step_run(divide_n=18))["count_ok"] == 0
+    assert figures_of(step_run(divide_n=21))["count_ok"] == 0
 
 
 def test_correction_of_the_wrong_sign_fails():
     # divider late by more each cycle, while the pump's charge pulls c1 down
-    time, reference, divider, output, current, c1, vctrl, _ = step_run(residual=10e-12, c1_rise=-1e-3)
-    result = step_figures(time, reference, divider, output, current, c1, vctrl, VDD, 20, 10, 2e-9, 20e-9)
+    result = figures_of(step_run(residual=10e-12, c1_rise=-1e-3))
     assert result["sign_ok"] == 0
+    assert result["early_charge_v"] < 0 < result["summed_error_ps"]
+
+
+def test_step_that_pulls_c1_up_fails():
+    assert figures_of(step_run(c1_step=2e-3))["sign_ok"] == 0
+    assert figures_of(step_run(c1_step=-2e-3))["sign_ok"] == 1
+
+
+def test_small_summed_error_leaves_the_sign_to_the_step():
+    # 5 ps a cycle against a falling c1: below the floor, so only the step counts
+    result = figures_of(step_run(residual=1e-12, c1_rise=-1e-3))
+    assert result["summed_error_ps"] == pytest.approx(55, abs=1)
+    assert result["sign_ok"] == 1
+    assert figures_of(step_run(residual=1e-12, c1_rise=-1e-3, c1_step=2e-3))["sign_ok"] == 0
+
+
+def test_sign_is_judged_from_the_static_error():
+    # a loop that sits at -40 ps with no net charge is correct, not a wrong sign
+    run = step_run(offset=-40e-12, c1_rise=0.0)
+    assert figures_of(run, static_error=-40e-12)["sign_ok"] == 1
+    assert figures_of(run, static_error=0.0)["sign_ok"] == 0
+    # 20 ps a cycle late of its -40 ps static error, with c1 rising: the pump pulls the right way
+    run = step_run(offset=-40e-12, residual=4e-12, c1_rise=1e-3)
+    result = figures_of(run, static_error=-40e-12)
+    assert result["summed_error_ps"] == pytest.approx(220, abs=1)
+    assert result["sign_ok"] == 1
+
+
+def test_step_run_that_stops_early_fails():
+    with pytest.raises(ValueError):
+        figures_of(step_run(stop=820e-9))
+    with pytest.raises(ValueError):
+        figures_of(step_run(stop=500e-9))
 
 
 def test_step_error_is_the_largest_difference_as_a_share_of_the_step():
@@ -315,3 +380,17 @@ def test_settling_top_keeps_every_block_but_those_at_ring_rate():
     assert kept - instances == {"xstandin"}
     assert re.search(r"(?m)^\.subckt pll_settle .*", settle)
     assert "bypass wide vdd vss run" in settle
+
+
+def test_stand_ins_have_the_ports_of_their_blocks():
+    import re
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    standins = (root / "benches" / "standins.sp").read_text()
+    found = dict(re.findall(r"(?m)^\.subckt bhv_(\w+) ([^\n]*)$", standins))
+    assert len(found) >= 10
+    for cell, ports in found.items():
+        circuit = (root / "circuits" / f"{cell}.sp").read_text()
+        block = re.search(rf"(?m)^\.subckt {cell} ([^\n]*)$", circuit)
+        assert block, cell
+        assert ports.split("params:")[0].split() == block.group(1).split(), cell
