@@ -7,9 +7,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from coreclock.waves import crossings, pulses, read_table  # noqa: E402
 
-STOP = 2e-9 + 41 * 20e-9   # tran stop in benches/lockdet.sp
-SKIPPED = 2                # pulses before the flop has seen a whole cycle
+STOPS = {"coarse": 2e-9 + 8 * 20e-9 + 1e-9, "fine": 2e-9 + 5 * 20e-9 + 1e-9}  # tran stops in benches/lockdet.sp
+SKIPPED = 2                # pulses of each run before the flop has seen a whole cycle
 SETUP = 0.2e-9             # wide must hold this long either side of the sampling edge
+BRACKET = 60e-12           # widest gap allowed between the pulses either side of the threshold
 COPIES = {"up": "late", "dn": "early"}
 
 
@@ -54,22 +55,30 @@ def threshold(widths, flags):
     flip = int(np.argmax(flags))
     if np.any(flags[flip:] == 0):
         raise ThresholdError("pulses are flagged out of order of their widths")
+    gap = widths[flip] - widths[flip - 1]
+    if gap > BRACKET:
+        raise ThresholdError(f"the pulses either side of the threshold are {gap * 1e12:.0f} ps apart")
     return 0.5 * (widths[flip - 1] + widths[flip])
 
 
 def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "lockdet.txt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     needed = ["time", "v(vdd)"] + [f"v({name}_{copy})" for copy in COPIES.values()
                                     for name in ("ref", "up", "dn", "wide")]
-    waves = read_table(path, min_rows=1000, needed=needed, stop=STOP)
-    supply = float(np.median(waves["v(vdd)"]))
+    runs = {run: read_table(folder / f"lockdet_{run}.txt", min_rows=200, needed=needed, stop=stop)
+            for run, stop in STOPS.items()}
 
     found = {}
     for signal, copy in COPIES.items():
-        widths, flags = judged_pulses(waves, signal, copy, supply)
-        found[signal] = threshold(widths, flags)
-        print(f"# {signal} pulses: {widths.size} judged, {widths.min() * 1e9:.3f} to {widths.max() * 1e9:.3f} ns,"
-              f" {flags.sum()} flagged")
+        widths, flags = [], []
+        for run, waves in runs.items():
+            supply = float(np.median(waves["v(vdd)"]))
+            run_widths, run_flags = judged_pulses(waves, signal, copy, supply)
+            widths.append(run_widths)
+            flags.append(run_flags)
+            print(f"# {signal} pulses, {run} run: {run_widths.size} judged, widths in ns"
+                  f" {' '.join(f'{width * 1e9:.3f}' for width in run_widths)}, flags {''.join(map(str, run_flags))}")
+        found[signal] = threshold(np.concatenate(widths), np.concatenate(flags))
 
     print(f"threshold_up_ns = {found['up'] * 1e9:.4f}")
     print(f"threshold_dn_ns = {found['dn'] * 1e9:.4f}")

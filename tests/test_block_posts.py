@@ -62,7 +62,7 @@ def divchain_columns(rate, actual=None):
     """The divchain bench's columns at one input rate, each chain dividing by its ratio unless overridden."""
     actual = actual or {}
     period = 1 / rate
-    stop = 75 * period + 0.2e-9
+    stop = 68 * period + 0.2e-9
     time = np.linspace(0, stop, int(round(stop / 20e-12)) + 1)
     columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
     columns["v(in6)"] = pulses_at(time, 0.2e-9 + period * np.arange(80), period / 2, 60e-12, 60e-12)
@@ -331,41 +331,64 @@ def test_outbuf_missing_or_garbled_input_fails(tmp_path):
 
 # LOCKDET
 
-LOCKDET_STOP = 2e-9 + 41 * 20e-9
+LOCKDET_STOPS = {"coarse": 2e-9 + 8 * 20e-9 + 1e-9, "fine": 2e-9 + 5 * 20e-9 + 1e-9}
 LOCKDET_COPIES = {"up": "late", "dn": "early"}
+COARSE_WIDTHS = 1.95e-9 - 200e-12 * np.arange(8)
 
 
-def lockdet_columns(thresholds, moved=None, out_of_order=None):
-    """Reference, widening pump pulses and a wide that flags each pulse wider than its copy's
-    threshold from the falling reference edge after it until the next falling edge.
+def lockdet_columns(widths, thresholds, stop, moved=None, out_of_order=None):
+    """Reference, one pump pulse a cycle of the given width in each copy, and a wide that flags each
+    pulse wider than its copy's threshold from the falling reference edge after it until the next
+    falling edge.
 
-    Pulse k is 0.45 ns + k * 50 ps wide. moved puts one change of a wide onto a rising reference
-    edge, and out_of_order clears the flag of one wide pulse.
+    moved puts the change of wide_late after one pulse onto the next rising reference edge, and
+    out_of_order clears the flag of one pulse of the up copy.
     """
-    time = np.linspace(0, LOCKDET_STOP, int(round(LOCKDET_STOP / 20e-12)) + 1)
-    references = 2e-9 + 20e-9 * np.arange(42)
+    time = np.linspace(0, stop, int(round(stop / 20e-12)) + 1)
+    count = len(widths["up"])
+    references = 2e-9 + 20e-9 * np.arange(count + 1)
     columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
     for signal, copy in LOCKDET_COPIES.items():
-        widths = 0.45e-9 + 50e-12 * np.arange(41)
-        flags = widths > thresholds[signal]
-        if out_of_order is not None:
+        signal_widths = np.asarray(widths[signal])
+        flags = signal_widths > thresholds[signal]
+        if out_of_order is not None and signal == "up":
             flags[out_of_order] = False
         columns[f"v(ref_{copy})"] = pulses_at(time, references, 10e-9, 100e-12, 100e-12)
-        starts = references[:41] + 0.2e-9 - (widths if signal == "dn" else 0)
-        pulse = pulses_at(time, starts, widths, 60e-12, 60e-12)
-        reset = pulses_at(time, starts + widths - 0.25e-9, 0.19e-9, 60e-12, 60e-12)
+        starts = references[:count] + 0.2e-9 - (signal_widths if signal == "dn" else 0)
+        pulse = pulses_at(time, starts, signal_widths, 60e-12, 60e-12)
+        reset = pulses_at(time, starts + signal_widths - 0.25e-9, 0.19e-9, 60e-12, 60e-12)
         columns[f"v(up_{copy})"] = pulse if signal == "up" else reset
         columns[f"v(dn_{copy})"] = pulse if signal == "dn" else reset
-        rises = references[:41][flags] + 10.3e-9
+        rises = references[:count][flags] + 10.3e-9
         if moved is not None and signal == "up":
             rises = np.where(np.isclose(rises, references[moved] + 10.3e-9), references[moved + 1], rises)
         columns[f"v(wide_{copy})"] = pulses_at(time, rises, 19.9e-9, 50e-12, 50e-12) if rises.size else 0 * time
     return columns
 
 
+def fine_widths(threshold, flagged=None):
+    """The fine run's widths, 50 ps apart and starting 50 ps above the narrowest judged coarse pulse
+    flagged, as the bench picks them, or below another coarse pulse if flagged is given."""
+    if flagged is None:
+        flagged = 1
+        for cycle in range(2, 8):
+            if COARSE_WIDTHS[cycle] > threshold:
+                flagged = cycle
+    return COARSE_WIDTHS[flagged] + 50e-12 - 50e-12 * np.arange(5)
+
+
+def write_lockdet(folder, thresholds, flagged=None, coarse_damage=None, fine_damage=None):
+    coarse = {signal: COARSE_WIDTHS for signal in thresholds}
+    fine = {signal: fine_widths(value, flagged) for signal, value in thresholds.items()}
+    write_table(folder / "lockdet_coarse.txt",
+                lockdet_columns(coarse, thresholds, LOCKDET_STOPS["coarse"], **(coarse_damage or {})))
+    write_table(folder / "lockdet_fine.txt",
+                lockdet_columns(fine, thresholds, LOCKDET_STOPS["fine"], **(fine_damage or {})))
+
+
 @pytest.mark.parametrize("up, dn", [(1.02e-9, 0.82e-9), (0.82e-9, 1.02e-9)])
 def test_lockdet_threshold_between_the_last_passed_and_first_flagged(tmp_path, up, dn):
-    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": up, "dn": dn}))
+    write_lockdet(tmp_path, {"up": up, "dn": dn})
     result, figures = run_post("lockdet", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["threshold_up_ns"] == pytest.approx(up * 1e9 + 0.005, abs=0.002)
@@ -375,25 +398,44 @@ def test_lockdet_threshold_between_the_last_passed_and_first_flagged(tmp_path, u
 
 @pytest.mark.parametrize("threshold", [0.3e-9, 3e-9], ids=["all flagged", "none flagged"])
 def test_lockdet_threshold_outside_the_sweep_fails(tmp_path, threshold):
-    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": threshold, "dn": 1e-9}))
+    write_lockdet(tmp_path, {"up": threshold, "dn": 1e-9})
     result, figures = run_post("lockdet", tmp_path)
     assert result.returncode != 0 and not figures
     assert "does not reach both sides" in result.stderr
 
 
-def test_lockdet_wide_moving_at_the_sampling_edge_fails(tmp_path):
-    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": 1e-9, "dn": 1e-9}, moved=20))
+def test_lockdet_fine_run_outside_the_bracket_fails(tmp_path):
+    write_lockdet(tmp_path, {"up": 1.02e-9, "dn": 1.02e-9}, flagged=6)
+    result, figures = run_post("lockdet", tmp_path)
+    assert result.returncode != 0 and not figures
+    assert "200 ps apart" in result.stderr
+
+
+@pytest.mark.parametrize("run", ["coarse", "fine"])
+def test_lockdet_wide_moving_at_the_sampling_edge_fails(tmp_path, run):
+    write_lockdet(tmp_path, {"up": 0.82e-9, "dn": 0.82e-9}, **{f"{run}_damage": {"moved": 3}})
     result, figures = run_post("lockdet", tmp_path)
     assert result.returncode != 0 and not figures
     assert "not settled" in result.stderr
 
 
 def test_lockdet_flags_out_of_order_fail(tmp_path):
-    write_table(tmp_path / "lockdet.txt", lockdet_columns({"up": 1e-9, "dn": 1e-9}, out_of_order=30))
+    write_lockdet(tmp_path, {"up": 1.02e-9, "dn": 1.02e-9}, coarse_damage={"out_of_order": 3})
     result, figures = run_post("lockdet", tmp_path)
     assert result.returncode != 0 and not figures
     assert "out of order" in result.stderr
 
 
-def test_lockdet_missing_or_garbled_input_fails(tmp_path):
-    refuses_missing_or_damaged_table(tmp_path, "lockdet", lambda: lockdet_columns({"up": 1e-9, "dn": 1e-9}))
+@pytest.mark.parametrize("run", ["coarse", "fine"])
+def test_lockdet_missing_or_garbled_input_fails(tmp_path, run):
+    write_lockdet(tmp_path, {"up": 1.02e-9, "dn": 1.02e-9})
+    path = tmp_path / f"lockdet_{run}.txt"
+    kept = path.read_text()
+    path.unlink()
+    result, figures = run_post("lockdet", tmp_path)
+    assert result.returncode != 0 and not figures
+    for damage in DAMAGES:
+        path.write_text(kept)
+        damage(path)
+        result, figures = run_post("lockdet", tmp_path)
+        assert result.returncode != 0 and not figures, damage.__name__
