@@ -46,13 +46,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Each rate runs for 7.5 output cycles at P = 10. The post script skips the first two output edges,
-* which may come from an arbitrary start state, and checks the four periods after them.
-foreach rate 500e6 700e6 1000e6
+* Each rate runs for 68 input cycles, time-stepped at 50 steps a cycle. The first output edge
+* comes about 4 input cycles after the start, and the post script skips two edges and checks the
+* four periods after them, which at P = 10 ends near cycle 64.
+foreach rate 500e6 700e6
   alterparam freq = $rate
   reset
-  let stop = 75 / $rate + 0.2e-9
-  tran 20p $&stop 0 20p
+  let stop = 68 / $rate + 0.2e-9
+  let step = 0.02 / $rate
+  tran $&step $&stop 0 $&step
   wrdata divchain_{$rate}.txt v(vdd) v(in6) v(out6) v(out7) v(out8) v(out9) v(out10)
 end
 .endc

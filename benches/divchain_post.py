@@ -10,7 +10,7 @@ from coreclock.waves import crossings, read_table  # noqa: E402
 RATIOS = (6, 7, 8, 9, 10)
 REQUIRED_MHZ = (500, 700)
 SKIPPED_EDGES = 2
-CYCLES = 75  # input cycles a rate runs in benches/divchain.sp, after a 0.2 ns start
+CYCLES = 68  # input cycles a rate runs in benches/divchain.sp, after a 0.2 ns start
 CHECKED_PERIODS = 4
 
 
