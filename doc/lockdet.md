@@ -20,16 +20,26 @@ A pulse is judged by the wide value at the first rising edge of ref after the pu
 
 ## Bench
 
-benches/lockdet.sp drives two copies of refbuf, pfd and lockdet from the same 50 MHz reference. In one copy the divider source runs 50 ps a cycle slower than the reference and in the other 50 ps a cycle faster, so the up pulses of the first and the dn pulses of the second widen from about 0.45 ns in 50 ps steps over 40 cycles. up and dn are loaded with the pump's NAND inputs, and wide with a standard-cell input. benches/lockdet_post.py measures each pulse at half supply and reads wide 0.2 ns either side of the next rising edge of ref. It fails when wide moves inside that window, when the flags are not ordered by width, or when the sweep does not reach both sides of the threshold. The threshold is halfway between the widest pulse passed and the narrowest flagged, so it is known to ±25 ps. threshold_ns is the larger of the up and dn thresholds.
+benches/lockdet.sp drives two copies of refbuf, pfd and lockdet from the same 50 MHz reference. In one copy the divider edge comes late and in the other early, and it moves towards the reference edge by a fixed slip every cycle, so the up pulses of the first copy and the dn pulses of the second narrow from cycle to cycle. up and dn are loaded with the pump's NAND inputs, and wide with a standard-cell input.
+
+The deck makes two runs, and the first two pulses of each are not judged because the flop has not yet seen a whole cycle:
+
+- The coarse run slips 200 ps a cycle and judges six pulses from about 1.55 down to 0.55 ns, which covers the 0.6 to 1.5 ns range. Its time step is limited to 50 ps.
+- The deck then reads wide in every cycle of the coarse run and finds the narrowest pulse flagged in each copy.
+- The fine run slips 50 ps a cycle and places three pulses 50, 100 and 150 ps below that pulse. Its time step is limited to 20 ps, because a 50 ps limit moves a pulse a few ps from the threshold to the other side (doc/failures/lockdet-bench-timestep.md).
+
+benches/lockdet_post.py measures each pulse of both runs at half supply and reads wide 0.2 ns either side of the next rising edge of ref. It fails when wide moves inside that window, when the flags of both runs together are not ordered by width, when the pulses do not reach both sides of the threshold, or when the pulses either side of it are more than 60 ps apart. The threshold is halfway between the widest pulse passed and the narrowest flagged, so it is known to ±30 ps. threshold_ns is the larger of the up and dn thresholds.
 
 ## Results
 
-Schematic, from `signoff sim signoff/coreclock.toml lockdet --corner CORNER`, each run in its own output folder.
+Schematic, from `signoff sim signoff/coreclock.toml lockdet --corner CORNER`, each corner in its own output folder. The CPU time is the user time of the ngspice run on a loaded machine.
 
-| corner | threshold_up_ns | threshold_dn_ns | threshold_ns |
-|---|---|---|---|
-| tt | 0.913 | 0.906 | 0.913 |
-| ss_hot | 1.331 | 1.346 | 1.346 |
-| ff_cold | 0.673 | 0.668 | 0.673 |
+| corner | threshold_up_ns | threshold_dn_ns | threshold_ns | CPU time (s) |
+|---|---|---|---|---|
+| tt | 0.915 | 0.906 | 0.915 | 92 |
+| ss_hot | 1.331 | 1.348 | 1.348 | 98 |
+| ff_cold | 0.677 | 0.668 | 0.677 | 91 |
+
+The earlier bench swept 38 pulses in one run with a 20 ps step limit and took 282 s at tt. It gave 0.913 and 0.906 ns at tt, 1.331 and 1.346 ns at ss_hot and 0.673 and 0.668 ns at ff_cold. Every figure above lies within 4 ps of these. Where it differs, the threshold lies between the widest fine pulse and the narrowest coarse pulse flagged, and the coarse run measures that pulse a few ps wider.
 
 The sequencer declares lock only after a count window in which wide stayed low, and takes loss of lock as soon as it sees wide (doc/sequencer.md). Because the threshold stays below 1.5 ns at every corner, every PFD pulse of 2 ns or more raises wide.
