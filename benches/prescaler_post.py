@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from coreclock.waves import crossings, read_table  # noqa: E402
 
 SETTLE = 5e-9  # after en falls, before the held count is first sampled
-STOP = 562e-9  # tran stop in benches/prescaler.sp
+STOP = 502e-9  # tran stop in benches/prescaler.sp
 
 
 def bits_over(waves, start, stop, supply):

@@ -133,9 +133,9 @@ def prescaler_columns(flip_bit=None, drop_tick=None, first=13, top=None, tick_sh
     clear2 = off1 + 405e-9
     on2 = clear2 + 8.75 * PERIOD
     off2 = on2 + 6 * PERIOD
-    time = np.linspace(0, 562e-9, 28101)
+    time = np.linspace(0, 502e-9, 25101)
 
-    inputs = 0.2e-9 + PERIOD * np.arange(int(562e-9 / PERIOD))
+    inputs = 0.2e-9 + PERIOD * np.arange(int(502e-9 / PERIOD))
     columns = {"time": time, "v(vdd)": np.full(time.size, VDD)}
     columns["v(in)"] = pulses_at(time, inputs, PERIOD / 2, 60e-12, 60e-12)
     columns["v(en)"] = pulses_at(time, [on1, on2], [off1 - on1, off2 - on2], 100e-12, 100e-12)
@@ -158,7 +158,7 @@ def prescaler_columns(flip_bit=None, drop_tick=None, first=13, top=None, tick_sh
                                               columns[f"v(q{flip_bit})"])
 
     # tick
-    ticks = 0.3e-9 + 16 * PERIOD * np.arange(int(562e-9 / (16 * PERIOD)) + 1)
+    ticks = 0.3e-9 + 16 * PERIOD * np.arange(int(502e-9 / (16 * PERIOD)) + 1)
     ticks[10] += tick_shift * PERIOD
     if drop_tick is not None:
         ticks = np.delete(ticks, drop_tick)
