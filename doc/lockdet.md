@@ -32,7 +32,7 @@ benches/lockdet_post.py measures each pulse of both runs at half supply and read
 
 ## Results
 
-Schematic, from `signoff sim signoff/coreclock.toml lockdet --corner CORNER`, each corner in its own output folder. The CPU time is the user time of the ngspice run on a loaded machine.
+Schematic, from `signoff sim signoff/coreclock.toml lockdet --corner CORNER`, each corner in its own output folder. The CPU time is the user time of the whole `signoff sim` run, ngspice and post script, on a machine loaded by other runs.
 
 | corner | threshold_up_ns | threshold_dn_ns | threshold_ns | CPU time (s) |
 |---|---|---|---|---|
