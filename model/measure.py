@@ -24,6 +24,14 @@ PFD_OFFSETS_NS = [0.0, 0.0] + [round(0.3 + 0.15 * i, 3) for i in range(12)]
 STEPS_PER_CYCLE = 50
 WORKERS = 2
 
+# The ring guess is scaled by the MOS corner of the header. Every corner's ring lies within
+# about 11% of its scaled guess, so the step carries a 1.2 margin and a level lasts long
+# enough for four edges at 0.85 times the guess.
+RING_SPEED = {"ss": 0.8, "ff": 1.4}
+STEP_MARGIN = 1.2
+SLOWEST = 0.85
+LEVEL_EDGES = 4
+
 
 class MeasureError(RuntimeError):
     pass
@@ -87,6 +95,7 @@ class Bench:
                       flags=re.MULTILINE | re.IGNORECASE)
         self.header = self.workdir / "header.spice"
         self.header.write_text(text)
+        self.ring_speed = ring_speed(text)
         self.netlist = Path(netlist)
         netlist_text = self.netlist.read_text()
         self.ports = subckt_ports(netlist_text, *[path.read_text() for path in PARENTS])
@@ -98,6 +107,14 @@ class Bench:
         text = expand(template, self.ports, fields)
         log = spice.run(text, self.workdir / name, name)
         return log, self.workdir / name / f"{name}.dat"
+
+
+def ring_speed(header):
+    """Ring speed against the typical table, from the MOS corner the header loads."""
+    process = re.search(r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+)", header, re.MULTILINE | re.IGNORECASE)
+    if not process:
+        raise MeasureError("the header loads no cornerMOSlv.lib corner")
+    return RING_SPEED.get(process.group(1).lower(), 1.0)
 
 
 def run_all(jobs, workers=WORKERS):
@@ -113,14 +130,14 @@ def ring_guess(band, rail):
     return max(Params.typical().ring_frequency(band, rail), 100e6)
 
 
-def ring_plan(band):
-    fastest = ring_guess(band, RAIL_GRID[-1]) * 1.6
+def ring_plan(band, speed=1.0):
+    fastest = ring_guess(band, RAIL_GRID[-1]) * speed * STEP_MARGIN
     step = 1 / (STEPS_PER_CYCLE * fastest)
     levels = []
     time = 0.0
     for index, rail in enumerate(RAIL_GRID):
-        settle = 3e-9 if index == 0 else 1e-9
-        length = settle + 4.0 / (0.7 * ring_guess(band, rail))
+        settle = 3e-9 if index == 0 else 0.5e-9
+        length = settle + LEVEL_EDGES / (SLOWEST * speed * ring_guess(band, rail))
         levels.append((rail, time, time + settle, time + length))
         time += length
     return step, levels
@@ -134,11 +151,20 @@ def stairs(levels, ramp=20e-12):
 
 
 def ring_band(bench, band):
-    step, levels = ring_plan(band)
+    step, levels = ring_plan(band, bench.ring_speed)
     bits = [(band >> bit) & 1 for bit in range(3)]
     _, data = bench.run("ring", f"ring_b{band}", B0=bits[0], B1=bits[1], B2=bits[2],
                         STAIRS=stairs(levels), STEP=f"{step:.3e}", STOP=f"{levels[-1][3]:.4e}")
     return ring_levels(data, levels, bench.vdd, step, band)
+
+
+def whole_cycle_mean(time, value, start, end):
+    """Mean from start to end, with the ends interpolated, because a short window
+    would otherwise lose up to a step at each end."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]])
+    return np.trapezoid(values, points) / (end - start)
 
 
 def ring_levels(path, levels, vdd, step, band):
@@ -157,9 +183,8 @@ def ring_levels(path, levels, vdd, step, band):
         frequency = (inside.size - 1) / (inside[-1] - inside[0])
         if frequency * step > 1 / STEPS_PER_CYCLE * 1.001:
             raise MeasureError(f"band {band}: {1 / (frequency * step):.0f} steps a cycle at rail {rail} V")
-        span = (time >= inside[0]) & (time <= inside[-1])
-        rail_mean = np.trapezoid(table["rail_v"][span], time[span]) / (inside[-1] - inside[0])
-        current = np.trapezoid(table["ring_a"][span], time[span]) / (inside[-1] - inside[0])
+        rail_mean = whole_cycle_mean(time, table["rail_v"], inside[0], inside[-1])
+        current = whole_cycle_mean(time, table["ring_a"], inside[0], inside[-1])
         delays = []
         for edge in halves[(halves > inside[0]) & (halves <= inside[-1])]:
             delays.append(edge - inside[inside < edge][-1])

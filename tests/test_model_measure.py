@@ -36,6 +36,27 @@ def test_missing_port_or_field_fails():
 
 
 # RING
+def test_ring_plan_follows_the_corner():
+    step, levels = measure.ring_plan(7)
+    fast_step, fast_levels = measure.ring_plan(7, speed=1.4)
+    assert fast_step == pytest.approx(step / 1.4)
+    guess = measure.ring_guess(7, measure.RAIL_GRID[-1])
+    assert 1 / (step * guess) == pytest.approx(measure.STEPS_PER_CYCLE * measure.STEP_MARGIN)
+    for rail, start, settled, end in levels:
+        assert (end - settled) * measure.ring_guess(7, rail) * measure.SLOWEST == pytest.approx(4)
+    assert [level[0] for level in levels] == measure.RAIL_GRID
+    assert fast_levels[-1][3] < levels[-1][3]
+
+
+def test_ring_speed_from_header():
+    lib = ".lib /pdk/models/cornerMOSlv.lib mos_{}\n.lib /pdk/models/cornerMOShv.lib mos_tt\n"
+    assert measure.ring_speed(lib.format("ss")) == 0.8
+    assert measure.ring_speed(lib.format("ff")) == 1.4
+    assert measure.ring_speed(lib.format("tt")) == 1.0
+    with pytest.raises(MeasureError):
+        measure.ring_speed(".lib /pdk/models/cornerMOShv.lib mos_ff\n")
+
+
 def test_ring_levels_known_frequencies(tmp_path):
     levels = [(0.70, 0.0, 3e-9, 20e-9), (0.74, 20e-9, 21e-9, 40e-9)]
     time = np.arange(0, 40e-9, 2e-12)
@@ -68,6 +89,14 @@ def test_ring_too_few_edges_or_steps_fails(tmp_path):
         measure.ring_levels(fast, [(0.7, 0.0, 3e-9, 20e-9)], 1.2, 20e-12, 0)
     with pytest.raises(MeasureError):
         measure.ring_levels(tmp_path / "none.dat", [(0.7, 0.0, 3e-9, 20e-9)], 1.2, 5e-12, 0)
+
+
+def test_whole_cycle_mean_counts_the_ends():
+    time = np.arange(0, 10.001e-9, 1e-9)
+    assert measure.whole_cycle_mean(time, 0.9 + 0 * time, 0.5e-9, 3.5e-9) == pytest.approx(0.9, rel=1e-12)
+    ramp = time * 1e8
+    assert measure.whole_cycle_mean(time, ramp, 0.5e-9, 3.5e-9) == pytest.approx(0.2, rel=1e-12)
+    assert measure.whole_cycle_mean(time, ramp, 3.5e-9, 9.5e-9) == pytest.approx(0.65, rel=1e-12)
 
 
 def test_grid_interpolation_and_reach():
