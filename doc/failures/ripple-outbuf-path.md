@@ -1,5 +1,15 @@
 # Ripple: outbuf on the raw supply
 
-The ripple bench takes its edges at clk_out, after outbuf drives the 100 fF spine. outbuf runs from vdd, and its delay moves with the supply like any CMOS buffer. With 10 mV at 40 MHz on outbuf's supply alone, the bench read 9.9 ps p-p at ss_hot (band 5 at 804 MHz, rail 0.816 V), close to the whole 12 ps of the row. The architecture's budget for this row had no line for outbuf.
+The ripple bench takes its edges at clk_out, after outbuf drives the 100 fF spine. outbuf ran from vdd, and its delay moves with the supply like any CMOS buffer. With 10 mV at 40 MHz on outbuf's supply alone, the bench read 9.9 ps p-p at ss_hot (band 5 at 804 MHz, rail 0.816 V), close to the whole 12 ps of the row. The architecture's budget for this row had no line for outbuf.
 
-This is not fixed. The same cure as lvlshift is expected to work: a local outbuf supply filtered by an rppd of a few hundred ohms and a few hundred pF of NMOS gate, sized for outbuf's 0.1 to 0.2 mA into the spine. Note that clk_out then swings to the filtered level, some 40 mV below vdd.
+## Fix
+
+outbuf now runs from a local supply vob, filtered from vdd by about 200 ohm of rppd and 310 pF of NMOS gate (60 ns, a corner near 2.7 MHz). Every stage of the cell is on vob, because each of them sits on the clk_out path. The buffer draws about 150 uA at 1 GHz into the spine, so vob and the high level of clk_out sit some 30 mV below vdd. The spine driver was sized for 80 ps at ss_hot straight from vdd and keeps a wide margin on vob.
+
+| corner | rise (20 to 80 %) | fall | duty cycle | runts |
+|---|---|---|---|---|
+| tt | 29.2 ps | 27.7 ps | 51.8 % | 0 |
+| ss_hot | 40.3 ps | 39.0 ps | 52.8 % | 0 |
+| ff_cold | 21.6 ps | 20.8 ps | 51.2 % | 0 |
+
+These come from the outbuf bench on the schematic (signoff sim, bench outbuf, one run a corner). Note that the bench gates the clock after 4.5 ns, before vob has settled to its drop, so its edges are taken with vob within a few mV of vdd. The outbuf share of the ripple bench, where vob has settled, is listed with the other shares in ripple-bench-cost.md.
