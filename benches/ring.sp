@@ -54,7 +54,7 @@ ikick 0 p0 pulse(0 1m 0.1n 50p 50p 300p 1)
 .control
 set num_threads=1
 
-let npoints = 88
+let npoints = 48
 let band_list = vector(npoints)
 let vctl_list = vector(npoints)
 let rail_list = vector(npoints)
@@ -66,7 +66,7 @@ let reg_freq = vector(2)
 let div_ratio = -1
 let supply = -1
 let index = 0
-let last_freq = 1e9
+let last_freq = 1.8e9
 let band = 7
 let step = 0
 let bit0 = 0
@@ -99,8 +99,9 @@ while side < 2
     alterparam rdrive = 1
     alterparam vrail = $&control
   end
+  let tstop = 150e-9 + 40e-9 * side
   reset
-  tran 20p 220n
+  tran 20p $&tstop
 
   * A vector named after a node hides the node from v(), so the threshold is not called half.
   let vmid = v(vdd)[0] / 2
@@ -108,8 +109,8 @@ while side < 2
   let t_start = -1
   let t_end = -1
   let rail_avg = -1
-  meas tran t_start when v(clk)=$&vmid rise=1 td=120n > /dev/null
-  meas tran t_end when v(clk)=$&vmid rise=11 td=120n > /dev/null
+  meas tran t_start when v(clk)=$&vmid rise=1 td=130n > /dev/null
+  meas tran t_end when v(clk)=$&vmid rise=6 td=130n > /dev/null
   if t_start < 0 | t_end < 0
     echo "ERROR: no clock edges through the regulator at vctl $&control"
     quit 1
@@ -120,20 +121,20 @@ while side < 2
     quit 1
   end
   let const.reg_rail[side] = rail_avg
-  let const.reg_freq[side] = 10 / (t_end - t_start)
+  let const.reg_freq[side] = 5 / (t_end - t_start)
 
   * DIVIDER CHECK
-  * 20 periods of div2 must span exactly 40 periods of its input
+  * 10 periods of div2 must span exactly 20 periods of its input
   if side = 0
     let d_start = -1
     let d_end = -1
     let c_start = -1
     let c_end = -1
-    meas tran d_start when v(half)=$&vmid rise=1 td=100n > /dev/null
-    meas tran d_end when v(half)=$&vmid rise=21 td=100n > /dev/null
+    meas tran d_start when v(half)=$&vmid rise=1 td=120n > /dev/null
+    meas tran d_end when v(half)=$&vmid rise=11 td=120n > /dev/null
     if d_start > 0
       meas tran c_start when v(clk)=$&vmid rise=1 td=$&d_start > /dev/null
-      meas tran c_end when v(clk)=$&vmid rise=41 td=$&d_start > /dev/null
+      meas tran c_end when v(clk)=$&vmid rise=21 td=$&d_start > /dev/null
     end
     if d_start > 0 & d_end > 0 & c_start > 0 & c_end > 0
       let const.div_ratio = (d_end - d_start) / (c_end - c_start)
@@ -145,7 +146,7 @@ while side < 2
 end
 
 * BAND SWEEP ON A DRIVEN RAIL
-* rails are spread evenly between the two regulated ends, one for each control step of 25 mV
+* rails are spread evenly between the two regulated ends, one for each control step of 50 mV
 alterparam regon = 0
 alterparam rdrive = 1
 while band >= 0
@@ -157,31 +158,32 @@ while band >= 0
   alterparam b2 = $&bit2
   let step = 0
 
-  while step < 11
-    let control = 0.9 - 0.025 * step
-    let rail_set = reg_rail[0] - (reg_rail[0] - reg_rail[1]) * step / 10
+  while step < 6
+    let control = 0.9 - 0.05 * step
+    let rail_set = reg_rail[0] - (reg_rail[0] - reg_rail[1]) * step / 5
     alterparam vrail = $&rail_set
-    reset
 
-    * skip 4 cycles and average 8, with margin on the last frequency
-    let tstop = 2e-9 + 1.4 * 13 / last_freq
-    tran 20p $&tstop
+    * skip 2 cycles and average 5, at 50 steps a cycle of the expected frequency
+    let tstop = 2e-9 + 1.4 * 8 / last_freq
+    let tstep = 1 / (50 * last_freq)
+    reset
+    tran $&tstep $&tstop
 
     let vmid = v(vdd)[0] / 2
     let t_start = -1
     let t_end = -1
-    meas tran t_start when v(clk)=$&vmid rise=4 > /dev/null
-    meas tran t_end when v(clk)=$&vmid rise=12 > /dev/null
+    meas tran t_start when v(clk)=$&vmid rise=3 > /dev/null
+    meas tran t_end when v(clk)=$&vmid rise=8 > /dev/null
     if t_start < 0 | t_end < 0
       echo "ERROR: no clock edges at band $&band, rail $&rail_set"
       quit 1
     end
-    let period = (t_end - t_start) / 8
+    let period = (t_end - t_start) / 5
 
-    * high time summed over the same 8 cycles
+    * high time summed over the same 5 cycles
     let high_time = 0
-    let cycle = 4
-    while cycle < 12
+    let cycle = 3
+    while cycle < 8
       let t_rise = -1
       let t_fall = -1
       meas tran t_rise when v(clk)=$&vmid rise=$&cycle > /dev/null
@@ -202,12 +204,13 @@ while band >= 0
     let const.freq_list[index] = 1 / period
     let const.duty_list[index] = high_time / (t_end - t_start)
     let const.iring_list[index] = iring_avg
-    let last_freq = 1 / period
+    * the next rail down is slower by up to 1.2
+    let last_freq = 1 / period / 1.2
     let index = index + 1
     let step = step + 1
   end
 
-  let last_freq = freq_list[index - 11] / 1.3
+  let last_freq = freq_list[index - 6] / 1.3
   let band = band - 1
 end
 

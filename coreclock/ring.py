@@ -1,8 +1,10 @@
+import numpy as np
+
 from coreclock.waves import WaveformError, read_table
 from coreclock.worst import worst
 
 BANDS = 8
-POINTS = 11
+POINTS = 6  # control 0.65 to 0.90 V in 50 mV steps
 COLUMNS = {
     "band_no": "band", "vctl_v": "vctl", "rail_v": "rail", "freq_hz": "freq",
     "duty_ratio": "duty", "iring_a": "iring", "div_ratio_out": "divratio", "supply_v": "supply",
@@ -50,22 +52,53 @@ def by_band(rows):
 
 
 # TUNING CURVES
+# Points are 50 mV of control apart, so values between them come from a parabola through
+# the three nearest points. A straight line between two points read the lock rail up to
+# 2 mV off against the 25 mV sweep.
+
+def nearest_three(xs, x):
+    """Start index of the three consecutive points around x; None outside the range."""
+    if len(xs) < 3 or not xs[0] <= x <= xs[-1]:
+        return None
+    segment = next(i for i in range(len(xs) - 1) if x <= xs[i + 1])
+    start = segment if segment == 0 or (segment + 2 < len(xs) and x - xs[segment] > xs[segment + 1] - x) \
+        else segment - 1
+    return min(start, len(xs) - 3)
+
+
+def parabola(xs, ys, start):
+    return np.polyfit(xs[start:start + 3], ys[start:start + 3], 2)
+
 
 def interpolate(xs, ys, x):
-    """Linear interpolation on increasing xs; None outside the range."""
-    for i in range(len(xs) - 1):
-        if xs[i] <= x <= xs[i + 1]:
-            share = (x - xs[i]) / (xs[i + 1] - xs[i])
-            return ys[i] + share * (ys[i + 1] - ys[i])
-    return None
+    """Value at x of the parabola through the three points nearest x; None outside the range."""
+    start = nearest_three(xs, x)
+    if start is None:
+        return None
+    return float(np.polyval(parabola(xs, ys, start), x))
+
+
+def solve(xs, ys, y):
+    """x where the parabola through the three points nearest it meets y, on increasing ys;
+    None outside the range."""
+    segment = next((i for i in range(len(xs) - 1) if ys[i] <= y <= ys[i + 1]), None)
+    if segment is None:
+        return None
+    guess = xs[segment] + (y - ys[segment]) / (ys[segment + 1] - ys[segment]) * (xs[segment + 1] - xs[segment])
+    coefficients = parabola(xs, ys, nearest_three(xs, guess))
+    coefficients[-1] -= y
+    roots = [root.real for root in np.roots(coefficients) if abs(root.imag) < 1e-12]
+    if not roots:
+        return None
+    return float(min(roots, key=lambda root: abs(root - guess)))
 
 
 def local_gain(rails, freqs, rail):
-    """df/drail of the segment that holds rail."""
-    for i in range(len(rails) - 1):
-        if rails[i] <= rail <= rails[i + 1]:
-            return (freqs[i + 1] - freqs[i]) / (rails[i + 1] - rails[i])
-    raise DataError(f"rail {rail} outside the sweep")
+    """df/drail of the parabola through the three points nearest rail."""
+    start = nearest_three(rails, rail)
+    if start is None:
+        raise DataError(f"rail {rail} outside the sweep")
+    return float(np.polyval(np.polyder(parabola(rails, freqs, start)), rail))
 
 
 def band_overlap_pct(bands):
@@ -93,8 +126,8 @@ def at_control(points, key, control):
 def lock_point(bands, target):
     """Band kept by the nearest-band search at the middle preset, and the lock there.
 
-    Returns (band, control, rail, relative gain in 1/V). The gain is that of the
-    segment holding the lock, divided by the target frequency.
+    Returns (band, control, rail, relative gain in 1/V). The gain is the slope at the
+    lock of the parabola through the three nearest points, divided by the target frequency.
     """
     middle = []
     for band in range(BANDS):
@@ -108,11 +141,12 @@ def lock_point(bands, target):
     freqs = column(points, "freq")
     if any(right <= left for left, right in zip(freqs, freqs[1:])):
         raise DataError(f"band {band} does not rise monotonically with the rail")
-    control = interpolate(freqs, column(points, "vctl"), target)
+    controls = column(points, "vctl")
+    control = solve(controls, freqs, target)
     if control is None:
         raise DataError(f"band {band} does not reach {target / 1e6:.0f} MHz over the control range")
     rails = column(points, "rail")
-    rail = interpolate(freqs, rails, target)
+    rail = solve(rails, freqs, target)
     return band, control, rail, local_gain(rails, freqs, rail) / target
 
 

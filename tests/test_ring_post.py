@@ -9,7 +9,7 @@ NAMES = ("point", "band_no", "vctl_v", "rail_v", "freq_hz", "duty_ratio", "iring
          "supply_v", "reg_top_rail", "reg_top_freq", "reg_bottom_rail", "reg_bottom_freq")
 
 SUPPLY = 1.14
-CONTROLS = 0.65 + 0.025 * np.arange(11)
+CONTROLS = 0.65 + 0.05 * np.arange(6)
 RAIL_OFFSET = 0.02  # rail = control + 20 mV, 0.67 to 0.92 V
 GAINS = (2.0, 2.2, 2.4, 2.6, 2.8, 3.0, 3.2, 3.4)  # GHz/V of each band before any kink
 BOTTOM_MHZ = 205.0
@@ -19,15 +19,15 @@ BOTTOM_MHZ = 205.0
 
 def band_frequencies(overlaps, kinks):
     """MHz of each band on the control grid, with the given overlaps in percent of the slower
-    band's span. A kink (band, segment, gain) moves gain into that 25 mV segment and takes the
+    band's span. A kink (band, segment, gain) moves gain into that 50 mV segment and takes the
     same amount out of segment 1, so the band keeps its ends."""
-    segments = [[gain] * 10 for gain in GAINS]
+    segments = [[gain] * 5 for gain in GAINS]
     for band, segment, gain in kinks:
         segments[band][1] -= gain - GAINS[band]
         segments[band][segment] = gain
     bands, bottom = [], BOTTOM_MHZ
     for band in range(8):
-        steps = np.concatenate([[0.0], np.cumsum(segments[band]) * 25])
+        steps = np.concatenate([[0.0], np.cumsum(segments[band]) * 50])
         bands.append(bottom + steps)
         if band < 7:
             span = steps[-1]
@@ -45,7 +45,7 @@ def write_sweep(path, bands, duty=None, current=None, ratio=1.0, supply=SUPPLY):
     current = current or {}
     rows = []
     for band in range(7, -1, -1):
-        for step in range(10, -1, -1):
+        for step in range(5, -1, -1):
             rows.append([band, CONTROLS[step], CONTROLS[step] + RAIL_OFFSET, bands[band][step] * 1e6])
     text = wrdata_line(NAMES)
     for point, (band, control, rail, freq) in enumerate(rows):
@@ -65,10 +65,10 @@ def run_post(folder):
 # The two cases swap the smallest and second smallest overlap (bands 0/1 against 6/7).
 # Duty and current put their worst row first in one case and last in the other.
 CASES = {
-    "worst_first": dict(overlaps=(25, 40, 45, 50, 55, 60, 30), kinks=[(2, 6, 2.6), (3, 5, 2.2)],
-                        duty={0: 0.46, 87: 0.53}, current={0: 4.2e-3, 87: 3.9e-3}),
-    "worst_last": dict(overlaps=(30, 40, 45, 50, 55, 60, 25), kinks=[(2, 6, 2.2), (3, 5, 2.6)],
-                       duty={0: 0.53, 87: 0.46}, current={0: 3.9e-3, 87: 4.2e-3}),
+    "worst_first": dict(overlaps=(25, 40, 45, 50, 55, 60, 30), kinks=[(2, 3, 2.6), (3, 2, 2.2)],
+                        duty={0: 0.46, 47: 0.53}, current={0: 4.2e-3, 47: 3.9e-3}),
+    "worst_last": dict(overlaps=(30, 40, 45, 50, 55, 60, 25), kinks=[(2, 3, 2.2), (3, 2, 2.6)],
+                       duty={0: 0.53, 47: 0.46}, current={0: 3.9e-3, 47: 4.2e-3}),
 }
 
 
@@ -145,6 +145,22 @@ def test_lowest_lock_in_both_orders(tmp_path, case):
     assert figures["relative_gain_max_per_v"] == pytest.approx(gain, rel=1e-6)
     # the steepest absolute gain is band 3's, 3 x 950.4 MHz/V, in both cases
     assert figures["kvco_lock_max_ghz_per_v"] == pytest.approx(2.8512, rel=1e-5)
+
+
+def test_curved_band_lock(tmp_path):
+    # band 3 is m (1 + 3 x + 8 x^2) with x = vctl - 0.82, which a parabola holds exactly
+    middle = 550 * 1.2 ** 3
+    bands = linear_bands()
+    x = CONTROLS - 0.82
+    bands[3] = middle * (1 + 3 * x + 8 * x ** 2)
+    write_sweep(tmp_path / "ring_sweep.dat", bands)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    offset = (-3 + np.sqrt(9 + 32 * (900 / middle - 1))) / 16
+    assert figures["lock_band_900mhz"] == 3
+    assert figures["lock_rail_900mhz_v"] == pytest.approx(0.82 + offset + RAIL_OFFSET, abs=1e-6)
+    assert figures["relative_gain_900mhz_per_v"] == pytest.approx(middle * (3 + 16 * offset) / 900, rel=1e-5)
+    assert figures["freq_b3_preset_high_mhz"] == pytest.approx(middle * (1 + 0.21 + 8 * 0.07 ** 2), rel=1e-6)
 
 
 def test_preset_frequencies(tmp_path):
