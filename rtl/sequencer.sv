@@ -1,6 +1,6 @@
 // Start-up sequencer of the ring PLL, clocked by the buffered 50 MHz reference.
 module sequencer #(
-    parameter int GAIN_K = 425
+    parameter int GAIN_K = 375
 ) (
     input  logic        clk,            // refclk
     input  logic        rst_n,

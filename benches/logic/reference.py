@@ -1,6 +1,6 @@
 from math import isqrt
 
-GAIN_K = 425
+GAIN_K = 375
 CODE_MAX = 127
 
 
