@@ -25,7 +25,7 @@ cclock clock 0 15f
 .option method=trap
 .control
 set num_threads=1
-tran 2p 45n 0 5p
+tran 2p 25n 0 5p
 
 meas tran vddnow find v(vdd) at=1n
 let vth = vddnow/2
