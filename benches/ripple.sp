@@ -14,11 +14,23 @@ ripple bench: output phase deviation for 10 mV peak at 40 MHz on the supply
 * Every path has its own copy of the supply, so that its share is measured by rippling it alone.
 * The ripple starts at its mean, because the operating point is taken at the first instant and
 * a start at the crest leaves the RC supply filters 10 mV high, decaying over 100 ns.
-vdd_reg vdd_reg 0 dc {vdd} sin({vdd} {ripple_reg} 40meg 0 0 0)
-vdd_dec vdd_dec 0 dc {vdd} sin({vdd} {ripple_dec} 40meg 0 0 0)
-vdd_ls vdd_ls 0 dc {vdd} sin({vdd} {ripple_ls} 40meg 0 0 0)
-vdd_div vdd_div 0 dc {vdd} sin({vdd} {ripple_div} 40meg 0 0 0)
-vdd_out vdd_out 0 dc {vdd} sin({vdd} {ripple_out} 40meg 0 0 0)
+* Each copy reaches its block through 0.5 ohm of grid and 100 pF of decap. Straight from the
+* ideal source, the TSPC edges of div2 stopped a run at ff_cold with a time step too small.
+vdd_reg vdd_reg_source 0 dc {vdd} sin({vdd} {ripple_reg} 40meg 0 0 0)
+vdd_dec vdd_dec_source 0 dc {vdd} sin({vdd} {ripple_dec} 40meg 0 0 0)
+vdd_ls vdd_ls_source 0 dc {vdd} sin({vdd} {ripple_ls} 40meg 0 0 0)
+vdd_div vdd_div_source 0 dc {vdd} sin({vdd} {ripple_div} 40meg 0 0 0)
+vdd_out vdd_out_source 0 dc {vdd} sin({vdd} {ripple_out} 40meg 0 0 0)
+rg_reg vdd_reg_source vdd_reg 0.5
+rg_dec vdd_dec_source vdd_dec 0.5
+rg_ls vdd_ls_source vdd_ls 0.5
+rg_div vdd_div_source vdd_div 0.5
+rg_out vdd_out_source vdd_out 0.5
+cd_reg vdd_reg 0 100p
+cd_dec vdd_dec 0 100p
+cd_ls vdd_ls 0 100p
+cd_div vdd_div 0 100p
+cd_out vdd_out 0 100p
 vnom nom 0 {vdd}
 
 * BIAS AND REGULATOR
@@ -69,33 +81,34 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-let rail_offset = vector(3)
-let const.rail_offset[0] = -0.07
-let const.rail_offset[1] = 0
-let const.rail_offset[2] = 0.07
 * Values that must outlive a run are set in the const plot, because a plain let after
 * a run creates a new vector in that run's plot.
-let band_freq = vector(24)
+let mid_freq = vector(8)
+let low_freq = 0 * vector(8)
+let high_freq = 0 * vector(8)
 let band = 0
-let side = 0
-let index = 0
 let bit0 = 0
 let bit1 = 0
 let bit2 = 0
 let rail_set = 0
-let last_freq = 0.15e9
+let guess = 0
 let tstop = 0
+let tstep = 0
 let vmid = 0
 let rail_mid = 0
+let candidate_band = vector(2)
+let candidate_target = vector(2)
+let candidate = 0
+let side = 0
 
 * RAIL AT THE MIDDLE PRESET
 * The regulator's own copy error moves the band search, so the search rail is measured.
 alterparam vlock = 0.82
 reset
-tran 20p 110n
+tran 20p 100n
 let const.vmid = v(nom)[0] / 2
 let rail_measured = -1
-meas tran rail_measured avg v(rail) from=70n to=110n > /dev/null
+meas tran rail_measured avg v(rail) from=70n to=100n > /dev/null
 let const.rail_mid = rail_measured
 if rail_mid < 0.5
   echo "ERROR: no rail at the middle preset"
@@ -103,65 +116,135 @@ if rail_mid < 0.5
 end
 echo "rail_middle_preset_v = $&rail_mid"
 
-* TUNING AROUND THE PRESETS
-* Every band is run at the middle preset rail and 70 mV either side.
+* BANDS AT THE MIDDLE PRESET
+* Five periods after two for start-up, at 50 steps a period of the expected frequency.
+* Band 7 is expected at 900 MHz, below every corner, so that its run is long enough.
 alterparam regon = 0
 alterparam rdrive = 1
-while band < 8
+alterparam vrail = $&rail_mid
+let const.guess = 0.9e9
+let const.band = 7
+while band >= 0
   let bit2 = floor(band / 4)
   let bit1 = floor(band / 2) - 2 * bit2
   let bit0 = band - 2 * floor(band / 2)
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
-  let const.side = 0
-  while side < 3
-    let rail_set = rail_mid + rail_offset[side]
-    alterparam vrail = $&rail_set
-    reset
-    let tstop = 2e-9 + 1.4 * 13 / last_freq
-    tran 20p $&tstop
-    let t_start = -1
-    let t_end = -1
-    meas tran t_start when v(clk)=$&vmid rise=4 > /dev/null
-    meas tran t_end when v(clk)=$&vmid rise=12 > /dev/null
-    if t_start < 0 | t_end <= t_start
-      echo "ERROR: no clock at band $&band, rail $&rail_set"
-      quit 1
-    end
-    let const.band_freq[index] = 8 / (t_end - t_start)
-    let const.last_freq = 8 / (t_end - t_start)
-    let const.index = index + 1
-    let const.side = side + 1
+  let const.tstop = 2e-9 + 1.4 * 8 / guess
+  let const.tstep = 1 / (50 * guess)
+  reset
+  tran $&tstep $&tstop
+  let t_start = -1
+  let t_end = -1
+  meas tran t_start when v(clk)=$&vmid rise=3 > /dev/null
+  meas tran t_end when v(clk)=$&vmid rise=8 > /dev/null
+  if t_start < 0 | t_end <= t_start
+    echo "ERROR: no clock at band $&band, rail $&rail_mid"
+    quit 1
   end
-  * the next band at its lowest rail is faster than this one there
-  let const.last_freq = band_freq[3 * band]
-  let const.band = band + 1
+  let const.mid_freq[band] = 5 / (t_end - t_start)
+  * the next band down is slower by about 1.22
+  let const.guess = 5 / (t_end - t_start) / 1.1
+  let const.band = band - 1
+end
+
+* CANDIDATES FOR THE LOWEST LOCK POINT
+* For every N the band nearest the target at the middle preset is kept. A relative gain
+* of 3.4 /V ranks the lock rails, and the two lowest are then fitted from runs 70 mV either side.
+let target = 600e6
+let first_target = 0
+let first_band = -1
+let first_rail = 10
+let second_target = 0
+let second_band = -1
+let second_rail = 10
+while target < 1050e6
+  let best = -1
+  let best_error = 1e12
+  let scan = 0
+  while scan < 8
+    let miss = abs(mid_freq[scan] - target)
+    if miss < best_error
+      let best = scan
+      let best_error = miss
+    end
+    let scan = scan + 1
+  end
+  let estimate = rail_mid + (target - mid_freq[best]) / (3.4 * mid_freq[best])
+  if estimate < first_rail
+    let second_target = first_target
+    let second_band = first_band
+    let second_rail = first_rail
+    let first_target = target
+    let first_band = best
+    let first_rail = estimate
+  else
+    if estimate < second_rail
+      let second_target = target
+      let second_band = best
+      let second_rail = estimate
+    end
+  end
+  let target = target + 100e6
+end
+
+* SIDE RUNS OF THE CANDIDATE BANDS
+let const.candidate_band[0] = first_band
+let const.candidate_band[1] = second_band
+let const.candidate_target[0] = first_target
+let const.candidate_target[1] = second_target
+let const.candidate = 0
+while candidate < 2
+  let const.band = candidate_band[candidate]
+  if low_freq[band] = 0
+    let bit2 = floor(band / 4)
+    let bit1 = floor(band / 2) - 2 * bit2
+    let bit0 = band - 2 * floor(band / 2)
+    alterparam b0 = $&bit0
+    alterparam b1 = $&bit1
+    alterparam b2 = $&bit2
+    let const.side = 0
+    while side < 2
+      let rail_set = rail_mid - 0.07 + 0.14 * side
+      alterparam vrail = $&rail_set
+      let const.guess = mid_freq[band] * (0.75 + 0.5 * side)
+      let const.tstop = 2e-9 + 1.4 * 8 / guess
+      let const.tstep = 1 / (50 * guess)
+      reset
+      tran $&tstep $&tstop
+      let t_start = -1
+      let t_end = -1
+      meas tran t_start when v(clk)=$&vmid rise=3 > /dev/null
+      meas tran t_end when v(clk)=$&vmid rise=8 > /dev/null
+      if t_start < 0 | t_end <= t_start
+        echo "ERROR: no clock at band $&band, rail $&rail_set"
+        quit 1
+      end
+      if side = 0
+        let const.low_freq[band] = 5 / (t_end - t_start)
+      else
+        let const.high_freq[band] = 5 / (t_end - t_start)
+      end
+      let const.side = side + 1
+    end
+  end
+  let const.candidate = candidate + 1
 end
 
 * LOWEST LOCK POINT
-* For every N the band nearest the target at the middle preset is kept, and the
-* loop locks where a parabola through its three points meets the target.
-let target = 600e6
+* The loop locks where a parabola through the band's three points meets the target.
 let lock_rail = 10
 let lock_band = -1
 let lock_target = 0
 let lock_gain = 0
-while target < 1050e6
-  let best = -1
-  let best_error = 1e12
-  let band = 0
-  while band < 8
-    let miss = abs(band_freq[3 * band + 1] - target)
-    if miss < best_error
-      let best = band
-      let best_error = miss
-    end
-    let band = band + 1
-  end
-  let f_low = band_freq[3 * best]
-  let f_mid = band_freq[3 * best + 1]
-  let f_high = band_freq[3 * best + 2]
+let candidate = 0
+while candidate < 2
+  let best = candidate_band[candidate]
+  let target = candidate_target[candidate]
+  let f_low = low_freq[best]
+  let f_mid = mid_freq[best]
+  let f_high = high_freq[best]
   let slope = (f_high - f_low) / 0.14
   let curve = (f_high + f_low - 2 * f_mid) / (2 * 0.0049)
   let discriminant = slope * slope + 4 * curve * (target - f_mid)
@@ -180,7 +263,7 @@ while target < 1050e6
     let lock_target = target
     let lock_gain = (slope + 2 * curve * offset) / target
   end
-  let target = target + 100e6
+  let candidate = candidate + 1
 end
 echo "lock_band = $&lock_band"
 echo "lock_target_mhz = $&lock_target"
@@ -199,10 +282,11 @@ alterparam regon = 1
 alterparam rdrive = 1e9
 
 * RUNS THROUGH THE REGULATOR
-* 80 ns lets the regulator settle; 105 ns of clk_out follow. The quiet run is the
-* reference for every other run, edge by edge, so the settling that all runs share cancels.
+* The quiet run is the reference for every other run, edge by edge, so the settling
+* that all runs share cancels. 30 ns lets the ring's start-up pass, and the 80 ns that
+* follow hold three whole ripple periods.
 reset
-tran 20p 185n 80n
+tran 20p 110n 30n
 wrdata ripple_quiet.dat v(clk_out) v(nom) v(rail)
 
 alterparam ripple_reg = 0.01
@@ -211,7 +295,7 @@ alterparam ripple_ls = 0.01
 alterparam ripple_div = 0.01
 alterparam ripple_out = 0.01
 reset
-tran 20p 185n 80n
+tran 20p 110n 30n
 wrdata ripple_total.dat v(clk_out) v(nom) v(rail)
 
 * ONE PATH AT A TIME
@@ -220,31 +304,31 @@ alterparam ripple_ls = 0
 alterparam ripple_div = 0
 alterparam ripple_out = 0
 reset
-tran 20p 185n 80n
+tran 20p 110n 30n
 wrdata ripple_rail.dat v(clk_out) v(nom) v(rail)
 
 alterparam ripple_reg = 0
 alterparam ripple_ls = 0.01
 reset
-tran 20p 185n 80n
+tran 20p 110n 30n
 wrdata ripple_lvlshift.dat v(clk_out) v(nom) v(rail)
 
 alterparam ripple_ls = 0
 alterparam ripple_dec = 0.01
 reset
-tran 20p 185n 80n
+tran 20p 110n 30n
 wrdata ripple_decoder.dat v(clk_out) v(nom) v(rail)
 
 alterparam ripple_dec = 0
 alterparam ripple_div = 0.01
 reset
-tran 20p 185n 80n
+tran 20p 110n 30n
 wrdata ripple_div2.dat v(clk_out) v(nom) v(rail)
 
 alterparam ripple_div = 0
 alterparam ripple_out = 0.01
 reset
-tran 20p 185n 80n
+tran 20p 110n 30n
 wrdata ripple_outbuf.dat v(clk_out) v(nom) v(rail)
 .endc
 .end

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from coreclock.waves import WaveformError, crossings, read_table  # noqa: E402
+from coreclock.waves import WaveformError, read_table  # noqa: E402
+from coreclock.worst import worst  # noqa: E402
 
 RIPPLE_HZ = 40e6  # sine on every supply copy in benches/ripple.sp
-HARMONICS = 2
+HARMONICS = 3
 MIN_EDGES = 40
 MIN_PERIODS = 3
 MIN_ROWS = 1000
@@ -23,6 +24,33 @@ class DataError(RuntimeError):
 
 # EDGES
 
+def cubic_crossings(time, voltage, level):
+    """Rising crossings of level, each from the cubic through the two samples either side.
+
+    The bench saves clk_out every 20 ps, which is about one sample on the steep part of an
+    edge. A straight line between the two samples around the crossing put up to 1 ps of
+    noise on single edges.
+    """
+    below = voltage < level
+    starts = np.nonzero(below[:-1] & ~below[1:])[0]
+    found = []
+    for start in starts:
+        if start < 1 or start + 2 >= time.size:
+            continue
+        span = slice(start - 1, start + 3)
+        origin = time[start]
+        coefficients = np.polyfit(time[span] - origin, voltage[span] - level, 3)
+        low, high = 0.0, time[start + 1] - origin
+        for _ in range(50):
+            middle = (low + high) / 2
+            if np.polyval(coefficients, middle) < 0:
+                low = middle
+            else:
+                high = middle
+        found.append(origin + (low + high) / 2)
+    return np.array(found)
+
+
 def read_run(folder, run):
     path = Path(folder) / f"ripple_{run}.dat"
     try:
@@ -32,14 +60,19 @@ def read_run(folder, run):
     supply = float(np.median(table["v(nom)"]))
     if not 1.0 < supply < 1.4:
         raise DataError(f"{path}: supply {supply} V out of range")
-    edges = crossings(table["time"], table["v(clk_out)"], supply / 2)
+    edges = cubic_crossings(table["time"], table["v(clk_out)"], supply / 2)
     if edges.size < MIN_EDGES:
         raise DataError(f"{path}: {edges.size} clk_out edges, expected at least {MIN_EDGES}")
     return edges, float(np.mean(table["v(rail)"]))
 
 
-def phase_deviation_pp(times, ripple_hz=RIPPLE_HZ):
-    """Peak-to-peak of the edge times about the mean period, over whole ripple periods."""
+def phase_deviation(times, ripple_hz=RIPPLE_HZ):
+    """Edge times about the mean period, over whole ripple periods.
+
+    Returns the peak-to-peak of the part locked to the ripple (the tone and its
+    harmonics), the peak-to-peak of everything left after the mean period, and the
+    rms of what neither explains.
+    """
     times = np.asarray(times, dtype=float)
     if times.size < MIN_EDGES:
         raise DataError(f"{times.size} edges, expected at least {MIN_EDGES}")
@@ -53,18 +86,33 @@ def phase_deviation_pp(times, ripple_hz=RIPPLE_HZ):
     last = int(np.argmin(np.abs(times - times[0] - periods / ripple_hz)))
     times = times[:last + 1] - times[0]
 
-    # MEAN PERIOD
-    # The line is fitted together with the ripple tone and its second harmonic, and
-    # only the line is removed. A line fitted alone tilts towards the ripple, even
-    # over whole periods, and reads a pure sine up to 15 % high.
+    # MEAN PERIOD AND RIPPLE TONES
+    # The line is fitted together with the ripple tone and its harmonics, because a line
+    # fitted alone tilts towards the ripple, even over whole periods, and reads a pure sine
+    # up to 15 % high.
     index = np.arange(times.size)
     phase = 2 * np.pi * ripple_hz * times
     basis = [np.ones(times.size), index]
     for harmonic in range(1, HARMONICS + 1):
         basis += [np.sin(harmonic * phase), np.cos(harmonic * phase)]
-    coefficients = np.linalg.lstsq(np.column_stack(basis), times, rcond=None)[0]
+    basis = np.column_stack(basis)
+    coefficients = np.linalg.lstsq(basis, times, rcond=None)[0]
     residual = times - coefficients[0] - coefficients[1] * index
-    return float(residual.max() - residual.min())
+    unexplained = times - basis @ coefficients
+
+    # The tones are read on a fine grid of one ripple period, so that their peaks are not
+    # missed between edges.
+    grid = 2 * np.pi * np.linspace(0, 1, 1001)
+    locked = sum(coefficients[2 * harmonic] * np.sin(harmonic * grid)
+                 + coefficients[2 * harmonic + 1] * np.cos(harmonic * grid)
+                 for harmonic in range(1, HARMONICS + 1))
+    return (float(locked.max() - locked.min()), float(residual.max() - residual.min()),
+            float(np.sqrt(np.mean(unexplained ** 2))))
+
+
+def phase_deviation_pp(times, ripple_hz=RIPPLE_HZ):
+    """Peak-to-peak of the edge times about the mean period, locked to the ripple."""
+    return phase_deviation(times, ripple_hz)[0]
 
 
 def against_quiet(quiet, rippled):
@@ -88,18 +136,25 @@ def against_quiet(quiet, rippled):
     period = (quiet[-1] - quiet[0]) / (count - 1)
     if np.max(np.abs(moved)) > period / 4:
         raise DataError("a rippled edge moved by more than a quarter period from the quiet run")
-    return phase_deviation_pp(quiet[0] + period * np.arange(count) + moved)
+    return phase_deviation(quiet[0] + period * np.arange(count) + moved)
 
 
 def figures(folder):
     quiet, rail = read_run(folder, "quiet")
     out = [("clk_out_freq_mhz", (quiet.size - 1) / (quiet[-1] - quiet[0]) / 1e6),
            ("rail_quiet_v", rail),
-           ("phase_deviation_quiet_pp_ps", phase_deviation_pp(quiet) * 1e12)]
+           ("phase_deviation_quiet_pp_ps", phase_deviation(quiet)[1] * 1e12)]
+    noise = []
     for run in ("total",) + SHARES:
         edges, _ = read_run(folder, run)
-        name = "phase_deviation_pp_ps" if run == "total" else f"ripple_share_{run}_ps"
-        out.append((name, against_quiet(quiet, edges) * 1e12))
+        locked, every, unexplained = against_quiet(quiet, edges)
+        if run == "total":
+            out.append(("phase_deviation_pp_ps", locked * 1e12))
+            out.append(("phase_deviation_edges_pp_ps", every * 1e12))
+        else:
+            out.append((f"ripple_share_{run}_ps", locked * 1e12))
+        noise.append((run, unexplained * 1e12))
+    out.append(("edge_noise_rms_ps", worst(noise, "max")[1]))
     return out
 
 

@@ -10,8 +10,8 @@ import bench_post
 ROOT = Path(__file__).resolve().parent.parent
 RIPPLE_HZ = 40e6
 SUPPLY = 1.2
-START = 80e-9
-STOP = 185e-9
+START = 30e-9
+STOP = 110e-9
 STEP = 5e-12
 EDGE = 40e-12
 
@@ -102,6 +102,22 @@ def test_uneven_deviation(tmp_path):
     assert figures["phase_deviation_pp_ps"] == pytest.approx(10, rel=0.02)
 
 
+def test_edge_noise_is_reported_apart(tmp_path):
+    # a fixed pattern of +-1 ps on single edges on top of a 4 ps sine in the total run
+    pattern = np.random.default_rng(7).choice([-1e-12, 1e-12], size=200)
+
+    def deviation(time):
+        edge = np.round((time - START) * 1e9).astype(int)
+        return sine(4e-12)(time) + pattern[edge % pattern.size]
+    write_runs(tmp_path)
+    write_run(tmp_path / "ripple_total.dat", deviation)
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["phase_deviation_pp_ps"] == pytest.approx(4, abs=1.0)
+    assert figures["phase_deviation_edges_pp_ps"] > 5
+    assert figures["edge_noise_rms_ps"] == pytest.approx(1, rel=0.15)
+
+
 def test_edge_missing_at_the_window_start(tmp_path):
     # the total run's file starts after the first edge of the quiet run
     write_runs(tmp_path)
@@ -136,7 +152,7 @@ BAD_INPUTS = {
         (folder / "ripple_lvlshift.dat").read_text().replace("v(clk_out)", "v(clk)", 1)),
     "cut_short": lambda folder: (folder / "ripple_div2.dat").write_text(
         "".join((folder / "ripple_div2.dat").read_text().splitlines(keepends=True)[:6000])),
-    "cycle_slip": lambda folder: write_run(folder / "ripple_total.dat", lambda time: 0.4e-9 * (time > 140e-9)),
+    "cycle_slip": lambda folder: write_run(folder / "ripple_total.dat", lambda time: 0.4e-9 * (time > 80e-9)),
     "supply_zero": lambda folder: write_run(folder / "ripple_rail.dat", sine(6e-12), supply=0.0),
 }
 
