@@ -8,4 +8,4 @@ xnd1off now grounds nd1 with en low as well, which turns xn2 off and breaks the 
 
 ## Open
 
-The power-down bench starts from zero (no operating point converges with every block off) and runs 1.5 us. At ff_cold the transient stops at 753 ns with a time step too small on refclk, so that corner has no figure yet.
+The power-down bench starts from zero (no operating point converges with every block off) and runs 1.5 us. At ff_cold the transient still stops with a time step too small. The level shifter and the clock chain, not the bias, draw most of the power-down current (doc/failures/powerdown-clock-chain.md).
