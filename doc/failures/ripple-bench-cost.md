@@ -16,15 +16,17 @@ Schematic, signoff sim, bench ripple, one run a corner. Shares are the p-p with 
 
 | figure (ps unless stated) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| all edges, p-p | 8.18 | 6.39 | |
-| lock band and target | 4, 800 MHz | 4, 600 MHz | |
-| lock rail | 0.8032 V | 0.7938 V | |
-| relative gain at the lock | 3.42 /V | 3.30 /V | |
-| phase_deviation_pp_ps (limit 12) | 7.08 | 6.28 | |
-| rail share | 5.53 | 4.46 | |
-| lvlshift share | 1.52 | 1.15 | |
-| decoder share | 0.42 | 0.22 | |
-| div2 share | 0.39 | 0.06 | |
-| outbuf share | 0.82 | 0.70 | |
-| edge_noise_rms_ps | 0.47 | 0.10 | |
-| CPU seconds | 638 | 567 | |
+| lock band and target | 4, 800 MHz | 4, 600 MHz | 3, 900 MHz |
+| lock rail | 0.8032 V | 0.7938 V | 0.7991 V |
+| relative gain at the lock | 3.42 /V | 3.30 /V | 3.43 /V |
+| phase_deviation_pp_ps (limit 12) | 7.08 | 6.28 | 7.00 |
+| all edges, p-p | 8.18 | 6.39 | 8.15 |
+| rail share | 5.53 | 4.46 | 6.20 |
+| lvlshift share | 1.52 | 1.15 | 0.77 |
+| decoder share | 0.42 | 0.22 | 0.37 |
+| div2 share | 0.39 | 0.06 | 0.33 |
+| outbuf share | 0.82 | 0.70 | 0.49 |
+| edge_noise_rms_ps | 0.47 | 0.10 | 0.44 |
+| CPU seconds | 638 | 567 | 688 |
+
+At ss_hot the search kept band 4 for 600 MHz, which band 4 misses by 63 MHz at the middle preset and band 3 by 66 MHz. The ring bench reads the middle preset rail about 4 mV higher through its own regulator set-up and keeps band 3 there, so the two benches find different lowest lock points at this corner.
