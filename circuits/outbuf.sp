@@ -2,9 +2,9 @@
 
 * LOCAL SUPPLY
 * The buffer runs from vdd through a low-pass near 2.5 MHz, because its delay moved clk_out
-* by 9.9 ps p-p for 10 mV of 40 MHz ripple at ss_hot. clk_out swings to vob, some 30 mV
-* below vdd at 1 GHz. See doc/failures/ripple-outbuf-path.md.
-xrob vdd vob vss rppd w=10u l=7u b=0 $ about 200 ohm, 30 mV at the 150 uA of 1 GHz into the spine
+* by 9.9 ps p-p for 10 mV of 40 MHz ripple at ss_hot. clk_out swings to vob, which sits 73 mV
+* below vdd at 1 GHz at ss_hot. See doc/failures/ripple-outbuf-path.md.
+xrob vdd vob vss rppd w=10u l=7u b=0 $ about 200 ohm, low drop for the spine current at 1 GHz
 xcob1 vss vob vss vss sg13_lv_nmos w=1000u l=5u ng=200 $ 5 x 62 pF of gate, 60 ns with xrob
 xcob2 vss vob vss vss sg13_lv_nmos w=1000u l=5u ng=200
 xcob3 vss vob vss vss sg13_lv_nmos w=1000u l=5u ng=200

@@ -4,7 +4,7 @@ The ripple bench takes its edges at clk_out, after outbuf drives the 100 fF spin
 
 ## Fix
 
-outbuf now runs from a local supply vob, filtered from vdd by about 200 ohm of rppd and 310 pF of NMOS gate (60 ns, a corner near 2.7 MHz). Every stage of the cell is on vob, because each of them sits on the clk_out path. The buffer draws about 150 uA at 1 GHz into the spine, so vob and the high level of clk_out sit some 30 mV below vdd. The spine driver was sized for 80 ps at ss_hot straight from vdd and keeps a wide margin on vob.
+outbuf now runs from a local supply vob, filtered from vdd by about 200 ohm of rppd and 310 pF of NMOS gate (60 ns, a corner near 2.7 MHz). Every stage of the cell is on vob, because each of them sits on the clk_out path. The spine driver was sized for 80 ps at ss_hot straight from vdd and keeps a wide margin on vob.
 
 | corner | rise (20 to 80 %) | fall | duty cycle | runts |
 |---|---|---|---|---|
@@ -12,4 +12,4 @@ outbuf now runs from a local supply vob, filtered from vdd by about 200 ohm of r
 | ss_hot | 40.3 ps | 39.0 ps | 52.8 % | 0 |
 | ff_cold | 21.6 ps | 20.8 ps | 51.2 % | 0 |
 
-These come from the outbuf bench on the schematic (signoff sim, bench outbuf, one run a corner). Note that the bench gates the clock after 4.5 ns, before vob has settled to its drop, so its edges are taken with vob within a few mV of vdd. The outbuf share of the ripple bench, where vob has settled, is listed with the other shares in ripple-bench-cost.md.
+These come from the outbuf bench on the schematic (signoff sim, bench outbuf, one run a corner). Note that the bench gates the clock after 4.5 ns, before vob has settled to its drop, so its edges are taken with vob close to vdd. A scratch deck at ss_hot (not a sign-off bench) ran outbuf ungated at 1 GHz into 100 fF for 400 ns: vob settled at 1.067 V, 73 mV below vdd, and the edges were 49.4 ps rising and 47.1 ps falling (20 to 80 % of vdd). clk_out swings to vob. The outbuf share of the ripple bench, where vob has settled, is listed with the other shares in ripple-bench-cost.md.
