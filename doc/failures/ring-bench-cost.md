@@ -31,3 +31,22 @@ Both runs are of the schematic at tt with VDD 1.14 V (signoff sim, bench ring). 
 | ring_current_max_ma | 3.879 | 3.857 |
 
 The regulated ends now read the rail 0.6 to 1.4 mV lower, because they are taken over a shorter and later window. The preset frequencies follow the ends and fell by 0.15 to 0.5 %. The lock rails moved by less than 0.13 mV. The gains at the lock points moved by up to 1 %, since they are now the slope of the parabola where they were the chord of a 25 mV segment. The bench still takes about twice the 4 CPU minutes wanted. The two regulated runs of 150 and 190 ns at a 20 ps step hold about a third of its time steps.
+
+## Results at every corner
+
+Schematic, VDD 1.14 V, signoff sim, bench ring, one run a corner. The lowest lock point is band 4 at 800 MHz at tt, band 5 at 800 MHz at ss_hot and band 3 at 900 MHz at ff_cold.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band 7 at the 0.89 V preset, MHz | 1846.5 | 1492.6 | 2325.2 |
+| band 0 at the 0.75 V preset, MHz | 297.4 | 226.6 | 429.3 |
+| coverage_low_mhz | 188.4 | 150.2 | 273.6 |
+| coverage_high_mhz | 1902.2 | 1529.7 | 2404.9 |
+| band_overlap_pct | 82.8 | 78.4 | 84.9 |
+| lowest lock rail, V | 0.8022 | 0.8163 | 0.7971 |
+| relative gain there, 1/V | 3.449 | 3.052 | 3.484 |
+| relative_gain_max_per_v | 3.449 | 3.052 | 3.484 |
+| kvco_lock_max_ghz_per_v | 3.302 | 2.908 | 3.235 |
+| lvlshift_duty_worst_pct | 47.75 | 46.32 | 47.09 |
+| ring_current_max_ma | 3.86 | 3.07 | 5.10 |
+| CPU seconds | 529 | 519 | 536 |
