@@ -9,12 +9,13 @@ reference spur bench
 .include ../circuits/lpf.sp
 .include ../circuits/presets.sp
 
-* part 1 is the ring's gain, part 2 the pump in lock
-.param part=1 vgain=0.76 offset=0 tstep=0
+* part 1 is the ring's gain, part 2 the zero-charge search and part 3 the pump in lock
+.param part=1 vgain=0.76 offset=0 offsetlow=-10p offsethigh=10p
 .param band=4 code=59 tper=20n
 .param vlock=0.82            $ middle preset, centre of the 0.76 to 0.88 V lock window
 .param vbgnom=0.616          $ vbg at tt
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
+.func divedge(k, shift) {2n + (k - 1)*tper + shift}
 
 vdd vdd 0 {vdd}
 
@@ -46,7 +47,9 @@ ikick 0 p0 pulse(0 1m 0.1n 50p 50p 300p 1)
 .else
 
 * CODE AND CONTROLS
-vhold hold 0 0
+* hold is released after the first edge pair, as in the pump bench, because the
+* detector's operating point can leave up asserted.
+vhold hold 0 pwl(0 {vdd} 10n {vdd} 10.1n 0)
 vc0 ic0 0 {vdd*bit(code, 0)}
 vc1 ic1 0 {vdd*bit(code, 1)}
 vc2 ic2 0 {vdd*bit(code, 2)}
@@ -57,9 +60,19 @@ vc6 ic6 0 {vdd*bit(code, 6)}
 ib ibias 0 4u
 
 * CLOCK SOURCES
-* With tstep above zero div runs slower than ref, so its offset grows by tstep every cycle.
+* In the zero search (part 2) div sits at offsetlow for three cycles and at offsethigh
+* for two, as in the pump bench. In lock (part 3) it keeps one offset.
 vref refsrc 0 pulse(0 {vdd} 2n 100p 100p {tper/2-100p} {tper})
-vdiv divsrc 0 pulse(0 {vdd} {2n+offset} 100p 100p {tper/2-100p} {tper+tstep})
+.if (part == 2)
+vdiv divsrc 0 pwl(0 0
++ {divedge(1, offsetlow)} 0 {divedge(1, offsetlow)+100p} {vdd} {divedge(1, offsetlow)+tper/2} {vdd} {divedge(1, offsetlow)+tper/2+100p} 0
++ {divedge(2, offsetlow)} 0 {divedge(2, offsetlow)+100p} {vdd} {divedge(2, offsetlow)+tper/2} {vdd} {divedge(2, offsetlow)+tper/2+100p} 0
++ {divedge(3, offsetlow)} 0 {divedge(3, offsetlow)+100p} {vdd} {divedge(3, offsetlow)+tper/2} {vdd} {divedge(3, offsetlow)+tper/2+100p} 0
++ {divedge(4, offsethigh)} 0 {divedge(4, offsethigh)+100p} {vdd} {divedge(4, offsethigh)+tper/2} {vdd} {divedge(4, offsethigh)+tper/2+100p} 0
++ {divedge(5, offsethigh)} 0 {divedge(5, offsethigh)+100p} {vdd} {divedge(5, offsethigh)+tper/2} {vdd} {divedge(5, offsethigh)+tper/2+100p} 0)
+.else
+vdiv divsrc 0 pulse(0 {vdd} {2n+offset} 100p 100p {tper/2-100p} {tper})
+.endif
 rref refsrc refin 50
 rdiv divsrc divin 50
 xrefbuf refin refclk vdd 0 refbuf
@@ -104,6 +117,9 @@ let residual = 0
 let attempt = 0
 let pass = 0
 let amplitude = 0
+let estimate = 0
+let halfwidth = 10e-12
+let found = 0
 
 * RING GAIN
 * vref at 0.76 and 0.78 V, the bottom of the lock window, where the gain is largest
@@ -159,89 +175,89 @@ if kvcotop > kvco
 end
 
 * ZERO-CHARGE OFFSET
-* One run of thirteen cycles, as in the pump bench. Four settle the pump and the rest
-* step div from -150 to +150 ps. The charge is taken on the filter, after the presets'
-* leakage.
+* As in the pump bench, each run has five cycles. The pump is on hold in the first and
+* settles in the second, and the third and fifth are measured at the ends of a 20 ps
+* bracket. The charge is taken on the filter, after the presets' leakage. The pump runs
+* take the pump bench's step control, because the default trtol and chgtol left up to
+* 0.27 fC of numerical charge a cycle (cpump-bench-timestep.md). A reset restores the
+* deck's options, so they are set again after each one.
 alterparam part=2
-alterparam offset=-300p
-alterparam tstep=37.5p
-reset
+while attempt < 3
+  let low = estimate - halfwidth
+  let high = estimate + halfwidth
+  alterparam offsetlow=$&low
+  alterparam offsethigh=$&high
+  reset
+  option trtol=1 reltol=1e-4 chgtol=1e-16
+  tran 5p 95n 0 100p
 
-* The pump runs take the step control of the pump bench, because the default trtol and
-* chgtol left up to 0.27 fC of numerical charge a cycle (cpump-bench-timestep.md). A
-* reset restores the deck's options, so they are set again after each one.
-option trtol=1 reltol=1e-4 chgtol=1e-17
-tran 5p 266n 0 100p
-
-let vth = v(vdd)[0]/2
-let ncycles = 9
-let offsets = vector(ncycles)
-let charges = vector(ncycles)
-let k = 0
-while k < ncycles
-  let edge = k + 5
-  let tref = -1
-  let tdiv = -1
-  meas tran tref when v(refclk)=$&vth rise=$&edge > /dev/null
-  meas tran tdiv when v(divclk)=$&vth rise=$&edge > /dev/null
-  if tref < 0 or tdiv < 0
-    echo "ERROR: clock edge $&edge not found"
+  let vth = v(vdd)[0]/2
+  let offsets = vector(2)
+  let charges = vector(2)
+  let k = 0
+  while k < 2
+    let edge = 3 + 2*k
+    let tref = -1
+    let tdiv = -1
+    meas tran tref when v(refclk)=$&vth rise=$&edge > /dev/null
+    meas tran tdiv when v(divclk)=$&vth rise=$&edge > /dev/null
+    if tref < 0 or tdiv < 0
+      echo "ERROR: clock edge $&edge not found"
+      quit 1
+    end
+    let tstart = tref - 10n
+    let tstop = tref + 10n
+    let qpump = 1
+    let qleak = 1
+    meas tran qpump integ i(vsense) from=$&tstart to=$&tstop > /dev/null
+    meas tran qleak integ i(vpre) from=$&tstart to=$&tstop > /dev/null
+    if qpump = 1 or qleak = 1
+      echo "ERROR: no charge measured at edge $&edge"
+      quit 1
+    end
+    let offsets[k] = tdiv - tref
+    let charges[k] = qpump - qleak
+    let k = k + 1
+  end
+  let slope = (charges[1] - charges[0])/(offsets[1] - offsets[0])
+  if slope < 0.25*icpnom or slope > 4*icpnom
+    echo "ERROR: charge slope $&slope A against $&icpnom A expected"
     quit 1
   end
-  let tstart = tref - 10n
-  let tstop = tref + 10n
-  let qpump = 1
-  let qleak = 1
-  meas tran qpump integ i(vsense) from=$&tstart to=$&tstop > /dev/null
-  meas tran qleak integ i(vpre) from=$&tstart to=$&tstop > /dev/null
-  if qpump = 1 or qleak = 1
-    echo "ERROR: no charge measured at edge $&edge"
-    quit 1
+  let lockoffset = offsets[0] - charges[0]/slope
+  if charges[0] <= 0 and charges[1] >= 0
+    let found = 1
+    break
   end
-  let offsets[k] = tdiv - tref
-  let charges[k] = qpump - qleak
-  let k = k + 1
+  let estimate = lockoffset
+  let attempt = attempt + 1
 end
-
-let cross = -1
-let k = 0
-while k < ncycles - 1
-  if charges[k] < 0 and charges[k+1] >= 0
-    let cross = k
-  end
-  let k = k + 1
-end
-if cross < 0
-  echo "ERROR: zero charge lies outside the offsets swept"
-  quit 1
-end
-let slope = (charges[cross+1] - charges[cross])/(offsets[cross+1] - offsets[cross])
-let lockoffset = offsets[cross] - charges[cross]/slope
-if slope < 0.25*icpnom or slope > 4*icpnom
-  echo "ERROR: charge slope $&slope A against $&icpnom A expected"
+if found = 0
+  echo "ERROR: zero charge not bracketed after three runs"
   quit 1
 end
 
 * PUMP IN LOCK
-* Four cycles settle R C2 (26 ns) and the next 20 are analysed. A run that leaves more
-* than 0.02 fC a cycle is moved by that charge over the swept slope and repeated, at
-* most twice.
-alterparam tstep=0
+* The pump settles in the two cycles after hold, and the next ten are analysed. A run
+* that leaves more than 0.02 fC a cycle is moved by that charge over the measured slope
+* and repeated, at most twice.
+alterparam part=3
+let attempt = 0
 while attempt < 3
   alterparam offset=$&lockoffset
   reset
-  option trtol=1 reltol=1e-4 chgtol=1e-17
-  tran 5p 482n 0 100p
+  option trtol=1 reltol=1e-4 chgtol=1e-16
+  tran 5p 262n 0 100p
 
   let qpump = 1
   let qleak = 1
-  meas tran qpump integ i(vsense) from=82n to=482n > /dev/null
-  meas tran qleak integ i(vpre) from=82n to=482n > /dev/null
+  meas tran qpump integ i(vsense) from=62n to=262n > /dev/null
+  meas tran qleak integ i(vpre) from=62n to=262n > /dev/null
   if qpump = 1 or qleak = 1
     echo "ERROR: no net charge measured in the main run"
     quit 1
   end
-  let residual = (qpump - qleak)/20
+  let residual = (qpump - qleak)/10
   if abs(residual) < 0.02e-15
     break
   end
@@ -254,25 +270,25 @@ if abs(residual) >= 0.02e-15
 end
 let lockps = lockoffset*1e12
 let residualfc = residual*1e15
-let leakna = qleak/400e-9*1e9
+let leakna = qleak/200e-9*1e9
 echo "lock_offset_ps = $&lockps"
 echo "net_charge_fc = $&residualfc"
 echo "presets_leak_na = $&leakna"
 linearize v(vctrl)
 
 * RIPPLE AT THE REFERENCE FREQUENCY
-* The window edges sit half a 5 ps sample early so that exactly 80000 samples fall inside.
-let window = (time ge 81.9975n) and (time lt 481.9975n)
+* The window edges sit half a 5 ps sample early so that exactly 40000 samples fall inside.
+let window = (time ge 61.9975n) and (time lt 261.9975n)
 let count = mean(window)*length(window)
-if abs(count - 80000) > 0.5
-  echo "ERROR: the window holds $&count samples, not 80000"
+if abs(count - 40000) > 0.5
+  echo "ERROR: the window holds $&count samples, not 40000"
   quit 1
 end
 let phase = 2*pi*50e6*time
 
 * The first pass puts a known 100 uV tone on a 1 mV ramp through the same sum,
 * and the bench stops unless the sum returns it within 1 %.
-let known = 0.8 + 1e-4*cos(phase + 0.7) + 2e-5*cos(2*phase) + 2.5e3*(time - 300n)
+let known = 0.8 + 1e-4*cos(phase + 0.7) + 2e-5*cos(2*phase) + 2.5e3*(time - 160n)
 while pass < 2
   if pass = 0
     let signal = known

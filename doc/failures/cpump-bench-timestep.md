@@ -14,3 +14,5 @@ That step control was still not enough at code 32 with the filter at 0.75 V. The
 | 100 ps ceiling, chgtol 1e-18 | 0.033 | 1.713 | 133 |
 
 The pump bench now sets chgtol=1e-16, which holds the charge within about 0.015 fC (under 2 ps at code 32) at a cost the 20-sample mismatch run can carry. The whole bench took 107 s of CPU at tt before, and 240 s at ss_hot and 350 s at ff_cold after (`signoff sim`, one thread). The spur bench runs few pump cycles and needs its net charge under 0.02 fC, so it sets chgtol=1e-17 for its pump runs only.
+
+The zero search was later cut to five cycles a run (cpump-bench-zero-search.md). It keeps chgtol=1e-16, because chgtol=1e-15 moved the code 32 case by 0.5 ps at tt, and the spur bench now uses chgtol=1e-16 as well.
