@@ -120,9 +120,10 @@ def centred_gain(params, k, rows):
                   for n, band in bands.items()]
         return math.sqrt(min(widths) * max(widths))
 
-    low, high = 0.5 * k, 2.0 * k
+    # a wide range, so that a filter or pump far off its design still gives its loop figures
+    low, high = 0.25 * k, 4.0 * k
     if not spread(low) < CENTRE_HZ < spread(high):
-        raise BenchError("the gain constant cannot centre the bandwidth between 0.5 and 2 times GAIN_K")
+        raise BenchError("the gain constant cannot centre the bandwidth between 0.25 and 4 times GAIN_K")
     for _ in range(40):
         middle = (low + high) / 2
         if spread(middle) < CENTRE_HZ:
