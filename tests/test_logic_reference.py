@@ -13,8 +13,8 @@ from model.params import Params  # noqa: E402
 # GAIN CODE
 def test_linear_counts_give_k_n_over_slope():
     # 112 counts a tap on a straight line: s = 112 exactly, so code = round(425 N / 112)
-    assert gain_code(640 - 112, 640, 640 + 112, 20) == 76
-    assert gain_code(384 - 112, 384, 384 + 112, 12) == 46
+    assert gain_code(640 - 112, 640, 640 + 112, 20, gain_k=425) == 76
+    assert gain_code(384 - 112, 384, 384 + 112, 12, gain_k=425) == 46
 
 
 def test_code_scales_with_n_for_equal_slopes():
@@ -23,15 +23,15 @@ def test_code_scales_with_n_for_equal_slopes():
 
 
 def test_doubled_slope_halves_the_code():
-    assert gain_code(640 - 224, 640, 640 + 224, 20) == 38
+    assert gain_code(640 - 224, 640, 640 + 224, 20, gain_k=425) == 38
 
 
 def test_slope_is_taken_at_the_target_not_the_chord():
     # concave table: slope 115 at the low tap, 95 at the high tap
     low, mid, high = 530, 640, 740
-    at_mid = gain_code(low, mid, high, 20)
-    above = gain_code(low - 40, mid - 40, high - 40, 20)
-    below = gain_code(low + 40, mid + 40, high + 40, 20)
+    at_mid = gain_code(low, mid, high, 20, gain_k=425)
+    above = gain_code(low - 40, mid - 40, high - 40, 20, gain_k=425)
+    below = gain_code(low + 40, mid + 40, high + 40, 20, gain_k=425)
     assert at_mid == round(425 * 20 / 105)
     # target above the middle count sits where the curve is flatter, so the code rises
     assert above > at_mid > below
