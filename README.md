@@ -29,9 +29,26 @@ ref_in ─ refbuf ─ pfd ═ up/dn ═ cpump ─ vctrl (lpf: R, C1 ║ C2) ─ 
 | outbuf | glitch-free gated, tapered buffer into the 100 fF spine, with reference bypass |
 | pll | top level, included by the loop bench |
 
-The sequencer (doc/sequencer.md) and the loop model are not built yet. In the loop bench the sequencer's outputs are held at the codes it would pick at tt.
+The sequencer is in rtl/ (doc/sequencer.md), the sampled z-domain loop model and its noise budget are in model/ (doc/noise.md), and every cell's ports are in doc/ports.md. The loop bench takes its codes from the sequencer run against the model at each corner.
 
 ## Results
+
+Figures at three corners from the runs of this revision (schematic, `signoff sim signoff/coreclock.toml BENCH --corner CORNER`):
+
+| figure | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| model bandwidth, MHz (model) | 2.35 to 2.45 | 2.35 to 2.47 | 2.45 to 2.53 | 2.0 to 3.0 |
+| model peaking, dB (model) | 0.87 | 0.78 | 0.97 | 1.5 |
+| lock time, µs (model with the sequencer RTL) | 15.3 | 15.3 | 16.2 | 20 |
+| integrated jitter, ps rms (model estimate) | 5.00 | 6.36 | 4.24 | 15 |
+| supply ripple, ps p-p (schematic) | 7.08 | 6.28 | 7.00 | 12 |
+| loop power, mW (schematic, run 2) | 8.37 | 5.89 | no value | 14 at tt |
+| step error against the model, % (schematic) | 3.82 | 3.45 | no value | 20 |
+| loop.locked (schematic, two runs) | 0 (run 2 sign check) | 1 | no value | 1 |
+| lockdet threshold, ns (schematic) | 0.915 | 1.348 | 0.677 | 0.6 to 1.5 |
+
+The table below is from the earlier whole-loop sign-off and is kept for its record; where it differs, the table above is newer. What is still open is in signoff/pending.
+
 
 Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. `signoff run` is `signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run.
 
