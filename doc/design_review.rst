@@ -94,3 +94,48 @@ Severity: high means a row of the specification or a specified function fails; m
      - high
      - Clear input pulsed before each window, static flip-flops that hold the stopped count.
      - Prescaler bench (two successive windows with a 400 ns wait), kept as the row prescaler_two_windows of signoff/cases.toml at tt, ss_hot and ff_cold.
+   * - R2-1
+     - Stand-ins at ring rate made the two-run loop bench cost as much as the whole loop.
+     - high
+     - Divider-rate stand-in fitted at the corner (run 1), 40-cycle transistor run from the lock voltage (run 2), CPU time printed for each.
+     - Loop bench: tt and ss_hot run, run 1 587 and 330 CPU s, run 2 about 2075 CPU s each; ff_cold run 1 stops on its time step; cost listed in signoff/pending.
+   * - R2-2
+     - A band write while locked reached clk_out before the gate closed.
+     - high
+     - Shadow registers applied only with the gate closed and the pump on hold; one clk_out priority.
+     - Logic bench cases for each write while locked and bypass, pd and lock in all six orders (22 cases pass).
+   * - R2-3
+     - cal_fail at the middle preset threw band 7 away for a slow extracted ring.
+     - high
+     - cal_fail only at the search ends with the extra count; band 7 kept.
+     - Logic bench case slow_ring_ss_hot (ring at 0.8), cal_fail cases.
+   * - R2-4
+     - Lock could fall low on the rail where the ring gain is highest.
+     - medium
+     - Nearest-band search at 0.82 V, presets from vbg.
+     - Ring bench relative gain at the lowest lock point (3.45, 3.05, 3.48 /V); bias bench vbg over supply (0.49% worst); crossings miss, listed.
+   * - R2-5
+     - lvlshift and the band decoder took ripple straight from vdd.
+     - high
+     - RC-filtered local supplies for the decoder, lvlshift and outbuf.
+     - Ripple bench with each path's share: 7.08, 6.28 and 7.00 ps at tt, ss_hot and ff_cold.
+   * - B1
+     - The regulator bench used one favourable fixed load (58.3° and 22.9 MHz with the ss_hot ring load).
+     - high
+     - Load from the ring's measured current and dI/dV at both window ends, vref through the filter, recompensated.
+     - Regulator bench: 73.6°, 78.3°, 67.1° and 45.7, 25.4, 76.3 MHz at tt, ss_hot, ff_cold.
+   * - B2
+     - The pump bench could not see the presets' leakage on the filter.
+     - high
+     - Presets held off on c1, zero on the filter charge; presets leakage mended (0.18 nA at ss_hot).
+     - Pump bench at every corner.
+   * - B3
+     - The lock test accepted twice the static error and a moving tail.
+     - high
+     - Window at the run's end, one divider edge a reference edge, mean within 50 ps, drift below 10 ps.
+     - tests/test_lock.py known-answer cases; run 1 at tt (-33.3 ps, drift -6.8 ps) and ss_hot (-28.5 ps, -8.3 ps).
+   * - B4
+     - The ripple bench used one lock point and took edges at lvlshift.
+     - medium
+     - Lowest lock point of each corner, edges at clk_out through outbuf.
+     - Ripple bench at every corner.
