@@ -2,7 +2,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from coreclock.spice import SimulationError  # noqa: E402
 from model.loop import LoopError, closed_loop  # noqa: E402
-from model.measure import CONTROL_TOP_V, MeasureError, add_regulator, measure, pump_droop_pct  # noqa: E402
+from model.measure import CONTROL_TOP_V, MeasureError, cpu_seconds, add_regulator, measure, pump_droop_pct  # noqa: E402
 from model.params import REFERENCE_HZ  # noqa: E402
 from model.sequencer import exact_code, gain_k, picks  # noqa: E402
 
@@ -25,12 +24,6 @@ STARTUP_LINE = re.compile(r"^(lock_time_us|band|icode|cal_fail|locked|lock_rail_
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # BLOCKS AT ONE SUPPLY

@@ -1,5 +1,6 @@
 import math
 import re
+import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,6 +33,12 @@ STEP_MARGIN = 1.2
 SLOWEST = 0.85
 LEVEL_EDGES = 4
 
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 class MeasureError(RuntimeError):
     pass

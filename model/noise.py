@@ -3,7 +3,6 @@ import csv
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -19,7 +18,7 @@ from coreclock import spice  # noqa: E402
 from coreclock.edge_noise import edge_timing_noise, read_noise  # noqa: E402
 from coreclock.waves import WaveformError, crossings, edge, read_table  # noqa: E402
 from model.loop import chain, loop_values  # noqa: E402
-from model.measure import MeasureError, expand, regulator_load, subckt_ports  # noqa: E402
+from model.measure import MeasureError, cpu_seconds, expand, regulator_load, subckt_ports  # noqa: E402
 from model.params import REFERENCE_HZ, Params  # noqa: E402
 
 DECKS = ROOT / "benches" / "noise"
@@ -59,12 +58,6 @@ TEMPERATURE_C = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 class NoiseError(MeasureError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # LOOP TRANSFERS
