@@ -18,6 +18,11 @@ REFERENCE_PERIOD = 20e-9
 DIVIDE_P = 10
 PHASE_ERROR = 2e-9          # divider late at release of the settling run
 STEP = 2e-9                 # reference phase step of the transistor run
+START_LEAD = 400e-12        # reference placed ahead of the divider edge at the transistor run's
+                            # start: after the reference buffer's 100 to 160 ps, the divider is
+                            # about 250 ps late, five times the static error bound, so the count
+                            # cycles' correction has a sign that neither the static error nor
+                            # the ring's start frequency error can hide
 FIRST_CHECK = 60            # cycles after release before the first lock test
 CHECK_EVERY = 10
 MAX_CYCLES = 400            # bound of the settling run
@@ -269,7 +274,8 @@ def run_step(folder, settings, codes, fit, settle):
 
 
 def align_step(step):
-    """Place the reference on the next divider edge, release the pump there and set up the phase step."""
+    """Place the reference START_LEAD ahead of the next divider edge, release the pump after it
+    and set up the phase step."""
     setup = json.loads((step / "run.json").read_text())
     vdd = setup["vdd"]
     try:
@@ -280,10 +286,11 @@ def align_step(step):
         setup.update(first=first, divider_period=period, release=release)
         write(step / "run.json", [json.dumps(setup)])
         pulse = f"0 {vdd} {{}} 100p 100p 9.9n 20n"
-        script(step / "align.cir", [f"alter @vref[pulse] = [ {pulse.format(f'{first:.9g}')} ]",
+        placed = first - START_LEAD
+        script(step / "align.cir", [f"alter @vref[pulse] = [ {pulse.format(f'{placed:.9g}')} ]",
                                     f"alter @vhold[pulse] = [ {vdd} 0 {release:.9g} 100p 100p 1 2 ]",
                                     f"let t_step = {step_stop:.9g}"])
-        script(step / "phase_step.cir", [f"alter @vref[pulse] = [ {pulse.format(f'{first + STEP:.9g}')} ]"])
+        script(step / "phase_step.cir", [f"alter @vref[pulse] = [ {pulse.format(f'{placed + STEP:.9g}')} ]"])
     except (OSError, ValueError) as error:
         (step / "align_error.txt").write_text(f"divider phase before release: {error}\n")
         script(step / "align.cir", [f"let t_step = {setup['tstop']:.6g}"])
@@ -338,7 +345,7 @@ def main():
     print(f"settle_cpu_s = {settle['cpu_s']:.6g}")
 
     step = run_step(folder, settings, codes, fit, settle)
-    for name in ("rail_start_v", "vctrl_start_v", "start_frequency_error_ppm", "residual_frequency_error_ppm",
+    for name in ("rail_start_v", "vctrl_start_v", "start_frequency_error_ppm",
                  "first_phase_error_ps", "summed_error_ps",
                  "count_ok", "sign_ok", "power_mw", "cpu_s"):
         print(f"step_{name} = {step[name]:.6g}")

@@ -21,6 +21,9 @@ vdd vdd 0 {vdd}
 * REFERENCE, 50 OHM SOURCE
 vref ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p 9.9n 20n)
 rref ref_src ref_in 50
+* the reference's route to the IP and the input's pad, without which ref_in has only
+* refbuf's gate and trap integration rings on it (ff_cold stopped at 86.2 ns)
+cref ref_in 0 50f
 
 * CONTROLS
 * C1 is held at the middle preset and the pump on hold until release

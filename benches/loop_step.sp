@@ -27,6 +27,9 @@ vdd vdd 0 {vdd}
 * silent until the run has seen the divider's phase, then placed on a divider edge
 vref ref_src 0 pulse(0 {vdd} {tstop} 100p 100p 9.9n 20n)
 rref ref_src ref_in 50
+* the reference's route to the IP and the input's pad, without which ref_in has only
+* refbuf's gate and trap integration rings on it (ff_cold stopped at 86.2 ns)
+cref ref_in 0 50f
 
 * CONTROLS
 * pump on hold and presets off, so C1 and vctrl keep their start voltages until release

@@ -215,8 +215,11 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
     # The pump's net charge follows the error less the static error, not the error itself.
     # Below SIGN_FLOOR summed over the count cycles the sign is set by the static error's own
     # uncertainty, so only the phase step, 40 times the static error limit, decides it.
+    # The window runs half a period past the edges, so that it holds the pump pulses of edges
+    # 1 to count_cycles, the same edges as the summed error, and starts after the bench's
+    # release of hold, which falls within the first half period.
     summed = float(np.nansum(before[1:] - static_error))
-    early = charge(reference_edges[0], reference_edges[count_cycles])
+    early = charge(reference_edges[0] + period / 2, reference_edges[count_cycles] + period / 2)
     early_sign = abs(summed) < SIGN_FLOOR or np.sign(early) == np.sign(summed)
     late = charge(reference_edges[count_cycles] + period / 2, reference_edges[count_cycles + 4])
     late_sign = np.sign(late) == -np.sign(step)

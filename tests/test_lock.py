@@ -394,3 +394,17 @@ def test_stand_ins_have_the_ports_of_their_blocks():
         block = re.search(rf"(?m)^\.subckt {cell} ([^\n]*)$", circuit)
         assert block, cell
         assert ports.split("params:")[0].split() == block.group(1).split(), cell
+
+
+def test_charge_at_the_release_of_hold_is_left_out_of_the_sign():
+    # a -3 mV jump on c1 1 ns after edge 0, the bench's release of hold, ahead of a correct rise
+    time, reference, divider, output, current, c1, vctrl, _ = step_run(residual=10e-12)
+    jump = -3e-3 * (time > 11e-9)
+    result = step_figures(time, reference, divider, output, current, c1 + jump, vctrl + jump, VDD, 20, 10, 30,
+                          2e-9, 20e-9)
+    assert result["sign_ok"] == 1
+    # the same jump inside the window, half a period after edge 1, still counts
+    late_jump = -3e-3 * (time > 40e-9)
+    result = step_figures(time, reference, divider, output, current, c1 + late_jump, vctrl + late_jump, VDD, 20,
+                          10, 30, 2e-9, 20e-9)
+    assert result["sign_ok"] == 0
