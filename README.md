@@ -42,12 +42,12 @@ Figures at three corners from the runs of this revision (schematic, `signoff sim
 | lock time, µs (model with the sequencer RTL) | 15.3 | 15.3 | 16.2 | 20 |
 | integrated jitter, ps rms (model estimate) | 5.00 | 6.36 | 4.24 | 15 |
 | supply ripple, ps p-p (schematic) | 7.08 | 6.28 | 7.00 | 12 |
-| loop power, mW (schematic, run 2) | 8.37 | 5.89 | no value | 14 at tt |
-| step error against the model, % (schematic) | 5.90 | 3.45 | no value | 20 |
-| loop.locked (schematic, two runs) | 1 | 1 | no value | 1 |
+| loop power, mW (schematic, run 2) | 8.37 | 5.90 | 9.78 | 14 at tt |
+| step error against the model, % (schematic) | 5.89 | 5.69 | 7.41 | 20 |
+| loop.locked (schematic, two runs) | 1 | 1 | 1 | 1 |
 | lockdet threshold, ns (schematic) | 0.915 | 1.348 | 0.677 | 0.6 to 1.5 |
 
-The tt loop figures (step error and loop.locked) are from `signoff sim signoff/coreclock.toml loop --corner tt`, run after the sign check's window was mended (doc/failures/loop-step-sign.md) and before 50 fF was put on ref_in in the loop decks; the ss_hot figures are from the run before both changes. ff_cold's loop gave no value because run 1 stopped on its time step (doc/failures/loop-ff-cold-timestep.md).
+The loop figures (power, step error and loop.locked) are from `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/coreclock.toml`, loop bench, schematic), after the sign check's window was mended (doc/failures/loop-step-sign.md) and 50 fF was put on ref_in (doc/failures/loop-ff-cold-timestep.md). That CI run took 1855 s on this 8-core machine.
 
 The table below is from the earlier whole-loop sign-off and is kept for its record; where it differs, the table above is newer. What is still open is in signoff/pending.
 
