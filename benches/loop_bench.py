@@ -19,10 +19,10 @@ DIVIDE_P = 10
 PHASE_ERROR = 2e-9          # divider late at release of the settling run
 STEP = 2e-9                 # reference phase step of the transistor run
 START_LEAD = 400e-12        # reference placed ahead of the divider edge at the transistor run's
-                            # start: after the reference buffer's 100 to 160 ps, the divider is
-                            # about 250 ps late, five times the static error bound, so the count
-                            # cycles' correction has a sign that neither the static error nor
-                            # the ring's start frequency error can hide
+                            # start: after the reference buffer's delay (156 ps at tt) the divider
+                            # starts about 250 ps late, five times the 50 ps static error bound, so
+                            # the count cycles' correction has a sign that the static error does
+                            # not hide
 FIRST_CHECK = 60            # cycles after release before the first lock test
 CHECK_EVERY = 10
 MAX_CYCLES = 400            # bound of the settling run

@@ -24,7 +24,7 @@ loop step run on transistors, started at the lock voltage
 vdd vdd 0 {vdd}
 
 * REFERENCE, 50 OHM SOURCE
-* silent until the run has seen the divider's phase, then placed on a divider edge
+* silent until the run has seen the divider's phase, then placed 400 ps ahead of a divider edge
 vref ref_src 0 pulse(0 {vdd} {tstop} 100p 100p 9.9n 20n)
 rref ref_src ref_in 50
 * the reference's route to the IP and the input's pad, without which ref_in has only

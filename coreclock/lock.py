@@ -230,7 +230,6 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
     power = -vdd * np.trapezoid(supply_current[span], time[span]) / (time[span][-1] - time[span][0])
     return {
         "start_frequency_error_ppm": (period / divider_period - 1) * 1e6,
-        "residual_frequency_error_ppm": -(before[-1] - before[0]) / (count_cycles * period) * 1e6,
         "first_phase_error_ps": before[0] * 1e12,
         "summed_error_ps": summed * 1e12,
         "count_ok": int(count_ok),

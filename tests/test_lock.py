@@ -289,8 +289,6 @@ def test_step_figures_of_a_clean_run():
     assert result["sign_ok"] == 1
     assert result["power_mw"] == pytest.approx(6.0, rel=1e-3)
     assert result["start_frequency_error_ppm"] == pytest.approx(-200, abs=1)
-    # divider 10 ps later each 20 ns cycle, so 500 ppm slow
-    assert result["residual_frequency_error_ppm"] == pytest.approx(-500, abs=1)
     assert result["summed_error_ps"] == pytest.approx(550, abs=1)
     assert result["errors_after_step"].size == 30
     assert result["errors_after_step"] == pytest.approx(run[-1][:30] - 90e-12, abs=1e-13)
