@@ -2,7 +2,6 @@ import importlib.util
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -75,12 +74,6 @@ def cpu_seconds(folder):
     return float(text)
 
 
-def cpu_seconds_used():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def write(path, lines):
     path.write_text("\n".join(lines) + "\n")
 
@@ -105,15 +98,14 @@ def sequencer_codes(folder, settings):
     if not ((ROOT / "benches" / "model_bench.py").is_file() and startup.is_file()):
         return {"band": TT_BAND, "icode": TT_ICODE, "from_sequencer": 0, "params": None}
 
-    from model import measure
+    from model.measure import cpu_seconds as cpu_seconds_used
     from model.sequencer import gain_k
     model_bench = model_blocks()
-    # The block benches run one at a time, so that the loop bench never holds more than
-    # one simulator while other corners run beside it.
-    measure.run_all.__defaults__ = (1,)
     model_folder = folder / "model"
     start = cpu_seconds_used()
-    model_bench.blocks(model_folder, settings["corner"], settings["vdd"], gain_k())
+    # one block bench at a time, so that the loop bench never holds more than one simulator
+    # while other corners run beside it
+    model_bench.blocks(model_folder, settings["corner"], settings["vdd"], gain_k(), workers=1)
     print(f"model_cpu_s = {cpu_seconds_used() - start:.6g}")
     params = model_folder / "params.json"
     if not params.is_file():

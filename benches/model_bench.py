@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from coreclock.spice import SimulationError  # noqa: E402
 from model.loop import LoopError, closed_loop  # noqa: E402
-from model.measure import CONTROL_TOP_V, MeasureError, cpu_seconds, add_regulator, measure, pump_droop_pct  # noqa: E402
+from model.measure import CONTROL_TOP_V, WORKERS, MeasureError, cpu_seconds, add_regulator, measure, pump_droop_pct  # noqa: E402
 from model.params import REFERENCE_HZ  # noqa: E402
 from model.sequencer import exact_code, gain_k, picks  # noqa: E402
 
@@ -27,10 +27,10 @@ class BenchError(RuntimeError):
 
 
 # BLOCKS AT ONE SUPPLY
-def blocks(folder, corner, vdd, k):
+def blocks(folder, corner, vdd, k, workers=WORKERS):
     """Every block measured at the corner and supply, with the regulator at the lock points."""
     params, details = measure(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              folder, corner, vdd)
+                              folder, corner, vdd, workers)
 
     # the regulator's load depends on the lock points, and its offset only moves them by a few mV
     points = []
@@ -41,7 +41,7 @@ def blocks(folder, corner, vdd, k):
                 points.append((pick.band, rail))
     if not points:
         raise BenchError(f"no divide ratio finds a band at {vdd} V")
-    add_regulator(params, details, points)
+    add_regulator(params, details, points, workers)
     params.to_json(Path(folder) / "params.json")
     return params, details
 

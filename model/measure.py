@@ -568,13 +568,13 @@ def read_dividers(path, vdd, p, period):
 
 
 # WHOLE CORNER
-def measure(header, netlist, workdir, corner, vdd):
+def measure(header, netlist, workdir, corner, vdd, workers=WORKERS):
     """Every block at one corner and supply, as Params."""
     bench = Bench(header, netlist, workdir, vdd)
     jobs = [(ring_band, (bench, band)) for band in reversed(range(BANDS))]
     jobs += [(pump_and_presets, (bench,)), (bench.run, ("lpf", "lpf")),
              (detector, (bench,)), (divider, (bench, 10))]
-    results = run_all(jobs)
+    results = run_all(jobs, workers)
     rings = {band: results[i] for i, band in enumerate(reversed(range(BANDS)))}
     pump, presets, vbg = results[BANDS]
     _, lpf_data = results[BANDS + 1]
@@ -599,7 +599,7 @@ def measure(header, netlist, workdir, corner, vdd):
     return params, details
 
 
-def add_regulator(params, details, lock_points):
+def add_regulator(params, details, lock_points, workers=WORKERS):
     """Regulator response at the heaviest and lightest ring load of the lock points."""
     bench = details["bench"]
     currents = []
@@ -613,7 +613,7 @@ def add_regulator(params, details, lock_points):
 
     # pass-device headroom at the top of the control range, with the heaviest band's load
     jobs.append((regulator_point, (bench, "regulator_top", ends[0][3], CONTROL_TOP_V)))
-    heavy, light, top = run_all(jobs)
+    heavy, light, top = run_all(jobs, workers)
 
     # the slower response of the two is kept, the worse case for peaking
     worst = heavy if heavy["bandwidth"] <= light["bandwidth"] else light
