@@ -53,7 +53,6 @@ RING_LOADS = "\n".join([
 
 SOURCES = ["refbuf", "pfd", "div2", "divchain", "pump", "resistor", "regulator", "ring",
            "lvlshift", "outbuf"]
-TEMPERATURE_C = {"tt": 27.0, "ss_hot": 125.0, "ff_cold": -40.0}
 
 
 class NoiseError(MeasureError):
@@ -292,8 +291,13 @@ class Decks:
         self.netlist = Path(netlist).resolve()
         self.workdir = Path(workdir).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
-        self.vdd = float(re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", self.header.read_text(),
-                                   re.MULTILINE | re.IGNORECASE).group(1))
+        header_text = self.header.read_text()
+        vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.]+)", header_text, re.MULTILINE | re.IGNORECASE)
+        temperature = re.search(r"^\.temp\s+(-?[0-9.]+)", header_text, re.MULTILINE | re.IGNORECASE)
+        if vdd is None or temperature is None:
+            raise NoiseError(f"{self.header} gives no vdd parameter or no .temp")
+        self.vdd = float(vdd.group(1))
+        self.temperature_c = float(temperature.group(1))
         texts = [self.netlist.read_text(), *[path.read_text() for path in PARENTS]]
         self.ports = subckt_ports(*texts)
         self.cells = library(*texts)
@@ -580,16 +584,14 @@ def operating_point(params, rows):
     return chosen, relative
 
 
-def budget(params, rows, folder, header, netlist, corner):
+def budget(params, rows, folder, header, netlist):
     start = cpu_seconds()
     decks = Decks(header, netlist, folder)
     chosen, relative = operating_point(params, rows)
     band, icode, rail = chosen["band"], chosen["icode"], chosen["rail"]
     values = loop_values(params, DIVIDE_N, band, icode, rail)
     values.kvco_hz_per_v = relative * F_OUT
-    temperature = TEMPERATURE_C.get(corner)
-    if temperature is None:
-        raise NoiseError(f"no temperature for corner {corner}")
+    temperature = decks.temperature_c
 
     blocks = edge_blocks(decks.vdd, rail)
     # the ring's two runs go first, because they take the longest and run one after the other
@@ -649,8 +651,7 @@ def figures(params, rows):
     folder = Path(os.environ["SIGNOFF_DIR"]) / "noise"
     print("note: jitter figures are estimates from .noise at frozen bias points and kicked "
           "transients, not from a noisy transient")
-    return budget(params, rows, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                  os.environ["SIGNOFF_CORNER"])
+    return budget(params, rows, folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
 
 
 def main(arguments):
@@ -676,7 +677,7 @@ def main(arguments):
         rows.append({"n": 1, "band": None, "icode": None, "rail": None,
                      "kvco": options.relative_gain * REFERENCE_HZ})
     try:
-        found = budget(params, rows, Path(options.out), options.header, options.netlist, params.corner)
+        found = budget(params, rows, Path(options.out), options.header, options.netlist)
     except (MeasureError, spice.SimulationError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
