@@ -65,7 +65,9 @@ vsel1 sel1 0 0
 * The step at the edges is set by truncation error, so the ceiling can stay at 100 ps in
 * the quiet part of each cycle. The default trtol and chgtol left up to 0.27 fC of
 * numerical charge a cycle (cpump-bench-timestep.md).
-.option method=trap trtol=1 reltol=1e-4 chgtol=1e-16
+* itl1 is raised because at ss and -40 C the operating point fails with the default of 100.
+* Gmin stepping then fails too and the transient op ends in NaN; 300 was the least that converged.
+.option method=trap trtol=1 reltol=1e-4 chgtol=1e-16 itl1=500
 .control
 set num_threads=1
 
