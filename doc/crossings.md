@@ -10,9 +10,9 @@ The sign-off corners pair the slow process with the hot end and the fast process
 | ss_hot_bcs | ss | 1.14 V | 125 °C | bcs |
 | ff_cold_wcs | ff | 1.26 V | -40 °C | wcs |
 
-Every run is `signoff sim build/scratch/crossings/crossings.toml BENCH --corner CROSSING --out build/scratch/crossings/BENCH.CROSSING`, and every figure comes from the schematic. The regulator bench was run at ff_hot_low and ss_cold earlier (doc/failures/regulator-ring-load.md) and is not repeated here.
+Every run is `signoff sim build/scratch/crossings/crossings.toml BENCH --corner CROSSING --out build/scratch/crossings/BENCH.CROSSING`, and every figure comes from the schematic. The pump and ring runs wrote to build/scratch/cross/BENCH.CROSSING instead, and the ring was also run at ff_cold_wcs with `--at vdd=1.14`, the supply of the coverage rows. The regulator bench was run at ff_hot_low and ss_cold earlier (doc/failures/regulator-ring-load.md) and is not repeated here.
 
-The refbuf, lockdet, divchain and prescaler benches contain no rppd or MIM device, so ss_hot_bcs and ff_cold_wcs are the same simulation as ss_hot and ff_cold for them.
+The refbuf, lockdet, divchain and prescaler benches contain no rppd or MIM device, so ss_hot_bcs and ff_cold_wcs are the same simulation as ss_hot and ff_cold for them. pump_static is a DC bench at its own supply of 1.14 V, so for it ff_hot_high repeats ff_hot_low, and ss_hot_bcs and ff_cold_wcs repeat ss_hot and ff_cold.
 
 ## Results
 
@@ -45,6 +45,21 @@ A figure is judged against the specification's row where one applies, and otherw
 | ss_cold | divchain | operating point fails, no figure | miss (bench does not run) |
 | ff_hot_low | divchain | divchain_ok 0 | miss |
 | ff_hot_high | divchain | divchain_ok 0 | miss |
+| ss_cold | pump | static phase error 6.7, 5.4, 11.7 ps (code 76 at 0.75 and 0.89 V, code 32), PFD pulse 338 ps | pass (at most 50 ps) |
+| ff_hot_low | pump | static phase error 5.7, 4.3, 8.4 ps, PFD pulse 242 ps | pass |
+| ff_hot_high | pump | static phase error 5.4, 4.8, 8.7 ps, PFD pulse 206 ps | pass |
+| ss_hot_bcs | pump | static phase error 4.3, 3.5, 5.3 ps, PFD pulse 350 ps | pass |
+| ff_cold_wcs | pump | static phase error 1.2, 0.9, 1.6 ps, PFD pulse 188 ps | pass |
+| ss_cold | pump_static | codes 32, 76, 100 give 8.43, 18.96, 24.55 µA, up/dn mismatch 0.54%, up source headroom 33 mV at 0.90 V | pass (match within 3%) |
+| ff_hot_low | pump_static | 9.48, 20.79, 26.76 µA, mismatch 1.30%, headroom -38 mV | pass |
+| ss_hot_bcs | pump_static | 8.82, 19.60, 25.31 µA, mismatch 1.58%, headroom -49 mV | pass |
+| ff_cold_wcs | pump_static | 9.28, 20.55, 26.52 µA, mismatch 0.47%, headroom 38 mV | pass |
+| ss_cold | ring | coverage 102 to 1677 MHz, overlap 87.2%, largest step 1.267, lowest lock 600 MHz at 0.805 V with 4.51 /V | miss (gain over the budget's 3.8 /V) |
+| ff_hot_low | ring | coverage 335 to 2099 MHz, overlap 77.3%, largest step 1.210, lowest lock 900 MHz at 0.803 V with 2.53 /V | pass |
+| ff_hot_high | ring at 1.26 V | coverage 333 to 2097 MHz, overlap 76.8%, largest step 1.210, lowest lock 600 MHz at 0.793 V with 2.63 /V | pass |
+| ss_hot_bcs | ring | coverage 176 to 1531 MHz, overlap 81.8%, largest step 1.220, lowest lock 1000 MHz at 0.809 V with 2.92 /V | pass |
+| ff_cold_wcs | ring at 1.26 V | coverage 234 to 2383 MHz, overlap 81.9%, largest step 1.234, lowest lock 800 MHz at 0.795 V with 3.54 /V | pass |
+| ff_cold_wcs | ring at 1.14 V | coverage 234 to 2401 MHz, overlap 82.2%, largest step 1.234, lowest lock 1000 MHz at 0.797 V with 3.49 /V | pass |
 | ss_cold | powerdown | stops at 514.7 ns, time step too small on vs_div2 | no figure |
 | ff_hot_high | powerdown | stops at 450.5 ns, time step too small on vdd | no figure |
 
@@ -54,10 +69,11 @@ A figure is judged against the specification's row where one applies, and otherw
 - presets: the follower rings at ff with wcs passives and misses 400 ns, and the off leakage is 6 to 7 nA at ff and 125 °C and at the slow and cold crossing (doc/failures/presets-crossings.md).
 - divchain: divchain_ok is 0 at both fast and hot crossings, and the ss_cold run fails its operating point. The cause was not traced within these runs.
 - powerdown: the bench stops at every crossing tried, as it does at ff_cold (doc/failures/powerdown-clock-chain.md).
+- ring: at ss_cold the lowest lock point (600 MHz, band 4, rail 0.805 V) has a relative gain of 4.51 /V, over the 3.8 /V the budgets assume, because the slow process and the cold end both raise the threshold. Coverage, overlap and the band targets pass at every crossing. The level shifter's duty cycle reaches 44.6% at ss_cold, but only at band 7 and 1.66 GHz, above any lock point. Neither is mended (doc/failures/ring-crossings.md).
+- pump: its bench failed its operating point at ss_cold with the default Newton iteration limit. That was a bench fault, mended with itl1=500, and every pump figure with a target then passes at every crossing (doc/failures/pump-crossings.md).
 
 ## Not run
 
-- pump: the bench was being rewritten in the work tree, and its ss_cold run failed its operating point on ibias in that version. A copy of the committed deck could not be run from the scratch folder, because its includes are relative. No pump figure exists at any crossing.
-- ring: its bench takes about 38 CPU minutes at tt and was not run at any crossing.
+- pump: the 20-sample mismatch run was not repeated at any crossing.
 - lockdet, divchain and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
 - powerdown at ff_hot_low, ss_hot_bcs and ff_cold_wcs.
