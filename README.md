@@ -6,8 +6,8 @@ abeam-coreclock is a supply-regulated ring PLL on IHP SG13G2 that clocks the cor
 
 ```
 ref_in ─ refbuf ─ pfd ═ up/dn ═ cpump ─ vctrl (lpf: R, C1 ║ C2) ─ regulator ─ rail
-                   ▲                ▲ icode[6:0]  ▲ c1 ◄─ presets (3 taps of VDD)   │
-                   │                bias          sequencer                    ring (band[2:0])
+                   ▲  └ lockdet      ▲ icode[6:0]  ▲ c1 ◄─ presets (3 taps of vbg)   │
+                   │                bias (vbg)    sequencer                    ring (band[2:0])
                    └─ divchain (÷6..10) ─ div2 ─┬──────────── lvlshift ◄────────────┘
                                                  └─ prescaler (count, tick) └─ outbuf ─ clk_out (100 fF)
 ```
@@ -16,13 +16,14 @@ ref_in ─ refbuf ─ pfd ═ up/dn ═ cpump ─ vctrl (lpf: R, C1 ║ C2) ─ 
 |---|---|
 | refbuf | two-inverter squarer for the reference |
 | pfd | tristate detector of two resettable latches, reset pulse about 250 ps at tt |
+| lockdet | flags a PFD pulse wider than about 1 ns, for the sequencer's lock and loss-of-lock tests |
 | cpump | current-steering pump, 7-bit current with 0.25 µA LSB, make-before-break switches, servo-matched up current, two-stage dummy follower |
-| bias | pump and regulator currents of the form k·VDD/R_b, with R_b an rppd matched to the filter resistor |
+| bias | vbg, a threshold-referenced voltage with a start-up path, and pump and regulator currents of the form k·vbg/R_b, with R_b an rppd matched to the filter resistor |
 | lpf | R = 4.5 kΩ rppd, C1 = 180 pF and C2 = 5.8 pF cap_cmim |
-| presets | C1 held at 0.66, 0.70 or 0.74 of VDD from an rppd divider during calibration |
-| regulator | OTA and 2400 µm PMOS pass device, about 450 pF of MOS decap on the rail |
+| presets | a follower that holds C1's top plate at 0.75, 0.82 or 0.89 V, taps of a ladder referred to vbg, during calibration |
+| regulator | OTA and 2000 µm PMOS pass device, about 450 pF of MOS decap on the rail |
 | ring | three-stage inverter ring at L = 0.26 µm, seven graded MIM capacitors a node from a thermometer decode of band[2:0], step about 1.22 |
-| lvlshift | rail-to-VDD level shifter from two ring phases |
+| lvlshift | rail-to-VDD level shifter from two ring phases, on its own filtered supply |
 | div2 | TSPC divide-by-2 |
 | div23, divchain | TSPC 2/3 cells, three in a chain with range extension, P = 6 to 10 |
 | prescaler | 4-bit counter of static flip-flops with clear and enable, and an always-running divide-by-16 tick for the loss-of-reference detector |
@@ -33,56 +34,35 @@ The sequencer is in rtl/ (doc/sequencer.md), the sampled z-domain loop model and
 
 ## Results
 
-Figures at three corners from the runs of this revision (schematic, `signoff sim signoff/coreclock.toml BENCH --corner CORNER`):
+Every figure below comes from one run, `.ci/run` on a clean clone of this revision's parent on 2026-12-22, held to two cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). The source of each figure is named, and no layout is drawn yet, so none comes from an extracted layout.
 
-| figure | tt | ss_hot | ff_cold | limit |
-|---|---|---|---|---|
-| model bandwidth, MHz (model) | 2.35 to 2.45 | 2.35 to 2.47 | 2.45 to 2.53 | 2.0 to 3.0 |
-| model peaking, dB (model) | 0.87 | 0.78 | 0.97 | 1.5 |
-| lock time, µs (model with the sequencer RTL) | 15.3 | 15.3 | 16.2 | 20 |
-| integrated jitter, ps rms (model estimate) | 5.00 | 6.36 | 4.24 | 15 |
-| supply ripple, ps p-p (schematic) | 7.08 | 6.28 | 7.00 | 12 |
-| loop power, mW (schematic, run 2) | 8.37 | 5.90 | 9.78 | 14 at tt |
-| step error against the model, % (schematic) | 5.89 | 5.69 | 7.41 | 20 |
-| loop.locked (schematic, two runs) | 1 | 1 | 1 | 1 |
-| lockdet threshold, ns (schematic) | 0.915 | 1.348 | 0.677 | 0.6 to 1.5 |
+| figure | tt | ss_hot | ff_cold | limit | bench, source |
+|---|---|---|---|---|---|
+| slowest band at the lowest rail, 1.14 V, MHz | 188.4 | 150.2 | 273.6 | at most 600 | ring, schematic |
+| fastest band at the highest rail, 1.14 V, MHz | 1902 | 1530 | 2405 | at least 1000 | ring, schematic |
+| smallest overlap of adjacent bands, % | 82.8 | 78.4 | 84.9 | at least 10 | ring, schematic |
+| static phase error, worst over the lock range, ps | 4.34 | 5.83 | 1.30 | 50 | pump, schematic |
+| static phase error, 20 mismatch samples, worst, ps | 46.3 | | | 50 | pump, schematic |
+| reference spur, dBc | −69.5 | −66.8 | −71.8 | −35 | spur, schematic |
+| supply ripple, 10 mV at 40 MHz, ps p-p | 7.08 | 6.28 | 7.00 | 12 | ripple, schematic |
+| bandwidth over every N, MHz | 2.35 to 2.45 | 2.35 to 2.46 | 2.45 to 2.53 | 2.0 to 3.0 | model, measured blocks |
+| peaking, dB | 0.87 | 0.78 | 0.97 | 1.5 | model, measured blocks |
+| lock time, µs | 15.3 | 15.3 | 16.2 | 20 | model with the sequencer RTL |
+| integrated jitter, 10 kHz to 25 MHz, ps rms | 5.26 | 6.72 | 4.53 | 15 | model, estimate from simulated noise |
+| loop locked, two runs | 1 | 1 | 1 | 1 | loop, schematic |
+| step response against the model, % of the step | 5.89 | 5.69 | 7.41 | 20 | loop, schematic |
+| supply power in lock at 1.0 GHz, mW | 8.37 | 5.90 | 9.78 | 14 at tt | loop, schematic |
+| logic cases run, failures, unknown outputs after reset | 22, 0, 0 | | | 6, 0, 0 | logic, RTL |
 
-The loop figures (power, step error and loop.locked) are from `.ci/run` in a clean clone on 2026-12-22 (`signoff run signoff/coreclock.toml`, loop bench, schematic), after the sign check's window was mended (doc/failures/loop-step-sign.md) and 50 fF was put on ref_in (doc/failures/loop-ff-cold-timestep.md). That CI run took 1855 s on this 8-core machine.
+The lockdet threshold (0.915, 1.348 and 0.677 ns at the three corners, against 0.6 to 1.5 ns) comes from `signoff sim signoff/coreclock.toml lockdet --corner CORNER` on the schematic. Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md, doc/plots/phase_noise_CORNER.png).
 
-The table below is from the earlier whole-loop sign-off and is kept for its record; where it differs, the table above is newer. What is still open is in signoff/pending.
+The whole transistor loop from the middle preset (`make loop-full`) was last run when it was the sign-off's loop bench, in an earlier revision. It locked at tt, settled in 2.55 µs from a 2 ns phase error and ended with a mean phase error of 45 ps over the last 32 edges, in 2477 CPU seconds. It has not been rerun on this revision.
 
-
-Every figure below comes from the schematic (no layout is drawn yet) and names the run that made it. `signoff run` is `signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run.
-
-| figure | value | limit | run | source |
-|---|---|---|---|---|
-| whole transistor loop at N = 20, tt: locked | 1 | 1 | `signoff run`, loop bench, tt | schematic |
-| settling time from release, phase error 2 ns | 2.55 µs | | `signoff run`, loop bench, tt | schematic |
-| final phase error (mean of the last 32 edges) | 45 (worst edge 78) ps | 100 ps an edge | `signoff run`, loop bench, tt | schematic |
-| supply power at 1.0 GHz in lock | 6.18 mW | 14 mW | `signoff run`, loop bench, tt | schematic |
-| CPU time of the loop run, one thread | 2477 s | | `signoff run`, loop bench, tt | schematic |
-| coverage, slowest band at the lowest rail, 1.14 V | 189 / 151 / 274 MHz | at most 600 MHz | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
-| coverage, fastest band at the highest rail, 1.14 V | 1908 / 1538 / 2408 MHz | at least 1000 MHz | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
-| smallest overlap of adjacent bands, 1.14 V | 82.9 / 78.5 / 85.0 % | at least 10 % | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
-| largest local ring gain in the lock window, 1.14 V | 3.33 / 2.91 / 3.57 GHz/V | plan: 3.5 GHz/V | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
-| div2 divides at band 7, top of the range | 1 / 1 / 1 | 1 | `signoff run`, ring bench, tt / ss_hot / ff_cold | schematic |
-| static phase error, worst of code 76 at both presets and code 32 | 4.6 / 4.8 / 2.3 ps | at most 50 ps | `signoff run`, pump bench, tt / ss_hot / ff_cold | schematic |
-| static phase error, 20 fixed-seed mismatch samples, worst | 69.1 ps (sample 7, code 32) | at most 50 ps | `signoff run`, pump bench, tt | schematic, unmet |
-| reference spur | −68.8 / −66.8 / −56.6 dBc | at most −35 dBc | `signoff run`, spur bench, tt / ss_hot / ff_cold | schematic |
-| phase deviation for 10 mV at 40 MHz on the supply | 10.3 / 13.5 / 8.4 ps | at most 12 ps | `signoff run`, ripple bench, tt / ss_hot / ff_cold | schematic, unmet at ss_hot |
-| regulator bandwidth, phase margin, PSR at 40 MHz | 45.8 MHz, 69.4°, −32.4 dB | plan: 25 MHz, 60°, −30 dB | `signoff sim signoff/coreclock.toml regulator --corner tt` | schematic, fitted ring load |
-| regulator output noise at 10 MHz | 2.44 nV/√Hz | plan: 5 nV/√Hz | same run | schematic, estimate |
-| refbuf timing jitter, 10 kHz to 25 MHz, in band | 75 fs | plan: 0.7 ps with the pfd | `python3 benches/edge_noise.py`, tt | schematic, estimate |
-| div2 timing jitter, 10 kHz to 25 MHz, in band | 118 fs | plan: 0.7 ps with divchain | `python3 benches/edge_noise.py`, tt | schematic, estimate |
-| bandwidth, peaking, jitter, lock time, model agreement | not built | | | model, later |
-
-The tuning curves (doc/plots/ring_tuning_tt.png) come from a ring bench run with `signoff sim` at tt and 1.2 V, drawn by benches/ring_plot.py. The lock transient (doc/plots/lock_transient_tt.png) comes from the loop bench of the `signoff run` above, drawn by benches/loop_plot.py.
+The corner crossings are run outside CI (doc/crossings.md). Two faults are planted by the sign-off in a copy of the project (tests/faults/): a band search that keeps the farther band, which fails 9 of the 22 logic cases, and an open filter resistor, which leaves R at one unit and moves the model's lowest bandwidth to 1.24, 1.16 and 1.36 MHz at tt, ss_hot and ff_cold (`signoff sim` of the model bench on a patched copy, model with measured blocks).
 
 ![tuning curves](doc/plots/ring_tuning_tt.png)
 
 ![lock transient](doc/plots/lock_transient_tt.png)
-
-Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## Running it
 
@@ -91,9 +71,9 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml, which includes the whole transistor loop at tt. `make test` runs the measurement and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs, runs `signoff run` on every configuration in signoff/ (coreclock.toml and cases.toml) and prints signoff/pending at the end. On the 8-core machine one such run took 3158 s before signoff/cases.toml was added (that configuration takes about 80 s on its own), most of it the whole transistor loop, which runs at all three corners in parallel at about 40 CPU minutes each. That is over the 30 minutes aimed at.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs, runs `signoff run` on every configuration in signoff/ (coreclock.toml and cases.toml) and prints signoff/pending and its own time at the end. Held to two cores, it took 4621 s (7904 CPU seconds), of which the coreclock sign-off took 4206 s. The loop bench is the largest part, about 1000 CPU seconds a corner.
 
-Other targets: `make loop`, `make ring` and `make pump` run one bench at tt with `signoff sim`; `make tables` regenerates the sizing tables; `make swaps` reruns the behavioural-to-transistor swap sequence of the loop; `make noise` runs the edge timing-noise estimates.
+Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates and `make logic` runs the logic bench.
 
 ## Sign-off
 
