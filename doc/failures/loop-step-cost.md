@@ -1,0 +1,17 @@
+# Loop bench: cost of the transistor run
+
+The loop bench's transistor run (run 2) is the largest part of CI. In `.ci/run` on a clean clone held to two cores, it took 796, 739 and 1134 CPU seconds at tt, ss_hot and ff_cold, and the whole loop bench about 1070, 915 and 1400 CPU seconds with its block measurements, fit and settling run. The whole CI took 4621 s on the two cores.
+
+## Larger time-step ceiling
+
+The run uses `.tran 20p`, which also caps the time step at 20 ps. We reran the tt transistor deck of that CI run by hand, once as it was and once with the ceiling at 40 ps (`.tran 20p {tstop} 0 40p`), side by side on the same machine.
+
+| figure | 20 ps ceiling | 40 ps ceiling |
+|---|---|---|
+| CPU seconds | 1024 | 816 |
+| first phase error, ps | 241.6 | 233.9 |
+| summed error of the ten count cycles, ps | 1176 | 2917 |
+| step response against the model, % | 5.89 | 9.52 |
+| supply power, mW | 8.374 | 8.381 |
+
+The larger ceiling saved a fifth of the time but moved the count cycles' summed error by a factor of 2.5 and the model comparison by 3.6 points, so the edges are no longer resolved well enough for a ps-level comparison. The deck keeps the 20 ps ceiling.
