@@ -17,6 +17,7 @@ vearly early_source 0 pulse(0 {vdd} {start+100p-early_offset} 60p 60p {period/2-
 
 * LATE DIVIDER COPY
 rref_late ref_source ref_in_late 50
+cref_late ref_in_late 0 50f        $ route and pad, as in the loop benches
 xrefbuf_late ref_in_late ref_late vdd 0 refbuf
 rdiv_late late_source div_late 50
 xpfd_late ref_late div_late up_late upb_late dn_late dnb_late vdd 0 pfd
@@ -28,6 +29,7 @@ cseq_late ref_late 0 15f
 
 * EARLY DIVIDER COPY
 rref_early ref_source ref_in_early 50
+cref_early ref_in_early 0 50f
 xrefbuf_early ref_in_early ref_early vdd 0 refbuf
 rdiv_early early_source div_early 50
 xpfd_early ref_early div_early up_early upb_early dn_early dnb_early vdd 0 pfd

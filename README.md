@@ -54,7 +54,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of this revisi
 | supply power in lock at 1.0 GHz, mW | 8.37 | 5.90 | 9.78 | 14 at tt | loop, schematic |
 | logic cases run, failures, unknown outputs after reset | 22, 0, 0 | | | 6, 0, 0 | logic, RTL |
 
-The lockdet threshold (0.915, 1.348 and 0.677 ns at the three corners, against 0.6 to 1.5 ns) comes from `signoff sim signoff/coreclock.toml lockdet --corner CORNER` on the schematic. Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md, doc/plots/phase_noise_CORNER.png).
+The lockdet threshold (0.913, 1.351 and 0.674 ns at the three corners, against 0.6 to 1.5 ns) comes from `signoff sim signoff/coreclock.toml lockdet --corner CORNER` on the schematic. Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md, doc/plots/phase_noise_CORNER.png).
 
 The whole transistor loop from the middle preset (`make loop-full`) was last run when it was the sign-off's loop bench, in an earlier revision. It locked at tt, settled in 2.55 µs from a 2 ns phase error and ended with a mean phase error of 45 ps over the last 32 edges, in 2477 CPU seconds. It has not been rerun on this revision.
 

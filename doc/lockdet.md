@@ -32,13 +32,15 @@ benches/lockdet_post.py measures each pulse of both runs at half supply and read
 
 ## Results
 
-Schematic, from `signoff sim signoff/coreclock.toml lockdet --corner CORNER`, each corner in its own output folder. The CPU time is the user time of the whole `signoff sim` run, ngspice and post script, on a machine loaded by other runs.
+Schematic, from `signoff sim signoff/coreclock.toml lockdet --corner CORNER`, each corner in its own output folder, with 50 fF on each ref_in as in the loop benches. The CPU time is the user time of the whole `signoff sim` run, ngspice and post script, on a machine loaded by other runs.
 
 | corner | threshold_up_ns | threshold_dn_ns | threshold_ns | CPU time (s) |
 |---|---|---|---|---|
-| tt | 0.915 | 0.906 | 0.915 | 92 |
-| ss_hot | 1.331 | 1.348 | 1.348 | 98 |
-| ff_cold | 0.677 | 0.668 | 0.677 | 91 |
+| tt | 0.913 | 0.909 | 0.913 | 45 |
+| ss_hot | 1.329 | 1.351 | 1.351 | not recorded |
+| ff_cold | 0.674 | 0.672 | 0.674 | not recorded |
+
+Without the 50 fF the same bench gave 0.915, 1.348 and 0.677 ns, all within 3 ps of these.
 
 The earlier bench swept 38 pulses in one run with a 20 ps step limit and took 282 s at tt. It gave 0.913 and 0.906 ns at tt, 1.331 and 1.346 ns at ss_hot and 0.673 and 0.668 ns at ff_cold. Every figure above lies within 4 ps of these. Where it differs, the threshold lies between the widest fine pulse and the narrowest coarse pulse flagged, and the coarse run measures that pulse a few ps wider.
 
