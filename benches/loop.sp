@@ -30,6 +30,7 @@ vdd vdd 0 {vdd}
 * REFERENCE, 50 OHM SOURCE
 vref ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p 9.9n 20n)
 rref ref_src ref_in 50
+cref ref_in 0 50f           $ route and pad
 
 * CONTROLS
 vp0 p0 0 {vdd*bit(divide_p, 0)}
