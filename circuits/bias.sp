@@ -6,8 +6,8 @@ xninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * THRESHOLD REFERENCE
 * xn1 holds its own Vgs across R1. Its density (about 1.4 uA a square at L = 2 um)
-* puts ss_hot and ff_cold at the same vbg, 3% under tt, so vbg is centred between them.
-xn1 nd1 na vss vss sg13_lv_nmos w=6.5u l=2u ng=4             $ Vgs near 0.33 V at 8.7 uA
+* puts ss_hot and ff_cold at the same vbg, 3.4% under tt, so vbg is centred between them.
+xn1 nd1 na vss vss sg13_lv_nmos w=6.6u l=2u ng=4             $ Vgs near 0.33 V at 8.7 uA
 xn2 pg nd1 na vss sg13_lv_nmos w=8u l=1u ng=2                $ follower into R1, low Vgs keeps nd1 under 0.7 V
 xr1_1 na na1 vss rppd w=1u l=8.5u b=0                $ R1, 18 loop-filter units
 xr1_2 na1 na2 vss rppd w=1u l=8.5u b=0
@@ -40,7 +40,7 @@ xnst pg st na vss sg13_lv_nmos w=1u l=1u ng=1
 
 * VBG
 * vbg = Vgs1 R_b / R1, so it sets Icp R_b to Vgs1 R_b / R1 as well.
-xpx vbg pg vdd vdd sg13_lv_pmos w=16.04u l=4u ng=4           $ trimmed so the taps on c1 sit as far over 0.75, 0.82, 0.89 V at tt as under at ss_hot
+xpx vbg pg vdd vdd sg13_lv_pmos w=16.28u l=4u ng=4           $ trimmed so the taps on c1 sit as far over 0.75, 0.82, 0.89 V at tt and 1.26 V as under at ff_cold and 1.14 V
 xr2_1 vbg vb1 vss rppd w=1u l=8.5u b=0               $ R_b, 33 loop-filter units
 xr2_2 vb1 vb2 vss rppd w=1u l=8.5u b=0
 xr2_3 vb2 vb3 vss rppd w=1u l=8.5u b=0

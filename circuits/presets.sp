@@ -15,6 +15,30 @@ cw_dc dc vss 2f            $ 10 um
 cw_out out vss 4f          $ 20 um
 .ends presets_ota
 
+* The ladder amplifier has its NMOS mirror cascoded from inn (vbg), so both mirror
+* drains sit at the same voltage while ga follows VDD. Without the cascodes its
+* offset moved by 2.4 mV over the supply range and 2 mV over the corners.
+.subckt presets_amp inp inn out nbias vdd vss
+xnt tail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1         $ 10 uA tail, copy of xnbd
+xna da inn tail vss sg13_lv_nmos w=4u l=0.5u ng=2
+xnb db inp tail vss sg13_lv_nmos w=4u l=0.5u ng=2
+xpa da da vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpb db db vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpc dc da vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpd out db vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xncc dc inn dcs vss sg13_lv_nmos w=2u l=0.5u ng=1
+xnc dcs dc vss vss sg13_lv_nmos w=2u l=1u ng=1
+xndc out inn ods vss sg13_lv_nmos w=2u l=0.5u ng=1
+xnd ods dc vss vss sg13_lv_nmos w=2u l=1u ng=1
+cw_tail tail vss 2f        $ 10 um
+cw_da da vss 2f            $ 10 um
+cw_db db vss 2f            $ 10 um
+cw_dc dc vss 2f            $ 10 um
+cw_dcs dcs vss 1f          $ 5 um
+cw_ods ods vss 1f          $ 5 um
+cw_out out vss 4f          $ 20 um
+.ends presets_amp
+
 .subckt presets c1 vbg sel0 sel1 en vdd vss
 
 * DECODE
@@ -58,15 +82,15 @@ xnbd nbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1
 xnboff nbias enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * TAP LADDER
-* The ladder has 13 equal segments. xota1 holds the ninth (fb) at vbg, so the taps
-* sit at 11, 12 and 13 thirteenths of 0.89 V when vbg is 0.616 V.
-xota1 fb vbg ga nbias vdd vss presets_ota
+* The ladder has 11 equal segments under t75 and two longer ones above it, so the
+* taps stand exactly as 75, 82 and 89. xota1 holds fb, nine segments up, at vbg.
+xota1 fb vbg ga nbias vdd vss presets_amp
 xpgoff ga en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xpass t89 ga vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2           $ 7.6 uA into the ladder
 xcc ga t89 cap_cmim w=20u l=20u                              $ Miller capacitor, about 0.6 pF
-xrl1 t89 t82 vss rppd w=1u l=34u b=0              $ 9 kohm segments
-xrl2 t82 t75 vss rppd w=1u l=34u b=0
-xrl3 t75 lf1 vss rppd w=1u l=34u b=0
+xrl1 t89 t82 vss rppd w=1u l=35.2u b=0            $ 7/75 of the ladder under t75
+xrl2 t82 t75 vss rppd w=1u l=35.2u b=0
+xrl3 t75 lf1 vss rppd w=1u l=34u b=0              $ 9 kohm segments
 xrl4 lf1 fb vss rppd w=1u l=34u b=0
 xrl5 fb lb1 vss rppd w=1u l=34u b=0
 xrl6 lb1 lb2 vss rppd w=1u l=34u b=0
