@@ -120,10 +120,13 @@ xno c1 gn sn vss sg13_lv_nmos w=4u l=0.13u ng=2
 xne sn en vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * OFF STATE
-* gp goes to vdd and gn to vss with en low, and xpe and xne open, so both output
-* devices sit at a negative gate-source voltage.
+* gp goes to vdd and gn to vss with en low, and xpe and xne open. sp is pulled to
+* vss and sn to vdd as well, because a floating sp sits within 15 mV of vdd at ff
+* and 125 C, and the stack of xpe and xpo then leaks about 12 nA into c1.
 xpgpoff gp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xngnoff gn enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xpsoff sp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xnsoff sn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * WIRE LOADS
 cw_c1 c1 vss 20f           $ 100 um

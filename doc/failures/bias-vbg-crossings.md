@@ -19,6 +19,16 @@ The presets copy the same error onto c1. At the slow and cold crossing the high 
 
 The passive corner moves vbg as well. R_b/R1 is a ratio of rppd units, but the current through R1 is Vgs/R1, so a low R1 runs xn1 at a higher density and a higher Vgs (0.637 V at ss with bcs against 0.591 V with wcs).
 
+## Attempts
+
+Each attempt below was judged on hand-run ngspice decks on the kit's models (operating points, outside signoff) at tt, ss_hot and ff_cold, at ss_cold, ff_hot_low, ss_hot_bcs and ff_cold_wcs, and at tt at 1.14 and 1.26 V. ff_hot_high was left out because it differs from ff_hot_low only in VDD. None was built into circuits/bias.sp, so the bias cell keeps its threshold reference.
+
+**Attempt 1. Gate-source voltage plus a PTAT term.** We swept the gate-source voltage of a device of xn1's size at 8 uA and the difference of two NMOS at 1 uA and 8:1 density (L = 2 um, weak inversion) at tt, ss and ff and at -40, 27 and 125 °C. The best weighted sum (1.08 times the first plus 3.0 times the second, fitted to a constant) still deviates by up to 12.3% (ss, 125 °C) and 11.2% (ff, -40 °C). The PTAT term cancels the temperature slope but not the process shift, and it breaks the pairing that holds ss_hot and ff_cold together today.
+
+**Attempt 2. Difference of the PMOS and NMOS thresholds.** The kit's ss and ff corners move both device types the same way, so we tried vbg from the source-gate voltage of a mirror-sized PMOS (16 um / 4 um, 8 uA) less that of the NMOS above. The best weighted difference deviates by up to 9.2% over the same nine points. With a PTAT term added it reaches 4.7%, but the weights are about -6.4, +5.8 and -5.8, so every millivolt of device mismatch becomes about 6 mV on vbg (1%), and the figure is still twice the window. The NMOS and PMOS shifts of the kit's corners are not close enough to cancel (at 27 °C the difference is 0.2174 V at tt, 0.2227 V at ss and 0.2078 V at ff).
+
+**Attempt 3. xn1 in strong inversion, near its zero temperature coefficient.** With xn1 at L = 4 um and W = 1.5 to 3 um, vbg stays within -14% to +5% of tt at the crossings, against -32% to +21% today. But Vgs1 rises to about 0.55 V, nd1 reaches 1.08 V, xp1 leaves saturation, and vbg then moves 13.6% from 1.14 to 1.26 V at tt. Raising R1 to 29 units brings nd1 down to 0.78 to 0.97 V, but it moves the reference back into weak inversion, and the spread over the sign-off corners grows to 15 to 23%.
+
 ## Open
 
-This is not mended. A gate-source voltage carries the full process spread of the threshold, so adding a PTAT term to cancel the temperature slope would still leave about ±13% over process, and it would undo the centring at tt, ss_hot and ff_cold. A reference within ±2% over process and temperature needs a junction (a bandgap on a bipolar or diode device, which the block's device list does not allow today) or a trim of vbg at test. The architecture's preset window of ±2% over corners and crossings cannot be met with the present reference.
+This is not mended. A gate-source voltage carries the full process spread of the threshold, and the kit's NMOS and PMOS corners do not track each other closely enough for a threshold difference to cancel it. A reference within ±2% over process and temperature needs a junction (a bandgap on a bipolar or diode device, which the block's device list does not allow today) or a trim of vbg at test. The architecture's preset window of ±2% over corners and crossings cannot be met with the present reference.

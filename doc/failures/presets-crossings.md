@@ -21,3 +21,34 @@ One attempt was run at ff with wcs passives. Doubling the tail of presets_ota (b
 ## Leakage
 
 At ff and 125 °C the off leakage is 12 to 14 times the limit. By the leakage budget of the static phase error (1 nA / 8 µA × 20 ns = 2.5 ps) it adds about 15 ps at the lowest pump code. The source was not traced within this run. The 7.3 nA at the slow and cold crossing is unexpected at -40 °C and needs the same trace.
+
+## Attempts
+
+**Attempt 1. Cascoded ladder amplifier (adopted with the tolerance work).** The change made for the tap tolerance (doc/failures/presets-tolerance.md) also moved the settling, because part of the slow tail is the ladder, not the follower. A waveform of the ff_hot_high deck shows each tap move kick t89 by 1.5 to 2.5 mV (the charge of ref and the follower's input) and c1 overshoot by 10 mV, and both recover over about 300 ns. The cascodes of presets_amp sit on vbg, which is only 0.42 V at the fast and hot crossings, so the ladder loop recovers more slowly there.
+
+**Attempt 2. Off leakage traced and mended (adopted).** An operating point of the off copy alone at ff_hot_low showed where the current goes. With en low, sp floated within 15 mV of vdd, because xpe (8 um) leaks more than xpo (2 um) below it. xpo then sat at a gate-source voltage near zero and carried 12 nA into c1, and the NMOS stack of xno and xne took 6 nA out. xpsoff now pulls sp to vss and xnsoff pulls sn to vdd while en is low, so both output devices sit at a gate-source voltage of -0.24 V or less, whichever terminal acts as source. The same operating point then gives 0.11 nA at 0.65 V.
+
+The 7.3 nA at ss_cold is not a leakage. At -40 °C the off copy leaks under 1 pA at every point of an operating point, but the bench's sweep of vleak found one point (0.70 V in this run) where a floating node of the off copy (ref, with every tap switch open) jumps from 1.08 to 0.44 V, and that point carries 1.9 nA. A pull-down on ref (one minimum NMOS from enb) was tried to remove the floating node. It made tt read 2.2 nA instead of 0.012 nA, on the first point of the sweep, where the solver settles a handful of nodes of the off copy 50 to 60 uV outside the rails. An operating point at 0.9 V in the same deck reads -5.2 nA, and the sweep's own point at 0.9 V reads -2 pA, so the figure is at the solver's tolerance and not in the circuit. The pull-down also slowed the first move at tt from 558 to 626 ns. It was taken out.
+
+Figures of the adopted circuit, each from `signoff sim CONFIG presets --corner CORNER` on the schematic:
+
+| corner | taps (V) | slowest move to 0.1% | off leakage on c1 |
+|---|---|---|---|
+| tt | 0.762, 0.834, 0.905 | 127 ns | 0.0012 nA |
+| ss_hot | 0.735, 0.804, 0.873 | 151 ns | 0.093 nA |
+| ff_cold | 0.740, 0.809, 0.878 | 208 ns | 0.0020 nA |
+| ss_cold | 0.916, 1.005, 1.084 | 476 ns | 1.9 nA (solver, see above) |
+| ff_hot_low | 0.526, 0.575, 0.624 | 215 ns | 0.11 nA |
+| ff_hot_high | 0.531, 0.580, 0.629 | 475 ns | 0.14 nA |
+| ss_hot_bcs | 0.790, 0.864, 0.941 | 160 ns | 0.093 nA |
+| ff_cold_wcs | 0.712, 0.778, 0.844 | 296 ns | 0.0020 nA |
+
+The settling at ff_cold_wcs now meets 400 ns (296 ns, from 473 ns), and ff_cold moved from 317 to 208 ns. The fast and hot crossings moved the other way (ff_hot_low 164 to 215 ns, ff_hot_high 325 to 475 ns), and the first move at ff_hot_high takes 982 ns. The leakage meets 0.5 nA at every corner and crossing except the ss_cold reading, which is the solver's.
+
+The off copy's pull devices raise the bias bench's disabled current at ff and 125 °C from 980 to 1021 nA at 1.14 V, because xpe now holds the full supply.
+
+## Open
+
+- Settling at ss_cold (476 ns) belongs to vbg, since the high tap asks for 1.08 V from 1.14 V.
+- Settling at ff_hot_high (475 ns) is limited by the ladder's recovery from the switch kick at vbg = 0.42 V. A decoupling capacitor on each tap or a faster ladder loop may mend it, and neither was tried.
+- The leakage figure at ss_cold needs a bench that reads each point of the sweep from a settled solution. The bench was not changed here.
