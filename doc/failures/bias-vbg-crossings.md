@@ -15,6 +15,8 @@ vbg is the gate-source voltage of xn1 scaled by R_b/R1. At tt, ss_hot and ff_col
 
 The figures come from the bias bench on the schematic. The first three rows are `signoff sim signoff/coreclock.toml bias --corner CORNER`, and the crossings ran the same bench through a scratch configuration with `signoff sim build/scratch/crossings/crossings.toml bias --corner CROSSING`. Note that the two fast and hot rows run the same supply sweep, yet the 1.26 V point differs by 8 mV, so the sweep at 1.14 V starts found a second solution near 1.26 V.
 
+The table was taken before the re-centring for the tap tolerance (doc/failures/presets-tolerance.md). After it, vbg at 1.14 V is 0.748 V at ss_cold, 0.419 V at ff_hot_low, 0.420 V at ff_hot_high, 0.641 V at ss_hot_bcs and 0.573 V at ff_cold_wcs, from the same bench and command.
+
 The presets copy the same error onto c1. At the slow and cold crossing the high tap asks for 1.07 V from a 1.14 V supply, above the 0.90 V where the pump and the pass device keep their headroom. At the fast and hot crossings all three taps sit below the 0.65 V bottom of the control range, where the ring's gain is steepest.
 
 The passive corner moves vbg as well. R_b/R1 is a ratio of rppd units, but the current through R1 is Vgs/R1, so a low R1 runs xn1 at a higher density and a higher Vgs (0.637 V at ss with bcs against 0.591 V with wcs).

@@ -45,7 +45,7 @@ Figures of the adopted circuit, each from `signoff sim CONFIG presets --corner C
 
 The settling at ff_cold_wcs now meets 400 ns (296 ns, from 473 ns), and ff_cold moved from 317 to 208 ns. The fast and hot crossings moved the other way (ff_hot_low 164 to 215 ns, ff_hot_high 325 to 475 ns), and the first move at ff_hot_high takes 982 ns. The leakage meets 0.5 nA at every corner and crossing except the ss_cold reading, which is the solver's.
 
-The off copy's pull devices raise the bias bench's disabled current at ff and 125 °C from 980 to 1021 nA at 1.14 V, because xpe now holds the full supply.
+The pull devices raise the bias bench's disabled current (bias and presets with en low), because xpe and xne now hold the full supply. It reads 10.0, 123 and 2.6 nA at tt, ss_hot and ff_cold (9.1, 121 and 2.5 nA before), and 1124 and 1187 nA at ff_hot_low and ff_hot_high (980 and 1022 nA before), from `signoff sim CONFIG bias --corner CORNER`.
 
 ## Open
 
