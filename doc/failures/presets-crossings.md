@@ -47,8 +47,10 @@ The settling at ff_cold_wcs now meets 400 ns (296 ns, from 473 ns), and ff_cold 
 
 The pull devices raise the bias bench's disabled current (bias and presets with en low), because xpe and xne now hold the full supply. It reads 10.0, 123 and 2.6 nA at tt, ss_hot and ff_cold (9.1, 121 and 2.5 nA before), and 1124 and 1187 nA at ff_hot_low and ff_hot_high (980 and 1022 nA before), from `signoff sim CONFIG bias --corner CORNER`.
 
+**Attempt 3. Decoupling capacitor on each tap (not adopted).** An 18 um by 18 um cap_cmim (about 0.5 pF) from each of t75, t82 and t89 to vss, to absorb the switch kick, put a pole inside the ladder loop, which then oscillated. The presets bench read taps of 0.661, 0.727 and 0.786 V at tt and 0.457, 0.634 and 0.483 V at ff_hot_high, with 200 to 228 uA drawn. It was taken out.
+
 ## Open
 
 - Settling at ss_cold (476 ns) belongs to vbg, since the high tap asks for 1.08 V from 1.14 V.
-- Settling at ff_hot_high (475 ns) is limited by the ladder's recovery from the switch kick at vbg = 0.42 V. A decoupling capacitor on each tap or a faster ladder loop may mend it, and neither was tried.
+- Settling at ff_hot_high (475 ns) is limited by the ladder's recovery from the switch kick at vbg = 0.42 V. A decoupling capacitor on the taps alone makes the ladder loop oscillate, so a fix needs the ladder loop compensated for that load, or a buffer between the taps and the switches.
 - The leakage figure at ss_cold needs a bench that reads each point of the sweep from a settled solution. The bench was not changed here.
