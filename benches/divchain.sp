@@ -5,7 +5,9 @@ divchain bench
 .param freq=500e6 edge=60p
 
 * SUPPLY AND CLOCK
-vdd vdd 0 {vdd}
+* The supply ramps up from 0 V. With the clock stopped, the dynamic nodes are held only by leakage,
+* and at ss and -40 C the operating point at full supply does not converge.
+vdd vdd 0 pwl(0 0 0.1n {vdd})
 vclock source 0 pulse(0 {vdd} 0.2n {edge} {edge} {0.5/freq-edge} {1/freq})
 
 * ONE CHAIN PER DIVIDE RATIO
@@ -46,9 +48,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Each rate runs for 68 input cycles, time-stepped at 50 steps a cycle. The first output edge
-* comes about 4 input cycles after the start, and the post script skips two edges and checks the
-* four periods after them, which at P = 10 ends near cycle 64.
+* Each rate runs for 68 input cycles, time-stepped at 50 steps a cycle. The chains start from
+* whatever state the supply ramp leaves them in, and at the corner crossings they reached their
+* ratio within 13 input cycles. The post script ignores the first 16 cycles and checks the four
+* periods after them, which at P = 10 end by cycle 66.
 foreach rate 500e6 700e6
   alterparam freq = $rate
   reset

@@ -9,17 +9,17 @@ from coreclock.waves import crossings, read_table  # noqa: E402
 
 RATIOS = (6, 7, 8, 9, 10)
 REQUIRED_MHZ = (500, 700)
-SKIPPED_EDGES = 2
+SETTLE_CYCLES = 16  # out of the power-up state, after the first input edge
 CYCLES = 68  # input cycles a rate runs in benches/divchain.sp, after a 0.2 ns start
 CHECKED_PERIODS = 4
 
 
-def divides(waves, ratio, level, input_period):
+def divides(waves, ratio, level, start, input_period):
     edges = crossings(waves["time"], waves[f"v(out{ratio})"], level)
-    needed = SKIPPED_EDGES + CHECKED_PERIODS + 1
-    if len(edges) < needed:
-        return False, f"{len(edges)} output edges"
-    periods = np.diff(edges[SKIPPED_EDGES:needed]) / input_period
+    edges = edges[edges > start + SETTLE_CYCLES * input_period]
+    if len(edges) < CHECKED_PERIODS + 1:
+        return False, f"{len(edges)} output edges after the settling cycles"
+    periods = np.diff(edges[:CHECKED_PERIODS + 1]) / input_period
     return bool(np.all(np.abs(periods - ratio) < 0.25)), " ".join(f"{p:.3f}" for p in periods)
 
 
@@ -44,7 +44,7 @@ def main():
         input_period = float(np.median(np.diff(inputs)))
         results = []
         for ratio in RATIOS:
-            good, detail = divides(waves, ratio, level, input_period)
+            good, detail = divides(waves, ratio, level, inputs[0], input_period)
             results.append(good)
             print(f"# {rate} MHz, divide by {ratio}: {'pass' if good else 'FAIL'}, periods in input cycles {detail}")
         passing[rate] = all(results)

@@ -58,8 +58,11 @@ DAMAGES = (garble, truncate, stop_early, cut_last_row)
 
 # DIVCHAIN
 
-def divchain_columns(rate, actual=None):
-    """The divchain bench's columns at one input rate, each chain dividing by its ratio unless overridden."""
+def divchain_columns(rate, actual=None, startup=()):
+    """The divchain bench's columns at one input rate, each chain dividing by its ratio unless overridden.
+
+    startup lists short periods, in input cycles, that every chain runs before it divides.
+    """
     actual = actual or {}
     period = 1 / rate
     stop = 68 * period + 0.2e-9
@@ -68,15 +71,17 @@ def divchain_columns(rate, actual=None):
     columns["v(in6)"] = pulses_at(time, 0.2e-9 + period * np.arange(80), period / 2, 60e-12, 60e-12)
     for ratio in (6, 7, 8, 9, 10):
         divide = actual.get(ratio, ratio)
-        starts = 0.35e-9 + divide * period * np.arange(80 // divide)
-        columns[f"v(out{ratio})"] = pulses_at(time, starts, divide * period / 2, 60e-12, 60e-12)
+        cycles = np.concatenate([[0], np.cumsum(startup)])
+        cycles = np.concatenate([cycles, cycles[-1] + divide * np.arange(1, 80 // divide)])
+        widths = np.diff(cycles, append=cycles[-1] + divide) / 2
+        columns[f"v(out{ratio})"] = pulses_at(time, 0.35e-9 + cycles * period, widths * period, 60e-12, 60e-12)
     return columns
 
 
-def write_divchain(folder, rates=(500, 700), broken=None):
+def write_divchain(folder, rates=(500, 700), broken=None, startup=()):
     broken = broken or {}
     for rate in rates:
-        write_table(folder / f"divchain_{rate}e6.txt", divchain_columns(rate * 1e6, broken.get(rate)))
+        write_table(folder / f"divchain_{rate}e6.txt", divchain_columns(rate * 1e6, broken.get(rate), startup))
 
 
 def test_divchain_exact_ratios_pass(tmp_path):
@@ -85,6 +90,22 @@ def test_divchain_exact_ratios_pass(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures == {"divchain_ok": 1}
     assert "# 700 MHz, divide by 10: pass, periods in input cycles 10.000 10.000 10.000 10.000" in result.stdout
+
+
+def test_divchain_short_periods_after_power_up_are_ignored(tmp_path):
+    write_divchain(tmp_path, startup=(1, 2, 4, 6))
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures == {"divchain_ok": 1}
+    assert "# 500 MHz, divide by 10: pass, periods in input cycles 10.000 10.000 10.000 10.000" in result.stdout
+
+
+def test_divchain_short_period_after_settling_fails(tmp_path):
+    write_divchain(tmp_path, startup=(1, 2, 4, 6, 6, 4))
+    result, figures = run_post("divchain", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["divchain_ok"] == 0
+    assert "# 500 MHz, divide by 6: FAIL, periods in input cycles 4.000 6.000 6.000 6.000" in result.stdout
 
 
 @pytest.mark.parametrize("actual", [8, 6])
