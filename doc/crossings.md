@@ -42,9 +42,11 @@ A figure is judged against the specification's row where one applies, and otherw
 | ss_cold | prescaler | prescaler_ok 1 | pass |
 | ff_hot_low | prescaler | prescaler_ok 1 | pass |
 | ff_hot_high | prescaler | prescaler_ok 1 | pass |
-| ss_cold | divchain | operating point fails, no figure | miss (bench does not run) |
-| ff_hot_low | divchain | divchain_ok 0 | miss |
-| ff_hot_high | divchain | divchain_ok 0 | miss |
+| ss_cold | divchain | divchain_ok 1 | pass, after the mend (doc/failures/divchain-crossings.md) |
+| ff_hot_low | divchain | divchain_ok 1 | pass, after the mend |
+| ff_hot_high | divchain | divchain_ok 1 | pass, after the mend |
+| ss_hot_bcs | divchain | divchain_ok 1 | pass |
+| ff_cold_wcs | divchain | divchain_ok 1 | pass |
 | ss_cold | powerdown | stops at 514.7 ns, time step too small on vs_div2 | no figure |
 | ff_hot_high | powerdown | stops at 450.5 ns, time step too small on vdd | no figure |
 
@@ -52,12 +54,15 @@ A figure is judged against the specification's row where one applies, and otherw
 
 - bias and presets: vbg follows the threshold of xn1, so the taps leave the ±2% window at every crossing. This is not mended (doc/failures/bias-vbg-crossings.md).
 - presets: the follower rings at ff with wcs passives and misses 400 ns, and the off leakage is 6 to 7 nA at ff and 125 °C and at the slow and cold crossing (doc/failures/presets-crossings.md).
-- divchain: divchain_ok is 0 at both fast and hot crossings, and the ss_cold run fails its operating point. The cause was not traced within these runs.
 - powerdown: the bench stops at every crossing tried, as it does at ff_cold (doc/failures/powerdown-clock-chain.md).
+
+## Mended
+
+- divchain: divchain_ok was 0 at both fast and hot crossings and the ss_cold run failed its operating point. In the last 2/3 cell a modout edge coupled onto a floating first-stage node, and the bench asked for a DC solution of nodes held only by leakage. div23's swallow stack now has the p device next to that node and the bench ramps its supply from 0 V, so the divider passes at all eight corners (doc/failures/divchain-crossings.md). The divchain rows above come from these later runs, with their output in build/scratch/div/divchain.CROSSING.
 
 ## Not run
 
 - pump: the bench was being rewritten in the work tree, and its ss_cold run failed its operating point on ibias in that version. A copy of the committed deck could not be run from the scratch folder, because its includes are relative. No pump figure exists at any crossing.
 - ring: its bench takes about 38 CPU minutes at tt and was not run at any crossing.
-- lockdet, divchain and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
+- lockdet and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
 - powerdown at ff_hot_low, ss_hot_bcs and ff_cold_wcs.
