@@ -42,9 +42,11 @@ A figure is judged against the specification's row where one applies, and otherw
 | ss_cold | prescaler | prescaler_ok 1 | pass |
 | ff_hot_low | prescaler | prescaler_ok 1 | pass |
 | ff_hot_high | prescaler | prescaler_ok 1 | pass |
-| ss_cold | divchain | operating point fails, no figure | miss (bench does not run) |
-| ff_hot_low | divchain | divchain_ok 0 | miss |
-| ff_hot_high | divchain | divchain_ok 0 | miss |
+| ss_cold | divchain | divchain_ok 1 | pass, after the mend (doc/failures/divchain-crossings.md) |
+| ff_hot_low | divchain | divchain_ok 1 | pass, after the mend |
+| ff_hot_high | divchain | divchain_ok 1 | pass, after the mend |
+| ss_hot_bcs | divchain | divchain_ok 1 | pass |
+| ff_cold_wcs | divchain | divchain_ok 1 | pass |
 | ss_cold | pump | static phase error 6.7, 5.4, 11.7 ps (code 76 at 0.75 and 0.89 V, code 32), PFD pulse 338 ps | pass (at most 50 ps) |
 | ff_hot_low | pump | static phase error 5.7, 4.3, 8.4 ps, PFD pulse 242 ps | pass |
 | ff_hot_high | pump | static phase error 5.4, 4.8, 8.7 ps, PFD pulse 206 ps | pass |
@@ -67,13 +69,18 @@ A figure is judged against the specification's row where one applies, and otherw
 
 - bias and presets: vbg follows the threshold of xn1, so the taps leave the ±2% window at every crossing. This is not mended (doc/failures/bias-vbg-crossings.md).
 - presets: the slowest move takes 475 ns at ff_hot_high, where the ladder recovers slowly from the switch kick, and 476 ns at ss_cold, where the high tap asks for 1.08 V. The off leakage meets 0.5 nA at every crossing, apart from a 1.9 nA reading at ss_cold that is the solver's and not the circuit's (doc/failures/presets-crossings.md).
-- divchain: divchain_ok is 0 at both fast and hot crossings, and the ss_cold run fails its operating point. The cause was not traced within these runs.
 - powerdown: the bench stops at every crossing tried, as it does at ff_cold (doc/failures/powerdown-clock-chain.md).
 - ring: at ss_cold the lowest lock point (600 MHz, band 4, rail 0.805 V) has a relative gain of 4.51 /V, over the 3.8 /V the budgets assume, because the slow process and the cold end both raise the threshold. Coverage, overlap and the band targets pass at every crossing. The level shifter's duty cycle reaches 44.6% at ss_cold, but only at band 7 and 1.66 GHz, above any lock point. Neither is mended (doc/failures/ring-crossings.md).
+
+## Mended
+
 - pump: its bench failed its operating point at ss_cold with the default Newton iteration limit. That was a bench fault, mended with itl1=500, and every pump figure with a target then passes at every crossing (doc/failures/pump-crossings.md).
+- divchain: divchain_ok was 0 at both fast and hot crossings and the ss_cold run failed its operating point. In the last 2/3 cell a modout edge coupled onto a floating first-stage node, and the bench asked for a DC solution of nodes held only by leakage. div23's swallow stack now has the p device next to that node and the bench ramps its supply from 0 V, so the divider passes at all eight corners (doc/failures/divchain-crossings.md). The divchain rows above come from these later runs, with their output in build/scratch/div/divchain.CROSSING.
+
+Both mended cases are kept as rows of signoff/cases.toml (divchain_fast_hot at ff_hot_low and pump_slow_cold at ss_cold), so CI runs them.
 
 ## Not run
 
 - pump: the 20-sample mismatch run was not repeated at any crossing.
-- lockdet, divchain and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
+- lockdet and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
 - powerdown at ff_hot_low, ss_hot_bcs and ff_cold_wcs.
