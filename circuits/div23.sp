@@ -7,10 +7,8 @@ xpq2 q_stack2 modout q_stack1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same stack
 xpq3 q_stack2 p q_stack1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ same stack
 xpq4 q_stage1 in q_stack2 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ clock device next to the node against charge sharing
 xnq1 q_stage1 q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ single device to ground
-* The p device sits next to q_stage1. With p low, the modout edge that follows the clock then cannot
-* couple onto q_stage1 while it floats low, which at ff and 125 C lifted it to 0.33 V and drained q_stage2.
-xnq2 q_stage1 p q_stack3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ two in series
-xnq3 q_stack3 modout vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same stack
+xnq2 q_stage1 modout q_stack3 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ two in series
+xnq3 q_stack3 p vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same stack
 xpq5 q_stage2 in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ precharge while in is low
 xnq4 q_stage2 q_stage1 q_stack4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ evaluate within a quarter cycle
 xnq5 q_stack4 in vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ same stack
