@@ -66,8 +66,9 @@ vsel1 sel1 0 0
 * the quiet part of each cycle. The default trtol and chgtol left up to 0.27 fC of
 * numerical charge a cycle (cpump-bench-timestep.md).
 * itl1 is raised because at ss and -40 C the operating point fails with the default of 100.
-* Gmin stepping then fails too and the transient op ends in NaN; 300 was the least that converged.
-.option method=trap trtol=1 reltol=1e-4 chgtol=1e-16 itl1=500
+* Gmin stepping then fails too and the transient op ends in NaN. 300 was enough before the
+* presets amplifier was cascoded, and 2000 is needed with it.
+.option method=trap trtol=1 reltol=1e-4 chgtol=1e-16 itl1=2000
 .control
 set num_threads=1
 

@@ -30,3 +30,7 @@ All figures are from the schematic. The crossings ran `signoff sim build/scratch
 The static phase error is at most 11.7 ps at every crossing against the specification's 50 ps, and the mismatch at most 1.6% against the 3% target. pump_static sets its own supply of 1.14 V, and its MIM capacitors carry no current at DC, so ff_hot_high repeats ff_hot_low and the bcs and wcs crossings repeat ss_hot and ff_cold for it. The pump bench keeps the presets, disabled, on c1, and their leakage of 4 to 6 nA at the fast and hot crossings is in these errors. Both benches feed ibias with a fixed 4 µA, so the spread of vbg at the crossings (doc/failures/bias-vbg-crossings.md) is not in these currents.
 
 The up source leaves saturation at 0.90 V at the hot corners (-49 mV at ss_hot). The sink's cascode switch at 0.65 V sits 30 to 141 mV below saturation at every corner and crossing except ss_cold. This is already so at the sign-off corner ss_hot, and the crossings do not make it worse. The servo on the up current holds the match regardless.
+
+## After the presets change
+
+Once the presets ladder amplifier was cascoded, the pump bench failed its operating point at ss_cold again with itl1 = 500 (`signoff run signoff/cases.toml`, row pump_slow_cold). The same generated deck run by hand converged with itl1 = 2000 and gave 6.58, 5.40 and 11.63 ps, so the bench now uses 2000. Gmin steps of 100 did not help.
