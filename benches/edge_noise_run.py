@@ -47,7 +47,7 @@ BLOCKS = {
         {"ref": "pulse(0 {vdd} 1n 100p 100p 9.9n 20n)", "div": "pulse(0 {vdd} 1.1n 60p 60p 9.94n 20n)"},
         "up", ("cl_up up 0 3f", "cl_dn dn 0 3f"), 50e6, "70n", range(1, 4)),
     "div2": Block(
-        "div2", "in out outb vdd 0", {"in": "pulse(0 {vdd} 0.5n 50p 50p 0.45n 1n)"}, "out",
+        "div2", "in vdd out outb vdd 0", {"in": "pulse(0 {vdd} 0.5n 50p 50p 0.45n 1n)"}, "out",
         ("cl out 0 10f",), 500e6, "12n", range(2, 5)),
     "divchain": Block(
         "divchain", "in 0 vdd 0 vdd out vdd 0", {"in": "pulse(0 {vdd} 0.5n 60p 60p 0.94n 2n)"}, "out",

@@ -16,8 +16,8 @@ vb2 band2 0 {vdd*b2}
 * vsense reads the ring's and the level shifter's share of the rail current
 vsense rail rail_load 0
 xring rail_load band0 band1 band2 ring0 ring1 ring2 vdd 0 ring
-xlvlshift ring0 ring1 clk clkb rail_load vdd 0 lvlshift
-xdiv2 clk half halfb vdd 0 div2
+xlvlshift ring0 ring1 clk clkb rail_load vdd vdd 0 lvlshift
+xdiv2 clk vdd half halfb vdd 0 div2
 cw_clk clk 0 10f      $ outbuf input and 50 um of wire
 cw_clkb clkb 0 2f     $ 10 um
 cw_half half 0 15f    $ divchain and prescaler inputs with 50 um of wire

@@ -99,8 +99,8 @@ xlpf vctrl c1 0 lpf
 xpresets c1 vbg psel0 psel1 pen vdd_presets 0 presets
 xregulator vctrl rail en ibias_reg vdd_regulator 0 regulator
 xring rail band0 band1 band2 ring0 ring1 ring2 vdd_ring 0 ring
-xlvlshift ring0 ring1 clk clkb rail vdd_lvlshift 0 lvlshift
-xdiv2 clk half halfb vdd_div2 0 div2
+xlvlshift ring0 ring1 clk clkb rail en vdd_lvlshift 0 lvlshift
+xdiv2 clk en half halfb vdd_div2 0 div2
 xdivchain half p0 p1 p2 p3 fb vdd_divchain 0 divchain
 xprescaler half cnt_en cnt_clr q0 q1 q2 q3 tick vdd_prescaler 0 prescaler
 xoutbuf clk refclk gate bypass clk_out vdd_outbuf 0 outbuf

@@ -35,8 +35,8 @@ rload rail loadsrc {rload}
 vring ringrail 0 {vring}
 vband bandsel 0 {bandbit*supply}
 xring ringrail bandsel bandsel bandsel p0 p1 p2 vdd 0 ring
-xls p0 p1 clk clkb ringrail vdd 0 lvlshift
-xdiv clk half halfb vdd 0 div2
+xls p0 p1 clk clkb ringrail vdd vdd 0 lvlshift
+xdiv clk vdd half halfb vdd 0 div2
 cclk clk 0 10f    $ outbuf input and 50 um of wire
 cclkb clkb 0 2f   $ 10 um of wire
 chalf half 0 10f  $ divchain and prescaler clock inputs with wire

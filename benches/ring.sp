@@ -33,7 +33,7 @@ rdrive drive rail {rdrive}
 * vsense only reads the ring's own share of the rail current
 vsense rail rail_ring 0
 xring rail_ring band0 band1 band2 p0 p1 p2 vdd 0 ring
-xls p0 p1 clk clkb rail vdd 0 lvlshift
+xls p0 p1 clk clkb rail vdd vdd 0 lvlshift
 cclk clk 0 10f    $ 50 um to div2 and outbuf
 cclkb clkb 0 2f   $ 10 um of wire
 xout clk 0 vdd 0 clk_out vdd 0 outbuf
@@ -42,7 +42,7 @@ cspine clk_out 0 100f
 * DIVIDER
 * divchain and prescaler are a capacitor here. With both as transistors a tt run of this
 * bench was on course for well over an hour, against the 30 minutes a bench may take.
-xdiv clk half halfb vdd 0 div2
+xdiv clk vdd half halfb vdd 0 div2
 chalf half 0 20f  $ divchain and prescaler clock inputs and 50 um of wire
 chalfb halfb 0 2f $ 10 um of wire
 

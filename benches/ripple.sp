@@ -56,13 +56,13 @@ vb0 band0 0 dc {b0*vdd} sin({b0*vdd} {b0*ripple_dec} 40meg 0 0 0)
 vb1 band1 0 dc {b1*vdd} sin({b1*vdd} {b1*ripple_dec} 40meg 0 0 0)
 vb2 band2 0 dc {b2*vdd} sin({b2*vdd} {b2*ripple_dec} 40meg 0 0 0)
 xring rail band0 band1 band2 p0 p1 p2 vdd_dec 0 ring
-xls p0 p1 clk clkb rail vdd_ls 0 lvlshift
+xls p0 p1 clk clkb rail vdd_ls vdd_ls 0 lvlshift
 cclk clk 0 10f    $ 50 um to div2 and outbuf
 cclkb clkb 0 2f   $ 10 um of wire
 
 * DIVIDER
 * div2 is off the clk_out path, so its divchain and prescaler load is a capacitor here.
-xdiv clk half halfb vdd_div 0 div2
+xdiv clk vdd_div half halfb vdd_div 0 div2
 chalf half 0 10f  $ divchain and prescaler clock inputs with wire
 chalfb halfb 0 2f $ 10 um of wire
 

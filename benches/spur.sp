@@ -34,8 +34,8 @@ vb0 band0 0 {vdd*bit(band, 0)}
 vb1 band1 0 {vdd*bit(band, 1)}
 vb2 band2 0 {vdd*bit(band, 2)}
 xring rail band0 band1 band2 p0 p1 p2 vdd 0 ring
-xls p0 p1 clk clkb rail vdd 0 lvlshift
-xdiv clk half halfb vdd 0 div2
+xls p0 p1 clk clkb rail vdd vdd 0 lvlshift
+xdiv clk vdd half halfb vdd 0 div2
 cclk clk 0 10f    $ outbuf input and 50 um of wire
 cclkb clkb 0 2f   $ 10 um of wire
 chalf half 0 10f  $ divchain and prescaler clock inputs with wire

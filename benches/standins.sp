@@ -85,12 +85,12 @@ bp2 p2 vss v = v(rail)*0.5*(1 + tanh(8*sin(6.283185307*({f0}*time + v(theta)) - 
 rload rail vss 200
 .ends bhv_ring
 
-.subckt bhv_lvlshift p0 p1 out outb rail vdd vss
+.subckt bhv_lvlshift p0 p1 out outb rail en vdd vss
 bout out vss v = v(vdd)*0.5*(1 + tanh(20*(v(p0) - v(p1))/v(rail)))
 boutb outb vss v = v(vdd) - v(out)
 .ends bhv_lvlshift
 
-.subckt bhv_div2 in out outb vdd vss
+.subckt bhv_div2 in en out outb vdd vss
 aadc [in] [din] div_adc
 atff one din null null dout doutb div_tff
 apull one div_one

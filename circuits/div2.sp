@@ -1,4 +1,4 @@
-.subckt div2 in out outb vdd vss
+.subckt div2 in en out outb vdd vss
 
 * TSPC TOGGLE FLOP
 * q is inverted through the three stages and fed back as data, so it toggles on each rising edge of in
@@ -11,6 +11,11 @@ xn3 s2 in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same stack
 xp4 q st2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the data gates and the output inverter
 xn4 q in s3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series
 xn5 s3 st2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same stack
+
+* POWER-DOWN
+* With the clock stopped low q is held by nothing, and at ff_cold it settled at mid-supply and
+* drew 96 uA through the output inverter. en low holds q high, so out rests high.
+xpq q en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak, only fights leakage
 
 * OUTPUTS
 xpob outb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, keeps the load off the dynamic node

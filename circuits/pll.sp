@@ -16,10 +16,10 @@ xpresets c1 vbg psel0 psel1 pen vdd vss presets
 * RAIL AND OSCILLATOR
 xregulator vctrl rail en ibias_reg vdd vss regulator
 xring rail band0 band1 band2 ring0 ring1 ring2 vdd vss ring
-xlvlshift ring0 ring1 clk clkb rail vdd vss lvlshift
+xlvlshift ring0 ring1 clk clkb rail en vdd vss lvlshift
 
 * FEEDBACK AND COUNT
-xdiv2 clk half halfb vdd vss div2
+xdiv2 clk en half halfb vdd vss div2
 xdivchain half p0 p1 p2 p3 fb vdd vss divchain
 xprescaler half cnt_en cnt_clr q0 q1 q2 q3 tick vdd vss prescaler
 

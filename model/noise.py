@@ -44,8 +44,8 @@ KICK_WIDTH = 10e-12
 RING_STEP = 2e-12
 
 RING_LOADS = "\n".join([
-    "xls lvlshift p0=p0 p1=p1 out=clk outb=clkb rail=rail vdd=vdd vss=0",
-    "xdiv div2 in=clk out=half outb=halfb vdd=vdd vss=0",
+    "xls lvlshift p0=p0 p1=p1 out=clk outb=clkb rail=rail en=vdd vdd=vdd vss=0",
+    "xdiv div2 in=clk en=vdd out=half outb=halfb vdd=vdd vss=0",
     "cclk clk 0 10f     $ outbuf input and 50 um of wire",
     "cclkb clkb 0 2f    $ 10 um of wire",
     "chalf half 0 10f   $ divchain and prescaler inputs with wire",
@@ -346,7 +346,7 @@ def edge_blocks(vdd, lock_rail):
             "up", "cl_up up 0 4f      $ pump switch drive and lockdet\ncl_dn dn 0 4f",
             50e6, 50e-9, range(1, 3), 1, "4p"),
         "div2": Edge(
-            "div2", "xdut div2 in=in out=out outb=outb vdd=vdd vss=0",
+            "div2", "xdut div2 in=in en=vdd out=out outb=outb vdd=vdd vss=0",
             {"in": "pulse(0 {vdd} 0.5n 50p 50p 0.45n 1n)"}, "out",
             "cl_out out 0 10f   $ divchain and prescaler inputs with wire\ncl_outb outb 0 2f",
             500e6, 12e-9, range(2, 5), 10),
@@ -360,7 +360,7 @@ def edge_blocks(vdd, lock_rail):
         # because frozen at the out crossing the weak x/y latch resonated at 562 MHz at
         # ff_cold (doc/failures/lvlshift-frozen-resonance.md).
         "lvlshift": Edge(
-            "lvlshift", "xdut lvlshift p0=p0 p1=p1 out=out outb=outb rail=rail vdd=vdd vss=0",
+            "lvlshift", "xdut lvlshift p0=p0 p1=p1 out=out outb=outb rail=rail en=vdd vdd=vdd vss=0",
             {"p0": f"sin({half} {half} 1g 0 0 0)", "p1": f"sin({half} {half} 1g 0 0 -120)",
              "rail": f"dc {lock_rail:.4f}"}, "out",
             "cl_out out 0 12f   $ div2 and outbuf inputs with wire\ncl_outb outb 0 2f",

@@ -17,7 +17,7 @@ cclk clk 0 10f            $ outbuf input and 50 um of wire
 
 * DIVIDERS AND THEIR LOADS
 * The prescaler and the pfd are left out for run time, and their inputs are loads below.
-xdiv2 div2 in=clk out=half outb=halfb vdd=vdd vss=0
+xdiv2 div2 in=clk en=vdd out=half outb=halfb vdd=vdd vss=0
 xchain divchain in=half p0=p0 p1=p1 p2=p2 p3=p3 out=fb vdd=vdd vss=0
 chalf half 0 10f          $ prescaler input and 50 um of wire
 chalfb halfb 0 2f         $ 10 um

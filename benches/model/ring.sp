@@ -18,8 +18,8 @@ vsense rail rail_ring 0
 * RING AND ITS LOADS
 * vsense reads the rail current of the ring and the level shifter, the regulator's load.
 xring ring rail=rail_ring band0=band0 band1=band1 band2=band2 p0=p0 p1=p1 p2=p2 vdd=vdd vss=0
-xls lvlshift p0=p0 p1=p1 out=clk outb=clkb rail=rail_ring vdd=vdd vss=0
-xdiv div2 in=clk out=half outb=halfb vdd=vdd vss=0
+xls lvlshift p0=p0 p1=p1 out=clk outb=clkb rail=rail_ring en=vdd vdd=vdd vss=0
+xdiv div2 in=clk en=vdd out=half outb=halfb vdd=vdd vss=0
 cclk clk 0 10f     $ outbuf input and 50 um of wire
 cclkb clkb 0 2f    $ 10 um of wire
 chalf half 0 10f   $ divchain and prescaler inputs with wire

@@ -94,13 +94,15 @@ Every cell is an ngspice subcircuit in circuits/, one a file, with its ports in 
 | p0, p1 | in | 0 to rail | two ring phases |
 | out, outb | out | vdd | full-swing clock and its complement, duty cycle 50 ±5% |
 | rail | in | 0.65 to 0.90 V | reference for the input stage |
-| vdd, vss | supply | | vdd reaches the shifter through a local RC filter |
+| en | in | vdd | high runs the shifter; low cuts its local supply and clamps the inputs, so out rests low |
+| vdd, vss | supply | | vdd reaches the shifter through a header and a local RC filter |
 
 ## div2
 
 | port | direction | level or range | function |
 |---|---|---|---|
 | in | in | vdd, up to the ring's highest frequency | lvlshift output |
+| en | in | vdd | high runs the flop; low holds it with out high while the clock is stopped low |
 | out, outb | out | vdd | half rate, to divchain and prescaler |
 | vdd, vss | supply | | |
 
@@ -159,7 +161,7 @@ The top level joins the cells as the block diagram of the README shows. Its port
 | band0 to band2 | in | vdd | ring band |
 | ic0 to ic6 | in | vdd | pump code |
 | hold | in | vdd | pump tristate |
-| en | in | vdd | bias and regulator enable |
+| en | in | vdd | enable of bias, regulator, lvlshift and div2; low is power-down |
 | psel0, psel1, pen | in | vdd | presets select and enable |
 | cnt_en, cnt_clr | in | vdd | prescaler enable and clear |
 | q0 to q3, tick | out | vdd | prescaler count and tick |
