@@ -164,8 +164,8 @@ if abs(block_sum - supply_current_ua) > 0.02 * supply_current_ua
 end
 
 * IS THE CLOCK CHAIN STILL MOVING
-* The level shifter has no power-down, and div2 runs as a ring while its clock sits
-* at mid-supply, so the chain can toggle with the ring stopped.
+* div2 runs as a ring if its clock sits at mid-supply, so the chain can toggle with
+* the ring stopped. en holds clk low and half high.
 let clk_top = -1
 let clk_bottom = -1
 let half_top = -1

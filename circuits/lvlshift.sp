@@ -69,6 +69,12 @@ xno out y vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter
 xpob outb x vls vls sg13_lv_pmos w=4u l=0.13u ng=2 $ matches out
 xnob outb x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter
 
+* OUTPUT HOLD
+* Once vls has decayed nothing drives out, and gate leakage of the loads lifted it to 0.11 V
+* at tt. cut holds it at vss instead. outb follows vls down and carries a dummy for balance.
+xnhold out cut vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, only fights leakage
+xnholdb outb vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ dummy, always off
+
 * WIRE LOADS
 cw_p0 p0 vss 2f $ 10 um from the ring
 cw_p1 p1 vss 2f $ 10 um from the ring
@@ -78,7 +84,7 @@ cw_n0 n0 vss 0.6f $ 3 um
 cw_n1 n1 vss 0.6f $ 3 um
 cw_x x vss 1f $ 5 um
 cw_y y vss 1f $ 5 um
-cw_cut cut vss 4f $ 20 um along the header
+cw_cut cut vss 5f $ 20 um along the header, 5 um to the output hold
 cw_vhead vhead vss 4f $ 20 um from the header to the resistor
 cw_off off vss 1f $ 5 um to the feedback and clamp gates
 cw_on on vss 1f $ 5 um
