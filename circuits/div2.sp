@@ -13,8 +13,8 @@ xn4 q in s3 vss sg13_lv_nmos w=1u l=0.13u ng=1 $ two in series
 xn5 s3 st2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ same stack
 
 * POWER-DOWN
-* With the clock stopped low q is held by nothing, and at ff_cold it settled at mid-supply and
-* drew 96 uA through the output inverter. en low holds q high, so out rests high.
+* With the clock stopped low q is held by nothing, and at ff_cold div2 drew 96 uA through the
+* output inverter. en low holds q high, so out rests high.
 xpq q en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak, only fights leakage
 
 * OUTPUTS

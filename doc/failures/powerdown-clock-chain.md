@@ -1,8 +1,8 @@
-# Power-down: the level shifter and the clock chain stay on
+# Power-down: the level shifter and the clock chain stayed on
 
-With pd the regulator is off and the rail falls to about 20 mV, so the ring stops with both lvlshift inputs low. The level shifter has no power-down of its own. Its self-biased first stages hold a0 and a1 at their trip points, where both devices of each inverter conduct, and the weak x/y latch and the output stage follow at intermediate levels. This is most of the current. Its output clk also wanders through mid-supply, and a TSPC toggle flop whose clock sits there behaves as a three-stage ring. In a debug run at ff_cold, div2 produced bursts near 1.3 GHz while clk moved slowly, and divchain and the prescaler counted them.
+With pd the regulator is off and the rail falls to about 20 mV, so the ring stops with both lvlshift inputs low. The level shifter had no power-down of its own. Its self-biased first stages held a0 and a1 at their trip points, where both devices of each inverter conduct, and the weak x/y latch and the output stage followed at intermediate levels. This was most of the current. Its output clk also wandered through mid-supply, and a TSPC toggle flop whose clock sits there behaves as a three-stage ring. In a debug run at ff_cold, div2 produced bursts near 1.3 GHz while clk moved slowly, and divchain and the prescaler counted them.
 
-The power-down bench now feeds every block from its own 0 V source and prints each block's share (pd_BLOCK_ua). VDD ramps up over 100 ns, and the controls follow it through 1 kohm.
+The power-down bench feeds every block from its own 0 V source and prints each block's share (pd_BLOCK_ua). VDD ramps up over 100 ns, and the controls follow it through 1 kohm. Before the fix it gave these figures, on the schematic, from `signoff sim signoff/coreclock.toml powerdown --corner CORNER --out build/scratch/crossings/pd/powerdown.CORNER`.
 
 | block | tt | ss_hot |
 |---|---|---|
@@ -11,26 +11,54 @@ The power-down bench now feeds every block from its own 0 V source and prints ea
 | div2 | 7.1 µA | 4.6 µA |
 | divchain | 7.0 µA | 4.2 µA |
 | prescaler | 5.0 µA | 3.3 µA |
-| regulator | 0.05 µA | 0.99 µA |
-| cpump | 0.14 µA | 0.38 µA |
-| pfd | 0.13 µA | 0.07 µA |
-| ring (band decoder) | 0.08 µA | 0.03 µA |
-| bias, presets, refbuf, lockdet | under 0.06 µA each | under 0.06 µA each |
 | whole IP | 215.4 µA | 119.0 µA |
 
-These come from `signoff sim signoff/coreclock.toml powerdown --corner CORNER --out build/scratch/crossings/pd/powerdown.CORNER`, on the schematic, before the clk and half swing figures were added to the deck. The ring's band decoder draws only leakage, so it needs no power-down.
+## Fix
 
-## What a power-down of the chain needs
+lvlshift and div2 now have an input en, which in pll is the bias and regulator enable (high = on).
 
-- lvlshift needs a pd input at vdd level. It must clamp a0 and a1 to vss and open the feedback pairs, or cut vls with a header, and it must hold out low. A header sits in series with the 300 ohm supply filter, so its drop enters the supply-ripple path.
-- With out held low, div2, divchain and the prescaler see a static clock. Their dynamic nodes are then held by leakage only, so each TSPC stage also needs a pd pull-down (or a supply cut) on one dynamic node to reach a defined state.
-- outbuf sees the same static clock. Its draw is expected to fall to leakage once clk is low, but this was not simulated.
+- lvlshift: en low opens a PMOS header (80 µm) ahead of the 300 ohm supply filter, so vls decays and the decap's gate leakage no longer reaches vdd. An enable buffer on vls opens the feedback pairs and clamps a0 low and a1 high, which is the state the x/y latch holds (x low, y high), so out stays low while vls decays. A minimum NMOS driven from vdd then holds out at vss. Clamping both inputs low is avoided because it would force x and y low together against the latch.
+- div2: with the clock stopped low, q was held by nothing. en low holds q high through a weak PMOS, so half rests high.
 
-None of these blocks was changed here.
+Each input clamp and the output hold have an always-off twin on the opposite node, so both sides stay equally loaded and the duty cycle is not skewed. In normal operation the feedback gates see vls and vss through the buffer, as before. The header adds about 35 ohm to the filter's 300 ohm, which is 6.8 mV at 200 µA in a DC run of the header alone at ss, 125 °C and 1.14 V (build/scratch/hdr/hdr.sp, plain ngspice).
 
-## ff_cold does not run
+We reached this in three steps, each run at tt, ss_hot and ff_cold with the command above and `--out build/scratch/pdN/powerdown.CORNER` (N = 1, 2) or `--out build/scratch/pd/powerdown.CORNER` for the final design.
 
-At ff_cold the transient still stops with "timestep too small", at 316.5 ns on node vdd with the 100 ns ramp. Each change below moved the failure but did not remove it, all on the schematic at ff_cold, started by ngspice on the signoff-generated deck.
+| step | whole IP, tt / ss_hot / ff_cold | what remained |
+|---|---|---|
+| clamps and feedback switches, no header, div2 unchanged (pd1) | 66.5 / 13.3 / 188.4 µA | lvlshift 8.3 / 3.1 / 22.3 µA of decap gate leakage; div2 96 µA at ff_cold, with q undriven and half at 1.13 V |
+| header added, div2 en (pd2) | 81.4 / 22.4 / 159.1 µA | clk lifted to 0.11 V at tt by the loads' gate leakage once vls had decayed |
+| output hold added (pd, final) | 81.4 / 22.4 / 159.2 µA | divchain and outbuf, below |
+
+The ff_cold run now reaches its end. The first step already did, so the earlier "timestep too small" stops followed from the x/y latch sitting near its metastable point while div2 toggled.
+
+## Figures in power-down
+
+Final design, schematic, `signoff sim signoff/coreclock.toml powerdown --corner CORNER --out build/scratch/pd/powerdown.CORNER`.
+
+| block | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| divchain | 70.7 µA | 16.9 µA | 130.8 µA |
+| outbuf | 10.4 µA | 3.89 µA | 28.1 µA |
+| regulator | 0.049 µA | 0.99 µA | 0.013 µA |
+| cpump | 0.14 µA | 0.38 µA | 0.083 µA |
+| ring (band decoder) | 0.080 µA | 0.034 µA | 0.21 µA |
+| lvlshift | 0.003 µA | 0.031 µA | 0.001 µA |
+| div2 | 0.0005 µA | 0.002 µA | 0.0008 µA |
+| prescaler | 0.003 µA | 0.020 µA | 0.004 µA |
+| bias, presets, refbuf, pfd, lockdet | under 0.011 µA each | under 0.06 µA each | under 0.008 µA each |
+| whole IP | 81.4 µA | 22.4 µA | 159.2 µA |
+
+clk rests within 3 µV of 0 V and half at vdd at every corner, and neither moves (pd_clk_swing_v and pd_half_swing_v under 10 nV).
+
+## Still open
+
+- divchain: its three div23 cells are TSPC flops, and with a static clock some of their nodes are held by nothing. In a hand rerun of the tt deck with half high, q_stage2 and m_stage2 of the first cell sat near 0.59 V, q near 0.85 V, and q and modoutb of the third cell near 0.61 V. Each of these drives gates, so the cells conduct through mid-level inverters. Resting half low instead gave 47 µA at tt (pd1). div23 needs a power-down state of its own, for example en holding q and modoutb at a rail, the way div2 holds q. divchain and div23 were not changed here.
+- outbuf: what remains is the gate leakage of its five decap NMOS (about 2 µA each at tt, 5.6 µA at ff_cold). outbuf must pass ref in power-down while bypass is set, so a header could only be opened while pd is set and bypass is clear.
+
+## ff_cold before the fix
+
+Before the fix the ff_cold transient stopped with "timestep too small", at 316.5 ns on node vdd with the 100 ns ramp. Each change below moved the failure but did not remove it, all on the schematic at ff_cold, started by ngspice on the signoff-generated deck.
 
 | change | stops at |
 |---|---|
@@ -44,4 +72,4 @@ At ff_cold the transient still stops with "timestep too small", at 316.5 ns on n
 | method = gear, as a check only | 134.6 ns, node vdd |
 | step ceiling of 20 ps | about 6 times slower, stopped |
 
-Because gear stops as well, trap's ringing is not the cause. At the 316.5 ns stop the weak x/y latch of the level shifter was near its metastable point (y at 0.56 V) while div2 was toggling. A bench cannot make this state go away without changing lvlshift, so ff_cold keeps no power-down figure until lvlshift has a power-down.
+Because gear stopped as well, trap's ringing was not the cause. At the 316.5 ns stop the weak x/y latch of the level shifter was near its metastable point (y at 0.56 V) while div2 was toggling.
