@@ -88,7 +88,7 @@ If the lock test fails in eight windows in a row (about 11 µs), after release o
 
 Writes to div, band, band_override_en and pd, and a restart, go to shadow registers. The sequencer first clears locked and holds the pump. It applies the shadow values only after the PLL clock has been kept off clk_out for two full cycles, either by the closed gate or by bypass. A band or divider change therefore never reaches the spine. The sequence then reruns from the band search, or from the 48-cycle start after power-down. With band_override_en set, the search is skipped and the gain is measured in the written band. A band write while band_override_en is clear has no effect on the ring.
 
-clk_out follows one priority. With bypass set it is the reference, in power-down too. Otherwise it is the PLL clock while locked, and otherwise it is low. Bypass is entered and left by closing the gate, waiting two cycles, switching the outbuf select, waiting two more and reopening the gate, so the select never moves while the gate is open. Power-down clears en, which turns off bias, vbg, regulator and ring, and keeps the registers.
+clk_out follows one priority. With bypass set it is the reference, in power-down too. Otherwise it is the PLL clock while locked, and otherwise it is low. Bypass is entered and left by closing the gate, waiting two cycles, switching the outbuf select, waiting two more and reopening the gate, so the select never moves while the gate is open. Power-down clears en, which turns off bias, vbg, regulator and ring, cuts lvlshift's supply with clk held low and holds div2's output high, and keeps the registers.
 
 ## Loss of reference
 
