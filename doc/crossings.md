@@ -45,19 +45,21 @@ A figure is judged against the specification's row where one applies, and otherw
 | ss_cold | divchain | operating point fails, no figure | miss (bench does not run) |
 | ff_hot_low | divchain | divchain_ok 0 | miss |
 | ff_hot_high | divchain | divchain_ok 0 | miss |
-| ss_cold | powerdown | stops at 514.7 ns, time step too small on vs_div2 | no figure |
-| ff_hot_high | powerdown | stops at 450.5 ns, time step too small on vdd | no figure |
+| ff_hot_low | powerdown | whole IP 150.2 µA: divchain 82.6, outbuf 53.3, regulator 9.0, cpump 1.7, lvlshift 0.87 µA | runs, no limit |
+| ff_hot_high | powerdown | whole IP 217.6 µA: divchain 111.3, outbuf 91.3, regulator 9.2, cpump 1.8, lvlshift 0.95 µA | runs, no limit |
+| ss_cold | powerdown | stops at 357.7 ns, time step too small on vs_prescaler, with every node static | no figure |
+| ss_hot_bcs | powerdown | whole IP 22.4 µA: divchain 17.0, outbuf 3.9, regulator 0.99 µA | runs, no limit |
+| ff_cold_wcs | powerdown | whole IP 159.0 µA: divchain 130.8, outbuf 27.9 µA | runs, no limit |
 
 ## Misses
 
 - bias and presets: vbg follows the threshold of xn1, so the taps leave the ±2% window at every crossing. This is not mended (doc/failures/bias-vbg-crossings.md).
 - presets: the follower rings at ff with wcs passives and misses 400 ns, and the off leakage is 6 to 7 nA at ff and 125 °C and at the slow and cold crossing (doc/failures/presets-crossings.md).
 - divchain: divchain_ok is 0 at both fast and hot crossings, and the ss_cold run fails its operating point. The cause was not traced within these runs.
-- powerdown: the bench stops at every crossing tried, as it does at ff_cold (doc/failures/powerdown-clock-chain.md).
+- powerdown: lvlshift and div2 now rest in power-down, and the bench runs to its end at every crossing but ss_cold. There it stops at 357.7 ns with no node moving, which points at the tolerance on the sub-nA block currents. The same deck run by hand with abstol = 1e-11 reaches its end and reads 10.8 µA (divchain 9.6 µA, outbuf 1.2 µA). divchain's floating TSPC nodes and outbuf's decap leakage dominate at every crossing (doc/failures/powerdown-clock-chain.md).
 
 ## Not run
 
 - pump: the bench was being rewritten in the work tree, and its ss_cold run failed its operating point on ibias in that version. A copy of the committed deck could not be run from the scratch folder, because its includes are relative. No pump figure exists at any crossing.
 - ring: its bench takes about 38 CPU minutes at tt and was not run at any crossing.
 - lockdet, divchain and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
-- powerdown at ff_hot_low, ss_hot_bcs and ff_cold_wcs.

@@ -51,6 +51,12 @@ Final design, schematic, `signoff sim signoff/coreclock.toml powerdown --corner 
 
 clk rests within 3 µV of 0 V and half at vdd at every corner, and neither moves (pd_clk_swing_v and pd_half_swing_v under 10 nV).
 
+## Crossings
+
+The five crossings of doc/crossings.md were run on the final design with `signoff sim build/scratch/crossings/crossings.toml powerdown --corner CROSSING --out build/scratch/crossings/powerdown.CROSSING`. Every one but ss_cold reaches its end, with 150.2 µA at ff_hot_low, 217.6 µA at ff_hot_high, 22.4 µA at ss_hot_bcs and 159.0 µA at ff_cold_wcs, mostly divchain and outbuf. At 125 °C the regulator's pass device adds about 9 µA and lvlshift's header about 0.9 µA.
+
+At ss_cold the run stops at 357.7 ns with "timestep too small" on vs_prescaler#branch, although no node moves over the last 20 ns and the prescaler's current is under 1 nA. The generated deck, run by hand with ngspice and `abstol=1e-11` added to the bench's .option line, reaches its end with 10.8 µA (divchain 9.6 µA, outbuf 1.2 µA, every other block under 0.02 µA). The bench itself was not changed, so ss_cold has no bench figure yet.
+
 ## Still open
 
 - divchain: its three div23 cells are TSPC flops, and with a static clock some of their nodes are held by nothing. In a hand rerun of the tt deck with half high, q_stage2 and m_stage2 of the first cell sat near 0.59 V, q near 0.85 V, and q and modoutb of the third cell near 0.61 V. Each of these drives gates, so the cells conduct through mid-level inverters. Resting half low instead gave 47 µA at tt (pd1). div23 needs a power-down state of its own, for example en holding q and modoutb at a rail, the way div2 holds q. divchain and div23 were not changed here.
