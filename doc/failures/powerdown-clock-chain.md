@@ -32,6 +32,24 @@ We reached this in three steps, each run at tt, ss_hot and ff_cold with the comm
 
 The ff_cold run now reaches its end. The first step already did, so the earlier "timestep too small" stops followed from the x/y latch sitting near its metastable point while div2 toggled.
 
+## Normal operation
+
+The ring and ripple benches were rerun at tt on the final design (schematic, `signoff sim signoff/coreclock.toml BENCH --corner tt --out build/scratch/after2/BENCH.tt`). The ring bench was also run on the design before the fix (`--out build/scratch/before/ring.tt`). The ripple figures before the fix are those of the committed ripple bench notes.
+
+| figure, tt | before | after |
+|---|---|---|
+| coverage, slowest band at the lowest rail | 188.41 MHz | 188.42 MHz |
+| coverage, fastest band at the highest rail | 1902.2 MHz | 1901.9 MHz |
+| smallest band overlap | 82.79 % | 82.87 % |
+| largest relative gain in the lock window | 3.449 /V | 3.435 /V |
+| lvlshift duty cycle, worst | 47.76 % | 47.17 % |
+| div2 divides at band 7 | 1 | 1 |
+| largest move of one ring frequency (band 7, 0.80 V) | | −0.35 % |
+| supply ripple, p-p (limit 12 ps) | 7.08 ps | 6.79 ps |
+| lvlshift share of the ripple | 1.52 ps | 1.02 ps |
+
+The ring frequencies move by 0.14 % on average, well inside a band step. The cause of this small move was not traced. The ripple shares carry about 0.4 ps rms of edge noise in this run (edge_noise_rms_ps 0.44), so the lower lvlshift share is within the method's scatter.
+
 ## Figures in power-down
 
 Final design, schematic, `signoff sim signoff/coreclock.toml powerdown --corner CORNER --out build/scratch/pd/powerdown.CORNER`.
