@@ -43,8 +43,8 @@ xpf1 n1 off a1 vls sg13_lv_pmos w=0.7u l=4u ng=1 $ as xpf0
 * POWER-DOWN CLAMPS
 * With en low the feedback pairs open and the inputs are clamped apart, a0 low and a1 high,
 * which puts x low and y high, the state the weak latch holds. out stays low while vls
-* decays through the decap's leakage, so div2 never sees a mid-supply clock. Clamping both inputs low
-* would force x and y low together against the latch and draw a crowbar current.
+* decays through the decap's leakage, so div2 never sees a mid-supply clock. Clamping both
+* inputs low would force x and y low together against the latch and draw a crowbar current.
 * Each input carries one clamp and one dummy of the other type, so both see the same load.
 xnc0 a0 off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, only holds a0
 xpc0 a0 vls vls vls sg13_lv_pmos w=0.15u l=0.13u ng=1 $ dummy, always off
@@ -72,7 +72,7 @@ xnob outb x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter
 * OUTPUT HOLD
 * Once vls has decayed nothing drives out, and gate leakage of the loads lifted it to 0.11 V
 * at tt. cut holds it at vss instead. outb follows vls down and carries a dummy for balance.
-xnhold out cut vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ minimum, only fights leakage
+xnhold out cut vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, only fights leakage
 xnholdb outb vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ dummy, always off
 
 * WIRE LOADS
