@@ -48,6 +48,8 @@ The ring and ripple benches were rerun at tt on the final design (schematic, `si
 | supply ripple, p-p (limit 12 ps) | 7.08 ps | 6.79 ps |
 | lvlshift share of the ripple | 1.52 ps | 1.02 ps |
 
+At ss_hot the ripple bench (`--corner ss_hot --out build/scratch/after2/ripple.ss_hot`) gives 6.28 ps p-p after the fix against 6.28 ps before, with an lvlshift share of 1.27 ps against 1.15 ps and edge_noise_rms_ps 0.13.
+
 The ring frequencies move by 0.14 % on average, well inside a band step. The cause of this small move was not traced. The ripple shares carry about 0.4 ps rms of edge noise in this run (edge_noise_rms_ps 0.44), so the lower lvlshift share is within the method's scatter.
 
 ## Figures in power-down
