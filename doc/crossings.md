@@ -42,9 +42,9 @@ A figure is judged against the specification's row where one applies, and otherw
 | ss_cold | prescaler | prescaler_ok 1 | pass |
 | ff_hot_low | prescaler | prescaler_ok 1 | pass |
 | ff_hot_high | prescaler | prescaler_ok 1 | pass |
-| ss_cold | divchain | divchain_ok 1 | pass, after the mend (doc/failures/divchain-crossings.md) |
-| ff_hot_low | divchain | divchain_ok 1 | pass, after the mend |
-| ff_hot_high | divchain | divchain_ok 1 | pass, after the mend |
+| ss_cold | divchain | divchain_ok 1 | pass, after the bench mend (doc/failures/divchain-crossings.md) |
+| ff_hot_low | divchain | divchain_ok 0 | miss |
+| ff_hot_high | divchain | divchain_ok 0 (before the bench mend) | miss |
 | ss_hot_bcs | divchain | divchain_ok 1 | pass |
 | ff_cold_wcs | divchain | divchain_ok 1 | pass |
 | ss_cold | pump | static phase error 6.7, 5.4, 11.7 ps (code 76 at 0.75 and 0.89 V, code 32), PFD pulse 338 ps | pass (at most 50 ps) |
@@ -62,25 +62,28 @@ A figure is judged against the specification's row where one applies, and otherw
 | ss_hot_bcs | ring | coverage 176 to 1531 MHz, overlap 81.8%, largest step 1.220, lowest lock 1000 MHz at 0.809 V with 2.92 /V | pass |
 | ff_cold_wcs | ring at 1.26 V | coverage 234 to 2383 MHz, overlap 81.9%, largest step 1.234, lowest lock 800 MHz at 0.795 V with 3.54 /V | pass |
 | ff_cold_wcs | ring at 1.14 V | coverage 234 to 2401 MHz, overlap 82.2%, largest step 1.234, lowest lock 1000 MHz at 0.797 V with 3.49 /V | pass |
-| ss_cold | powerdown | stops at 514.7 ns, time step too small on vs_div2 | no figure |
-| ff_hot_high | powerdown | stops at 450.5 ns, time step too small on vdd | no figure |
+| ff_hot_low | powerdown | whole IP 150.2 µA: divchain 82.6, outbuf 53.3, regulator 9.0, cpump 1.7, lvlshift 0.87 µA | runs, no limit |
+| ff_hot_high | powerdown | whole IP 217.6 µA: divchain 111.3, outbuf 91.3, regulator 9.2, cpump 1.8, lvlshift 0.95 µA | runs, no limit |
+| ss_cold | powerdown | stops at 357.7 ns, time step too small on vs_prescaler, with every node static | no figure |
+| ss_hot_bcs | powerdown | whole IP 22.4 µA: divchain 17.0, outbuf 3.9, regulator 0.99 µA | runs, no limit |
+| ff_cold_wcs | powerdown | whole IP 159.0 µA: divchain 130.8, outbuf 27.9 µA | runs, no limit |
 
 ## Misses
 
 - bias and presets: vbg follows the threshold of xn1, so the taps leave the ±2% window at every crossing. This is not mended (doc/failures/bias-vbg-crossings.md).
 - presets: the slowest move takes 475 ns at ff_hot_high, where the ladder recovers slowly from the switch kick, and 476 ns at ss_cold, where the high tap asks for 1.08 V. The off leakage meets 0.5 nA at every crossing, apart from a 1.9 nA reading at ss_cold that is the solver's and not the circuit's (doc/failures/presets-crossings.md).
-- powerdown: the bench stops at every crossing tried, as it does at ff_cold (doc/failures/powerdown-clock-chain.md).
+- divchain: divchain_ok is 0 at both fast and hot crossings. In the last 2/3 cell a modout edge couples onto a floating first-stage node, which then drains the precharged node. Swapping the two devices of the swallow stack cured it, but made the operating point of the model's divider deck fail at ff_cold and 1.26 V, a sign-off corner, so the swap was taken back (doc/failures/divchain-crossings.md).
+- powerdown: lvlshift and div2 now rest in power-down, and the bench runs to its end at every crossing but ss_cold. There it stops at 357.7 ns with no node moving, which points at the tolerance on the sub-nA block currents. The same deck run by hand with abstol = 1e-11 reaches its end and reads 10.8 µA (divchain 9.6 µA, outbuf 1.2 µA). divchain's floating TSPC nodes and outbuf's decap leakage dominate at every crossing (doc/failures/powerdown-clock-chain.md).
 - ring: at ss_cold the lowest lock point (600 MHz, band 4, rail 0.805 V) has a relative gain of 4.51 /V, over the 3.8 /V the budgets assume, because the slow process and the cold end both raise the threshold. Coverage, overlap and the band targets pass at every crossing. The level shifter's duty cycle reaches 44.6% at ss_cold, but only at band 7 and 1.66 GHz, above any lock point. Neither is mended (doc/failures/ring-crossings.md).
 
 ## Mended
 
-- pump: its bench failed its operating point at ss_cold with the default Newton iteration limit. That was a bench fault, mended with itl1=500, and every pump figure with a target then passes at every crossing (doc/failures/pump-crossings.md).
-- divchain: divchain_ok was 0 at both fast and hot crossings and the ss_cold run failed its operating point. In the last 2/3 cell a modout edge coupled onto a floating first-stage node, and the bench asked for a DC solution of nodes held only by leakage. div23's swallow stack now has the p device next to that node and the bench ramps its supply from 0 V, so the divider passes at all eight corners (doc/failures/divchain-crossings.md). The divchain rows above come from these later runs, with their output in build/scratch/div/divchain.CROSSING.
-
-Both mended cases are kept as rows of signoff/cases.toml (divchain_fast_hot at ff_hot_low and pump_slow_cold at ss_cold), so CI runs them.
+- pump: its bench failed its operating point at ss_cold with the default Newton iteration limit. That was a bench fault, mended with a higher itl1, and every pump figure with a target then passes at every crossing (doc/failures/pump-crossings.md). The case is kept as the row pump_slow_cold of signoff/cases.toml.
+- divchain at ss_cold: the bench asked for a DC solution of nodes held only by leakage. It now ramps its supply from 0 V and judges the periods after 16 input cycles, and the divider passes there (doc/failures/divchain-crossings.md).
 
 ## Not run
 
 - pump: the 20-sample mismatch run was not repeated at any crossing.
 - lockdet and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
-- powerdown at ff_hot_low, ss_hot_bcs and ff_cold_wcs.
+- divchain at ff_hot_high after the bench mend.
+- pump: the rows above were run before the presets amplifier was cascoded. Only ss_cold was run after it, by hand on the generated deck with the higher itl1, and gave 6.58, 5.40 and 11.63 ps.

@@ -63,3 +63,9 @@ Every figure comes from the divchain bench on the schematic of div23 with the sw
 | ff_cold | sign-off | 1 |
 
 Every ratio passed at 500 and 700 MHz in each run. The bench sweeps no rate below 500 MHz, so the 250 MHz case rests on the hand run alone.
+
+## Swap taken back
+
+With the swapped stack, `signoff run signoff/cases.toml` failed in the supply bench at ff_cold and 1.26 V. The model's divider deck (benches/model/dividers.sp) could not find its operating point ("Transient op failed, timestep too small"). The same generated deck run by hand with the earlier stack order converged, and with the swapped order it failed again, also with itl1 = 500. ff_cold at 1.26 V is a sign-off corner of every bench that holds divchain, so the swap was taken back and the fast and hot crossings stay a miss.
+
+The bench mend stays. With the earlier stack order, the ramped bench gives divchain_ok = 1 at tt, ss_hot, ff_cold and ss_cold, and 0 at ff_hot_low (`signoff sim ... divchain --corner C --out build/scratch/divrev/divchain.C`, schematic). The table above belongs to the swapped stack.
