@@ -23,8 +23,8 @@ ref_in ─ refbuf ─ pfd ═ up/dn ═ cpump ─ vctrl (lpf: R, C1 ║ C2) ─ 
 | presets | a follower that holds C1's top plate at 0.75, 0.82 or 0.89 V, taps of a ladder referred to vbg, during calibration |
 | regulator | OTA and 2000 µm PMOS pass device, about 450 pF of MOS decap on the rail |
 | ring | three-stage inverter ring at L = 0.26 µm, seven graded MIM capacitors a node from a thermometer decode of band[2:0], step about 1.22 |
-| lvlshift | rail-to-VDD level shifter from two ring phases, on its own filtered supply |
-| div2 | TSPC divide-by-2 |
+| lvlshift | rail-to-VDD level shifter from two ring phases, on its own filtered supply, with a header and input clamps for power-down |
+| div2 | TSPC divide-by-2, held with its output high in power-down |
 | div23, divchain | TSPC 2/3 cells, three in a chain with range extension, P = 6 to 10 |
 | prescaler | 4-bit counter of static flip-flops with clear and enable, and an always-running divide-by-16 tick for the loss-of-reference detector |
 | outbuf | glitch-free gated, tapered buffer into the 100 fF spine, with reference bypass |
@@ -54,7 +54,7 @@ Every figure below comes from one run, `.ci/run` on a clean clone of this revisi
 | supply power in lock at 1.0 GHz, mW | 8.37 | 5.90 | 9.78 | 14 at tt | loop, schematic |
 | logic cases run, failures, unknown outputs after reset | 22, 0, 0 | | | 6, 0, 0 | logic, RTL |
 
-The lockdet threshold (0.913, 1.351 and 0.674 ns at the three corners, against 0.6 to 1.5 ns) comes from `signoff sim signoff/coreclock.toml lockdet --corner CORNER` on the schematic. Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md, doc/plots/phase_noise_CORNER.png).
+The whole IP draws 81.4, 22.4 and 159.2 µA in power-down at tt, ss_hot and ff_cold, most of it in divchain, whose dynamic nodes float with the clock stopped, and in the gate leakage of outbuf's decap (`signoff sim signoff/coreclock.toml powerdown --corner CORNER`, schematic, doc/failures/powerdown-clock-chain.md). The lockdet threshold (0.913, 1.351 and 0.674 ns at the three corners, against 0.6 to 1.5 ns) comes from `signoff sim signoff/coreclock.toml lockdet --corner CORNER` on the schematic. Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md, doc/plots/phase_noise_CORNER.png).
 
 The whole transistor loop from the middle preset (`make loop-full`) was last run when it was the sign-off's loop bench, in an earlier revision. It locked at tt, settled in 2.55 µs from a 2 ns phase error and ended with a mean phase error of 45 ps over the last 32 edges, in 2477 CPU seconds. It has not been rerun on this revision.
 
