@@ -67,7 +67,9 @@ cspine clk_out 0 100f
 * MIDDLE PRESET UNTIL RELEASE, RING KICKED
 .ic v(xpll.ring0)=0
 
-.option method=trap
+* rshunt puts 1 Tohm from every node to ground. Without it the operating point failed at
+* ff_cold, where nodes of blocks that are off sit on leakage alone (doc/failures/loop-step-operating-point.md).
+.option method=trap rshunt=1e12
 
 * only what the post script reads, to keep a long run small
 .save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen) v(wide)

@@ -65,7 +65,9 @@ cspine clk_out 0 100f
 * START VOLTAGES
 .ic v(xpll.c1)={vctrl_start} v(xpll.vctrl)={vctrl_start} v(xpll.rail)={rail_start} v(xpll.ring0)=0
 
-.option method=trap
+* rshunt puts 1 Tohm from every node to ground. Without it the operating point failed at
+* ff_cold, where nodes of blocks that are off sit on leakage alone (doc/failures/loop-step-operating-point.md).
+.option method=trap rshunt=1e12
 
 .save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.c1) v(xpll.rail) v(wide)
 .tran 20p {tstop}
