@@ -34,24 +34,24 @@ The sequencer is in rtl/ (doc/sequencer.md), the sampled z-domain loop model and
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of this revision's parent on 2026-12-22, held to two cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). The source of each figure is named, and no layout is drawn yet, so none comes from an extracted layout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit c0dfddb on 2026-12-22, held to six cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). The source of each figure is named, and no layout is drawn yet, so none comes from an extracted layout.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, source |
 |---|---|---|---|---|---|
 | slowest band at the lowest rail, 1.14 V, MHz | 188.4 | 150.2 | 273.6 | at most 600 | ring, schematic |
-| fastest band at the highest rail, 1.14 V, MHz | 1902 | 1530 | 2405 | at least 1000 | ring, schematic |
-| smallest overlap of adjacent bands, % | 82.8 | 78.4 | 84.9 | at least 10 | ring, schematic |
-| static phase error, worst over the lock range, ps | 4.34 | 5.83 | 1.30 | 50 | pump, schematic |
+| fastest band at the highest rail, 1.14 V, MHz | 1902 | 1529 | 2404 | at least 1000 | ring, schematic |
+| smallest overlap of adjacent bands, % | 82.9 | 78.5 | 85.0 | at least 10 | ring, schematic |
+| static phase error, worst over the lock range, ps | 4.27 | 5.68 | 0.95 | 50 | pump, schematic |
 | static phase error, 20 mismatch samples, worst, ps | 46.3 | | | 50 | pump, schematic |
 | reference spur, dBc | −69.5 | −66.8 | −71.8 | −35 | spur, schematic |
-| supply ripple, 10 mV at 40 MHz, ps p-p | 7.08 | 6.28 | 7.00 | 12 | ripple, schematic |
-| bandwidth over every N, MHz | 2.35 to 2.45 | 2.35 to 2.46 | 2.45 to 2.53 | 2.0 to 3.0 | model, measured blocks |
-| peaking, dB | 0.87 | 0.78 | 0.97 | 1.5 | model, measured blocks |
+| supply ripple, 10 mV at 40 MHz, ps p-p | 6.76 | 6.41 | 7.42 | 12 | ripple, schematic |
+| bandwidth over every N, MHz | 2.29 to 2.34 | 2.32 to 2.40 | 2.34 to 2.45 | 2.0 to 3.0 | model, measured blocks |
+| peaking, dB | 0.88 | 0.79 | 1.00 | 1.5 | model, measured blocks |
 | lock time, µs | 15.3 | 15.3 | 16.2 | 20 | model with the sequencer RTL |
-| integrated jitter, 10 kHz to 25 MHz, ps rms | 5.26 | 6.72 | 4.53 | 15 | model, estimate from simulated noise |
+| integrated jitter, 10 kHz to 25 MHz, ps rms | 5.32 | 6.85 | 4.63 | 15 | model, estimate from simulated noise |
 | loop locked, two runs | 1 | 1 | 1 | 1 | loop, schematic |
-| step response against the model, % of the step | 5.89 | 5.69 | 7.41 | 20 | loop, schematic |
-| supply power in lock at 1.0 GHz, mW | 8.37 | 5.90 | 9.78 | 14 at tt | loop, schematic |
+| step response against the model, % of the step | 6.21 | 6.02 | 7.42 | 20 | loop, schematic |
+| supply power in lock at 1.0 GHz, mW | 8.34 | 5.87 | 9.74 | 14 at tt | loop, schematic |
 | logic cases run, failures, unknown outputs after reset | 22, 0, 0 | | | 6, 0, 0 | logic, RTL |
 
 The whole IP draws 81.4, 22.4 and 159.2 µA in power-down at tt, ss_hot and ff_cold, most of it in divchain, whose dynamic nodes float with the clock stopped, and in the gate leakage of outbuf's decap (`signoff sim signoff/coreclock.toml powerdown --corner CORNER`, schematic, doc/failures/powerdown-clock-chain.md). The lockdet threshold (0.913, 1.351 and 0.674 ns at the three corners, against 0.6 to 1.5 ns) comes from `signoff sim signoff/coreclock.toml lockdet --corner CORNER` on the schematic. Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md, doc/plots/phase_noise_CORNER.png).
@@ -71,7 +71,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs, runs `signoff run` on every configuration in signoff/ (coreclock.toml and cases.toml) and prints signoff/pending and its own time at the end. Held to two cores, it took 4621 s (7904 CPU seconds), of which the coreclock sign-off took 4206 s. The loop bench is the largest part, about 1000 CPU seconds a corner.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs, runs `signoff run` on every configuration in signoff/ (coreclock.toml and cases.toml) and prints signoff/pending and its own time at the end. Held to six cores of this machine it took 2666 s and 9564 CPU seconds. Held to two cores, an earlier revision of the same day took 4621 s and 7904 CPU seconds; the circuit fault, the pump case at the slow and cold crossing and the slower loop runs have added about 1660 CPU seconds since, and the two-core time of this revision was not measured. The loop bench is the largest part, about 1100 to 1400 CPU seconds a corner.
 
 Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates and `make logic` runs the logic bench.
 
