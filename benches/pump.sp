@@ -67,7 +67,7 @@ vsel1 sel1 0 0
 * numerical charge a cycle (cpump-bench-timestep.md).
 * itl1 is raised because at ss and -40 C the operating point fails with the default of 100.
 * Gmin stepping then fails too and the transient op ends in NaN. 300 was enough before the
-* presets amplifier was cascoded, and 2000 is needed with it.
+* presets amplifier was cascoded. With it 500 fails and 2000 converges.
 .option method=trap trtol=1 reltol=1e-4 chgtol=1e-16 itl1=2000
 .control
 set num_threads=1
