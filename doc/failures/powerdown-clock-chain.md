@@ -32,6 +32,8 @@ We reached this in three steps, each run at tt, ss_hot and ff_cold with the comm
 
 The ff_cold run now reaches its end. The first step already did, so the earlier "timestep too small" stops followed from the x/y latch sitting near its metastable point while div2 toggled.
 
+After the presets and vbg changes were merged, the bench was rerun at the three corners on that revision (`--out build/scratch/pdmain/powerdown.CORNER`) and gave 81.43, 22.43 and 159.16 µA, the same as the final step above.
+
 ## Normal operation
 
 The ring and ripple benches were rerun at tt on the final design (schematic, `signoff sim signoff/coreclock.toml BENCH --corner tt --out build/scratch/after2/BENCH.tt`). The ring bench was also run on the design before the fix (`--out build/scratch/before/ring.tt`). The ripple figures before the fix are those of the committed ripple bench notes.
