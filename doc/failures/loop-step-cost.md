@@ -15,3 +15,15 @@ The run uses `.tran 20p`, which also caps the time step at 20 ps. We reran the t
 | supply power, mW | 8.374 | 8.381 |
 
 The larger ceiling saved a fifth of the time but moved the count cycles' summed error by a factor of 2.5 and the model comparison by 3.6 points, so the edges are no longer resolved well enough for a ps-level comparison. The deck keeps the 20 ps ceiling.
+
+## KLU solver
+
+This ngspice defaults to the sparse solver, so we named KLU in the transistor deck (`.option klu`). On the first 40 ns of the tt deck alone it took 44 s of CPU in place of 58 s, most of it in the operating point. We then ran the whole loop bench at the three corners side by side (`signoff sim signoff/coreclock.toml loop --corner C`, schematic):
+
+| corner | step CPU s, KLU | step CPU s, last CI | step error, KLU | step error, last CI |
+|---|---|---|---|---|
+| tt | 924.5 | 970.8 | 6.17% | 6.21% |
+| ss_hot | 868.6 | 931.9 | 6.01% | 6.02% |
+| ff_cold | failed | 1063.9 | none | 7.42% |
+
+Over the whole run the saving was 5 to 7%, because the time goes into the device models rather than the matrix. At ff_cold the operating point failed with KLU (singular matrix at internal noise nodes of the PSP devices, then source stepping failed), where the sparse solver converges. The deck keeps the sparse solver.
