@@ -27,3 +27,7 @@ This ngspice defaults to the sparse solver, so we named KLU in the transistor de
 | ff_cold | failed | 1063.9 | none | 7.42% |
 
 Over the whole run the saving was 5 to 7%, because the time goes into the device models rather than the matrix. At ff_cold the operating point failed with KLU (singular matrix at internal noise nodes of the PSP devices, then source stepping failed), where the sparse solver converges. The deck keeps the sparse solver.
+
+## Looser current tolerance
+
+Most of the deck's devices carry only leakage, so we tried abstol = 1e-10 in place of 1e-12 to end their Newton iterations sooner. The tt loop bench on the schematic (`signoff sim signoff/coreclock.toml loop --corner tt`, in a scratch checkout) gave a step CPU time of 901 s, a step error of 6.21% and 8.342 mW, against 924.5 s, 6.17% and 8.347 mW in the KLU run beside it. The 3% saving is within the spread between runs on a loaded machine, so the deck keeps the default tolerance.
