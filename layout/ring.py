@@ -103,7 +103,7 @@ for line in open(os.path.join(HERE, '..', 'circuits', 'ring.sp')):
 PITCH = 2.0                 # decoder device columns
 DECODER_X = 6.0
 TRACK_Y0, TRACK_PITCH = 2.2, 0.6
-ROW_PITCH = 21.6
+ROW_PITCH = 24.6
 GAP = 2.0                   # between bottom plates, carries one thermometer line
 
 mim_x = [5.0]
@@ -262,8 +262,9 @@ for k in range(7):
 # Stage r drives node p(r) and takes p(r-1). PMOS over NMOS on one shared gate bar;
 # even strips are sources, odd strips drains. Every node has the same drain straps,
 # TopMetal1 drop, gate bar, two stubs of one length and one full-height bus track.
-BUS = [stage_x + 40.5, stage_x + 42.0, stage_x + 43.5]
-BUS_END = stage_x + 44.2
+BUS = [stage_x + 41.75, stage_x + 44.25, stage_x + 46.75]
+SHIELDS = [stage_x + 40.5, stage_x + 43.0, stage_x + 45.5, stage_x + 48.0]
+BUS_END = stage_x + 47.45
 N_OFFSET = 6.4
 
 
@@ -332,10 +333,24 @@ for node, bx in enumerate(BUS):
     rect(METAL[3], bx - 0.2, bus_low, bx + 0.2, bus_high)
     label(3, f'p{node}', bx - 0.2, bus_high - 1.0, bx + 0.2, bus_high)
 
+# SHIELDS
+# A grounded line on each side of every bus track and of every bank row, because three
+# nodes side by side would leave the middle one coupled to both others and the outer pair to none.
+shield_y = stage_y[0] - 2.25
+rect(METAL[4], stage_x - 8.0, shield_y - 0.25, SHIELDS[-1] + 0.2, shield_y + 0.25)
+for sx in SHIELDS:
+    rect(METAL[3], sx - 0.2, shield_y - 0.2, sx + 0.2, bus_high)
+    square(CUT[3], sx, shield_y, 0.19)
+row_gap = ROW_PITCH - MIM_SIDES[-1] - 1.2
+for y in [bank_y[0] - row_gap / 2] + [by + ROW_PITCH - row_gap / 2 for by in bank_y]:
+    rect(METAL[6], 0.2, y - 0.82, stage_x - 6.2, y + 0.82)
+    stack(1.0, y, 4, 6)
+    stack(stage_x - 7.0, y, 4, 6)
+
 # SUPPLY STRAPS
-top_y = bank_y[2] + 21.0
+top_y = bank_y[2] + ROW_PITCH - row_gap / 2 + 0.82
 rect(METAL[4], 0, -1.0, 2.0, top_y)
-rect(METAL[4], stage_x - 8.0, bank_y[0], stage_x - 6.0, top_y)
+rect(METAL[4], stage_x - 8.0, shield_y - 0.25, stage_x - 6.0, top_y)
 rect(METAL[4], stage_x - 5.0, stage_y[0] + 5.0, stage_x - 3.0, top_y)
 label(4, 'vss', 0, top_y - 2.0, 2.0, top_y)
 label(4, 'rail', stage_x - 5.0, top_y - 2.0, stage_x - 3.0, top_y)
