@@ -320,8 +320,14 @@ for stage, gy in enumerate(stage_y):
     for tx in (1.0, 9.0, 17.0, 24.0):
         place('ptap', gx + N_OFFSET + tx, gy - 1.5)
     rect(NWELL, gx - 0.31, gy + 2.69, gx + 39.01, gy + 6.9)
-    stack(gx - 4.0, gy + 6.1, 1, 4)
-    stack(gx - 7.0, gy - 1.0, 1, 4)
+    rect(METAL[4], gx - 5.0, gy + 5.6, gx + 38.7, gy + 6.6)
+    rect(METAL[4], gx - 2.5, gy - 1.5, gx + N_OFFSET + 25.9, gy - 0.5)
+    for tx in range(18):
+        stack(gx - 4.5 + 2.4 * tx, gy + 6.1, 1, 4)
+    for tx in range(13):
+        stack(gx - 1.5 + 2.6 * tx, gy - 1.0, 1, 4)
+    stack(gx - 7.5, gy - 1.0, 1, 4)
+    stack(gx - 6.5, gy - 1.0, 1, 4)
 
     # stubs to the bus
     drives, takes = stage, (stage - 1) % 3
