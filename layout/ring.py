@@ -14,7 +14,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/ring.gds'
 
 # LAYERS
-ACTIV, POLY, CONT, NWELL, PSD = (1, 0), (5, 0), (6, 0), (31, 0), (14, 0)
+POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
 PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 6: (126, 2)}
@@ -96,8 +96,8 @@ decoder = []
 for line in open(os.path.join(HERE, '..', 'circuits', 'ring.sp')):
     words = line.split()
     if words and words[0].startswith('xd'):
-        drain, gate, source, bulk, model = words[1:6]
-        decoder.append((model.endswith('pmos'), drain, gate, source))
+        drain, gate, source = words[1:4]
+        decoder.append((words[5].endswith('pmos'), drain, gate, source))
 
 # FLOORPLAN
 PITCH = 2.0                 # decoder device columns
@@ -159,7 +159,7 @@ for is_p, drain, gate, source in decoder:
 tap('ptap', x, 0, 'vss')
 
 # DECODER FILTER
-# rppd in two straight halves in series, below the decoder; the gate capacitor to its right
+# rppd in two straight halves in series below the decoder, gate capacitor to the right
 cdec_x = x + 3.5
 rdec_x = 5.0
 for y in (-5.5, -3.0):
@@ -230,7 +230,7 @@ channel_top = max(TRACK_Y0 + (len(track_end) - 1) * TRACK_PITCH + 0.5, 10.6)
 # One row of seven MIMs a node, top plates joined on TopMetal1, each switch under its
 # own bottom plate with the drain stacked straight up to Metal5.
 bank_y = [channel_top + 1.0 + row * ROW_PITCH for row in range(3)]
-for row, y in enumerate(bank_y):
+for y in bank_y:
     rect(METAL[1], 0.2, y + 0.4, stage_x - 6.0, y + 1.4)
     stack(1.0, y + 0.9, 1, 4)
     for k, side in enumerate(MIM_SIDES):
@@ -253,15 +253,15 @@ for row, y in enumerate(bank_y):
     rect(METAL[6], mim_x[-1] + MIM_SIDES[-1] - 1.0, y + 4.0, stage_x - 0.7, y + 5.64)
 
 # THERMOMETER LINES
+line_top = bank_y[2] + 1.9 + 2.94
 for k in range(7):
-    top_y = bank_y[2] + 1.9 + 2.94
-    rect(METAL[4], line_x[k] - 0.2, track_of[f't{k + 1}'] - 0.2, line_x[k] + 0.2, top_y + 0.2)
+    rect(METAL[4], line_x[k] - 0.2, track_of[f't{k + 1}'] - 0.2, line_x[k] + 0.2, line_top + 0.2)
     stack(line_x[k], track_of[f't{k + 1}'], 3, 4)
 
 # RING STAGES
-# Stage r drives node p(r) and takes p(r-1). PMOS over NMOS on one shared gate bar;
-# even strips are sources, odd strips drains. Every node has the same drain straps,
-# TopMetal1 drop, gate bar, two stubs of one length and one full-height bus track.
+# Stage r drives node p(r) and takes p(r-1). The PMOS sits over the NMOS on one shared
+# gate bar, with even strips as sources and odd strips as drains. Every node has the same
+# drain straps, TopMetal1 drop, gate bar, two stubs of one length and one full-height track.
 BUS = [stage_x + 41.75, stage_x + 44.25, stage_x + 46.75]
 SHIELDS = [stage_x + 40.5, stage_x + 43.0, stage_x + 45.5, stage_x + 48.0]
 BUS_END = stage_x + 47.45
