@@ -55,7 +55,7 @@ The bottom plates carry 5.0 fF (m0_1) to 9.6 fF (m0_7), against the 0.4 fF that 
 
 ## Frequency
 
-The ring testbench (benches/ring.sp) was run with `signoff sim CONFIG ring --corner CORNER`. CONFIG is a scratch models configuration made from signoff/coreclock.toml and the three locked corners. It lists the drawn layout for ring, so ring is simulated from its extracted netlist while regulator, lvlshift, div2 and outbuf stay schematic. The schematic figures come from the same configuration without the layout. All figures are at VDD 1.14 V on the highest rail that the regulator delivers (rail_high_v).
+The ring testbench (benches/ring.sp) was run with `signoff sim CONFIG ring --corner CORNER`. CONFIG is a scratch models configuration made from signoff/coreclock.toml and the three locked corners. It lists the drawn layout for ring, so ring is simulated from its extracted netlist while regulator, lvlshift, div2 and outbuf stay schematic. The schematic figures come from the same configuration without the layout. Each corner runs at its own VDD (1.2 V at tt, 1.14 V at ss_hot, 1.26 V at ff_cold), and coverage_high and the band frequencies are taken on the highest rail that the regulator delivers there (rail_high_v, 0.90 to 0.91 V).
 
 | corner | source | coverage_high_mhz | band 7 at 0.90 V | band 0 at 0.90 V | coverage_low_mhz | band_overlap_pct |
 |---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The ring testbench (benches/ring.sp) was run with `signoff sim CONFIG ring --cor
 | ss_hot | drawn | 1413.9 | 1408.0 | 359.7 | 147.8 | 81.0 |
 | tt | schematic | 1948.6 | 1935.7 | 494.2 | 189.1 | 82.2 |
 | tt | drawn | 1776.1 | 1762.3 | 485.2 | 185.1 | 84.7 |
-| ff_cold | schematic | | | | | |
-| ff_cold | drawn | | | | | |
+| ff_cold | schematic | 2463.8 | 2445.0 | 707.1 | 274.4 | 84.4 |
+| ff_cold | drawn | 2280.4 | 2261.8 | 696.0 | 269.1 | 86.3 |
 
-The drawn ring runs at 0.925 of the schematic in band 7 at ss_hot and 0.911 at tt, and at 0.98 to 0.99 in band 0. coverage_high stays above its 1000 MHz minimum at every corner. The first drawing, without the grounded lines, gave 1423.7 MHz at ss_hot (0.931), so the shielding costs about 0.7% at the top.
+The drawn ring runs at 0.911 (tt) to 0.926 (ff_cold) of the schematic in coverage_high, and at 0.98 to 0.99 in band 0. Every other figure of the testbench that these runs print (rail_high_v, div2_ok, lvlshift_duty_worst_pct, the ring's gain) stays within 6% of the schematic. coverage_high stays above its 1000 MHz minimum at every corner. The first drawing, without the grounded lines, gave 1423.7 MHz at ss_hot (0.931), so the shielding costs about 0.7% at the top.
