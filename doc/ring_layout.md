@@ -55,7 +55,7 @@ The bottom plates carry 5.0 fF (m0_1) to 9.6 fF (m0_7), against the 0.4 fF that 
 
 ## Frequency
 
-The ring testbench (benches/ring.sp) was run with `signoff sim CONFIG ring --corner CORNER`. CONFIG is a scratch models configuration made from signoff/coreclock.toml and the three locked corners. It lists the drawn layout for ring, so ring is simulated from its extracted netlist while regulator, lvlshift, div2 and outbuf stay schematic. The schematic figures come from the same configuration without the layout. Each corner runs at its own VDD (1.2 V at tt, 1.14 V at ss_hot, 1.26 V at ff_cold), and coverage_high and the band frequencies are taken on the highest rail that the regulator delivers there (rail_high_v, 0.90 to 0.91 V).
+The ring testbench (benches/ring.sp) was run with `signoff sim CONFIG ring --corner CORNER`. CONFIG is a scratch models configuration made from signoff/coreclock.toml and the three locked corners. It lists the drawn layout for ring, so ring is simulated from its extracted netlist while regulator, lvlshift, div2 and outbuf stay schematic. The schematic figures come from the same configuration without the layout. Each corner runs at its own VDD (1.2 V at tt, 1.14 V at ss_hot, 1.26 V at ff_cold), and coverage_high and the band frequencies are taken on the highest rail that the regulator delivers there (rail_high_v, 0.90 to 0.91 V). The coverage rows of the specification are held at VDD 1.14 V, so tt and ff_cold were also run with VDD set to 1.14 V in two further scratch corners.
 
 | corner | source | coverage_high_mhz | band 7 at 0.90 V | band 0 at 0.90 V | coverage_low_mhz | band_overlap_pct |
 |---|---|---|---|---|---|---|
@@ -65,5 +65,9 @@ The ring testbench (benches/ring.sp) was run with `signoff sim CONFIG ring --cor
 | tt | drawn | 1776.1 | 1762.3 | 485.2 | 185.1 | 84.7 |
 | ff_cold | schematic | 2463.8 | 2445.0 | 707.1 | 274.4 | 84.4 |
 | ff_cold | drawn | 2280.4 | 2261.8 | 696.0 | 269.1 | 86.3 |
+| tt at 1.14 V | schematic | 1950.5 | 1934.2 | 498.6 | 189.5 | 82.3 |
+| tt at 1.14 V | drawn | 1777.8 | 1761.6 | 489.4 | 185.5 | 84.8 |
+| ff_cold at 1.14 V | schematic | 2463.3 | 2434.4 | 716.7 | 275.2 | 84.6 |
+| ff_cold at 1.14 V | drawn | 2278.3 | 2252.3 | 704.8 | 269.9 | 86.5 |
 
 The drawn ring runs at 0.911 (tt) to 0.926 (ff_cold) of the schematic in coverage_high, and at 0.98 to 0.99 in band 0. Every other figure of the testbench that these runs print (rail_high_v, div2_ok, lvlshift_duty_worst_pct, the ring's gain) stays within 6% of the schematic. coverage_high stays above its 1000 MHz minimum at every corner. The first drawing, without the grounded lines, gave 1423.7 MHz at ss_hot (0.931), so the shielding costs about 0.7% at the top.
