@@ -70,4 +70,4 @@ The ring testbench (benches/ring.sp) was run with `signoff sim CONFIG ring --cor
 | ff_cold at 1.14 V | schematic | 2463.3 | 2434.4 | 716.7 | 275.2 | 84.6 |
 | ff_cold at 1.14 V | drawn | 2278.3 | 2252.3 | 704.8 | 269.9 | 86.5 |
 
-The drawn ring runs at 0.911 (tt) to 0.926 (ff_cold) of the schematic in coverage_high, and at 0.98 to 0.99 in band 0. Every other figure of the testbench that these runs print (rail_high_v, div2_ok, lvlshift_duty_worst_pct, the ring's gain) stays within 6% of the schematic. coverage_high stays above its 1000 MHz minimum at every corner. The first drawing, without the grounded lines, gave 1423.7 MHz at ss_hot (0.931), so the shielding costs about 0.7% at the top.
+The drawn ring runs at 0.911 (tt) to 0.926 (ff_cold) of the schematic in coverage_high, and at 0.98 to 0.99 in band 0. At tt, ss_hot and ff_cold the other figures checked (rail_high_v, div2_ok, lvlshift_duty_worst_pct and the ring's gain) stay within 6% of the schematic. coverage_high stays above its 1000 MHz minimum at every corner. The first drawing, without the grounded lines, gave 1423.7 MHz at ss_hot (0.931), so the shielding costs about 0.7% at the top.
