@@ -43,7 +43,8 @@ def pcell(name, **params):
             fingers = pya.Region(cell.begin_shapes_rec(kit.layer(*POLY))).merged()
             active = pya.Region(cell.begin_shapes_rec(kit.layer(*ACTIV))).bbox()
             geometry[cell.name] = dict(
-                strips=sorted((b.bbox().left * dbu, b.bbox().right * dbu) for b in strips.each()),
+                strips=sorted((b.bbox().left * dbu, b.bbox().right * dbu,
+                               b.bbox().bottom * dbu, b.bbox().top * dbu) for b in strips.each()),
                 fingers=sorted((b.bbox().left * dbu, b.bbox().right * dbu) for b in fingers.each()),
                 top=active.top * dbu, bottom=active.bottom * dbu, right=active.right * dbu)
     return kit_cells[key]
@@ -80,6 +81,7 @@ taps = []
 
 
 def rect(layer, x0, y0, x1, y1):
+    x0, y0, x1, y1 = (round(value / 0.005) * 0.005 for value in (x0, y0, x1, y1))
     top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
                             layer=layer[0], datatype=layer[1]))
 
@@ -103,88 +105,113 @@ def label(layer, name, x0, y0, x1, y1):
 
 
 # LOGIC STRIP
-# Every device sits in a column, NMOS below the routing channel and PMOS above it. Source,
-# drain and gate each drop a Metal1 stub to their net's Metal2 track, or reach the rail.
-NMOS_BASE = 2.0
-PMOS_BASE = 15.0
-TRACK_BASE = 5.0
-TRACK_PITCH = 0.6
-TRACKS = ['vss', 'en', 'cut', 'on', 'a0', 'off', 'n0', 'out', 'x', 'y', 'n1', 'outb', 'a1',
-          'vhead', 'vls']
-track_y = {net: TRACK_BASE + TRACK_PITCH * index for index, net in enumerate(TRACKS)}
-track_span = {}
-track_vias = {}
-RAIL_LOW = (0.3, 1.3)
-RAIL_HIGH = (20.6, 21.6)
+# NMOS and PMOS face each other across a narrow gap, joined by poly where they share a gate
+# and by Metal1 where they share a drain. Each net is one Metal2 track laid over the devices,
+# reached by Metal1 pins, so that the fast nets stay a few microns long.
+RAIL_LOW = (0.8, 1.8)
+NMOS_TOP = 4.0
+PMOS_BOTTOM = 5.4
+GAP_MIDDLE = (NMOS_TOP + PMOS_BOTTOM) / 2
+RAIL_VLS = (8.0, 9.0)
+RAIL_VDD = (11.0, 12.0)
+LEVELS = [round(2.2 + 0.5 * index, 2) for index in range(11)]
+groups = {}  # net: list of pin groups, each a list of Metal1 segments (x, bottom, top)
 
 
-def track_via(net, x):
-    if any(abs(x - other) < 0.5 for other in track_vias.setdefault(net, [])):
-        return
-    track_vias[net].append(x)
-    place(VIA12, x, track_y[net])
-    low, high = track_span.get(net, (x, x))
-    track_span[net] = (min(low, x), max(high, x))
+def pin_group(net, segments):
+    groups.setdefault(net, []).append(segments)
 
 
-def device(kind, cell, x0, nets, gate_x, supply):
-    shape = geometry[cell]
-    source, gate, drain = nets
-    if kind == 'nmos':
-        y0 = NMOS_BASE
-        edge = y0 + shape['top']
-        bar = (edge + 0.1, edge + 0.4)
+def gate_pad(x, y, net, rail):
+    place(GATE, x, y)
+    if net == 'vss':
+        rect(M1, x - 0.1, RAIL_LOW[1] - 0.1, x + 0.1, y)
+    elif net == rail:
+        rect(M1, x - 0.1, y, x + 0.1, RAIL_VLS[0] + 0.1)
     else:
-        y0 = PMOS_BASE
-        edge = y0 + shape['bottom']
-        bar = (edge - 0.4, edge - 0.1)
-    place(cell, x0, y0)
-    for index, (left, right) in enumerate(shape['strips']):
-        net = source if index % 2 == 0 else drain
-        x = x0 + (left + right) / 2
-        if net == supply:
-            if kind == 'nmos':
-                rect(M1, x - 0.1, RAIL_LOW[1] - 0.1, x + 0.1, y0 + 0.3)
+        pin_group(net, [(x, y - 0.08, y + 0.08)])
+
+
+def column(x0, nmos, pmos, pmos_rail, pmos_rail_y):
+    placed = {}
+    for kind, spec in (('nmos', nmos), ('pmos', pmos)):
+        if spec:
+            cell = names[kind, spec[0], spec[1], spec[2]]
+            shape = geometry[cell]
+            y0 = NMOS_TOP - shape['top'] if kind == 'nmos' else PMOS_BOTTOM - shape['bottom']
+            place(cell, x0, y0)
+            strips = [(x0 + left, x0 + right, y0 + bottom, y0 + top)
+                      for left, right, bottom, top in shape['strips']]
+            fingers = [(x0 + left, x0 + right) for left, right in shape['fingers']]
+            placed[kind] = (spec, strips, fingers)
+    right_edge = max(strip[1] for _, strips, _ in placed.values() for strip in strips)
+    left_pad = x0 - 0.5
+    right_pad = right_edge + 0.47
+
+    # sources and drains
+    shared = {}
+    for kind, (spec, strips, _) in placed.items():
+        rail = 'vss' if kind == 'nmos' else pmos_rail
+        for index, (left, right, bottom, top) in enumerate(strips):
+            net = spec[3] if index % 2 == 0 else spec[5]
+            middle = (left + right) / 2
+            if net == rail and kind == 'nmos':
+                rect(M1, middle - 0.1, RAIL_LOW[1] - 0.1, middle + 0.1, bottom + 0.1)
+            elif net == rail:
+                rect(M1, middle - 0.1, top - 0.1, middle + 0.1, pmos_rail_y + 0.1)
             else:
-                rect(M1, x - 0.1, y0 + shape['top'] - 0.3, x + 0.1, RAIL_HIGH[0] + 0.1)
-        else:
-            stub(kind, x, edge, net)
-    fingers = (x0 + shape['fingers'][0][0], x0 + shape['fingers'][-1][1])
-    rect(POLY, min(fingers[0], gate_x - 0.15), bar[0], max(fingers[1], gate_x + 0.15), bar[1])
-    middle = (bar[0] + bar[1]) / 2
-    place(GATE, gate_x, middle)
-    stub(kind, gate_x, middle, gate)
+                shared.setdefault((index, net), []).append((kind, left, right, bottom, top))
+    for (index, net), pieces in shared.items():
+        if len(pieces) == 2:
+            for kind, left, right, _, _ in pieces:
+                middle = (left + right) / 2
+                if kind == 'nmos':
+                    rect(M1, middle - 0.1, NMOS_TOP - 0.1, middle + 0.1, GAP_MIDDLE + 0.1)
+                else:
+                    rect(M1, middle - 0.1, GAP_MIDDLE - 0.1, middle + 0.1, PMOS_BOTTOM + 0.1)
+        pin_group(net, [((left + right) / 2, bottom, top) for _, left, right, bottom, top in pieces])
 
-
-def stub(kind, x, edge, net):
-    y = track_y[net]
-    if kind == 'nmos':
-        rect(M1, x - 0.1, edge - 0.1, x + 0.1, y + 0.105)
-    else:
-        rect(M1, x - 0.1, y - 0.105, x + 0.1, edge + 0.1)
-    track_via(net, x)
-
-
-def advance(x0, cells):
-    return x0 + max(max(right for _, right in geometry[c]['strips']) for c in cells)
+    # gates
+    nmos_gate = placed['nmos'][0][4] if 'nmos' in placed else None
+    pmos_gate = placed['pmos'][0][4] if 'pmos' in placed else None
+    if nmos_gate and nmos_gate == pmos_gate:
+        low = left_pad - 0.15
+        high = max(finger[1] for _, _, fingers in placed.values() for finger in fingers)
+        rect(POLY, low, GAP_MIDDLE - 0.15, high, GAP_MIDDLE + 0.15)
+        for kind, (_, _, fingers) in placed.items():
+            for left, right in fingers:
+                if kind == 'nmos':
+                    rect(POLY, left, NMOS_TOP + 0.05, right, GAP_MIDDLE)
+                else:
+                    rect(POLY, left, GAP_MIDDLE, right, PMOS_BOTTOM - 0.05)
+        gate_pad(left_pad, GAP_MIDDLE, nmos_gate, pmos_rail)
+        return right_edge + 1.0
+    if nmos_gate:
+        fingers = placed['nmos'][2]
+        rect(POLY, left_pad - 0.15, NMOS_TOP + 0.09, fingers[-1][1], NMOS_TOP + 0.39)
+        gate_pad(left_pad, NMOS_TOP + 0.24, nmos_gate, pmos_rail)
+    if pmos_gate:
+        fingers = placed['pmos'][2]
+        rect(POLY, fingers[0][0], PMOS_BOTTOM - 0.39, right_pad + 0.15, PMOS_BOTTOM - 0.09)
+        gate_pad(right_pad, PMOS_BOTTOM - 0.24, pmos_gate, pmos_rail)
+        return right_pad + 1.05
+    return right_edge + 1.0
 
 
 # column: (nmos, pmos), each (w, l, ng, source, gate, drain) or None
-# The input inverters take their gate on the source side, away from the drain stub, so that
-# a0 and a1 run beside quiet nets and not beside their own inverted output.
 VLS_COLUMNS = [
     ((0.15, 0.13, 1, 'vss', 'off', 'a0'), (0.15, 0.13, 1, 'vls', 'vls', 'a0')),  # xnc0, xpc0
-    ((1, 0.13, 1, 'vss', 'a0', 'n0'), (2, 0.13, 1, 'vls', 'a0', 'n0'), 'gate left'),  # xna0, xpa0
     ((0.15, 4, 1, 'a0', 'on', 'n0'), (0.7, 4, 1, 'a0', 'off', 'n0')),  # xnf0, xpf0
-    ((0.15, 0.13, 1, 'vss', 'vss', 'a1'), (0.15, 0.13, 1, 'vls', 'on', 'a1')),  # xnc1, xpc1
-    ((1, 0.13, 1, 'vss', 'a1', 'n1'), (2, 0.13, 1, 'vls', 'a1', 'n1'), 'gate left'),  # xna1, xpa1
-    ((0.15, 4, 1, 'a1', 'on', 'n1'), (0.7, 4, 1, 'a1', 'off', 'n1')),  # xnf1, xpf1
+    ((1, 0.13, 1, 'vss', 'a0', 'n0'), (2, 0.13, 1, 'vls', 'a0', 'n0')),  # xna0, xpa0
     ((1, 0.13, 1, 'vss', 'n0', 'x'), (2, 0.13, 1, 'vls', 'n0', 'x')),  # xnx, xpx
+    ((2, 0.13, 1, 'vss', 'x', 'outb'), (4, 0.13, 2, 'vls', 'x', 'outb')),  # xnob, xpob
     ((0.5, 0.13, 1, 'vss', 'y', 'x'), (1, 0.13, 1, 'vls', 'y', 'x')),  # xnlx, xplx
     ((0.5, 0.13, 1, 'vss', 'x', 'y'), (1, 0.13, 1, 'vls', 'x', 'y')),  # xnly, xply
-    ((1, 0.13, 1, 'vss', 'n1', 'y'), (2, 0.13, 1, 'vls', 'n1', 'y')),  # xny, xpy
     ((2, 0.13, 1, 'vss', 'y', 'out'), (4, 0.13, 2, 'vls', 'y', 'out')),  # xno, xpo
-    ((2, 0.13, 1, 'vss', 'x', 'outb'), (4, 0.13, 2, 'vls', 'x', 'outb')),  # xnob, xpob
+    ((1, 0.13, 1, 'vss', 'n1', 'y'), (2, 0.13, 1, 'vls', 'n1', 'y')),  # xny, xpy
+    ((1, 0.13, 1, 'vss', 'a1', 'n1'), (2, 0.13, 1, 'vls', 'a1', 'n1')),  # xna1, xpa1
+    ((0.15, 4, 1, 'a1', 'on', 'n1'), (0.7, 4, 1, 'a1', 'off', 'n1')),  # xnf1, xpf1
+    ((0.15, 0.13, 1, 'vss', 'vss', 'a1'), (0.15, 0.13, 1, 'vls', 'on', 'a1')),  # xnc1, xpc1
     ((0.3, 0.13, 1, 'vss', 'cut', 'out'), None),  # xnhold
     ((0.3, 0.13, 1, 'vss', 'vss', 'outb'), None),  # xnholdb
     ((0.15, 0.13, 1, 'vss', 'en', 'off'), (0.3, 0.13, 1, 'vls', 'en', 'off')),  # xnoff, xpoff
@@ -195,63 +222,40 @@ VDD_COLUMNS = [
     (None, (80, 0.13, 16, 'vdd', 'cut', 'vhead')),  # xphead
 ]
 
-
-def columns(specs, x0, pmos_supply):
-    for pair in specs:
-        cells = {}
-        for kind, spec in zip(('nmos', 'pmos'), pair[:2]):
-            if spec:
-                cells[kind] = names[kind, spec[0], spec[1], spec[2]]
-        if 'gate left' in pair:
-            gate_x = x0 + 0.4
-            x0 += 0.95
-            end = advance(x0, cells.values()) + 0.3
-        else:
-            gate_x = advance(x0, cells.values()) + 0.45
-            end = gate_x + 0.15
-        for kind, spec in zip(('nmos', 'pmos'), pair[:2]):
-            if spec:
-                nmos_gate, pmos_gate = (pair[0] or [None] * 6)[4], (pair[1] or [None] * 6)[4]
-                if pair[0] and pair[1] and nmos_gate != pmos_gate:
-                    assert track_y[nmos_gate] < track_y[pmos_gate], pair
-                supply = 'vss' if kind == 'nmos' else pmos_supply
-                device(kind, cells[kind], x0, spec[3:], gate_x, supply)
-        x0 = end + 0.3
-    return x0
-
-
-STRIP_LEFT = 10.6
-vls_left = STRIP_LEFT
-vls_right = columns(VLS_COLUMNS, vls_left, 'vls')
-vdd_left = vls_right + 2.6
-vdd_right = columns(VDD_COLUMNS, vdd_left, 'vdd')
+vls_left = 5.6
+x = vls_left
+starts = []
+for nmos, pmos in VLS_COLUMNS:
+    starts.append(x)
+    x = column(x, nmos, pmos, 'vls', RAIL_VLS[0])
+vls_right = x - 0.5
+vdd_left = vls_right + 3.0
+x = vdd_left
+for nmos, pmos in VDD_COLUMNS:
+    x = column(x, nmos, pmos, 'vdd', RAIL_VDD[0])
+vdd_right = x - 0.5
 
 # wells, implant and taps
-for left, right in ((vls_left - 0.9, vls_right), (vdd_left - 0.4, vdd_right)):
-    rect(NWELL, left - 0.1, PMOS_BASE - 0.6, right + 0.3, RAIL_HIGH[1] + 0.3)
-    rect(PSD, left, PMOS_BASE - 0.5, right + 0.1, PMOS_BASE + 5.2 if left > vls_right else PMOS_BASE + 2.2)
-    tap('ntap1', left, RAIL_HIGH[0], right - left, 1)
-    rect(M1, left, RAIL_HIGH[0], right, RAIL_HIGH[1])
-
-# supply connections of the channel
-rect(M1, vls_left - 0.7, RAIL_LOW[1] - 0.1, vls_left - 0.5, track_y['vss'] + 0.105)
-track_via('vss', vls_left - 0.6)
-rect(M1, vls_left - 0.7, track_y['vls'] - 0.105, vls_left - 0.5, RAIL_HIGH[0] + 0.1)
-track_via('vls', vls_left - 0.6)
+for left, right, rail, implant in ((vls_left - 1.0, vls_right, RAIL_VLS, 7.6),
+                                   (vdd_left - 1.0, vdd_right, RAIL_VDD, 10.6)):
+    rect(NWELL, left - 0.1, PMOS_BOTTOM - 0.4, right + 0.3, rail[1] + 0.3)
+    rect(PSD, left, PMOS_BOTTOM - 0.2, right + 0.1, implant)
+    tap('ntap1', left, rail[0], right - left, 1)
+    rect(M1, left, rail[0], right, rail[1])
 
 # header resistor, vhead at the bottom head and vls at the top
 RES_X = vdd_right + 2.0
-RES_Y = 14.4
+RES_Y = 2.6
 place(RES, RES_X, RES_Y)
-rect(M1, RES_X + 3.9, track_y['vhead'] - 0.105, RES_X + 4.1, RES_Y - 0.2)
-track_via('vhead', RES_X + 4.0)
+rect(M1, RES_X - 0.7, RES_Y - 0.43, RES_X + 0.3, RES_Y - 0.13)
+pin_group('vhead', [(RES_X - 0.6, RES_Y - 0.43, RES_Y - 0.13)])
 STRIP_RIGHT = RES_X + 8.6
 
 # DECOUPLING
 # The rows alternate around the gaps: vss gaps carry a substrate tap under a Metal1 bar,
 # vls gaps carry the poly bar that joins the gates, contacted along its length.
 DECAP_X = 2.6
-DECAP_Y = 26.6
+DECAP_Y = 16.0
 ROWS = 40
 VSS_GAP = 1.4
 VLS_GAP = 1.0
@@ -278,7 +282,7 @@ for gap in range(ROWS + 1):
     if gap == ROWS:
         break
     place(DECAP, DECAP_X, y)
-    for left, right in decap_strips:
+    for left, right, _, _ in decap_strips:
         if gap % 2 == 0:
             rect(M1, DECAP_X + left, y - 0.1, DECAP_X + right, y + 0.3)
         else:
@@ -290,9 +294,9 @@ rect(M2, VSS_STRAP[0], RAIL_LOW[0], VSS_STRAP[1], DECAP_TOP)
 
 # STRAPS
 VSS_M3 = RAIL_LOW
-VDD_M3 = RAIL_HIGH
-VLS_M3 = (23.2, 24.2)
-RAIL_M3 = (24.8, 25.8)
+VDD_M3 = RAIL_VDD
+VLS_M3 = (12.6, 13.6)
+RAIL_M3 = (14.2, 15.2)
 rect(M1, VSS_STRAP[0], RAIL_LOW[0], STRIP_RIGHT, RAIL_LOW[1])
 tap('ptap1', 2.0, RAIL_LOW[0] + 0.2, STRIP_RIGHT - 2.4, 0.6)
 place(VIA12_BLOCK, (VSS_STRAP[0] + VSS_STRAP[1]) / 2, (RAIL_LOW[0] + RAIL_LOW[1]) / 2)
@@ -302,49 +306,77 @@ x = 3.0
 while x < STRIP_RIGHT - 1:
     place(VIA13_WIDE, x, sum(VSS_M3) / 2)
     x += 6.0
-x = vdd_left + 0.5
+x = vdd_left
 while x < vdd_right - 0.5:
     place(VIA13_WIDE, x, sum(VDD_M3) / 2)
     x += 3.0
-x = vls_left
-while x < vls_right:
-    rect(M1, x - 0.25, RAIL_HIGH[1] - 0.1, x + 0.25, sum(VLS_M3) / 2 + 0.3)
-    place(VIA13, x, sum(VLS_M3) / 2)
-    pad([M2], x, sum(VLS_M3) / 2)
-    x += 6.0
+tab_top = sum(VLS_M3) / 2
+for x in [vls_left + 6.0 * index for index in range(int((vls_right - vls_left) / 6.0) + 1)]:
+    rect(M1, x - 0.25, RAIL_VLS[1] - 0.1, x + 0.25, tab_top + 0.3)
+    place(VIA13, x, tab_top)
+    pad([M2], x, tab_top)
+rect(M1, RES_X, RES_Y + 9.0, RES_X + 8.0, tab_top + 0.3)
 for x in (RES_X + 1.0, RES_X + 4.0, RES_X + 7.0):
-    place(VIA13, x, RES_Y + 9.28)
-    pad([M2], x, RES_Y + 9.28)
+    place(VIA13, x, tab_top)
+    pad([M2], x, tab_top)
 rect(M2, VLS_STRAP[0], VLS_M3[0], VLS_STRAP[1], DECAP_TOP)
 place(via('Metal2', 'Metal3', 2, 2), sum(VLS_STRAP) / 2, sum(VLS_M3) / 2)
 
 # INPUT CAPACITORS
-# Top plates (p0, p1) come in from the left edge on TopMetal1, bottom plates drop to their
-# tracks beside the first column.
-for name, net, cap_y in (('p0', 'a0', track_y['a0'] - 3.2), ('p1', 'a1', track_y['a1'] - 0.4)):
-    place(CAP, 4.0, cap_y)
-    rect(M5, 7.6, track_y[net] - 0.4, 9.7, track_y[net] + 0.4)
-    place(VIA25, 9.3, track_y[net])
-    pad([M3, M4], 9.3, track_y[net])
-    track_via_x = 9.3
-    low, high = track_span[net]
-    track_span[net] = (track_via_x, high)
+# Each MIM sits over its own input stage. The top plates (p0, p1) come in from the left edge
+# on TopMetal1, at two heights so that p1 passes above the first capacitor.
+CAPS = (('p0', 'a0', starts[0] - 1.6, 2.0), ('p1', 'a1', starts[9] - 0.8, 7.6))
+cap_stack = {}
+for name, net, cap_x, cap_y in CAPS:
+    place(CAP, cap_x, cap_y)
+    cap_stack[net] = cap_x - 0.35
     pad_y = cap_y + 0.54 + 0.82
-    rect(TM1, 0.5, pad_y - 0.82, 4.6, pad_y + 0.82)
+    rect(TM1, 0.5, pad_y - 0.82, cap_x + 1.0, pad_y + 0.82)
     place(VIA5T, 1.3, pad_y)
     place(VIA35, 1.3, pad_y)
     pad([M4], 1.3, pad_y)
     rect(M3, 0, pad_y - 0.15, 1.45, pad_y + 0.15)
     label(M3, name, 0, pad_y - 0.15, 0.3, pad_y + 0.15)
 
-# TRACKS
-for net in ('out', 'outb', 'en'):
-    low, high = track_span[net]
-    track_span[net] = (low, CELL_RIGHT)
-for net, (low, high) in track_span.items():
-    rect(M2, low - 0.2, track_y[net] - 0.12, high + 0.2, track_y[net] + 0.12)
-for net in ('out', 'outb', 'en'):
-    label(M2, net, CELL_RIGHT - 0.3, track_y[net] - 0.12, CELL_RIGHT, track_y[net] + 0.12)
+# ROUTING
+# Nets take a level in order of importance, each the one that needs the least Metal1. The
+# outputs run to the right edge on the outer levels, with en between them, because at
+# adjacent levels their coupling was 11 fF.
+PORTS = {'out': 2.2, 'outb': 7.2, 'en': 4.7}
+ORDER = ['out', 'outb', 'en', 'a0', 'a1', 'n0', 'n1', 'x', 'y', 'off', 'on', 'cut', 'vhead']
+taken = {level: [] for level in LEVELS}
+for net in ORDER:
+    xs = [segment[0] for group in groups[net] for segment in group]
+    low, high = min(xs), max(xs)
+    if net in cap_stack:
+        low = min(low, cap_stack[net])
+    if net in PORTS:
+        high = CELL_RIGHT
+
+    def cost(level):
+        return sum(min(max(segment[1] - level, level - segment[2], 0) for segment in group)
+                   for group in groups[net])
+
+    free = [level for level in LEVELS
+            if all(high + 0.5 < other[0] or low - 0.5 > other[1] for other in taken[level])]
+    level = PORTS[net] if net in PORTS else min(free, key=cost)
+    taken[level].append((low, high))
+    rect(M2, low - 0.2, level - 0.1, high + (0 if net in PORTS else 0.2), level + 0.1)
+    for group in groups[net]:
+        x, low, high = min(group, key=lambda segment: max(segment[1] - level, level - segment[2], 0))
+        low, high = min(low, level - 0.105), max(high, level + 0.105)
+        if high - low < 0.5:
+            low, high = (low + high) / 2 - 0.25, (low + high) / 2 + 0.25
+        rect(M1, x - 0.1, low, x + 0.1, high)
+        place(VIA12, x, level)
+    if net in cap_stack:
+        x = cap_stack[net]
+        cap_bottom = [cap_y for _, other, _, cap_y in CAPS if other == net][0] - 0.6
+        rect(M5, x - 0.3, min(level - 0.3, cap_bottom), x + 0.3, max(level + 0.3, cap_bottom + 0.6))
+        place(VIA25, x, level)
+        pad([M3, M4], x, level)
+    if net in PORTS:
+        label(M2, net, CELL_RIGHT - 0.3, level - 0.1, CELL_RIGHT, level + 0.1)
 label(M3, 'vss', 0, VSS_M3[0], 0.5, VSS_M3[1])
 label(M3, 'vdd', CELL_RIGHT - 0.5, VDD_M3[0], CELL_RIGHT, VDD_M3[1])
 label(M3, 'rail', 0, RAIL_M3[0], 0.5, RAIL_M3[1])
