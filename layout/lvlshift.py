@@ -386,14 +386,15 @@ for cell, x0, y0 in taps:
     place(cell, x0, y0)
 with tempfile.TemporaryDirectory() as folder:
     path = folder + '/kit.gds'
-    kit.write(path)
+    options = pya.SaveLayoutOptions()
+    options.write_context_info = False
+    kit.write(path, options)
     library = gdstk.read_gds(path)
 output = gdstk.Library('lvlshift', unit=1e-6, precision=1e-9)
-for cell in library.cells:
-    if cell.name != 'holder':
-        cell.properties = []  # drop KLayout's PCell context, longer than GDSII allows
-        output.add(cell)
 for reference in top.references:
     reference.cell = library[reference.cell]
+for cell in top.dependencies(True):
+    cell.properties = []  # drop KLayout's PCell context, longer than GDSII allows
+    output.add(cell)
 output.add(top)
 output.write_gds(sys.argv[1])
