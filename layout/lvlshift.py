@@ -58,11 +58,6 @@ def via(bottom, top, columns=1, rows=1):
     return pcell('via_stack', b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
 
 
-names = {}
-for kind in ('nmos', 'pmos'):
-    for w, l, ng in [(0.15, 0.13, 1), (0.3, 0.13, 1), (0.6, 0.13, 1), (0.5, 0.13, 1), (1, 0.13, 1),
-                     (2, 0.13, 1), (4, 0.13, 2), (0.15, 4, 1), (0.7, 4, 1), (80, 0.13, 16)]:
-        names[kind, w, l, ng] = mos(kind, w, l, ng)
 DECAP = mos('nmos', 100, 5, 20)
 CAP = pcell('cmim', w='3.6u', l='3.6u')
 RES = pcell('rppd', w='8u', l='9u', b=0)
@@ -136,7 +131,7 @@ def column(x0, nmos, pmos, pmos_rail, pmos_rail_y):
     placed = {}
     for kind, spec in (('nmos', nmos), ('pmos', pmos)):
         if spec:
-            cell = names[kind, spec[0], spec[1], spec[2]]
+            cell = mos(kind, *spec[:3])
             shape = geometry[cell]
             y0 = NMOS_TOP - shape['top'] if kind == 'nmos' else PMOS_BOTTOM - shape['bottom']
             place(cell, x0, y0)

@@ -20,7 +20,7 @@ rail is not connected to any device, as in the schematic, where the shifter runs
 
 ## Checks
 
-In a scratch analog configuration with the three sign-off corners, `taskset -c 2-7 signoff run CONFIG --only drc,lvs,pex` gives zero DRC errors in the kit's deck and an LVS match (45 devices and 19 nets after merging). It reports lvlshift.area_um2 = 29909 and lvlshift.wiring_fF = 2962. Extraction is capacitance only.
+In a scratch analog configuration with the three sign-off corners, `taskset -c 2-7 signoff run CONFIG --only drc,lvs,pex` gives zero DRC errors in the kit's deck and an LVS match ("40 devices and 8 ports match"). It reports lvlshift.area_um2 = 29909 and lvlshift.wiring_fF = 2962. Extraction is capacitance only.
 
 | net | extracted (fF) | schematic estimate (fF) |
 |---|---|---|
