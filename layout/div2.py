@@ -26,12 +26,13 @@ SUBSTRATE_MARK = (40, 0)
 
 # FLOOR PLAN
 # NMOS tops and PMOS bottoms face a channel of four Metal1 tracks. Drains reach the
-# tracks by Metal2, gates by poly contacts on their own track.
+# tracks by Metal2, gates by poly contacts on their own track. The clock track is kept
+# off the st2 and q tracks, which run side by side with it for 3 um otherwise.
 NMOS_TOP = 2.12
 PMOS_BOTTOM = 3.88
-TRACK_ST1 = 3.58
-TRACK_Q = 3.19
-TRACK_IN = 2.80
+TRACK_IN = 3.58
+TRACK_ST1 = 3.19
+TRACK_Q = 2.80
 TRACK_LOW = 2.41  # st2 on the left, en in the middle, outb on the right
 WIDTH = 8.1
 VSS_RAIL = (0.09, 0.69)
@@ -231,11 +232,12 @@ shared_gate('xpob', 'xnob', 0, 0, TRACK_Q)
 track(TRACK_Q, placed['xp1']['gates'][0] - 0.13, placed['xpob']['gates'][0] + 0.13)
 
 # POWER-DOWN HOLD
-# en leaves through the bottom edge on Metal2, where the NMOS row has a gap.
-x_en = placed['xpq']['gates'][0]
+# en leaves through the bottom edge on Metal2, where the NMOS row has a gap. Its via sits
+# 0.3 um left of the gate to clear the Metal2 of xpq's drain.
 gate('xpq', 0, TRACK_LOW)
+x_en = placed['xpq']['gates'][0] - 0.3
 via1(x_en, TRACK_LOW, along_track=True)
-rect(METAL1, x_en - 0.23, TRACK_LOW - 0.105, x_en + 0.23, TRACK_LOW + 0.105)  # M1.d area
+track(TRACK_LOW, x_en, placed['xpq']['gates'][0])
 rect(METAL2, x_en - 0.1, 0.0, x_en + 0.1, TRACK_LOW)
 
 # OUTB
