@@ -22,7 +22,6 @@ METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
 METAL2_TEXT = (10, 25)
 NWELL = (31, 0)
-SUBSTRATE_MARK = (40, 0)
 
 # FLOOR PLAN
 # NMOS tops and PMOS bottoms face a channel of four Metal1 tracks. Drains reach the
@@ -86,13 +85,6 @@ devices = {
 }
 for kind, width, fingers, _ in devices.values():
     mos(kind, width, fingers)
-
-# The PCells mark one source corner with Substrate (40/0), which is no part of a
-# transistor, and the extraction would take it for a substrate region inside the well.
-for cell in list(variants.values()):
-    layer = layout.find_layer(*SUBSTRATE_MARK)
-    if layer is not None:
-        cell.shapes(layer).clear()
 
 library_file = tempfile.NamedTemporaryFile(suffix='.gds', delete=False).name
 layout.write(library_file)
