@@ -3,7 +3,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test loop loop-full ring pump tables swaps noise plots
+.PHONY: all signoff test loop loop-full ring pump tables swaps noise plots layout extracted layout-plot
+
+DRAWN := ring lvlshift div2
 
 all: signoff
 
@@ -15,6 +17,27 @@ $(VENV)/installed: requirements.txt
 
 signoff: $(VENV)/installed
 	signoff run $(CONFIG)
+
+# DRAWN CELLS
+# PYTHON_EXE is a Python with KLayout's module, for the kit's PCells, and gdstk
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout and gdstk modules"; exit 1; }
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) $< $@
+
+# Magic's netlist has one device a finger. The kit's model applies some of its terms once
+# a device, so the fingers are merged back into the drawn multi-finger devices (doc/extraction.md).
+extracted: $(VENV)/installed layout
+	@mkdir -p build/merged build/lvs
+	for cell in $(DRAWN); do grep -v '^cw_' circuits/$$cell.sp > build/lvs/$$cell.sp || exit 1; done
+	grep -v '^extracted' signoff/oscillator.toml > build/merged/magic.toml
+	signoff extract build/merged/magic.toml $(DRAWN)
+	for cell in $(DRAWN); do $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
+
+layout-plot: layout
+	$(PYTHON_EXE) tools/layout_plot.py
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -60,6 +60,21 @@ The whole transistor loop from the middle preset (`make loop-full`) was last run
 
 The corner crossings are run outside CI (doc/crossings.md). Two faults are planted by the sign-off in a copy of the project (tests/faults/): a band search that keeps the farther band, which fails 9 of the 22 logic cases, and an open filter resistor, which leaves R at one unit and moves the model's lowest bandwidth to 1.24, 1.16 and 1.36 MHz at tt, ss_hot and ff_cold (`signoff sim` of the model bench on a patched copy, model with measured blocks).
 
+## Drawn oscillator
+
+The ring with its band bank and decoder, lvlshift and div2 are drawn from the kit's PCells by layout/ring.py, layout/lvlshift.py and layout/div2.py, and signed off alone in signoff/oscillator.toml. The GDS is built into build/gds/ and never committed. `signoff run signoff/oscillator.toml` in a working copy on 2026-12-23 gave zero DRC errors in the kit's deck, an LVS match for all three cells, and caught the planted layout fault (a missing Via1 on every band switch gate) in LVS.
+
+| figure | tt | ss_hot | ff_cold | limit | source |
+|---|---|---|---|---|---|
+| coverage_high_mhz at 1.14 V | 2067.9 | 1650.6 | no edges at div2 | at least 1000 | extracted, oscillator bench |
+| ring.area_um2 | 17368 | | | | layout |
+| lvlshift.area_um2 | 29909 | | | | layout |
+| div2.area_um2 | 57.3 | | | | layout |
+
+At ff_cold the drawn lvlshift no longer flips at the top of band 7, so the row is open and the loop configurations still simulate the three cells' schematics (doc/failures/lvlshift-drawn-ff-cold.md). The extracted netlists are Magic's with the fingers merged, for the reasons in doc/extraction.md, which also holds the ratio of extracted to schematic frequency.
+
+![oscillator layout](doc/plots/oscillator_layout.png)
+
 ![tuning curves](doc/plots/ring_tuning_tt.png)
 
 ![lock transient](doc/plots/lock_transient_tt.png)
@@ -71,7 +86,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs, runs `signoff run` on every configuration in signoff/ (coreclock.toml and cases.toml) and prints signoff/pending and its own time at the end. Held to six cores of this machine it took 2666 s and 9564 CPU seconds. Held to two cores, an earlier revision of the same day took 4621 s and 7904 CPU seconds; the circuit fault, the pump case at the slow and cold crossing and the slower loop runs have added about 1660 CPU seconds since, and the two-core time of this revision was not measured. The loop bench is the largest part, about 1100 to 1400 CPU seconds a corner.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk to it when missing), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. Before the drawn block was added, `.ci/run` on a clean clone of 020c9ec took 5405 s and 9346 CPU seconds held to two cores, and 2666 s and 9564 CPU seconds for c0dfddb held to six. The loop bench is the largest part, about 1100 to 1200 CPU seconds a corner.
 
 Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates and `make logic` runs the logic bench.
 

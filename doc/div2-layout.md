@@ -12,7 +12,7 @@ The NMOS row sits on the vss rail at the bottom and the PMOS row under the vdd r
 
 The columns run from left to right in the order of the second stage (xp3 over xn3 and xn2), the first stage (xp2 and xp1 over xn1), the third stage (xp4 over xn4 and xn5), the hold device xpq and the two output inverters. Where a PMOS and an NMOS share a gate net they share one poly column through the channel. The series pairs xp1 and xp2, xn2 and xn3, and xn4 and xn5 share their middle diffusion, so s1, s2 and s3 have no wire. xpo and xno are drawn with two fingers each (2 × 1.5 µm and 2 × 0.75 µm), which LVS merges back into the schematic's single devices.
 
-The circuit is unchanged apart from the estimated wire loads (cw_*), which the schematic no longer carries.
+The circuit is unchanged. Its estimated wire loads (cw_*) are left out of the netlist that LVS compares (build/lvs/div2.sp, made by `make extracted`).
 
 ## Ports
 
@@ -38,7 +38,7 @@ The cell was checked in a scratch configuration of kind analog with the corners 
 
 ## Net capacitance
 
-Each figure is the sum of every extracted wiring capacitance on the net, to the supplies and to the other nets, from the extracted netlist. The estimates are the wire loads that the schematic carried before the cell was drawn.
+Each figure is the sum of every extracted wiring capacitance on the net, to the supplies and to the other nets, from the extracted netlist. The estimates are the wire loads of the schematic in circuits/div2.sp.
 
 | net | extracted (fF) | estimate (fF) | largest part |
 |---|---|---|---|
@@ -68,7 +68,7 @@ A div_ratio of 1 means that ten periods of div2's output span exactly twenty of 
 
 ## Speed margin
 
-benches/div2_speed.sp drives div2 alone from a 50 Ω source with 50 ps edges, loads it as the ring bench does, and raises the clock from 1.5 GHz in 100 MHz steps. A step passes when ten periods of the output span exactly twenty of the input and the output reaches 10 % and 90 % of vdd. The highest step that passes is div2_fmax_mhz. It was run with the extracted div2 and with the schematic, which now has no wire loads, in scratch configurations of kind models that list the bench (`signoff sim CONFIG div2_speed --corner CORNER`).
+benches/div2_speed.sp drives div2 alone from a 50 Ω source with 50 ps edges, loads it as the ring bench does, and raises the clock from 1.5 GHz in 100 MHz steps. A step passes when ten periods of the output span exactly twenty of the input and the output reaches 10 % and 90 % of vdd. The highest step that passes is div2_fmax_mhz. It was run with the extracted div2 and with the schematic without its wire loads, in scratch configurations of kind models that list the bench (`signoff sim CONFIG div2_speed --corner CORNER`).
 
 | corner | extracted (MHz) | schematic (MHz) | ring's fastest (MHz) |
 |---|---|---|---|

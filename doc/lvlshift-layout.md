@@ -51,4 +51,4 @@ The ring bench at ss_hot carries lvlshift and div2 as the ring's load. It was ru
 | schematic without them | 1532.9 | 46.07 (band 0) | 47.82 | 1 |
 | extracted layout | 1527.5 | 45.65 (band 7) | 45.65 | 1 |
 
-The layout costs 1.2 MHz of coverage and moves the worst duty cycle to the top of band 7, 0.35 points below the schematic's worst and 0.65 points inside the 50 ±5% row.
+The layout costs 1.2 MHz of coverage and moves the worst duty cycle to the top of band 7, 0.35 points below the schematic's worst and 0.65 points inside the 50 ±5% budget of the architecture.

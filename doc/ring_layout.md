@@ -20,7 +20,7 @@ Each ring node has its own bank row of seven MIMs, smallest on the left, with th
 - The decoder is one row of minimum devices, with the PMOS in their own vdec well. Each terminal rises on Metal2 to a channel of Metal3 tracks, one a net, where nets that do not overlap share a track. t1 to t7 leave the channel on Metal4 lines in the gaps between the MIM columns, and each switch gate reaches its line on Metal2.
 - The rppd is drawn as two straight halves of 95 µm in series below the decoder, and the 20/10 µm gate capacitor sits to the right of the decoder. LVS merges the two halves, so the schematic keeps one device of 190 µm.
 
-Because the drawn block carries its own wiring, the estimated wire loads (cw_*) were removed from circuits/ring.sp. Nothing else in the circuit changed.
+The drawn block carries its own wiring, so the estimated wire loads (cw_*) of circuits/ring.sp are left out of the netlist that LVS compares (build/lvs/ring.sp, made by `make extracted`). Nothing else in the circuit changed.
 
 ## Pins
 
