@@ -108,7 +108,9 @@ Severity: high means a row of the specification or a specified function fails; m
      - cal_fail at the middle preset threw band 7 away for a slow extracted ring.
      - high
      - cal_fail only at the search ends with the extra count; band 7 kept.
-     - Logic bench case slow_ring_ss_hot (ring at 0.8), cal_fail cases.
+     - Logic bench case slow_ring_ss_hot (ring at 0.8), cal_fail cases. On the extraction, the oscillator bench
+       of signoff/oscillator.toml gives 2067.9 and 1650.6 MHz at tt and ss_hot at 1.14 V (doc/extraction.md);
+       at ff_cold the drawn lvlshift stops at the top of band 7, so the row and the margin reset are open.
    * - R2-4
      - Lock could fall low on the rail where the ring gain is highest.
      - medium
