@@ -7,3 +7,5 @@ A hand rerun of the oscillator deck at that corner shows the ring swinging fully
 At tt and ss_hot the drawn block runs: coverage_high_mhz is 2067.9 and 1650.6 in the oscillator bench, and the ring bench gives 2068.1 and 1651.4 with div2_ok = 1. The worst lvlshift duty cycle in the ring bench is then 42.9% at tt and 44.2% at ss_hot, against 47.2% and 46.0% on the schematic.
 
 The fix is in the circuit, because the shifter is at its limit even without wiring: a faster latch (larger cross-coupled pair or a lighter output stage, with the output inverters moved next to the latch so that out and outb leave the cell short), then a redrawn cell. Until then signoff/coreclock.toml keeps simulating the schematics with their wire estimates, and the oscillator row stays open at ff_cold.
+
+At the crossings (oscillator bench, each at its own supply) the drawn block also fails at ss_cold (1.14 V, −40 °C) and passes at ff_cold_wcs (1.26 V, −40 °C) with 2635.4 MHz, so the shifter runs out of margin at the cold end at the low supply, whatever the process.
