@@ -86,7 +86,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk to it when missing), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. Before the drawn block was added, `.ci/run` on a clean clone of 020c9ec took 5405 s and 9346 CPU seconds held to two cores, and 2666 s and 9564 CPU seconds for c0dfddb held to six. The loop bench is the largest part, about 1100 to 1200 CPU seconds a corner.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk to it when missing), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of 5939e86, with the drawn block, it took 2101 s and 9343 CPU seconds on all eight cores of this machine. Before the drawn block was added, a clean clone of 020c9ec held to two cores took 5405 s and 9346 CPU seconds. The loop bench is the largest part, about 1100 to 1200 CPU seconds a corner.
 
 Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates and `make logic` runs the logic bench.
 
