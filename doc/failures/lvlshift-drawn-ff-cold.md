@@ -9,3 +9,14 @@ At tt and ss_hot the drawn block runs: coverage_high_mhz is 2067.9 and 1650.6 in
 The fix is in the circuit, because the shifter is at its limit even without wiring: a faster latch (larger cross-coupled pair or a lighter output stage, with the output inverters moved next to the latch so that out and outb leave the cell short), then a redrawn cell. Until then signoff/coreclock.toml keeps simulating the schematics with their wire estimates, and the oscillator row stays open at ff_cold.
 
 At the crossings (oscillator bench, each at its own supply) the drawn block also fails at ss_cold (1.14 V, −40 °C) and passes at ff_cold_wcs (1.26 V, −40 °C) with 2635.4 MHz, so the shifter runs out of margin at the cold end at the low supply, whatever the process.
+
+To find which loads matter, we reran the generated ff_cold deck by hand with groups of lvlshift's extracted capacitors taken out:
+
+| capacitors removed | clk peak (V) | div2 divides |
+|---|---|---|
+| none | 0.55 | no |
+| on out and outb (29) | 0.72 | no |
+| on x, y, n0 and n1 (39) | 1.04 | yes |
+| on a0 and a1 (21) | 1.00 | yes |
+
+So the wiring of the latch nodes and of the coupled inputs each costs enough margin to stop the shifter, while the long output runs do not. This is a diagnosis, not a fix. The next attempt should shorten the x, y, n0 and n1 wiring and put the MIM's bottom plate on the ring side, or strengthen the second stage.
