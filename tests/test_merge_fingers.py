@@ -50,3 +50,16 @@ def test_capacitors_and_subcircuit_lines_pass_through():
 def test_multiplied_device_is_refused():
     with pytest.raises(ValueError):
         merge_fingers.merge(["X9 y a vss vss sg13_lv_nmos w=1u l=0.13u m=2\n"])
+
+
+def test_merged_devices_keep_the_kits_layout_allowance():
+    # Magic writes pre_layout=0 on every finger; the merged device carries pre_layout=1
+    merged = devices(merge_fingers.merge(CASE.read_text().splitlines(keepends=True)))
+    assert "pre_layout=0" in CASE.read_text()
+    for fields in merged.values():
+        assert fields[-1] == "pre_layout=1"
+
+
+def test_a_device_written_without_pre_layout_gets_it():
+    merged = merge_fingers.merge(["X9 y a vss vss sg13_lv_nmos w=1u l=0.13u\n"])
+    assert merged[0].split()[-1] == "pre_layout=1"

@@ -1,10 +1,20 @@
-"""Merges the parallel fingers of Magic's extracted netlists into multi-finger devices."""
+"""Merges the parallel fingers of Magic's extracted netlists into multi-finger devices.
+
+Every merged MOS device is written with pre_layout=1, whatever the extraction wrote. In the
+kit's model (sg13g2_moslv_parm.lib) pre_layout=0 shortens the capacitance length dlq by
+20 nm (NMOS) or 30 nm (PMOS) and the overlap length lov by 9 nm: that is the model's
+allowance for gate-to-contact and gate-to-Metal1 capacitance, which it leaves to a
+post-layout extractor. Magic's capacitance-only extraction gives about 1.8 fF of it on an
+80 um, 40-finger NMOS against about 86 fF that pre_layout=0 takes from a ring stage, so the
+merged netlist keeps the model's allowance and the extracted wiring is added on top.
+"""
 import re
 import sys
 from collections import OrderedDict
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+PRE_LAYOUT = 1  # the kit's own overlap and contact allowance, see above
 NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", re.IGNORECASE)
 
 
@@ -32,7 +42,7 @@ def merge(lines):
         fingers = int(value(params.get("ng", "1")))
         width = value(params["w"]) / fingers
         terminals = tuple(sorted((drain, source)))
-        key = (model, gate, bulk, terminals, params["l"], round(width * 1e9), params.get("pre_layout", "1"))
+        key = (model, gate, bulk, terminals, params["l"], round(width * 1e9))
         if key not in groups:
             groups[key] = {"name": fields[0], "drain": terminals[0], "source": terminals[1],
                            "w": 0.0, "ng": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
@@ -51,11 +61,11 @@ def merge(lines):
         if isinstance(item, str):
             text.append(item)
             continue
-        model, gate, bulk, _, length, _, pre_layout = item
+        model, gate, bulk, _, length, _ = item
         group = groups[item]
         text.append(f"{group['name']} {group['drain']} {gate} {group['source']} {bulk} {model}"
                     f" ad={group['ad']:.6g} pd={group['pd']:.6g} as={group['as']:.6g} ps={group['ps']:.6g}"
-                    f" w={group['w']:.6g} l={length} ng={group['ng']} pre_layout={pre_layout}\n")
+                    f" w={group['w']:.6g} l={length} ng={group['ng']} pre_layout={PRE_LAYOUT}\n")
     return text
 
 
