@@ -19,25 +19,34 @@ signoff: $(VENV)/installed
 	signoff run $(CONFIG)
 
 # DRAWN CELLS
-# PYTHON_EXE is a Python with KLayout's module, for the kit's PCells, and gdstk
+# The layout scripts need KLayout's module for the kit's PCells, which PYTHON_EXE has, and gdstk,
+# which a venv on top of it adds.
+LAYOUT_VENV := build/layoutenv
+LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
+
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
-	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout and gdstk modules"; exit 1; }
+$(LAYOUT_VENV)/installed:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with KLayout's module"; exit 1; }
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_PYTHON) -c "import pya" || { echo "$(PYTHON_EXE) has no KLayout module"; exit 1; }
+	$(LAYOUT_PYTHON) -c "import gdstk" 2>/dev/null || $(LAYOUT_PYTHON) -m pip install -q gdstk
+	touch $@
+
+build/gds/%.gds: layout/%.py | $(LAYOUT_VENV)/installed
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) $< $@
+	$(LAYOUT_PYTHON) $< $@
 
 # Magic's netlist has one device a finger. The kit's model applies some of its terms once
 # a device, so the fingers are merged back into the drawn multi-finger devices (doc/extraction.md).
 extracted: $(VENV)/installed layout
-	@mkdir -p build/merged build/lvs
-	for cell in $(DRAWN); do grep -v '^cw_' circuits/$$cell.sp > build/lvs/$$cell.sp || exit 1; done
+	@mkdir -p build/merged
 	grep -v '^extracted' signoff/oscillator.toml > build/merged/magic.toml
 	signoff extract build/merged/magic.toml $(DRAWN)
 	for cell in $(DRAWN); do $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; done
 
 layout-plot: layout
-	$(PYTHON_EXE) tools/layout_plot.py
+	$(LAYOUT_PYTHON) tools/layout_plot.py
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -22,15 +22,4 @@ xpob outb q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ small, keeps the load off t
 xnob outb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same inverter
 xpo out outb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 $ FO4 into 10 fF of loads, 77.6 ps at 1.2 V (tables/inverter_delay.csv)
 xno out outb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 $ same inverter
-
-* WIRE LOADS
-cw_in in vss 1f $ 5 um across the clock gates
-cw_s1 s1 vss 0.2f $ 1 um
-cw_s2 s2 vss 0.2f $ 1 um
-cw_s3 s3 vss 0.2f $ 1 um
-cw_st1 st1 vss 0.6f $ 3 um
-cw_st2 st2 vss 0.6f $ 3 um
-cw_q q vss 1f $ 5 um
-cw_outb outb vss 0.6f $ 3 um
-cw_out out vss 1f $ 5 um to the cell edge
 .ends div2
