@@ -17,7 +17,7 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/gds/ring.gds'
 POLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
 CUT = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 6: (126, 2)}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2), 6: (126, 2)}
 
 MIM_SIDES = [10.78, 11.89, 13.11, 14.46, 15.94, 17.58, 19.38]
 
@@ -48,6 +48,18 @@ def stack(x, y, low, high):
         square(METAL[level], x, y, side)
     for level in range(low, high):
         square(CUT[level], x, y, 0.42 if level == 5 else 0.19)
+
+
+def via_block(x, y, low, high, columns):
+    """Two rows of cuts from metal low up to metal high, for supply currents."""
+    pitch = 0.41
+    width, height = (columns - 1) * pitch + 0.19, pitch + 0.19
+    for level in range(low, high + 1):
+        rect(METAL[level], x - width / 2 - 0.05, y - height / 2 - 0.05, x + width / 2 + 0.05, y + height / 2 + 0.05)
+    for level in range(low, high):
+        for column in range(columns):
+            for row in range(2):
+                square(CUT[level], x - width / 2 + 0.095 + column * pitch, y - height / 2 + 0.095 + row * pitch, 0.19)
 
 
 def label(level, name, x0, y0, x1, y1):
@@ -321,13 +333,13 @@ for stage, gy in enumerate(stage_y):
         place('ptap', gx + N_OFFSET + tx, gy - 1.5)
     rect(NWELL, gx - 0.31, gy + 2.69, gx + 39.01, gy + 6.9)
     rect(METAL[4], gx - 5.0, gy + 5.6, gx + 38.7, gy + 6.6)
-    rect(METAL[4], gx - 2.5, gy - 1.5, gx + N_OFFSET + 25.9, gy - 0.5)
+    rect(METAL[4], gx - 8.0, gy - 1.5, gx + N_OFFSET + 25.9, gy - 0.5)
     for tx in range(18):
-        stack(gx - 4.5 + 2.4 * tx, gy + 6.1, 1, 4)
+        via_block(gx - 4.5 + 2.4 * tx, gy + 6.1, 1, 4, 2)
+    via_block(gx - 4.0, gy + 6.1, 4, 5, 4)
     for tx in range(13):
-        stack(gx - 1.5 + 2.6 * tx, gy - 1.0, 1, 4)
-    stack(gx - 7.5, gy - 1.0, 1, 4)
-    stack(gx - 6.5, gy - 1.0, 1, 4)
+        via_block(gx - 1.5 + 2.6 * tx, gy - 1.0, 1, 4, 2)
+    via_block(gx - 7.0, gy - 1.0, 1, 4, 4)
 
     # stubs to the bus
     drives, takes = stage, (stage - 1) % 3
@@ -357,9 +369,10 @@ for y in [bank_y[0] - row_gap / 2] + [by + ROW_PITCH - row_gap / 2 for by in ban
 top_y = bank_y[2] + ROW_PITCH - row_gap / 2 + 0.82
 rect(METAL[4], 0, -1.0, 2.0, top_y)
 rect(METAL[4], stage_x - 8.0, shield_y - 0.25, stage_x - 6.0, top_y)
-rect(METAL[4], stage_x - 5.0, stage_y[0] + 5.0, stage_x - 3.0, top_y)
+rect(METAL[5], stage_x - 5.0, stage_y[0] + 5.0, stage_x - 3.0, top_y)
 label(4, 'vss', 0, top_y - 2.0, 2.0, top_y)
-label(4, 'rail', stage_x - 5.0, top_y - 2.0, stage_x - 3.0, top_y)
+label(4, 'vss', stage_x - 8.0, stage_y[0] - 1.5, stage_x - 6.0, stage_y[2] - 0.5)
+label(5, 'rail', stage_x - 5.0, top_y - 2.0, stage_x - 3.0, top_y)
 
 # OUTPUT
 library = gdstk.Library('ring', unit=1e-6, precision=1e-9)
