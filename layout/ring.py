@@ -369,10 +369,10 @@ for y in [bank_y[0] - row_gap / 2] + [by + ROW_PITCH - row_gap / 2 for by in ban
 top_y = bank_y[2] + ROW_PITCH - row_gap / 2 + 0.82
 rect(METAL[4], 0, -1.0, 2.0, top_y)
 rect(METAL[4], stage_x - 8.0, shield_y - 0.25, stage_x - 6.0, top_y)
-rect(METAL[5], stage_x - 5.0, stage_y[0] + 5.0, stage_x - 3.0, top_y)
+rect(METAL[5], stage_x - 6.2, stage_y[0] + 5.0, stage_x - 2.2, top_y)
 label(4, 'vss', 0, top_y - 2.0, 2.0, top_y)
 label(4, 'vss', stage_x - 8.0, stage_y[0] - 1.5, stage_x - 6.0, stage_y[2] - 0.5)
-label(5, 'rail', stage_x - 5.0, top_y - 2.0, stage_x - 3.0, top_y)
+label(5, 'rail', stage_x - 6.2, stage_y[0] + 5.6, stage_x - 2.2, stage_y[2] + 6.6)
 
 # OUTPUT
 library = gdstk.Library('ring', unit=1e-6, precision=1e-9)
