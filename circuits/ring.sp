@@ -104,51 +104,4 @@ xc2_6 p2 m2_6 cap_cmim w=17.58u l=17.58u
 xs2_6 m2_6 t6 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2
 xc2_7 p2 m2_7 cap_cmim w=19.38u l=19.38u
 xs2_7 m2_7 t7 vss vss sg13_lv_nmos w=5.0u l=0.13u ng=2
-
-* WIRE LOADS
-cw_p0 p0 vss 16f $ 80 um along the bank
-cw_p1 p1 vss 16f $ 80 um along the bank
-cw_p2 p2 vss 16f $ 80 um along the bank
-cw_band0 band0 vss 2f $ 10 um across the decoder
-cw_band1 band1 vss 2f $ 10 um across the decoder
-cw_band2 band2 vss 2f $ 10 um across the decoder
-cw_vdec vdec vss 4f $ 20 um along the decoder
-cw_t1 t1 vss 12f $ 60 um to three banks
-cw_t2 t2 vss 12f $ 60 um to three banks
-cw_t3 t3 vss 12f $ 60 um to three banks
-cw_t4 t4 vss 12f $ 60 um to three banks
-cw_t5 t5 vss 12f $ 60 um to three banks
-cw_t6 t6 vss 12f $ 60 um to three banks
-cw_t7 t7 vss 12f $ 60 um to three banks
-cw_d1a d1a vss 0.2f $ 1 um
-cw_d1b d1b vss 0.2f $ 1 um
-cw_d2a d2a vss 0.2f $ 1 um
-cw_d3a d3a vss 0.2f $ 1 um
-cw_d3b d3b vss 0.2f $ 1 um
-cw_d5a d5a vss 0.2f $ 1 um
-cw_d5b d5b vss 0.2f $ 1 um
-cw_d6a d6a vss 0.2f $ 1 um
-cw_d7a d7a vss 0.2f $ 1 um
-cw_d7b d7b vss 0.2f $ 1 um
-cw_m0_1 m0_1 vss 0.4f $ 2 um
-cw_m0_2 m0_2 vss 0.4f $ 2 um
-cw_m0_3 m0_3 vss 0.4f $ 2 um
-cw_m0_4 m0_4 vss 0.4f $ 2 um
-cw_m0_5 m0_5 vss 0.4f $ 2 um
-cw_m0_6 m0_6 vss 0.4f $ 2 um
-cw_m0_7 m0_7 vss 0.4f $ 2 um
-cw_m1_1 m1_1 vss 0.4f $ 2 um
-cw_m1_2 m1_2 vss 0.4f $ 2 um
-cw_m1_3 m1_3 vss 0.4f $ 2 um
-cw_m1_4 m1_4 vss 0.4f $ 2 um
-cw_m1_5 m1_5 vss 0.4f $ 2 um
-cw_m1_6 m1_6 vss 0.4f $ 2 um
-cw_m1_7 m1_7 vss 0.4f $ 2 um
-cw_m2_1 m2_1 vss 0.4f $ 2 um
-cw_m2_2 m2_2 vss 0.4f $ 2 um
-cw_m2_3 m2_3 vss 0.4f $ 2 um
-cw_m2_4 m2_4 vss 0.4f $ 2 um
-cw_m2_5 m2_5 vss 0.4f $ 2 um
-cw_m2_6 m2_6 vss 0.4f $ 2 um
-cw_m2_7 m2_7 vss 0.4f $ 2 um
 .ends ring
