@@ -333,7 +333,7 @@ for stage, gy in enumerate(stage_y):
         place('ptap', gx + N_OFFSET + tx, gy - 1.5)
     rect(NWELL, gx - 0.31, gy + 2.69, gx + 39.01, gy + 6.9)
     rect(METAL[4], gx - 5.0, gy + 5.6, gx + 38.7, gy + 6.6)
-    rect(METAL[4], gx - 8.0, gy - 1.5, gx + N_OFFSET + 25.9, gy - 0.5)
+    rect(METAL[4], gx - 8.0, gy - 4.0, gx + N_OFFSET + 25.9, gy - 0.5)
     for tx in range(18):
         via_block(gx - 4.5 + 2.4 * tx, gy + 6.1, 1, 4, 2)
     via_block(gx - 4.0, gy + 6.1, 4, 5, 4)
