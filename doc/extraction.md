@@ -4,7 +4,7 @@ The ring with its band bank and decoder, lvlshift and div2 are drawn by layout/r
 
 | cell | area (um²) | wiring (fF) | devices, Magic | devices, merged |
 |---|---|---|---|---|
-| ring | 17368 | 648.6 | 401 | 85 |
+| ring | 17368 | 657.2 | 401 | 85 |
 | lvlshift | 29909 | 2962 | 853 | 37 |
 | div2 | 57.3 | 9.3 | 16 | 14 |
 
@@ -36,8 +36,8 @@ Ratio of the extracted to the schematic frequency at the top of the regulated ra
 
 At ff_cold the extracted ring bench stopped at the top of band 7 (doc/failures/lvlshift-drawn-ff-cold.md), so there is no row. The fast bands gain the most, because the schematic's pre-layout allowance scales with the large ring devices while the drawn bank adds its bottom-plate wiring to every node.
 
-The oscillator bench (`signoff run signoff/oscillator.toml`, extracted) gives coverage_high_mhz = 2067.9 at tt and 1650.6 at ss_hot, both at 1.14 V, with div2 dividing by exactly two. At ff_cold it finds no div2 edges, for the same reason.
+The oscillator bench (`signoff run -j 2 signoff/oscillator.toml`, extracted, merged with pre_layout = 1) gives coverage_high_mhz = 1684.3 at tt and 1350.2 at ss_hot, both at 1.14 V, with div2 dividing by exactly two. At ff_cold it finds no div2 edges, for the same reason.
 
 ## Not yet done
 
-signoff/coreclock.toml still simulates the schematics of the three cells with their estimated wire loads, because the drawn lvlshift stops the ring bench at ff_cold. The loop, model, noise budget and ripple figures are therefore all from the schematic, and the band-7 margin of the architecture has not been reset from the extraction.
+signoff/coreclock.toml still simulates the schematics of the three cells, lvlshift and div2 with their estimated wire loads and ring without any, because the drawn lvlshift stops the ring bench at ff_cold. The loop, model, noise budget and ripple figures are therefore all from the schematic, and the band-7 margin of the architecture has not been reset from the extraction.
