@@ -23,8 +23,10 @@ xpon on off vls vls sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static
 xnon on off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ same inverter
 
 * INPUT COUPLING
-xc0 p0 a0 cap_cmim w=3.6u l=3.6u $ 20 fF, about 5 times the first gate so the swing survives
-xc1 p1 a1 cap_cmim w=3.6u l=3.6u $ same as xc0
+* The top plate comes first. The bottom plate is on the ring node, where its substrate
+* capacitance is a small part of the stage's load rather than five times the wire of a0.
+xc0 a0 p0 cap_cmim w=3.6u l=3.6u $ 20 fF, about 5 times the first gate so the swing survives
+xc1 a1 p1 cap_cmim w=3.6u l=3.6u $ same as xc0
 
 * SELF-BIASED INVERTERS
 * The feedback pair holds each input at its own trip point, so the crossing sits at the
@@ -75,20 +77,4 @@ xnob outb x vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ same inverter
 xnhold out cut vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small, only fights leakage
 xnholdb outb vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ dummy, always off
 
-* WIRE LOADS
-cw_p0 p0 vss 2f $ 10 um from the ring
-cw_p1 p1 vss 2f $ 10 um from the ring
-cw_a0 a0 vss 0.4f $ 2 um
-cw_a1 a1 vss 0.4f $ 2 um
-cw_n0 n0 vss 0.6f $ 3 um
-cw_n1 n1 vss 0.6f $ 3 um
-cw_x x vss 1f $ 5 um
-cw_y y vss 1f $ 5 um
-cw_cut cut vss 5f $ 20 um along the header, 5 um to the output hold
-cw_vhead vhead vss 4f $ 20 um from the header to the resistor
-cw_off off vss 1f $ 5 um to the feedback and clamp gates
-cw_on on vss 1f $ 5 um
-cw_vls vls vss 20f $ 100 um across the decap
-cw_out out vss 1f $ 5 um to the cell edge
-cw_outb outb vss 1f $ 5 um to the cell edge
 .ends lvlshift
