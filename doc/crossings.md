@@ -76,10 +76,9 @@ A figure is judged against the specification's row where one applies, and otherw
 - powerdown: lvlshift and div2 now rest in power-down, and the bench runs to its end at every crossing but ss_cold. There it stops at 357.7 ns with no node moving, which points at the tolerance on the sub-nA block currents. The same deck run by hand with abstol = 1e-11 reaches its end and reads 10.8 µA (divchain 9.6 µA, outbuf 1.2 µA). divchain's floating TSPC nodes and outbuf's decap leakage dominate at every crossing (doc/failures/powerdown-clock-chain.md).
 - ring: at ss_cold the lowest lock point (600 MHz, band 4, rail 0.805 V) has a relative gain of 4.51 /V, over the 3.8 /V the budgets assume, because the slow process and the cold end both raise the threshold. Coverage, overlap and the band targets pass at every crossing. The level shifter's duty cycle reaches 44.6% at ss_cold, but only at band 7 and 1.66 GHz, above any lock point. Neither is mended (doc/failures/ring-crossings.md).
 
-- drawn oscillator: the oscillator bench on the merged extraction (`signoff sim` of a scratch analog configuration with the crossings as corners, each at its own supply) gives coverage_high_mhz of 2295.7 at ff_hot_low, 2294.0 at ff_hot_high, 1653.8 at ss_hot_bcs and 2635.4 at ff_cold_wcs, with div2 dividing by two. At ss_cold, as at ff_cold and 1.14 V, the drawn lvlshift stops at the top of band 7 and div2 sees no edges. The cold end at 1.14 V is the failing case in both (doc/failures/lvlshift-drawn-ff-cold.md).
-
 ## Mended
 
+- drawn oscillator: before the redraw of lvlshift, the oscillator bench on the merged extraction stopped at ss_cold, as at ff_cold and 1.14 V, with no div2 edges at the top of band 7. With the redrawn cell (`signoff sim` of a scratch analog configuration with the crossings as corners, each at its own supply) div2 divides at all five, and coverage_high_mhz is 1473.7 at ss_cold, 1879.0 at ff_hot_low, 1876.3 at ff_hot_high, 1352.3 at ss_hot_bcs and 2141.1 at ff_cold_wcs (doc/failures/lvlshift-drawn-ff-cold.md).
 - pump: its bench failed its operating point at ss_cold with the default Newton iteration limit. That was a bench fault, mended with a higher itl1, and every pump figure with a target then passes at every crossing (doc/failures/pump-crossings.md). The case is kept as the row pump_slow_cold of signoff/cases.toml.
 - divchain at ss_cold: the bench asked for a DC solution of nodes held only by leakage. It now ramps its supply from 0 V and judges the periods after 16 input cycles, and the divider passes there (doc/failures/divchain-crossings.md).
 
