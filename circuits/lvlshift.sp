@@ -23,8 +23,8 @@ xpon on off vls vls sg13_lv_pmos w=0.3u l=0.13u ng=1 $ static
 xnon on off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ same inverter
 
 * INPUT COUPLING
-* The top plate comes first. The bottom plate is on the ring node, where its substrate
-* capacitance is a small part of the stage's load rather than five times the wire of a0.
+* The top plate comes first. The bottom plate goes on the ring node, whose stage drives its
+* substrate capacitance easily, and not on the coupled input.
 xc0 a0 p0 cap_cmim w=3.6u l=3.6u $ 20 fF, about 5 times the first gate so the swing survives
 xc1 a1 p1 cap_cmim w=3.6u l=3.6u $ same as xc0
 

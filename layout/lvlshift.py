@@ -242,7 +242,7 @@ def half(names, clamp_gates, hold_gate):
     ]
 
 
-HALVES = (
+HALVES = (  # nets (a, n, own, other, output), clamp gates (NMOS, PMOS), hold gate
     (('a0', 'n0', 'x', 'y', 'outb'), ('off', 'vls'), 'vss'),
     (('a1', 'n1', 'y', 'x', 'out'), ('vss', 'on'), 'cut'),
 )
@@ -257,9 +257,7 @@ SHIELD = 4.45  # vss between the legs
 
 columns = half(*HALVES[0])
 x = HALF_START
-starts = []
 for index, (nmos, pmos) in enumerate(columns):
-    starts.append(x)
     x, latch_pad = column(x, nmos, pmos, 'vls', RAIL_VLS[0], pad_right=index == len(columns) - 1)
 CENTER = snap(latch_pad + 0.75)
 mirror_axis = CENTER
@@ -424,7 +422,7 @@ rect(M5, P1_DROP - 0.31, CAP_Y + 3.6, P1_DROP + 0.31, P1_Y)
 # The latch's cross connections take the two free levels near the middle, with vss between.
 TRACKS = {'a0': 'a', 'a1': 'a', 'n0': 'n', 'n1': 'n', 'x': 'own', 'y': 'own',
           'outb': 'output', 'out': 'output'}
-PORT_DROPS = {}
+output_pins = {}
 
 
 def connect(group, level):
@@ -445,15 +443,14 @@ for net, role in TRACKS.items():
     xs = [connect(group, level) for group in local]
     rect(M2, min(xs) - 0.2, level - 0.1, max(xs) + 0.2, level + 0.1)
     if role == 'output':
-        PORT_DROPS[net] = xs
+        output_pins[net] = xs
 
     # latch crossing
     for group in far:
         leg = LEG_X if net == 'x' else LEG_Y
-        near = connect([segment for group in local for segment in group
-                        if abs(segment[0] - CENTER) == min(abs(other[0] - CENTER)
-                                                           for other_group in local
-                                                           for other in other_group)], leg)
+        segments = [segment for group in local for segment in group]
+        closest = min(abs(segment[0] - CENTER) for segment in segments)
+        near = connect([segment for segment in segments if abs(segment[0] - CENTER) == closest], leg)
         gate = connect(group, leg)
         rect(M2, min(near, gate) - 0.2, leg - 0.1, max(near, gate) + 0.2, leg + 0.1)
 rect(M2, CENTER - 1.2, SHIELD - 0.1, CENTER + 1.2, SHIELD + 0.1)
@@ -461,7 +458,7 @@ rect(M1, CENTER - 0.1, RAIL_LOW[1] - 0.1, CENTER + 0.1, SHIELD + 0.1)
 place(VIA12, CENTER, SHIELD)
 
 # outputs leave at the bottom edge, under the drivers
-for net, xs in PORT_DROPS.items():
+for net, xs in output_pins.items():
     x = max(xs) if net == 'outb' else min(xs)
     rect(M2, x - 0.15, 0, x + 0.15, LEVEL['output'])
     label(M2, net, x - 0.15, 0, x + 0.15, 0.3)
