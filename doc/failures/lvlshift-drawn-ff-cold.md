@@ -65,6 +65,8 @@ The ring bench, with `signoff sim build/scratch/ring.toml ring --corner X --at v
 
 The duty at a lock point is read from ring_sweep.dat, between the two sweep points of the lock band around the lock rail. Before the redraw, and before the pre-layout allowance, the worst figure was 42.9% at tt and 44.2% at ss_hot.
 
+Without its wire estimates, circuits/lvlshift.sp is also what signoff/coreclock.toml now simulates. Its ring bench on the schematics (`signoff sim signoff/coreclock.toml ring --corner tt --out build/scratch/ring_schematic.tt`, at 1.14 V) gives lvlshift_duty_worst_pct = 47.48, 50.4 to 50.7% at the lock points, coverage_high_mhz = 1904.8 and div2_ok = 1. The ring bench was not run on the schematics at ss_hot or ff_cold.
+
 ## Duty cycle after the supply settles
 
 The ring bench reads each point over five cycles, 2 ns after a fresh operating point. vls then has not yet settled, because its filter has a 75 ns time constant, and the inputs' self-bias has not settled either. We added a ten-cycle duty measure at four times to the generated oscillator decks and reran them by hand:
