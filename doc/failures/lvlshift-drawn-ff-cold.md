@@ -69,15 +69,16 @@ Without its wire estimates, circuits/lvlshift.sp is also what signoff/coreclock.
 
 ## Duty cycle after the supply settles
 
-The ring bench reads each point over five cycles, 2 ns after a fresh operating point. vls then has not yet settled, because its filter has a 75 ns time constant, and the inputs' self-bias has not settled either. We added a ten-cycle duty measure at four times to the generated oscillator decks and reran them by hand:
+The ring bench reads each point over five cycles, 2 ns after a fresh operating point. vls then has not yet settled, because its filter has a 75 ns time constant, and the inputs' self-bias has not settled either. We added a ten-cycle duty measure at four times to the oscillator decks that signoff generated, set the band inputs and vctl by hand for the points near 1 GHz, and reran them with ngspice:
 
 | case | 5 ns | 30 ns | 60 ns | 120 ns |
 |---|---|---|---|---|
 | ff_cold, 1.14 V, band 7, vctl 0.9 (2142 MHz) | 45.4 | 44.3 | 43.3 | 41.6 |
-| ss_cold, band 7, vctl 0.9 (1474 MHz) | 44.3 | 42.5 | 40.4 | 35.4 |
+| ss_cold, 1.14 V, band 7, vctl 0.9 (1474 MHz) | 44.3 | 42.5 | 40.4 | 35.4 |
+| tt, 1.14 V, band 5, vctl 0.84 (1034 MHz) | 49.1 | 48.8 | 48.7 | 48.6 |
 | ff_cold, 1.14 V, band 3, vctl 0.85 (1026 MHz) | 50.4 | 50.2 | 50.1 | 50.1 |
 | ss_hot, 1.14 V, band 6, vctl 0.86 (1032 MHz) | 48.0 | 47.5 | 47.3 | 47.1 |
-| ss_cold, band 6, vctl 0.86 (1073 MHz) | 47.5 | 46.8 | 46.3 | 45.8 |
+| ss_cold, 1.14 V, band 6, vctl 0.86 (1073 MHz) | 47.5 | 46.8 | 46.3 | 45.8 |
 
 vls falls by 37 to 42 mV over that time at ss_cold. Near 1 GHz the settled duty stays inside 50 ±5% at the sign-off corners, but at the ss_cold crossing it is 0.8 points from the edge and still falling at 120 ns. At the top of band 7, above any lock point, it is well outside. The ring bench's figure does not show this.
 
