@@ -45,13 +45,13 @@ The oscillator bench, with `taskset -c 0-2 signoff run -j 3 signoff/oscillator.t
 | ss_hot_bcs | 1.14 | 1352.3 | divides |
 | ff_cold_wcs | 1.26 | 2141.1 | divides |
 
-Before the redraw the same bench gave 2067.9 MHz at tt and 1650.6 MHz at ss_hot. The drop comes from the kit's pre-layout allowance, which the merged netlists now carry (doc/extraction.md), and not from the new layout. We put the previous layout's extraction (layout/lvlshift.py of a92c5b4, merged the same way) into the generated decks and reran them by hand:
+Before the redraw the same bench gave 2067.9 MHz at tt and 1650.6 MHz at ss_hot. The drop came with the kit's pre-layout allowance, which the merged netlists have carried since then (doc/extraction.md), and not with the new layout. We put the previous layout's extraction (layout/lvlshift.py of a92c5b4, merged the same way) into the generated decks and reran them by hand:
 
 | deck | previous layout | new layout |
 |---|---|---|
 | tt, 1.14 V | 1685.6 MHz, clk peak 1.02 V | 1683.8 MHz, clk peak 1.08 V |
 | ff_cold, 1.14 V | fewer than eleven div2 edges after 120 ns | 2141.7 MHz, clk peak 1.07 V |
-| ss_cold | fewer than eleven div2 edges after 120 ns | 1473.7 MHz, clk peak 1.05 V |
+| ss_cold, 1.14 V | fewer than eleven div2 edges after 120 ns | 1473.7 MHz, clk peak 1.05 V |
 
 So the redraw, not the allowance, cured the shifter.
 
