@@ -69,7 +69,7 @@ Without its wire estimates, circuits/lvlshift.sp is also what signoff/coreclock.
 
 ## Duty cycle after the supply settles
 
-The ring bench reads each point over five cycles, 2 ns after a fresh operating point. vls then has not yet settled, because its filter has a 75 ns time constant, and the inputs' self-bias has not settled either. We added a ten-cycle duty measure at four times to the oscillator decks that signoff generated, set the band inputs and vctl by hand for the points near 1 GHz, and reran them with ngspice:
+The ring bench reads each point over five cycles from the third clock edge after a fresh operating point, so within the first few nanoseconds. vls then has not yet settled, because its filter has a 75 ns time constant, and the inputs' self-bias has not settled either. We added a ten-cycle duty measure at four times to the oscillator decks that signoff generated, set the band inputs and vctl by hand for the points near 1 GHz, and reran them with ngspice:
 
 | case | 5 ns | 30 ns | 60 ns | 120 ns |
 |---|---|---|---|---|
