@@ -38,6 +38,8 @@ At ff_cold the extracted ring bench stopped at the top of band 7 (doc/failures/l
 
 The oscillator bench (`signoff run signoff/oscillator.toml`, extracted) gives coverage_high_mhz = 2067.9 at tt and 1650.6 at ss_hot, both at 1.14 V, with div2 dividing by exactly two. At ff_cold it finds no div2 edges, for the same reason.
 
+Those runs predate both the pre-layout allowance in the merged netlists and the redrawn lvlshift. With both, `signoff run signoff/oscillator.toml` gives coverage_high_mhz = 1683.8, 1350.0 and 2141.7 at tt, ss_hot and ff_cold, all at 1.14 V, and div2 divides at all three (doc/failures/lvlshift-drawn-ff-cold.md). The ratios above were not rerun.
+
 ## Not yet done
 
-signoff/coreclock.toml still simulates the schematics of the three cells with their estimated wire loads, because the drawn lvlshift stops the ring bench at ff_cold. The loop, model, noise budget and ripple figures are therefore all from the schematic, and the band-7 margin of the architecture has not been reset from the extraction.
+signoff/coreclock.toml still simulates the schematics of the three cells, ring and div2 with their estimated wire loads and lvlshift now without them, because the drawn lvlshift stopped the ring bench at ff_cold. The loop, model, noise budget and ripple figures are therefore all from the schematic, and the band-7 margin of the architecture has not been reset from the extraction.
