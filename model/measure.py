@@ -25,12 +25,12 @@ PFD_OFFSETS_NS = [0.0, 0.0] + [round(0.3 + 0.15 * i, 3) for i in range(12)]
 STEPS_PER_CYCLE = 50
 WORKERS = 2
 
-# The ring guess is scaled by the MOS corner of the header. Every corner's ring lies within
-# about 11% of its scaled guess, so the step carries a 1.2 margin and a level lasts long
-# enough for four edges at 0.85 times the guess.
+# The ring guess is scaled by the MOS corner of the header. The extracted ring runs at 0.79
+# to 1.03 of its scaled guess at the three corners (band 7 at ff_cold is the slowest), so the
+# step carries a 1.2 margin and a level lasts long enough for four edges at 0.7 times the guess.
 RING_SPEED = {"ss": 0.8, "ff": 1.4}
 STEP_MARGIN = 1.2
-SLOWEST = 0.85
+SLOWEST = 0.7
 LEVEL_EDGES = 4
 
 
