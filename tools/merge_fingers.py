@@ -4,9 +4,10 @@ Every merged MOS device is written with pre_layout=1, whatever the extraction wr
 kit's model (sg13g2_moslv_parm.lib) pre_layout=0 shortens the capacitance length dlq by
 20 nm (NMOS) or 30 nm (PMOS) and the overlap length lov by 9 nm: that is the model's
 allowance for gate-to-contact and gate-to-Metal1 capacitance, which it leaves to a
-post-layout extractor. Magic's capacitance-only extraction gives about 1.8 fF of it on an
-80 um, 40-finger NMOS against about 86 fF that pre_layout=0 takes from a ring stage, so the
-merged netlist keeps the model's allowance and the extracted wiring is added on top.
+post-layout extractor. Magic's capacitance-only extraction does not replace it. pre_layout=0
+takes 9.0 fF of gate-to-drain capacitance from one ring NMOS (tests/test_device_capacitance.py),
+and with it the drawn ring ran faster than its schematic. The merged netlist keeps the
+model's allowance, and the extracted wiring is added on top.
 """
 import re
 import sys

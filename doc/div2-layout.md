@@ -1,10 +1,6 @@
 # div2 layout
 
-div2 is drawn as one leaf cell of about 8.2 × 7.0 µm by layout/div2.py, which places the kit's KLayout PCells and wires them with gdstk. The GDS is built from the worktree root with
-
-    $PYTHON_EXE layout/div2.py build/gds/div2.gds
-
-and is not committed. The script needs gdstk in the $PYTHON_EXE environment next to the klayout module.
+div2 is drawn as one leaf cell of about 8.2 × 7.0 µm by layout/div2.py, which places the kit's KLayout PCells and wires them with gdstk. The GDS is built by `make build/gds/div2.gds` and is not committed.
 
 ## Floor plan
 

@@ -1,45 +1,61 @@
 # Extraction of the drawn oscillator
 
-The ring with its band bank and decoder, lvlshift and div2 are drawn by layout/ring.py, layout/lvlshift.py and layout/div2.py (doc/ring_layout.md, doc/lvlshift-layout.md, doc/div2-layout.md). `make extracted` builds the GDS, has Magic extract it through `signoff extract` (capacitance only), and merges the parallel fingers of each device with tools/merge_fingers.py into build/merged/, which signoff/oscillator.toml names as the cells' extracted netlists. The signoff run then checks that these netlists match the schematics and carry Magic's capacitance.
+The ring with its band bank and decoder, lvlshift and div2 are drawn by layout/ring.py, layout/lvlshift.py and layout/div2.py (doc/ring_layout.md, doc/lvlshift-layout.md, doc/div2-layout.md). `make extracted` builds the GDS, has Magic extract it through `signoff extract` (capacitance only), and merges the parallel fingers of each device with tools/merge_fingers.py into build/merged/. signoff/oscillator.toml, signoff/coreclock.toml and signoff/cases.toml name these merged netlists as the cells' extracted netlists, so every bench that holds the oscillator simulates the drawn block. circuits/ring.sp, circuits/lvlshift.sp and circuits/div2.sp carry no wire estimates, and they are the schematics that LVS compares.
 
 | cell | area (um²) | wiring (fF) | devices, Magic | devices, merged |
 |---|---|---|---|---|
-| ring | 17368 | 648.6 | 401 | 85 |
-| lvlshift | 29909 | 2962 | 853 | 37 |
+| ring | 17368 | 657.2 | 401 | 85 |
+| lvlshift | 30130 | 3086.4 | 853 | 37 |
 | div2 | 57.3 | 9.3 | 16 | 14 |
 
-Areas are from `signoff run signoff/oscillator.toml`, wiring from the cells' own runs of the pex check.
+Areas and wiring are the lvs and pex figures of `signoff run signoff/oscillator.toml` on the present layouts (doc/ring_layout.md, doc/lvlshift-layout.md, doc/div2-layout.md).
 
-## Why the fingers are merged
+## Merged fingers and the kit's layout allowance
 
-Magic writes one device a finger with its own junction areas. The kit's model (sg13g2_moslv_mod.lib) takes explicit areas without any adjustment for the finger count and leaves that to the extractor, and it applies some terms once per instance, such as its outer fringe capacitance, which is divided by ng. The same three-stage ring at tt, with the ring's devices, 150 fF on each node and a 0.85 V rail, ran at:
+Magic writes one device a finger, each with its own junction areas and pre_layout=0. tools/merge_fingers.py joins the fingers of each drawn device into one multi-finger device with the summed areas and writes pre_layout=1 on it.
 
-| devices | pre_layout | frequency (MHz) |
-|---|---|---|
-| one device of 60 and 40 fingers a stage | 0 | 1789.8 |
-| 60 and 40 devices of one finger a stage, same areas | 0 | 1536.9 |
-| one device of 60 and 40 fingers a stage | 1 | 1464.7 |
-| 60 and 40 devices of one finger a stage | 1 | 1290.9 |
+- **pre_layout.** In the kit's model (sg13g2_moslv_parm.lib), pre_layout=0 shortens the capacitance length dlq by 20 nm for the NMOS and 30 nm for the PMOS, and the overlap length lov by 9 nm. That is the model's allowance for the gate-to-contact and gate-to-Metal1 capacitance, which it leaves to a post-layout extractor. Magic's capacitance-only extraction does not supply it, so the merged netlists keep the allowance and the drawn wiring is added on top.
+- **Fingers.** The kit's model applies its outer fringe capacitance once an instance (cfrw = 2e-16/ng, times the width in um). One device of 40 fingers therefore carries a fortieth of the fringe that forty one-finger devices carry, and the schematic is written as multi-finger devices.
 
-The schematic form is the first row with pre_layout = 1, which adds the model's own allowance for layout overlap. The merged extraction is the first row, with the drawn wiring in place of that allowance. Merging also keeps the simulations affordable: Magic's netlists add about 1150 devices to every deck that holds the oscillator, and the ring bench with Magic's lvlshift took about 22 minutes against about 4.5 with the merged one (ss_hot, `signoff sim` in scratch configurations).
+tests/test_device_capacitance.py measures one ring stage's NMOS (80 um, 40 fingers, off, drain at 0.6 V, tt) in the three forms, with the per-finger lines of tests/cases/ring_stage_fingers.spice taken from Magic's netlist:
 
-We keep the per-finger result as the pessimistic bound. With Magic's ring netlist and the schematic lvlshift and div2, the ring bench gave coverage_high_mhz of 1776.1, 1413.9 and 2280.4 at tt, ss_hot and ff_cold, 0.911 to 0.926 of the schematic (doc/ring_layout.md).
+| form | drain (fF) | gate to drain (fF) | junction (fF) |
+|---|---|---|---|
+| schematic, w=80u ng=40 | 44.52 | 29.73 | 14.79 |
+| merged, pre_layout=1 | 44.52 | 29.73 | 14.79 |
+| per finger, pre_layout=1 | 60.04 | 45.25 | 14.79 |
+| merged, pre_layout=0 | 35.55 | 20.76 | 14.79 |
+| per finger, pre_layout=0 (Magic's netlist) | 51.07 | 36.28 | 14.79 |
+
+The junction capacitance is the same in every form, so the merged areas are right. The per-finger excess of 15.5 fF is the fringe term (40 × 0.4 fF against 0.4 fF). pre_layout=0 takes 9.0 fF from this device's drain side alone. With pre_layout=0 the drawn ring ran faster than its schematic (coverage_high_mhz 2067.9 at tt and 1650.6 at ss_hot in the oscillator bench), which no layout can do. With pre_layout=1 the same bench gives 1683.8 and 1350.0 MHz.
+
+signoff's own extraction writes pre_layout=0 and signs off on it where no `extracted` netlist is given. That is listed in signoff/pending as extraction_pre_layout, and the merged netlists stand in for it.
+
+Merging also keeps the simulations affordable: Magic's netlists add about 1150 devices to every deck that holds the oscillator, and the ring bench with Magic's lvlshift took about 22 minutes against about 4.5 with the merged one (ss_hot, `signoff sim` in scratch configurations).
 
 ## Frequency against the schematic
 
-Ratio of the extracted to the schematic frequency at the top of the regulated rail (vctl 0.9 V), ring bench at 1.14 V. The schematic runs are from `.ci/run` on a clean clone of 020c9ec, the extracted ones from `signoff run signoff/coreclock.toml --only spec` in a working copy that listed the three layouts with their merged netlists. The table is printed by tools/extraction_ratio.py from the two runs' ring_sweep.dat files.
+Ratio of the extracted to the schematic frequency at the top of the regulated rail (vctl 0.9 V), ring bench at 1.14 V. Both come from `signoff sim signoff/coreclock.toml ring --corner CORNER --at vdd=1.14`, with `--schematic` for the schematic runs, on the present layouts and circuits. tools/extraction_ratio.py prints the table from the two runs' ring_sweep.dat files.
 
 | corner | band 0 | band 1 | band 2 | band 3 | band 4 | band 5 | band 6 | band 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.031 | 1.036 | 1.042 | 1.050 | 1.059 | 1.069 | 1.080 | 1.091 |
-| ss_hot | 1.027 | 1.031 | 1.037 | 1.044 | 1.053 | 1.063 | 1.074 | 1.081 |
+| tt | 0.966 | 0.956 | 0.944 | 0.930 | 0.915 | 0.897 | 0.879 | 0.861 |
+| ss_hot | 0.967 | 0.957 | 0.945 | 0.931 | 0.914 | 0.895 | 0.875 | 0.857 |
+| ff_cold | 0.962 | 0.952 | 0.940 | 0.927 | 0.913 | 0.897 | 0.881 | 0.867 |
 
-At ff_cold the extracted ring bench stopped at the top of band 7 (doc/failures/lvlshift-drawn-ff-cold.md), so there is no row. The fast bands gain the most, because the schematic's pre-layout allowance scales with the large ring devices while the drawn bank adds its bottom-plate wiring to every node.
+The fast bands lose the most, because their switched capacitance is small against the drain straps, the bus and the bottom-plate wiring that every node carries in every band.
 
-The oscillator bench (`signoff run signoff/oscillator.toml`, extracted) gives coverage_high_mhz = 2067.9 at tt and 1650.6 at ss_hot, both at 1.14 V, with div2 dividing by exactly two. At ff_cold it finds no div2 edges, for the same reason.
+| figure at 1.14 V | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| coverage_high_mhz, schematic | 1954.0 | 1572.7 | 2465.2 |
+| coverage_high_mhz, extracted | 1684.0 | 1348.9 | 2139.7 |
+| coverage_low_mhz, schematic | 189.5 | 151.1 | 275.4 |
+| coverage_low_mhz, extracted | 183.6 | 146.6 | 266.1 |
+| band_overlap_pct, extracted | 85.2 | 81.4 | 86.8 |
+| lock rail at the lowest lock point (V), extracted | 0.805 | 0.802 | 0.801 |
+| relative gain, highest at a lock point (/V), extracted | 3.33 | 3.13 | 3.54 |
+| lvlshift duty, worst over the sweep (%), extracted | 47.4 | 46.3 | 47.4 |
 
-Those runs predate both the pre-layout allowance in the merged netlists and the redrawn lvlshift. With both, `signoff run signoff/oscillator.toml` gives coverage_high_mhz = 1683.8, 1350.0 and 2141.7 at tt, ss_hot and ff_cold, all at 1.14 V, and div2 divides at all three (doc/failures/lvlshift-drawn-ff-cold.md). The ratios above were not rerun.
+## Band-7 margin
 
-## Not yet done
-
-signoff/coreclock.toml still simulates the schematics of the three cells, ring and div2 with their estimated wire loads and lvlshift now without them, because the drawn lvlshift stopped the ring bench at ff_cold. The loop, model, noise budget and ripple figures are therefore all from the schematic, and the band-7 margin of the architecture has not been reset from the extraction.
+The architecture asked for band 7 at the high preset to reach 1.25 GHz at ss_hot on the schematic, to leave room for an extraction that could slow the ring to 0.45 to 0.8 of it. The drawn ring runs at 0.857 of the schematic in band 7 at ss_hot, so the schematic needs only 1.0 / 0.857 = 1.17 GHz there. It gives 1572.7 MHz, and the extracted ring 1348.9 MHz, which is 35% above the top output frequency. That margin now covers the supply and the crossings rather than the extraction. The oscillator bench on the extraction gives 1352.3 MHz at ss_hot_bcs and 1473.7 MHz at ss_cold (doc/crossings.md).

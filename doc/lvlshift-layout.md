@@ -1,6 +1,6 @@
 # lvlshift layout
 
-layout/lvlshift.py draws lvlshift from the kit's PCells and wires it with gdstk. It is built from the project root with `$PYTHON_EXE layout/lvlshift.py build/gds/lvlshift.gds`, and the GDS is not committed.
+layout/lvlshift.py draws lvlshift from the kit's PCells and wires it with gdstk. It is built by `make build/gds/lvlshift.gds`, and the GDS is not committed.
 
 The cell is 113.5 um wide and 265 um tall. Nearly all of it is the decap (xcls1 to xcls4), which is 40 rows of one 20-finger NMOS (5 um by 5 um fingers), so 800 fingers in all. The logic sits in one strip along the bottom.
 

@@ -1,12 +1,6 @@
 # Ring layout
 
-The ring cell (circuits/ring.sp) is drawn as one block by layout/ring.py, which places the kit's PCells and wires them with gdstk. The GDS is built from the worktree root with
-
-```
-$PYTHON_EXE layout/ring.py build/gds/ring.gds
-```
-
-and is not committed.
+The ring cell (circuits/ring.sp) is drawn as one block by layout/ring.py, which places the kit's PCells and wires them with gdstk. The GDS is built by `make build/gds/ring.gds` and is not committed.
 
 ## Floorplan
 
