@@ -141,3 +141,43 @@ Severity: high means a row of the specification or a specified function fails; m
      - medium
      - Lowest lock point of each corner, edges at clk_out through outbuf.
      - Ripple bench at every corner.
+   * - X1
+     - signoff's extraction writes pre_layout=0 on every MOS device, which drops the kit's allowance for gate-to-contact and gate-to-Metal1 capacitance, so every extracted figure was optimistic by about a fifth (the drawn ring ran at 1.03 to 1.09 of its schematic).
+     - high
+     - tools/merge_fingers.py writes pre_layout=1 on the merged netlists that every configuration simulates; the tool's own extraction stays listed as extraction_pre_layout in signoff/pending.
+     - tests/test_merge_fingers.py (pre_layout of every merged device) and tests/test_device_capacitance.py (9.0 fF of gate-to-drain capacitance on one ring NMOS); oscillator bench 1683.8, 1350.0 and 2141.7 MHz at tt, ss_hot and ff_cold.
+   * - X2
+     - doc/extraction.md kept Magic's per-finger netlist as a pessimistic bound, but its excess over the merged device is the model's fringe term, which the kit divides by ng.
+     - low
+     - The bound is dropped; the ratio table is redone per band and corner and the band-7 margin reset from it.
+     - tests/test_device_capacitance.py: same junction capacitance in all three forms, per-finger excess within 3% of the fringe term; ring bench ratio 0.857 to 0.967 (doc/extraction.md).
+   * - X3
+     - The coupling MIMs of lvlshift had their bottom plate on the gate side.
+     - medium
+     - Bottom plate on the ring node (xc0 a0 p0). The extraction showed the plate was not what loads a0 and a1 (0.4 fF moved to p0); their 4.3 to 4.5 fF is wiring to vls and vss.
+     - LVS of signoff/oscillator.toml; pex figures in doc/lvlshift-layout.md.
+   * - X4
+     - The two halves of lvlshift were not mirrored (n0 2.2 fF against n1 3.84 fF), which fits the duty cycle falling from 47.2 to 42.9% at tt.
+     - medium
+     - The p1 half is drawn as the mirror of the p0 half; n0 and n1 now carry 1.8 and 1.9 fF.
+     - Ring bench on the extraction: lvlshift duty 49.0 to 51.1% at the lock points at tt, ss_hot and ff_cold, worst 46.3% over the sweep (doc/failures/lvlshift-drawn-ff-cold.md).
+   * - X5
+     - The static on and off tracks of lvlshift ran beside every fast net on Metal2 (n1 to on 1.55 fF), and x, y, n0 and n1 sat at 0.5 µm pitch.
+     - high
+     - on, off and cut rise on Metal3 to tracks above the vls rail; a vss track runs between x and y.
+     - Oscillator bench on the extraction divides at tt, ss_hot and ff_cold and at the five crossings (doc/crossings.md); n1 to on 0.03 fF.
+   * - X6
+     - lvlshift's decap reached vls through one 1 µm Metal2 strap and 0.4 µm Metal1 bars.
+     - low
+     - Seven 2 µm Metal2 straps across every vls bar, joined to the Metal3 strap through 4 × 2 via blocks.
+     - DRC and LVS of signoff/oscillator.toml. The extraction is capacitance only, so no bench sees the strap resistance.
+   * - X7
+     - Each ring stage reached the ground strap through two single-cut via stacks (about 13.5 Ω), and the only vss pin was about 130 µm away.
+     - medium
+     - Blocks of 2 × 2 cuts on each level, Metal4 rails run onto the strap, vss and rail pins beside the stages.
+     - Resistance extraction of the ring outside CI: vss drop 20.7 to 21.2 mV mean and 56 to 57 mV peak before, 1.1 to 2.0 mV mean and 6.3 to 10.6 mV peak after (doc/ring_layout.md).
+   * - X8
+     - The loop, model, noise budget, ripple and spur still simulated the schematics of ring, lvlshift and div2 with estimated wire loads.
+     - high
+     - The drawn cells carry their layout and merged extraction in signoff/coreclock.toml and signoff/cases.toml; circuits/ lose the wire estimates. The model's ring windows now last for four edges at 0.7 of the guess, because the extracted band 7 at ff_cold runs at 0.79 of it.
+     - `signoff run signoff/coreclock.toml` and `signoff run signoff/cases.toml` in CI, every row on the extraction.
