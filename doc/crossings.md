@@ -78,7 +78,7 @@ A figure is judged against the specification's row where one applies, and otherw
 
 ## Mended
 
-- drawn oscillator: before the redraw of lvlshift, the oscillator bench on the merged extraction stopped at ss_cold, as at ff_cold and 1.14 V, with no div2 edges at the top of band 7. With the redrawn cell (`signoff sim` of a scratch analog configuration with the crossings as corners, each at its own supply) div2 divides at all five, and coverage_high_mhz is 1473.7 at ss_cold, 1879.0 at ff_hot_low, 1876.3 at ff_hot_high, 1352.3 at ss_hot_bcs and 2141.1 at ff_cold_wcs (doc/failures/lvlshift-drawn-ff-cold.md).
+- drawn oscillator: before the redraw of lvlshift, the oscillator bench on the merged extraction stopped at ss_cold, as at ff_cold and 1.14 V, with no div2 edges at the top of band 7. With the redrawn lvlshift and the ring's mended ground return, pre_layout=1 in the merged netlists (`signoff sim build/scratch/cross/osc.toml oscillator --corner CROSSING`, a scratch analog configuration with the crossings as corners, each at its own supply), div2 divides at all five, and coverage_high_mhz is 1472.8 at ss_cold, 1877.7 at ff_hot_low, 1875.0 at ff_hot_high, 1351.3 at ss_hot_bcs and 2141.8 at ff_cold_wcs.
 - pump: its bench failed its operating point at ss_cold with the default Newton iteration limit. That was a bench fault, mended with a higher itl1, and every pump figure with a target then passes at every crossing (doc/failures/pump-crossings.md). The case is kept as the row pump_slow_cold of signoff/cases.toml.
 - divchain at ss_cold: the bench asked for a DC solution of nodes held only by leakage. It now ramps its supply from 0 V and judges the periods after 16 input cycles, and the divider passes there (doc/failures/divchain-crossings.md).
 
