@@ -67,9 +67,10 @@ cspine clk_out 0 100f
 * MIDDLE PRESET UNTIL RELEASE, RING KICKED
 .ic v(xpll.ring0)=0
 
-* rshunt puts 1 Tohm from every node to ground. Without it the operating point failed at
-* ff_cold, where nodes of blocks that are off sit on leakage alone (doc/failures/loop-step-operating-point.md).
-.option method=trap rshunt=1e12
+* rshunt puts 100 Gohm from every node to ground, 8 pA at the filter's 0.8 V. Without it the
+* operating point failed at ff_cold, where nodes of blocks that are off sit on leakage alone,
+* and 1 Tohm failed again with the extracted oscillator (doc/failures/loop-step-operating-point.md).
+.option method=trap rshunt=1e11
 
 * only what the post script reads, to keep a long run small
 .save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(pen) v(wide)

@@ -65,9 +65,10 @@ cspine clk_out 0 100f
 * START VOLTAGES
 .ic v(xpll.c1)={vctrl_start} v(xpll.vctrl)={vctrl_start} v(xpll.rail)={rail_start} v(xpll.ring0)=0
 
-* rshunt puts 1 Tohm from every node to ground. Without it the operating point failed at
-* ff_cold, where nodes of blocks that are off sit on leakage alone (doc/failures/loop-step-operating-point.md).
-.option method=trap rshunt=1e12
+* rshunt puts 100 Gohm from every node to ground, 8 pA at the filter's 0.8 V. Without it the
+* operating point failed at ff_cold, where nodes of blocks that are off sit on leakage alone,
+* and 1 Tohm failed again with the extracted oscillator (doc/failures/loop-step-operating-point.md).
+.option method=trap rshunt=1e11
 
 .save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.c1) v(xpll.rail) v(wide)
 .tran 20p {tstop}

@@ -22,3 +22,21 @@ No single part of the presets change is the cause, so we read the failure as the
 ## Fix
 
 The transistor deck (and the whole-loop deck, which holds the same circuit) sets rshunt = 1e12. That adds 1 pA per volt at every node, which is far below every current that the loop bench measures. Block benches that measure leakage (presets, powerdown) do not set it.
+
+## With the extracted oscillator
+
+With ring, lvlshift and div2 simulated from their merged extraction, the same transistor run failed its operating point again at ff_cold (`signoff sim signoff/coreclock.toml loop --corner ff_cold`), with band 4 and a start at 0.790 V on vctrl. We reran its deck by hand, stopped after the first 200 ps:
+
+| change to the failing deck | operating point |
+|---|---|
+| none | fails |
+| lvlshift, ring or div2 back to its schematic, one at a time | fails |
+| all three back to their schematics | fails |
+| start at 0.75 V or 0.82 V on vctrl and the rail | converges |
+| start at 0.86 V, or band 5 | fails |
+| gminsteps and srcsteps of 100, itl1 = 1000, gmin = 1e-10, KLU, gear, noopiter | fails |
+| rshunt = 1e11 or 1e10 | converges |
+
+So the failure is not the extraction's, and it depends on the start voltages, as a nearly singular start would. With rshunt = 1e11 the operating point converges at every start tried (0.70 to 0.90 V, band 4 and 5, and with the three schematics).
+
+Both loop decks now set rshunt = 1e11, 10 pA a volt at every node, about 8 pA on the filter, which moves C1 by 0.16 aC a reference cycle against the 0.15 to 0.27 fC of numerical charge that the run's tolerances leave.
