@@ -62,16 +62,17 @@ The corner crossings are run outside CI (doc/crossings.md). Two faults are plant
 
 ## Drawn oscillator
 
-The ring with its band bank and decoder, lvlshift and div2 are drawn from the kit's PCells by layout/ring.py, layout/lvlshift.py and layout/div2.py, and signed off alone in signoff/oscillator.toml. The GDS is built into build/gds/ and never committed. `signoff run signoff/oscillator.toml` in a working copy on 2026-12-23 gave zero DRC errors in the kit's deck, an LVS match for all three cells, and caught the planted layout fault (a missing Via1 on every band switch gate) in LVS.
+The ring with its band bank and decoder, lvlshift and div2 are drawn from the kit's PCells by layout/ring.py, layout/lvlshift.py and layout/div2.py, and signed off alone in signoff/oscillator.toml. The GDS is built into build/gds/ and never committed. Every configuration simulates the three cells from Magic's capacitance-only extraction with the fingers merged and the kit's pre-layout allowance kept (`make extracted`, doc/extraction.md), so every figure of the loop, model, ring, ripple and spur benches above comes from the drawn block. `signoff run signoff/oscillator.toml` in /work/main on 2026-12-23 (the layouts of cff2dae) gave SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match for all three cells, and the planted layout fault (a missing Via1 on every band switch gate) caught in LVS.
 
 | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|
-| coverage_high_mhz at 1.14 V | 2067.9 | 1650.6 | no edges at div2 | at least 1000 | extracted, oscillator bench |
-| ring.area_um2 | 17368 | | | | layout |
-| lvlshift.area_um2 | 29909 | | | | layout |
-| div2.area_um2 | 57.3 | | | | layout |
+| coverage_high_mhz at 1.14 V, div2 dividing | 1682.9 | 1349.0 | 2139.9 | at least 1000 | extracted, oscillator bench |
+| band 7 at the top of the rail, extracted against schematic | 0.861 | 0.857 | 0.867 | | ring bench, both |
+| ring.area_um2, wiring | 17368 µm², 657.2 fF | | | | layout, pex |
+| lvlshift.area_um2, wiring | 30130 µm², 3086.4 fF | | | | layout, pex |
+| div2.area_um2, wiring | 57.3 µm², 9.3 fF | | | | layout, pex |
 
-At ff_cold the drawn lvlshift no longer flips at the top of band 7, so the row is open and the loop configurations still simulate the three cells' schematics (doc/failures/lvlshift-drawn-ff-cold.md). The extracted netlists are Magic's with the fingers merged, for the reasons in doc/extraction.md, which also holds the ratio of extracted to schematic frequency.
+The oscillator bench on the extraction also divides at the five crossings of doc/crossings.md. The ring's ground return was checked once with a resistance extraction outside CI (doc/ring_layout.md), and the parent must connect vss and rail at the pins beside the ring's stages.
 
 ![oscillator layout](doc/plots/oscillator_layout.png)
 
@@ -86,7 +87,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk to it when missing), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of 5939e86, with the drawn block, it took 2101 s and 9343 CPU seconds on all eight cores of this machine. Before the drawn block was added, a clean clone of 020c9ec held to two cores took 5405 s and 9346 CPU seconds. The loop bench is the largest part, about 1100 to 1200 CPU seconds a corner.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk in a venv on top of it, build/layoutenv), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of 5939e86, with the drawn block, it took 2101 s and 9343 CPU seconds on all eight cores of this machine. Before the drawn block was added, a clean clone of 020c9ec held to two cores took 5405 s and 9346 CPU seconds. The loop bench is the largest part, about 1100 to 1200 CPU seconds a corner.
 
 Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates and `make logic` runs the logic bench.
 

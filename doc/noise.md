@@ -104,3 +104,20 @@ The plots in doc/plots/phase_noise_CORNER.png show the same spectra by source an
 ## Tests
 
 tests/test_noise.py checks the loop transfers against closed forms (in-band pump noise gives T/Icp, resistor and rail noise out of band are integrated by the ring, H and 1/(1 + L) add to one), the integral of flat and 1/f spectra, the single-sideband level, 4kT/R, the duty-cycle scaling of the pump, the ring's weighting of white and flicker noise with a constant and a sinusoidal sensitivity (which catches a factor of 2), the recovery of kick shifts of both signs under a drifting period, and the picking of the operating point and the slowest edge with unequal values in both orders. A lost edge, an unknown device in the netlist, a missing or garbled spectrum and a spectrum that does not cover the band must fail. tests/test_edge_noise.py holds the tests of the edge method itself.
+
+## Schematic and extraction
+
+The budget takes div2's edge slope, lvlshift's edge, and the ring's impulse sensitivity and device noise from whatever netlist the corner gives it, so in sign-off they come from the merged extraction of the drawn block (doc/extraction.md). The table holds the model bench of `.ci/run` on a clean clone of cb462b9 (extracted) against `signoff sim signoff/coreclock.toml model --corner CORNER --schematic` on the same circuits (schematic), and the same pair for the ripple bench. Both are estimates from simulated sensitivities and device noise.
+
+| figure | tt, schematic | tt, extracted | ss_hot, schematic | ss_hot, extracted | ff_cold, schematic | ff_cold, extracted |
+|---|---|---|---|---|---|---|
+| integrated jitter, ps rms | 5.43 | 5.40 | 6.91 | 6.69 | 4.64 | 4.73 |
+| ring share, ps rms | 1.49 | 1.58 | 1.96 | 1.99 | 1.26 | 1.39 |
+| div2 share, ps rms | 0.065 | 0.072 | 0.117 | 0.130 | 0.042 | 0.047 |
+| lvlshift share, ps rms | 0.086 | 0.102 | 0.120 | 0.263 | 0.125 | 0.092 |
+| ring impulse sensitivity, mean, fs/fC | -38.6 | -44.3 | -55.4 | -58.1 | -37.4 | -43.2 |
+| ring gain at the noise point, GHz/V | 3.41 | 3.27 | 3.36 | 3.16 | 3.67 | 3.57 |
+| phase noise at 1 MHz, dBc/Hz | -96.9 | -96.7 | -94.8 | -95.0 | -98.3 | -97.9 |
+| supply ripple, 10 mV at 40 MHz, ps p-p | 6.75 | 6.34 | 6.26 | 6.34 | 6.97 | 7.02 |
+
+The extracted ring's mean impulse sensitivity is 5 to 16% larger than the schematic's, and its noise share rises by 2 to 10%. The resistor and the regulator set most of the total, which moves by at most 3.2%. The lvlshift share at ss_hot doubles on the extraction but stays near 0.26 ps. The supply-ripple figure moves by at most 0.41 ps.
