@@ -34,25 +34,27 @@ The sequencer is in rtl/ (doc/sequencer.md), the sampled z-domain loop model and
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit c0dfddb on 2026-12-22, held to six cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). The source of each figure is named, and no layout is drawn yet, so none comes from an extracted layout.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit cb462b9 on 2026-12-23, on all eight cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). ring, lvlshift and div2 are simulated from the merged extraction of their layouts in every bench, so "extracted" below means the drawn oscillator with the other blocks as schematics.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, source |
 |---|---|---|---|---|---|
-| slowest band at the lowest rail, 1.14 V, MHz | 188.4 | 150.2 | 273.6 | at most 600 | ring, schematic |
-| fastest band at the highest rail, 1.14 V, MHz | 1902 | 1529 | 2404 | at least 1000 | ring, schematic |
-| smallest overlap of adjacent bands, % | 82.9 | 78.5 | 85.0 | at least 10 | ring, schematic |
+| slowest band at the lowest rail, 1.14 V, MHz | 183.6 | 146.6 | 266.1 | at most 600 | ring, extracted |
+| fastest band at the highest rail, 1.14 V, MHz | 1684 | 1349 | 2140 | at least 1000 | ring, extracted |
+| smallest overlap of adjacent bands, % | 85.2 | 81.4 | 86.8 | at least 10 | ring, extracted |
 | static phase error, worst over the lock range, ps | 4.27 | 5.68 | 0.95 | 50 | pump, schematic |
 | static phase error, 20 mismatch samples, worst, ps | 46.3 | | | 50 | pump, schematic |
-| reference spur, dBc | −69.5 | −66.8 | −71.8 | −35 | spur, schematic |
-| supply ripple, 10 mV at 40 MHz, ps p-p | 6.76 | 6.41 | 7.42 | 12 | ripple, schematic |
-| bandwidth over every N, MHz | 2.29 to 2.34 | 2.32 to 2.40 | 2.34 to 2.45 | 2.0 to 3.0 | model, measured blocks |
-| peaking, dB | 0.88 | 0.79 | 1.00 | 1.5 | model, measured blocks |
-| lock time, µs | 15.3 | 15.3 | 16.2 | 20 | model with the sequencer RTL |
-| integrated jitter, 10 kHz to 25 MHz, ps rms | 5.32 | 6.85 | 4.63 | 15 | model, estimate from simulated noise |
-| loop locked, two runs | 1 | 1 | 1 | 1 | loop, schematic |
-| step response against the model, % of the step | 6.21 | 6.02 | 7.42 | 20 | loop, schematic |
-| supply power in lock at 1.0 GHz, mW | 8.34 | 5.87 | 9.74 | 14 at tt | loop, schematic |
+| reference spur, dBc | −69.5 | −66.8 | −71.8 | −35 | spur, extracted ring gain |
+| supply ripple, 10 mV at 40 MHz, ps p-p | 6.34 | 6.34 | 7.02 | 12 | ripple, extracted |
+| bandwidth over every N, MHz | 2.27 to 2.36 | 2.28 to 2.40 | 2.37 to 2.43 | 2.0 to 3.0 | model, measured blocks, extracted oscillator |
+| peaking, dB | 0.89 | 0.80 | 0.99 | 1.5 | model, measured blocks, extracted oscillator |
+| lock time, µs | 15.3 | 15.3 | 15.3 | 20 | model with the sequencer RTL |
+| integrated jitter, 10 kHz to 25 MHz, ps rms | 5.40 | 6.69 | 4.73 | 15 | model, estimate from simulated noise, extracted oscillator |
+| loop locked, two runs | 1 | 1 | 1 | 1 | loop, extracted |
+| step response against the model, % of the step | 5.77 | 4.76 | 7.62 | 20 | loop, extracted |
+| supply power in lock at 1.0 GHz, mW | 7.74 | 5.59 | 9.02 | 14 at tt | loop, extracted |
 | logic cases run, failures, unknown outputs after reset | 22, 0, 0 | | | 6, 0, 0 | logic, RTL |
+
+doc/noise.md compares the jitter and ripple figures with the schematic's at each corner, and doc/extraction.md the ring's frequency.
 
 The whole IP draws 81.4, 22.4 and 159.2 µA in power-down at tt, ss_hot and ff_cold, most of it in divchain, whose dynamic nodes float with the clock stopped, and in the gate leakage of outbuf's decap (`signoff sim signoff/coreclock.toml powerdown --corner CORNER`, schematic, doc/failures/powerdown-clock-chain.md). The lockdet threshold (0.913, 1.351 and 0.674 ns at the three corners, against 0.6 to 1.5 ns) comes from `signoff sim signoff/coreclock.toml lockdet --corner CORNER` on the schematic. Random jitter and phase noise are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient (doc/noise.md, doc/plots/phase_noise_CORNER.png).
 
@@ -62,7 +64,7 @@ The corner crossings are run outside CI (doc/crossings.md). Two faults are plant
 
 ## Drawn oscillator
 
-The ring with its band bank and decoder, lvlshift and div2 are drawn from the kit's PCells by layout/ring.py, layout/lvlshift.py and layout/div2.py, and signed off alone in signoff/oscillator.toml. The GDS is built into build/gds/ and never committed. Every configuration simulates the three cells from Magic's capacitance-only extraction with the fingers merged and the kit's pre-layout allowance kept (`make extracted`, doc/extraction.md), so every figure of the loop, model, ring, ripple and spur benches above comes from the drawn block. `signoff run signoff/oscillator.toml` in /work/main on 2026-12-23 (the layouts of cff2dae) gave SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match for all three cells, and the planted layout fault (a missing Via1 on every band switch gate) caught in LVS.
+The ring with its band bank and decoder, lvlshift and div2 are drawn from the kit's PCells by layout/ring.py, layout/lvlshift.py and layout/div2.py, and signed off alone in signoff/oscillator.toml (SIGNOFF PASS in the same run). The GDS is built into build/gds/ and never committed. Every configuration simulates the three cells from Magic's capacitance-only extraction with the fingers merged and the kit's pre-layout allowance kept (`make extracted`, doc/extraction.md), so every figure of the loop, model, ring, ripple and spur benches above comes from the drawn block. `signoff run signoff/oscillator.toml` in /work/main on 2026-12-23 (the layouts of cff2dae) gave SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match for all three cells, and the planted layout fault (a missing Via1 on every band switch gate) caught in LVS.
 
 | figure | tt | ss_hot | ff_cold | limit | source |
 |---|---|---|---|---|---|
@@ -87,7 +89,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk in a venv on top of it, build/layoutenv), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of 5939e86, with the drawn block, it took 2101 s and 9343 CPU seconds on all eight cores of this machine. Before the drawn block was added, a clean clone of 020c9ec held to two cores took 5405 s and 9346 CPU seconds. The loop bench is the largest part, about 1100 to 1200 CPU seconds a corner.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk in a venv on top of it, build/layoutenv), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of cb462b9, with the drawn block in every configuration, it took 1825 s on all eight cores of this machine (that revision's CPU line read from a subshell and printed 0; the line was mended afterwards). Before the drawn block was added, a clean clone of 020c9ec held to two cores took 5405 s and 9346 CPU seconds. The loop bench is the largest part, about 1100 to 1200 CPU seconds a corner.
 
 Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates and `make logic` runs the logic bench.
 
