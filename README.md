@@ -60,7 +60,9 @@ The whole IP draws 81.4, 22.4 and 159.2 µA in power-down at tt, ss_hot and ff_c
 
 The whole transistor loop from the middle preset (`make loop-full`) was last run when it was the sign-off's loop bench, in an earlier revision. It locked at tt, settled in 2.55 µs from a 2 ns phase error and ended with a mean phase error of 45 ps over the last 32 edges, in 2477 CPU seconds. It has not been rerun on this revision.
 
-The corner crossings are run outside CI (doc/crossings.md). Two faults are planted by the sign-off in a copy of the project (tests/faults/): a band search that keeps the farther band, which fails 9 of the 22 logic cases, and an open filter resistor, which leaves R at one unit and moves the model's lowest bandwidth to 1.24, 1.16 and 1.36 MHz at tt, ss_hot and ff_cold (`signoff sim` of the model bench on a patched copy, model with measured blocks).
+The corner crossings are run outside CI (doc/crossings.md). Three faults are planted by the sign-off in a copy of the project (tests/faults/): a band search that keeps the farther band, which fails 9 of the 22 logic cases, an open filter resistor, which leaves R at one unit and moves the model's lowest bandwidth to 1.24, 1.16 and 1.36 MHz at tt, ss_hot and ff_cold (`signoff sim` of the model bench on a patched copy, model with measured blocks), and a pump replica whose NMOS switch is held off.
+
+The pump_match row holds the pump's up/dn mismatch over 0.65 to 0.90 V at 1.14 V to the architecture's 3%. `signoff sim signoff/coreclock.toml pump_static --corner CORNER` on the schematic gave 0.47, 1.58 and 0.47% at tt, ss_hot and ff_cold, and 18.2, 19.6 and 17.4% on a copy with the replica fault, each run in about 2.5 CPU seconds. At the five crossings of doc/crossings.md it gave 0.54% (ss_cold), 1.30% (ff_hot_low and ff_hot_high), 1.58% (ss_hot_bcs) and 0.47% (ff_cold_wcs).
 
 ## Drawn oscillator
 
