@@ -74,3 +74,24 @@ plots: $(VENV)/installed
 .PHONY: logic
 logic: $(VENV)/installed
 	$(PYTHON) benches/logic/run.py --out build/logic
+
+# DATASHEET
+# DATASHEET_RUN names the sign-off run whose folder is DATASHEET_SIGNOFF. FLOW_REPORT is the
+# flow's metrics JSON once the sequencer has been through the flow; without it the area table
+# gives the sequencer as not run.
+DATASHEET_SIGNOFF ?= build/signoff
+DATASHEET_RUN ?=
+FLOW_REPORT ?=
+SEQUENCER_RUNS := $(DATASHEET_SIGNOFF)/coreclock/spec/model/tt/sequencer
+
+.PHONY: datasheet
+datasheet: $(VENV)/installed
+	@test -n "$(DATASHEET_RUN)" || { echo "DATASHEET_RUN must name the sign-off run"; exit 1; }
+	$(PYTHON) tools/datasheet_table.py --signoff $(DATASHEET_SIGNOFF) --run "$(DATASHEET_RUN)" --datasheet doc/datasheet.md
+	$(PYTHON) tools/area.py --oscillator-report $(DATASHEET_SIGNOFF)/oscillator/report.json --run "$(DATASHEET_RUN)" \
+		$(if $(FLOW_REPORT),--flow-report $(FLOW_REPORT)) --datasheet doc/datasheet.md
+	$(PYTHON) tools/startup_diagram.py --run 12=$(SEQUENCER_RUNS)/startup_n12_0/startup.json \
+		--run 20=$(SEQUENCER_RUNS)/startup_n20_0/startup.json \
+		--label "the model bench's start-up runs at tt of run $(DATASHEET_RUN) (sampled model, sequencer RTL)" \
+		--png doc/plots/startup_timing.png --datasheet doc/datasheet.md
+	$(PYTHON) tools/block_diagram.py --png doc/plots/block_diagram.png
