@@ -1,0 +1,331 @@
+# abeam-coreclock datasheet
+
+abeam-coreclock is a supply-regulated ring PLL on IHP SG13G2 that clocks the cores of a many-core accelerator. It multiplies a 50 MHz reference by N = 12, 14, 16, 18 or 20 and gives 600 MHz to 1.0 GHz in 100 MHz steps on a 100 fF clock spine. The ring oscillator runs from its own rail, which a PMOS-pass regulator copies from the loop-filter voltage, so the digital neighbours on VDD reach the ring only through the regulator. A sequencer clocked by the reference brings the loop up from reset, picks one of eight capacitor bands, measures the ring's gain in that band and sets the pump current, so the loop bandwidth stays near 2.4 MHz for every N, band and corner. It then declares lock and watches for loss of lock and loss of reference.
+
+The IP is delivered as ngspice netlists on sg13_lv devices, rppd and cap_cmim (circuits/, with the top level in circuits/pll.sp), the drawn ring, lvlshift and div2 (layout/), the sequencer in SystemVerilog (rtl/) and a sampled loop model in Python (model/).
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or an extracted layout. ring, lvlshift and div2 are simulated from the merged extraction of their layouts in every configuration, so "extracted" means those three cells with the other blocks as schematics. The tables between the generated markers are written by the scripts they name and must be regenerated, not edited (see Regenerating below).
+
+## Block diagram
+
+![block diagram](plots/block_diagram.png)
+
+| block | function |
+|---|---|
+| refbuf | squares the reference and drives the pfd, lockdet, outbuf's reference input and the sequencer clock (refclk) |
+| pfd, lockdet | tristate phase detector with a reset delay, and a flag for PFD pulses wider than about 1 ns |
+| cpump, bias | current-steering pump with a 7-bit code (0.25 µA a step) and a servo that matches up to dn, biased from vbg |
+| lpf, presets | R = 4.5 kΩ, C1 = 180 pF, C2 = 5.8 pF; presets hold C1 at 0.75, 0.82 or 0.89 V during calibration |
+| regulator | OTA and PMOS pass device, copies vctrl onto the ring's rail |
+| ring, lvlshift | three-stage ring with a 3-bit band bank, and a shifter back to full VDD swing |
+| div2, divchain, prescaler | TSPC divide-by-2, a chain of 2/3 cells for P = 6 to 10 (N = 2P), and the 4-bit count and tick for the sequencer |
+| outbuf | glitch-free gated buffer into the spine, with the reference as bypass |
+| sequencer | start-up, calibration, lock and loss detection, register block (rtl/sequencer.sv) |
+
+## Pins
+
+The IP is the analog top level pll and the sequencer, which the chip integrates side by side. These are its pins towards the chip. Digital pins are full-swing VDD and every register access is synchronous to refclk.
+
+| pin | direction | level or range | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V | one supply for every block; the ring runs from its own regulated rail |
+| ref_in | in | 0 to VDD, 50 MHz | reference |
+| clk_out | out | VDD, 100 fF, edges below 80 ps | output clock; the reference while bypass is set, the PLL clock while locked, otherwise low |
+| rst_n | in | VDD | asynchronous reset, released in the sequencer two refclk edges after the pin |
+| reg_write | in | VDD | writes reg_wdata to reg_addr at the next rising refclk edge |
+| reg_addr[1:0] | in | VDD | register address |
+| reg_wdata[15:0] | in | VDD | write data |
+| reg_rdata[15:0] | out | VDD | read data, combinational from reg_addr |
+| locked | out | VDD | lock, low whenever lor is high |
+| lor | out | VDD | loss of reference, set without the reference clock |
+
+The two halves are joined by these nets, named as in circuits/pll.sp and rtl/sequencer.sv. doc/ports.md gives every cell's ports.
+
+| net | from | to | function |
+|---|---|---|---|
+| refclk | pll | sequencer clk | buffered reference, the sequencer clock |
+| en | sequencer | pll | bias, vbg, regulator, lvlshift and div2 on; low is power-down |
+| psel0, psel1, pen | sequencer | pll | preset select (00 low, 01 middle, 10 high) and enable |
+| hold | sequencer | pll | pump tristated |
+| ic0 to ic6 | sequencer | pll | pump code |
+| band0 to band2 | sequencer | pll | ring band, 7 the fastest |
+| p0 to p3 | sequencer | pll | divider, N = 2P |
+| cnt_en, cnt_clr | sequencer | pll | prescaler enable and clear |
+| q0 to q3, tick | pll | sequencer | prescaler count and its free-running divide-by-16 |
+| wide | pll | sequencer | lockdet flag, moved on the falling edge of refclk |
+| gate, bypass | sequencer | pll | outbuf gate and reference select |
+
+## Operating conditions
+
+| parameter | range |
+|---|---|
+| supply VDD | 1.14 to 1.26 V |
+| junction temperature | −40 to 125 °C |
+| reference | 50 MHz, 0 to VDD |
+| divide ratio N | 12, 14, 16, 18, 20 (P = 6 to 10) |
+| output | 600, 700, 800, 900 or 1000 MHz into 100 fF |
+
+The sign-off corners are tt (1.2 V, 27 °C), ss_hot (ss, 1.14 V, 125 °C, worst-case passives) and ff_cold (ff, 1.26 V, −40 °C, best-case passives).
+
+## Electrical characteristics
+
+The figures come from `.ci/run` on a clean clone of commit 8dcdacb (run CI 8dcdacb below), whose circuits are those of this revision. The sign-off holds each row to the specification's limit in its limit column, and the bench and netlists behind it are named in its row. The model rows run the sampled loop model with parameters that its bench measures from the blocks at the same corner, and the lock time drives the sequencer RTL through cocotb against that model.
+
+<!-- characteristics: begin -->
+*Generated by tools/datasheet_table.py from coreclock/report.json of the sign-off run CI 8dcdacb (report.json sha256 53c1d22ce430). Do not edit by hand.*
+
+| characteristic | tt | ss_hot | ff_cold | limit | bench | source |
+|---|---|---|---|---|---|---|
+| Slowest band at the lowest rail, VDD 1.14 V (MHz) | 183.6 | 146.6 | 266.1 | at most 600 | ring | ring, lvlshift, div2 extracted, other blocks schematic |
+| Fastest band at the highest rail, VDD 1.14 V (MHz) | 1684 | 1349 | 2140 | at least 1000 | ring | ring, lvlshift, div2 extracted, other blocks schematic |
+| Smallest overlap of adjacent bands (%) | 85.2 | 81.4 | 86.8 | at least 10 | ring | ring, lvlshift, div2 extracted, other blocks schematic |
+| Closed-loop bandwidth over N = 12 to 20 (MHz) | 2.27 to 2.36 | 2.28 to 2.40 | 2.37 to 2.43 | 2 to 3 | model | model, blocks measured with ring, lvlshift, div2 extracted |
+| Closed-loop peaking, highest over N (dB) | 0.89 | 0.80 | 0.99 | at most 1.5 | model | model, blocks measured with ring, lvlshift, div2 extracted |
+| Reset release to locked, longest over N (µs) | 15.34 | 15.34 | 15.34 | at most 20 | model | model, blocks measured with ring, lvlshift, div2 extracted |
+| Integrated jitter at 1.0 GHz, 10 kHz to 25 MHz, estimate (ps rms) | 5.40 | 6.69 | 4.73 | at most 15 | model | model, blocks measured with ring, lvlshift, div2 extracted |
+| Static phase error, worst over the lock range (ps) | 4.27 | 5.68 | 0.95 | at most 50 | pump | schematic |
+| Static phase error with device mismatch, worst of 20 samples (ps) | 46.3 | not run | not run | at most 50 | pump | schematic |
+| Reference spur (dBc) | −69.5 | −66.8 | −71.8 | at most −35 | spur | ring, lvlshift, div2 extracted, other blocks schematic |
+| Output phase deviation, 10 mV at 40 MHz on VDD (ps p-p) | 6.34 | 6.34 | 7.02 | at most 12 | ripple | ring, lvlshift, div2 extracted, other blocks schematic |
+| Supply power in lock at 1.0 GHz (mW) | 7.74 | 5.59 | 9.02 | at most 14 at tt | loop | ring, lvlshift, div2 extracted, other blocks schematic |
+| Closed loop locked and holding, 1 for yes | 1 | 1 | 1 | at least 1 | loop | ring, lvlshift, div2 extracted, other blocks schematic |
+| Phase-step response, model against transistors (% of the step) | 5.8 | 4.8 | 7.6 | at most 20 | loop | ring, lvlshift, div2 extracted, other blocks schematic |
+
+Not run at ss_hot and ff_cold: static phase error with device mismatch, worst of 20 samples, because the mismatch run is made at tt.
+<!-- characteristics: end -->
+
+The loop bench makes two runs at each corner: a settling run with a stand-in for the oscillator and dividers fitted to their benches, and a run of every block as transistors started in lock, which gives the step response and the power. The whole transistor loop from the preset last locked at tt in 2477 CPU seconds on an earlier revision (README).
+
+### After a supply move and at the slow and cold crossing
+
+Calibration at one end of the supply range and lock at the other (both ways) are held at the process and temperature ends. The prescaler and the pump at the slow and cold crossing are kept as rows too.
+
+<!-- cases: begin -->
+*Generated by tools/datasheet_table.py from cases/report.json of the sign-off run CI 8dcdacb (report.json sha256 49648f2f80c5). Do not edit by hand.*
+
+| figure | values | limit | bench | source |
+|---|---|---|---|---|
+| Prescaler, two windows with tick running, 1 for pass | 1 at tt, 1 at ss_hot, 1 at ff_cold | at least 1 | prescaler | schematic |
+| Static phase error at the slow and cold crossing (ps) | 11.63 at ss_cold | at most 50 | pump | schematic |
+| Lowest bandwidth after the supply move (MHz) | 2.32 at ss_hot, 2.29 at ff_cold | at least 2 | supply | model, blocks measured with ring, lvlshift, div2 extracted |
+| Highest bandwidth after the supply move (MHz) | 2.44 at ss_hot, 2.42 at ff_cold | at most 3 | supply | model, blocks measured with ring, lvlshift, div2 extracted |
+| Peaking after the supply move (dB) | 0.79 at ss_hot, 1.02 at ff_cold | at most 1.5 | supply | model, blocks measured with ring, lvlshift, div2 extracted |
+| Lock time with the supply moved at release (µs) | 15.34 at ss_hot, 15.34 at ff_cold | at most 20 | supply | model, blocks measured with ring, lvlshift, div2 extracted |
+| Highest vctrl in lock after the supply move (V) | 0.839 at ss_hot, 0.827 at ff_cold | at most 0.9 | supply | model, blocks measured with ring, lvlshift, div2 extracted |
+| Pump current change at 0.90 V against 0.82 V, VDD 1.14 V (%) | 0.84 at ss_hot, 0.23 at ff_cold | at most 3 | supply | ring, lvlshift, div2 extracted, other blocks schematic |
+| Regulator copy error at VDD 1.14 V (mV) | 8.8 at ss_hot, 4.2 at ff_cold | at most 20 | supply | ring, lvlshift, div2 extracted, other blocks schematic |
+<!-- cases: end -->
+
+### Drawn cells
+
+<!-- drawn: begin -->
+*Generated by tools/datasheet_table.py from oscillator/report.json of the sign-off run CI 8dcdacb (report.json sha256 0aedc4fcf00b). Do not edit by hand.*
+
+| cell | DRC | LVS | extracted wiring capacitance (fF) |
+|---|---|---|---|
+| div2 | pass, no violation | pass, 14 devices and 6 ports match | 9.3 |
+| lvlshift | pass, no violation | pass, 40 devices and 8 ports match | 3086.4 |
+| ring | pass, no violation | pass, 84 devices and 9 ports match | 657.2 |
+
+| oscillator bench on the extraction | tt | ss_hot | ff_cold | limit |
+|---|---|---|---|---|
+| fastest band at the highest rail, VDD 1.14 V (MHz) | 1683 | 1349 | 2140 | at least 1000 |
+<!-- drawn: end -->
+
+## Jitter
+
+Random jitter and phase noise are estimates. ngspice has no periodic noise analysis and its devices are silent in transient, so each source's noise is simulated at frozen bias points, carried to the output through the loop's transfer from its injection point and added in power (doc/noise.md). The loop is taken at N = 20 with the band and code that the sequencer picks at the corner, and the ring gain is raised to the largest found over every N at that corner. The reference source is not included. The table gives each source's share of the integrated jitter at 1.0 GHz from 10 kHz to 25 MHz, in ps rms.
+
+<!-- jitter: begin -->
+*Generated by tools/datasheet_table.py from the model bench's printed figures in coreclock/spec/model of the sign-off run CI 8dcdacb (report.json sha256 53c1d22ce430). Do not edit by hand.*
+
+| source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| refbuf | 0.04 | 0.07 | 0.03 |
+| pfd | 0.08 | 0.13 | 0.04 |
+| div2 | 0.07 | 0.13 | 0.05 |
+| divchain | 0.06 | 0.11 | 0.04 |
+| cpump and bias | 0.72 | 0.92 | 0.60 |
+| loop-filter R | 4.46 | 5.38 | 3.97 |
+| regulator | 2.50 | 3.29 | 2.09 |
+| ring | 1.58 | 1.99 | 1.39 |
+| lvlshift | 0.10 | 0.26 | 0.09 |
+| outbuf | 0.02 | 0.03 | 0.01 |
+| **total, root sum of squares** | **5.40** | **6.69** | **4.73** |
+| phase noise at 1 MHz offset (dBc/Hz) | −96.7 | −95.0 | −97.9 |
+| band and pump code at N = 20 | 5, 53 | 7, 58 | 4, 49 |
+| ring gain used (GHz/V at 1.0 GHz) | 3.27 | 3.16 | 3.57 |
+
+Source: model, blocks measured with ring, lvlshift, div2 extracted.
+<!-- jitter: end -->
+
+The loop-filter resistor and the regulator set most of the total at every corner. In run CI 8dcdacb the resistor term exceeds the architecture's allowance of 4.5 ps and the regulator its 3.0 ps at ss_hot, while the total stays below the stretch limit of 11 ps.
+
+![phase noise at ss_hot](plots/phase_noise_ss_hot.png)
+
+The plot shows the spectra by source at ss_hot, the worst corner. It was drawn from an earlier model bench run on the schematic (doc/noise.md, Results), which gives 6.36 ps against 6.69 ps with the extracted oscillator above. The other corners are in doc/plots/phase_noise_tt.png and doc/plots/phase_noise_ff_cold.png.
+
+## Start-up
+
+After reset release the sequencer enables bias, vbg, the regulator and the ring at once and holds C1 at the middle preset. It waits 48 reference cycles, searches the band at the middle preset, counts div2 edges at the low, middle and high presets, computes the pump code and releases the loop from the middle preset. Lock is declared when one 64-cycle window counts 32·N ± 1 with no wide PFD pulse. doc/sequencer.md gives every rule of the sequence.
+
+![start-up timing](plots/startup_timing.png)
+
+<!-- startup: begin -->
+*Generated by tools/startup_diagram.py from benches/logic/startup.py at N = 12 and 20, phase 0, with the tt parameters of the model bench of run CI 8dcdacb (sampled model, sequencer RTL in Icarus). Do not edit by hand.*
+
+| step | N = 12, from (µs) | N = 12, length (µs) | N = 20, from (µs) | N = 20, length (µs) |
+|---|---|---|---|---|
+| bias and regulator | 0.00 | 1.14 | 0.00 | 1.03 |
+| band search | 1.14 | 2.70 | 1.03 | 2.70 |
+| gain | 3.83 | 5.34 | 3.73 | 5.34 |
+| code calculation | 9.18 | 1.48 | 9.07 | 1.48 |
+| release | 10.65 | 0.42 | 10.55 | 0.42 |
+| lock test | 11.07 | 2.84 | 10.97 | 2.84 |
+| locked | 13.91 |  | 13.81 |  |
+<!-- startup: end -->
+
+At N = 12 the divider is written three cycles after reset release, which restarts the 48-cycle wait, so the first step is longer than at N = 20 (the reset value). The lock test takes two windows in these runs. When it needs a third, lock comes 1.42 µs later, which gives the longest lock time of the characteristics table (N = 16 and 18 at tt).
+
+## Register map
+
+Four 16-bit registers. Bits not listed read 0 and ignore writes.
+
+| address | register | bits | name | access | reset | function |
+|---|---|---|---|---|---|---|
+| 0 | ctrl | 0 | pd | read, write | 0 | power-down |
+| 0 | ctrl | 1 | bypass | read, write | 0 | clk_out carries the reference |
+| 0 | ctrl | 2 | band_override_en | read, write | 0 | skip the band search and use the band register |
+| 0 | ctrl | 3 | restart | write, reads 0 | 0 | rerun the sequence from the band search |
+| 1 | div | 3:0 | P | read, write | 10 | N = 2P; a write whose bits 3:0 lie outside 6 to 10 is refused and keeps the old P |
+| 2 | band | 2:0 | band | write the override, read the ring's band | 0 | band used while band_override_en is set |
+| 3 | status | 0 | locked | read | 0 | as the locked pin |
+| 3 | status | 1 | lol | read, write 1 to clear | 0 | sticky loss of lock |
+| 3 | status | 2 | lor | read, write 1 to clear | 0 | sticky loss of reference |
+| 3 | status | 3 | cal_fail | read | 0 | no band reaches the target at the end of the search |
+| 3 | status | 7:4 | state | read | 0 | sequencer state, below |
+| 3 | status | 14:8 | icode | read | 64 | pump code in use |
+
+The status register reads 0x4000 after reset. A sticky bit set in the same cycle as a write that clears it stays set.
+
+| state | name | state | name |
+|---|---|---|---|
+| 0 | start | 7 | acquire |
+| 1 | calibrate | 8 | locked |
+| 2 | search | 9 | cal_fail |
+| 3 | end count | 10 | no reference |
+| 4 | gain | 11 | close |
+| 5 | calculate | 12 | power-down |
+| 6 | release | | |
+
+## Mode changes
+
+clk_out follows one priority: with bypass set it is the reference, in power-down too; otherwise it is the PLL clock while locked; otherwise it is low. Writes to div, band, band_override_en and pd, and a restart, wait in shadow registers. The sequencer first clears locked and holds the pump, and applies them only after the PLL clock has been off clk_out for two full reference cycles. A band or divider change therefore never reaches the spine, and the glitch-free gate in outbuf never cuts a pulse short.
+
+The durations below count from the write or event. Cycle counts are those of the RTL. The times come from the start-up runs above (model, tt) and the lock times of run CI 8dcdacb at tt, and grow with the corner's lock time (at most 15.34 µs from reset release).
+
+| change | clk_out | for how long | then |
+|---|---|---|---|
+| div written (N) | low from the third reference cycle after the write | the band search, gain and lock test at the new N, about 12.8 µs (14.2 µs with a third lock window) | PLL clock at the new N, locked set |
+| band written with band_override_en set, or band_override_en set | low from the third cycle | gain and lock test in the written band, about 10.1 µs (11.5 µs) | PLL clock in the written band |
+| band written with band_override_en clear | unchanged | | the write only waits in the band register |
+| bypass set | low for 7 reference cycles (140 ns), while the select moves with the gate closed | | the reference; the loop stays locked behind it |
+| bypass cleared | low for 7 reference cycles | | the PLL clock if locked, otherwise low until lock |
+| pd set | low from the third cycle (the reference if bypass is set) | while pd stays set | bias, vbg, regulator, ring, lvlshift and div2 off; registers kept |
+| pd cleared | low | the whole start-up, 13.8 to 15.3 µs | PLL clock, locked set |
+| restart | low from the third cycle | as a div write | PLL clock |
+| reference lost | keeps running but slows, never faster, until lor is set after 16 tick edges without a reference edge (49 reference cycles in the logic bench at N = 16); then low | while the reference is missing | pump on hold, so vctrl and the ring hold; sticky lor set |
+| reference returns | low | the band search, gain and lock test, about 12.8 µs, without the 48-cycle wait | PLL clock, locked set |
+| loss of lock (count off by 4 or more, or a PFD pulse of 2 ns or more) | low within three reference cycles of the detection | the lock test with the same band and code; after eight failed windows (about 11 µs) the sequence reruns from the band search | PLL clock; sticky lol set |
+| cal_fail (no band reaches the target) | low (the reference if bypass is set) | until a write that changes P, pd, band_override_en or the override band, or a restart | pump on hold, middle preset on C1 |
+| cal_fail, then the reference is lost and returns | low | the band search reruns on return and clears cal_fail, which is set again if no band reaches | as after cal_fail, or lock |
+| a divider that stops (div2 or lvlshift above its top speed) | the ring through lvlshift for at most three reference cycles, until the first wide PFD pulse clears locked; then low | lock test, eight failed windows, band search; cal_fail when every count is zero | pump on hold, middle preset, cal_fail and lol set |
+
+Note that the last two rows are read from the RTL and have no case in the logic bench yet. A divider that stops also stops tick, so lor cannot be set while it is stopped.
+
+## Power-down
+
+With pd set, en falls and turns off bias, vbg, the regulator and the ring. lvlshift cuts its own supply and holds its output low, and div2 holds its output high. The registers keep their values. The current is dominated by divchain, whose TSPC nodes float with the clock stopped, and by the gate leakage of outbuf's decap (doc/failures/powerdown-clock-chain.md).
+
+| current in power-down | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| whole IP (µA) | 81.6 | 22.2 | 158.9 |
+| divchain (µA) | 70.9 | 16.8 | 130.5 |
+| outbuf (µA) | 10.4 | 3.9 | 28.1 |
+
+Run: `signoff sim signoff/coreclock.toml powerdown --corner CORNER` on the circuits of 8dcdacb, with ring, lvlshift and div2 extracted and the other blocks schematic. The clock nets into div2 and divchain swing by less than 0.1 mV, so nothing toggles. The sequencer's own leakage is not included, and the crossings reach 217.6 µA (see Corner crossings).
+
+## Area
+
+The drawn cells have the area of their layouts from the sign-off's layout checks. The sequencer's area will come from the stock OpenROAD flow's report. The other blocks are estimates from their device and MIM areas in circuits/, because they are not drawn.
+
+<!-- area: begin -->
+*Generated by tools/area.py from oscillator/report.json of the sign-off run CI 8dcdacb, no flow report and the netlists in circuits/. Do not edit by hand.*
+
+| block | area (µm²) | from | gate and resistor area (µm²) | MIM area (µm²) | devices |
+|---|---|---|---|---|---|
+| refbuf | 18 | **estimate** | 2 | 0 | 4 |
+| pfd | 273 | **estimate** | 12 | 0 | 64 |
+| lockdet | 283 | **estimate** | 13 | 0 | 66 |
+| bias | 1425 | **estimate** | 758 | 0 | 72 |
+| cpump | 2413 | **estimate** | 366 | 844 | 78 |
+| lpf | 145960 | **estimate** | 17 | 123820 | 27 |
+| presets | 2184 | **estimate** | 781 | 400 | 84 |
+| regulator | 82523 | **estimate** | 54837 | 0 | 67 |
+| ring | 17368 | layout, sign-off | 563 | 4732 | 84 |
+| lvlshift | 30130 | layout, sign-off | 20093 | 26 | 40 |
+| div2 | 57 | layout, sign-off | 2 | 0 | 14 |
+| divchain | 419 | **estimate** | 13 | 0 | 100 |
+| prescaler | 739 | **estimate** | 18 | 0 | 178 |
+| outbuf | 37768 | **estimate** | 25082 | 0 | 36 |
+| sequencer | not run | flow | | | |
+| **total without the sequencer** | **321561** | 274006 µm² of it estimated | | | |
+
+An estimate is 1.5 times the gate and resistor area (W·L), plus 4 µm² for each device, plus every MIM plate grown by 3 µm on each side. Applied to the drawn cells, the same rule gives ring 0.60, lvlshift 1.01, div2 1.03 of their drawn area. The factors were set on these cells, so this is no independent check. The layout of ring is 1.7 times its estimate, so a block can need that much more than its estimate. The estimates leave out wiring between blocks.
+<!-- area: end -->
+
+The filter capacitor C1 is the largest single part, about 0.14 mm² with its margins. The estimate places every MIM plate beside the devices, not over them.
+
+## Sequencer implementation
+
+These rows come from the reports of the kit's stock OpenROAD flow on the sequencer, which times the slow and fast corners with a 5% derate.
+
+<!-- flow: begin -->
+*Generated by tools/datasheet_table.py from coreclock/report.json of the sign-off run CI 8dcdacb (report.json sha256 53c1d22ce430). Do not edit by hand.*
+
+| figure | value | limit |
+|---|---|---|
+| Setup slack, slow corner (ns) | not run | at least 0 |
+| Setup slack, fast corner (ns) | not run | at least 0 |
+| Hold slack, slow corner (ns) | not run | at least 0 |
+| Hold slack, fast corner (ns) | not run | at least 0 |
+| On-chip variation derate (%) | not run | at least 5 |
+| Detailed-route violations | not run | at most 0 |
+
+Not run: the sequencer has not been through the stock flow yet.
+<!-- flow: end -->
+
+## Corner crossings
+
+The specification's ranges also allow the opposite pairings of process and temperature. Each block's shortest bench was run once at five crossings outside CI, on the schematic (doc/crossings.md). These are figures of single runs, not sign-off rows.
+
+| crossing | process, VDD, temperature | result |
+|---|---|---|
+| ss_cold | ss, 1.14 V, −40 °C | ring covers 102 to 1677 MHz, but the relative gain at the lowest lock point is 4.51 /V against the 3.8 /V of the budgets; presets taps at 0.916, 1.005 and 1.084 V; pump static phase error at most 11.7 ps; drawn oscillator divides to 1472.8 MHz; the power-down run stops in the solver with every node static |
+| ff_hot_low | ff, 1.14 V, 125 °C | divchain fails to divide; presets taps at 0.526 to 0.624 V; power-down 150.2 µA |
+| ff_hot_high | ff, 1.26 V, 125 °C | divchain fails to divide; presets settle in 475 ns; power-down 217.6 µA |
+| ss_hot_bcs | ss, 1.14 V, 125 °C, best-case passives | presets taps 5.7% high; divchain, pump, ring and outbuf pass; power-down 22.4 µA |
+| ff_cold_wcs | ff, 1.26 V, −40 °C, worst-case passives | presets taps 5.1% low; divchain, pump, ring and outbuf pass; power-down 159.0 µA |
+
+vbg follows a device threshold, so it spans 0.419 to 0.748 V over the crossings and the presets leave their ±2% window at every one of them. At the sign-off corners the pairing of slow with hot and fast with cold keeps them inside. The outbuf edges (at most 40.3 ps), the lockdet threshold (0.948 to 1.063 ns) and the prescaler pass at every crossing run. These misses are open and listed in signoff/pending.
+
+## Regenerating
+
+`make datasheet` rewrites every generated table and both generated plots from one sign-off run. It needs DATASHEET_RUN, the name printed with the tables, and takes the run's folder from DATASHEET_SIGNOFF (build/signoff by default) and the flow's metrics from FLOW_REPORT once the flow has run. The scripts fail on a missing report, figure or step instead of writing a blank.
+
+| output | script | reads |
+|---|---|---|
+| characteristics, cases, drawn cells, jitter, flow tables | tools/datasheet_table.py | report.json and spec/values.csv of coreclock, cases and oscillator; the netlist headers (cells.spice) of each bench; the model and loop benches' printed figures |
+| start-up diagram and step table | tools/startup_diagram.py | startup.json of benches/logic/startup.py at N = 12 and 20 |
+| area table | tools/area.py | the oscillator report, the flow's metrics and circuits/*.sp |
+| block diagram | tools/block_diagram.py | nothing; the drawing is in the script |
