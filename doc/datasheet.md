@@ -222,12 +222,12 @@ The status register reads 0x4000 after reset. A sticky bit set in the same cycle
 
 clk_out follows one priority: with bypass set it is the reference, in power-down too; otherwise it is the PLL clock while locked; otherwise it is low. Writes to div, band, band_override_en and pd, and a restart, wait in shadow registers. The sequencer first clears locked and holds the pump, and applies them only after the PLL clock has been off clk_out for two full reference cycles. A band or divider change therefore never reaches the spine, and the glitch-free gate in outbuf never cuts a pulse short.
 
-The durations below count from the write or event. Cycle counts are those of the RTL. The times come from the start-up runs above (model, tt) and the lock times of run CI 8dcdacb at tt, and grow with the corner's lock time (at most 15.34 µs from reset release).
+The durations below count from the write or event. The cycle counts follow the RTL, and those of bypass and of a div write were checked once in a cocotb run of the logic bench's harness with the model's typical set (bypass set and cleared while locked, then P from 10 to 8, after which the gate reopened 647 cycles, 12.94 µs, after the write). The other times come from the start-up runs above (model, tt) and the lock times of run CI 8dcdacb at tt, and grow with the corner's lock time (at most 15.34 µs from reset release).
 
 | change | clk_out | for how long | then |
 |---|---|---|---|
-| div written (N) | low from the third reference cycle after the write | the band search, gain and lock test at the new N, about 12.8 µs (14.2 µs with a third lock window) | PLL clock at the new N, locked set |
-| band written with band_override_en set, or band_override_en set | low from the third cycle | gain and lock test in the written band, about 10.1 µs (11.5 µs) | PLL clock in the written band |
+| div written (N) | low from the third reference cycle after the write | the band search, gain and lock test at the new N, about 12.9 µs (14.4 µs with a third lock window) | PLL clock at the new N, locked set |
+| band written with band_override_en set, or band_override_en set | low from the third cycle | gain and lock test in the written band, about 10.2 µs (11.6 µs) | PLL clock in the written band |
 | band written with band_override_en clear | unchanged | | the write only waits in the band register |
 | bypass set | low for 7 reference cycles (140 ns), while the select moves with the gate closed | | the reference; the loop stays locked behind it |
 | bypass cleared | low for 7 reference cycles | | the PLL clock if locked, otherwise low until lock |
