@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test loop loop-full ring pump tables swaps noise plots layout extracted layout-plot
+.PHONY: all signoff test loop loop-full ring pump tables swaps noise plots layout extracted layout-plot flow
 
 DRAWN := ring lvlshift div2
 
@@ -74,3 +74,7 @@ plots: $(VENV)/installed
 .PHONY: logic
 logic: $(VENV)/installed
 	$(PYTHON) benches/logic/run.py --out build/logic
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	flow/run.sh
