@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all signoff test loop loop-full ring pump tables swaps noise plots layout extracted layout-plot
+.PHONY: all signoff test loop loop-full ring pump tables swaps noise plots layout extracted layout-plot flow
 
 DRAWN := ring lvlshift div2
 
@@ -95,3 +95,7 @@ datasheet: $(VENV)/installed
 		--label "the model bench's start-up runs at tt of run $(DATASHEET_RUN) (sampled model, sequencer RTL)" \
 		--png doc/plots/startup_timing.png --datasheet doc/datasheet.md
 	$(PYTHON) tools/block_diagram.py --png doc/plots/block_diagram.png
+
+# SEQUENCER THROUGH THE STOCK FLOW
+flow:
+	flow/run.sh
