@@ -7,6 +7,11 @@ REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
 BANDS = 8
 CODES = 128
 
+# Pass-device drop at the top of the rail with band 7's load line, from a DC sweep of vref to
+# 1.3 V on the model bench's regulator deck (schematic, tt): the rail stopped at 1.080, 1.128
+# and 1.183 V for a supply of 1.14, 1.2 and 1.26 V.
+REG_DROPOUT_V = 0.07
+
 
 @dataclass
 class Params:
@@ -32,6 +37,7 @@ class Params:
     reg_den: list = None              # 2 pi reg_bandwidth_hz; None for a single pole there
     preset_r_ohm: float = 300.0       # source resistance of the presets on c1
     div2_delay_s: float = None
+    rail_top_v: float = None          # highest rail the regulator delivers; None for vdd less REG_DROPOUT_V
     extra: dict = field(default_factory=dict)
 
     # TYPICAL SET
@@ -85,6 +91,9 @@ class Params:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
+
+    def rail_top(self):
+        return self.rail_top_v if self.rail_top_v is not None else self.vdd - REG_DROPOUT_V
 
     # RING TABLE
     def ring_frequency(self, band, rail):

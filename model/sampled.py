@@ -36,6 +36,8 @@ class Cycle:
 class SampledLoop:
     def __init__(self, params, slow=1.0):
         self.slow = slow
+        self.div2_top_hz = None             # div2 gives no edge while the ring runs faster
+        self.div2_change = 0                # div2 edges added (or, negative, removed) in the next cycle
         self.time_ns = 0.0
         self.state = np.zeros(3)            # vctrl, c1, rail
         self.ring_cycles = 0.0
@@ -104,6 +106,9 @@ class SampledLoop:
         dn_a = 0.0 if controls.hold else p.icp_dn_a[controls.icode]
         divide_p = controls.divide_p
         reference_at = start + controls.reference_offset_ns % PERIOD_NS if controls.reference else None
+        change, added, removed = self.div2_change, 0, 0
+        self.div2_change = 0
+        top = p.rail_top()
 
         for step in range(STEPS):
             t0 = start + step * STEP_NS
@@ -111,17 +116,29 @@ class SampledLoop:
 
             # ring and dividers
             frequency = p.ring_frequency(controls.band, self.state[2]) * self.slow if controls.en else 0.0
+            stopped = self.div2_top_hz is not None and frequency > self.div2_top_hz
             before = self.ring_cycles
             self.ring_cycles += frequency * STEP_NS * 1e-9
             next_edge = 2 * (np.floor(before / 2) + 1)
             while next_edge <= self.ring_cycles:
                 crossing = t0 + (next_edge - before) / frequency * 1e9
-                out.div2_edges_ns.append(crossing + (p.div2_delay_s or 0.0) * 1e9 - start)
-                self.div2_count += 1
-                if self.div2_count >= divide_p:
-                    self.div2_count = 0
-                    self.pending_feedback.append(crossing + p.div_delay_s * 1e9)
                 next_edge += 2
+                if stopped:
+                    continue
+                if removed < -change:
+                    removed += 1
+                    continue
+                # an added edge follows one ring period after a true one
+                times = [crossing]
+                if added < change:
+                    added += 1
+                    times.append(crossing + 1e9 / frequency)
+                for time in times:
+                    out.div2_edges_ns.append(time + (p.div2_delay_s or 0.0) * 1e9 - start)
+                    self.div2_count += 1
+                    if self.div2_count >= divide_p:
+                        self.div2_count = 0
+                        self.pending_feedback.append(time + p.div_delay_s * 1e9)
 
             # detector events in time order
             events = []
@@ -156,6 +173,13 @@ class SampledLoop:
             # filter and rail
             drive = np.array([charge / (STEP_NS * 1e-9), preset_v, p.reg_offset_v])
             self.state = discrete @ self.state + inputs @ drive
+
+            # the pump cannot drive vctrl past its supply, nor the regulator its rail past the top
+            vctrl, _, rail = self.state.tolist()
+            if vctrl > p.vdd:
+                self.state[0] = p.vdd
+            if rail > top:
+                self.state[2] = top
 
         # a pulse still open at the end of the cycle counts with its width so far
         self.time_ns = start + PERIOD_NS

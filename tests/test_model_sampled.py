@@ -128,3 +128,56 @@ def test_power_down_stops_the_ring():
         cycle = loop.cycle(controls)
     assert cycle.div2_edges_ns == []
     assert cycle.rail_v < 0.01
+
+
+# LIMITS AND DIVIDER FAULTS
+def pumped_up(params, cycles):
+    """Band 0 at N = 20 with the pump released: too slow, so the pump drives up throughout."""
+    loop = SampledLoop(params)
+    for _ in range(30):
+        loop.cycle(Controls(band=0, divide_p=10, preset=1))
+    controls = Controls(band=0, divide_p=10, preset=1, hold=False, preset_en=False, icode=64)
+    rail = vctrl = 0.0
+    for _ in range(cycles):
+        cycle = loop.cycle(controls)
+        rail = max(rail, cycle.rail_v)
+        vctrl = max(vctrl, cycle.vctrl_v)
+    return rail, vctrl
+
+
+def test_rail_stops_at_the_regulator_top():
+    params = Params.typical()
+    rail, vctrl = pumped_up(params, 300)
+    assert params.rail_top() == pytest.approx(1.13)
+    assert rail == pytest.approx(params.rail_top(), abs=1e-9)
+    assert vctrl <= params.vdd
+    unbounded = Params.typical()
+    unbounded.rail_top_v = 2.0
+    assert pumped_up(unbounded, 300)[0] > params.rail_top() + 0.05
+
+
+def test_div2_stops_above_its_top():
+    loop, controls = settled_loop()
+    ring = loop.cycle(controls).ring_hz
+    loop.div2_top_hz = 0.95 * ring
+    for _ in range(10):
+        cycle = loop.cycle(controls)
+        assert cycle.div2_edges_ns == [] and cycle.feedback_edges_ns == []
+    loop.div2_top_hz = 1.05 * ring
+    assert len(loop.cycle(controls).div2_edges_ns) >= 9
+
+
+@pytest.mark.parametrize("change", [-3, 2])
+def test_div2_edges_added_or_removed(change):
+    loop, controls = settled_loop()
+    again, _ = settled_loop()
+    for _ in range(5):
+        loop.cycle(controls)
+        again.cycle(controls)
+    loop.div2_change = change
+    edited = loop.cycle(controls).div2_edges_ns
+    plain = again.cycle(controls).div2_edges_ns
+    assert len(edited) == len(plain) + change
+    assert edited == sorted(edited)
+    # the next cycle is not edited
+    assert abs(len(loop.cycle(controls).div2_edges_ns) - len(again.cycle(controls).div2_edges_ns)) <= 1
