@@ -18,6 +18,9 @@ CTRL_BYPASS = 2
 CTRL_OVERRIDE = 4
 CTRL_RESTART = 8
 
+DIV_REFUSED = 16
+STATUS_STOP = 1 << 15
+
 STATE_NAMES = ["start", "calibrate", "search", "end_count", "gain", "calculate", "release",
                "acquire", "locked", "cal_fail", "no_reference", "close", "power_down"]
 
@@ -33,6 +36,11 @@ class Window:
     start: int                              # cycle the window opened
     cycles: int = 0
     count: int = 0
+    reference_cycles: int = 0               # cycles with a reference edge
+
+    @property
+    def gap(self):
+        return self.reference_cycles != self.cycles
 
 
 @dataclass
@@ -43,6 +51,7 @@ class Status:
     cal_fail: int
     state: str
     icode: int
+    stop: int
 
     @classmethod
     def decode(cls, word):
@@ -50,15 +59,16 @@ class Status:
         return cls(locked=word & 1, lol=(word >> 1) & 1, lor=(word >> 2) & 1,
                    cal_fail=(word >> 3) & 1,
                    state=STATE_NAMES[state] if state < len(STATE_NAMES) else f"state{state}",
-                   icode=(word >> 8) & 127)
+                   icode=(word >> 8) & 127, stop=(word >> 15) & 1)
 
 
 class Harness:
     """The sequencer in a loop with the sampled model, one reference cycle a step.
 
     The bench plays the prescaler (q and tick from the model's div2 edges), the lock
-    detector (wide from the PFD pulse against lockdet_s) and the output buffer, whose
-    clock it checks on every edge while the gate is open.
+    detector (wide from the PFD pulse against lockdet_s) and the output buffer. Every cycle
+    it holds clk_out to its priority (bypass gives the reference, else the PLL clock only
+    while locked, else low), and it checks the clock on every edge while the gate is open.
     """
 
     def __init__(self, dut, params, slow=1.0, phase_ns=0.0, tolerance=0.02):
@@ -83,6 +93,8 @@ class Harness:
         self.rdata_address = REG_STATUS
         self.swap_at_release = None
         self.release_next = False
+        self.div2_edit = (0, 0)             # cycles left, edges added (negative: removed) a cycle
+        self.ctrl = 0                       # ctrl register as written
 
         # prescaler and tick
         self.q = 0
@@ -93,6 +105,8 @@ class Harness:
         self.last_gate = 0
         self.last_bypass = 0
         self.last_locked = 0
+        self.locked_cycles = 0
+        self.bypass_cycles = 0
         self.last_setting = None
         self.last_edge_ns = None
         self.clock_edges = 0
@@ -131,6 +145,11 @@ class Harness:
     def write(self, address, value):
         self.writes.append((address, value))
 
+    # DIV2 EDITS
+    def edit_div2(self, cycles, change):
+        """Add change div2 edges in each of the next cycles, or remove -change of them."""
+        self.div2_edit = (cycles, change)
+
     async def read(self, address):
         self.read_address = address
         await self.step()
@@ -163,6 +182,8 @@ class Harness:
 
         if self.writes:
             address, value = self.writes.pop(0)
+            if address == REG_CTRL and int(dut.rst_n.value):
+                self.ctrl = value & ~CTRL_RESTART
             dut.reg_write.value = 1
             dut.reg_addr.value = address
             dut.reg_wdata.value = value
@@ -182,6 +203,10 @@ class Harness:
             en=bool(out["en"]), preset=out["psel"], preset_en=bool(out["pen"]),
             hold=bool(out["hold"]), icode=out["ic"], band=out["band"], divide_p=out["p"],
             reference=self.reference, reference_offset_ns=self.reference_offset_ns)
+        left, change = self.div2_edit
+        if left:
+            self.loop.div2_change = change
+            self.div2_edit = (left - 1, change)
         cycle = self.loop.cycle(controls)
         self.last = cycle
 
@@ -241,6 +266,7 @@ class Harness:
                 last_count_ps = at
         if counting:
             self.open_window.cycles += 1
+            self.open_window.reference_cycles += int(self.reference)
             self.open_window.count += sum(1 for _ in edges)
             if last_count_ps is not None:
                 events.append((last_count_ps, "q", self.q))
@@ -255,8 +281,19 @@ class Harness:
         if (out["band"], out["p"]) != self.last_setting and pll_shown:
             self.fail("band or P changed while the PLL clock could reach clk_out")
         self.last_setting = (out["band"], out["p"])
-        if gate and not bypass and not (locked or self.last_locked):
-            self.fail("output gate open while not locked")
+
+        # priority of clk_out; the select may keep the gate closed for four cycles around a switch,
+        # and without a reference the sequencer cannot open it
+        bypass_set = bool(self.ctrl & CTRL_BYPASS)
+        present = self.reference
+        self.bypass_cycles = self.bypass_cycles + 1 if present and bypass and bypass_set else 0
+        self.locked_cycles = self.locked_cycles + 1 if present and locked and not bypass and not bypass_set else 0
+        if gate and not bypass and not locked:
+            self.fail("PLL clock on clk_out while locked is low")
+        if self.bypass_cycles > 4 and not gate:
+            self.fail("bypass set but clk_out held low")
+        if self.locked_cycles > 4 and not gate:
+            self.fail("locked but clk_out held low")
 
         if gate and not bypass and cycle.div2_edges_ns:
             target_ns = 1e9 / (REFERENCE_HZ * 2 * out["p"])
@@ -299,26 +336,39 @@ class Harness:
         return (self.locked_cycle * PERIOD_NS - release_ns) / 1000
 
     def search_counts(self, since=0):
-        """Counts of the band search and its end counts, from the window log."""
+        """Counts of the band search and its end counts, from the window log.
+
+        A repeated window replaces the one before it. Band 0 at the middle preset is
+        counted only at the end of the search.
+        """
         counts, ends = {}, {}
         for window in self.windows:
-            if window.start < since:
+            if window.start < since or window.reference_cycles != 32:
                 continue
-            if window.cycles == 32 and window.preset == 1 and window.band not in counts:
+            if window.preset == 1 and window.band:
                 counts[window.band] = window.count
-            elif window.cycles == 32:
+            else:
                 ends[(window.band, window.preset)] = window.count
         return counts, ends
 
     def gain_counts(self, since=0):
-        """Low, middle and high 64-cycle counts of the last gain step, with the pump on hold."""
+        """Low, middle and high 64-cycle counts of the last gain step, with the pump on hold.
+
+        A repeated window replaces the one before it at the same preset.
+        """
         runs = [window for window in self.windows
-                if window.start >= since and window.cycles == 64 and window.held]
-        if len(runs) < 3:
+                if window.start >= since and window.reference_cycles == 64 and window.held]
+        picked = []
+        for window in reversed(runs):
+            if window.preset == 2 - len(picked):
+                picked.append(window)
+            elif not picked or window.preset != picked[-1].preset:
+                break
+            if len(picked) == 3:
+                break
+        if len(picked) < 3:
             return None
-        low, mid, high = runs[-3:]
-        if (low.preset, mid.preset, high.preset) != (0, 1, 2):
-            return None
+        high, mid, low = picked
         return low.count, mid.count, high.count
 
 

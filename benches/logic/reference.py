@@ -1,6 +1,8 @@
 from math import isqrt
 
-GAIN_K = 375
+from model.sequencer import gain_k
+
+GAIN_K = gain_k()
 CODE_MAX = 127
 
 

@@ -33,6 +33,19 @@ def reset_test(out):
     return int(found.group(1))
 
 
+def div_register_test(out):
+    """Divider register values read back wrong, over every 16-bit write, from the Icarus sweep."""
+    image = out / "div_register_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES),
+                    str(BENCH / "div_register_test.sv")], check=True)
+    run = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True)
+    (out / "div_register_test.log").write_text(run.stdout + run.stderr)
+    found = re.search(r"^div_register_errors = (\d+)$", run.stdout, re.MULTILINE)
+    if not found:
+        raise RuntimeError("the divider register sweep printed no count")
+    return int(found.group(1))
+
+
 def lint_warnings(out):
     """Warnings of Verilator's lint with every warning on."""
     run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "sequencer",
@@ -67,6 +80,11 @@ def build(out, gain_k=None, toplevel="sequencer"):
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
+    if gain_k is None and toplevel == "gain_calc":
+        if str(ROOT) not in sys.path:
+            sys.path.insert(0, str(ROOT))
+        from model.sequencer import gain_k as rtl_gain_k
+        gain_k = rtl_gain_k()
     parameters = {"GAIN_K": gain_k} if gain_k is not None else {}
     runner.build(sources=SOURCES, hdl_toplevel=toplevel, build_dir=out / f"sim_{toplevel}",
                  timescale=("1ns", "1ps"), parameters=parameters, always=True,
@@ -123,6 +141,7 @@ def main():
     if args.case is None:
         arithmetic = build(out, toplevel="gain_calc")
         cases += run_cases(arithmetic, out, "test_gain_calc", toplevel="gain_calc")
+        cases.append(("div_register_sweep", div_register_test(out) == 0))
     if not cases:
         raise RuntimeError("no cocotb case ran")
 

@@ -4,8 +4,8 @@ import os
 
 import cocotb
 
-from harness import (CTRL_BYPASS, CTRL_OVERRIDE, CTRL_PD, CTRL_RESTART, REG_BAND, REG_CTRL,
-                     REG_DIV, REG_STATUS, decided, locked, start_up)
+from harness import (CTRL_BYPASS, CTRL_OVERRIDE, CTRL_PD, CTRL_RESTART, DIV_REFUSED, PERIOD_NS,
+                     REG_BAND, REG_CTRL, REG_DIV, REG_STATUS, decided, locked, start_up)
 from model.params import Params
 from reference import gain_code, nearest_band, search_band
 
@@ -145,17 +145,31 @@ async def cal_fail_case(dut, divide_n, slow, name):
     harness.check(out["locked"] == 0 and out["hold"] == 1, "locked or pump released after cal_fail")
     harness.check(out["gate"] == 0 and harness.clock_edges == edges, "clk_out not held low after cal_fail")
     harness.check(harness.status().state == "cal_fail", f"state {harness.status().state}")
-    finish(harness, name)
+    return harness
 
 
 @cocotb.test()
 async def cal_fail_slow_ring(dut):
-    await cal_fail_case(dut, 20, 0.5, "cal_fail_slow_ring")
+    """cal_fail holds through a loss of the reference and is taken again by the rerun on its return."""
+    harness = await cal_fail_case(dut, 20, 0.5, "cal_fail_slow_ring")
+    harness.reference = False
+    harness.check(await harness.run(100, until=lambda h: h.out["lor"] == 1), "lor not set")
+    await harness.run(20)
+    harness.check(harness.status().cal_fail == 1, "cal_fail cleared while the reference was missing")
+    harness.reference = True
+    since = harness.cycle
+    harness.check(await harness.run(20, until=lambda h: h.status().cal_fail == 0),
+                  "cal_fail not cleared when the search reran")
+    harness.check(await harness.run(LOCK_LIMIT, until=decided), "neither lock nor cal_fail after the return")
+    harness.check(harness.status().cal_fail == 1 and harness.search_counts(since)[0],
+                  "the rerun did not end in cal_fail again")
+    finish(harness, "cal_fail_slow_ring")
 
 
 @cocotb.test()
 async def cal_fail_fast_ring(dut):
-    await cal_fail_case(dut, 12, 2.5, "cal_fail_fast_ring")
+    harness = await cal_fail_case(dut, 12, 2.5, "cal_fail_fast_ring")
+    finish(harness, "cal_fail_fast_ring")
 
 
 # R2-3: BAND 7 KEPT FOR A SLOW RING
@@ -361,8 +375,7 @@ def expect_output(harness, bypass, pd):
     elif pd:
         harness.check(out["gate"] == 0 and out["en"] == 0, "power-down without bypass but clk_out or bias on")
     else:
-        harness.check(out["gate"] == out["locked"] or out["gate"] == harness.last_locked,
-                      "gate does not follow locked")
+        harness.check(out["gate"] == out["locked"], "gate does not follow locked")
 
 
 @cocotb.test()
@@ -401,3 +414,196 @@ async def bypass_pd_lock(dut, order):
     expect_output(harness, bypass, pd)
     await hold_lock(harness)
     finish(harness, f"bypass_pd_lock_{order}")
+
+
+# L1: A WIDE PULSE AS A LOCK WINDOW ENDS
+@cocotb.test()
+async def phase_step_at_window_end(dut):
+    """The 3 ns reference step placed 0 to 4 cycles after cnt_en falls, in turn, while locked.
+
+    Each step delays the reference by 3 ns more, as in loss_of_lock_phase_step.
+    """
+    harness = await start_up(dut, 16)
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock")
+    for delay in range(5):
+        harness.check(await harness.run(80, until=lambda h: h.out["cnt_en"] == 1), "no lock window")
+        harness.check(await harness.run(80, until=lambda h: h.out["cnt_en"] == 0), "lock window did not end")
+        await harness.run(delay)
+        harness.reference_offset_ns += 3.0
+        since = harness.cycle
+        harness.check(await harness.run(10, until=unlocked), f"step {delay} cycles after cnt_en fell kept lock")
+        if not harness.check(await harness.run(700, until=lambda h: locked(h) or h.search_counts(since)[0]),
+                             f"step {delay} cycles after cnt_en fell: no relock and no rerun of the search"):
+            dut._log.info(f"step {delay} cycles after cnt_en fell: state {harness.status().state}, restarted")
+            harness.write(REG_CTRL, CTRL_RESTART)
+        harness.check(await harness.run(LOCK_LIMIT, until=locked), f"no lock after the step at {delay}")
+        dut._log.info(f"step {delay} cycles after cnt_en fell: lock again after {harness.cycle - since} cycles")
+    harness.write(REG_STATUS, 2)
+    await hold_lock(harness, 100)
+    finish(harness, "phase_step_at_window_end")
+
+
+# L2: SHORT REFERENCE GAPS IN THE COUNT WINDOWS
+GAPS = (1, 2, 4, 8, 16, 24)
+GAP_START = 30                              # cycles into the window
+SEARCH_GAP = 12
+MISSED_EDGE_PCT = 5.0                       # code error allowed for an unseen one-cycle gap
+
+
+def in_state(harness, *names):
+    status = harness.status()
+    return status is not None and status.state in names
+
+
+async def gap_in_window(harness, ready, start, length):
+    """Take the reference away for length cycles, start cycles after ready() first holds."""
+    harness.check(await harness.run(600, until=ready), "the window for the gap did not open")
+    await harness.run(start - 1)
+    harness.reference = False
+    await harness.run(length)
+    harness.reference = True
+
+
+@cocotb.test()
+async def reference_gaps(dut):
+    """Gaps shorter than lor's reach in a search window and in the middle-preset gain window, N = 16.
+
+    A window that saw a gap must be counted again. A one-cycle gap can pass unseen,
+    and then it may move the code by at most MISSED_EDGE_PCT.
+    """
+    harness = await start_up(dut, 16)
+    await gap_in_window(harness, lambda h: in_state(h, "search") and h.open_window is not None,
+                        10, SEARCH_GAP)
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock after the gap in the search")
+    band = nearest_band(harness.params, 16)
+    harness.check(harness.out["band"] == band,
+                  f"band {harness.out['band']} after a {SEARCH_GAP}-cycle gap in the search, not {band}")
+    harness.check(harness.status().lor == 1, "sticky lor bit not set by the gap")
+    check_calibration(harness, 16)
+    harness.write(REG_STATUS, 4)
+    harness.write(REG_BAND, band)
+    harness.write(REG_CTRL, CTRL_OVERRIDE)
+    harness.check(await harness.run(40, until=lambda h: in_state(h, "gain")), "no gain step with the override")
+    harness.check(await harness.run(600, until=lambda h: in_state(h, "release")), "no code without a gap")
+    clean = harness.out["ic"]
+
+    codes = {}
+    for gap in GAPS:
+        harness.write(REG_CTRL, CTRL_OVERRIDE | CTRL_RESTART)
+        since = harness.cycle
+        await gap_in_window(harness, lambda h: (in_state(h, "gain") and h.open_window is not None
+                                                and h.open_window.preset == 1 and h.open_window.held),
+                            GAP_START, gap)
+        harness.check(await harness.run(600, until=lambda h: in_state(h, "release")), f"gap {gap}: no code")
+        code = harness.out["ic"]
+        codes[gap] = code
+        mids = [w for w in harness.windows if w.start >= since and w.held and w.preset == 1
+                and w.reference_cycles == 64]
+        repeated = len(mids) > 1
+        if repeated:
+            harness.check(abs(code - clean) <= 1, f"gap {gap}: code {code} against {clean} without the gap")
+            harness.check(harness.status().lor == 1, f"gap {gap}: sticky lor bit not set")
+        else:
+            harness.check(gap == 1, f"gap {gap} was not seen: code {code} against {clean}")
+            harness.check(abs(code / clean - 1) * 100 <= MISSED_EDGE_PCT,
+                          f"unseen gap {gap}: code {code} against {clean}")
+        gains = harness.gain_counts(since)
+        harness.check(gains is not None and code == gain_code(*gains, 16),
+                      f"gap {gap}: code {code} is not the one of the counts kept, {gains}")
+        dut._log.info(f"gap {gap}: code {code} against {clean}, window {'repeated' if repeated else 'kept'}")
+        harness.write(REG_STATUS, 4)
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock after the gaps")
+    finish(harness, "reference_gaps")
+
+
+# L3: A SHORT BURST OF REFERENCE AFTER A LOSS
+@cocotb.test()
+async def reference_bursts(dut):
+    """The reference lost while locked, back for 2, 3 or 4 edges, and lost again."""
+    harness = await start_up(dut, 16)
+    for burst in (2, 3, 4):
+        harness.check(await harness.run(LOCK_LIMIT, until=locked), f"no lock before the burst of {burst}")
+        await harness.run(20)
+        harness.reference = False
+        harness.check(await harness.run(100, until=lambda h: h.out["lor"] == 1), "lor not set")
+        await harness.run(10)
+        harness.reference = True
+        await harness.run(burst)
+        harness.reference = False
+        await harness.run(80)
+        harness.check(harness.out["lor"] == 1 and harness.out["gate"] == 0,
+                      f"after a burst of {burst}: lor not set again or gate open")
+        harness.reference = True
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock after the bursts")
+    await hold_lock(harness, 100)
+    finish(harness, "reference_bursts")
+
+
+# L4: ILLEGAL DIVIDER VALUES
+ILLEGAL_DIV = (0x0016, 0x0018, 0x0106, 0x8008, 0xFFF7, 0x0005, 0x000B)
+
+
+@cocotb.test()
+async def div_write_illegal(dut):
+    harness = await start_up(dut, 20)
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock")
+    for value in ILLEGAL_DIV:
+        harness.write(REG_DIV, value)
+        await harness.run(1)
+        word = await harness.read(REG_DIV)
+        harness.check(word & 15 == 10, f"div write 0x{value:04X} taken as P = {word & 15}")
+        harness.check(word & DIV_REFUSED, f"div write 0x{value:04X}: refused bit not set")
+        harness.check(locked(harness) and harness.out["p"] == 10, f"div write 0x{value:04X} ended lock")
+    harness.write(REG_DIV, 10)
+    await harness.run(1)
+    word = await harness.read(REG_DIV)
+    harness.check(word == 10, f"div reads 0x{word:04X} after a legal write of 10")
+    await hold_lock(harness, 50)
+    finish(harness, "div_write_illegal")
+
+
+# A DIVIDER THAT STOPS
+DIV2_TOP_HZ = 1.3e9                         # div2 stops above this ring frequency
+STOP_HOLD_CYCLES = 160                      # from the stop to the pump on hold
+STOP_RELOCK_US = 20.0
+
+
+@cocotb.test()
+async def divider_stop(dut):
+    """div2 misses its edges for 40 cycles at N = 20, the ring passes the divider's top and it stops.
+
+    The sequencer must never declare lock with the divider stopped, must flag the stop,
+    hold the pump and rerun the search, after which the divider runs again at the preset
+    and the loop locks.
+    """
+    harness = await start_up(dut, 20)
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock")
+    await harness.run(50)
+    harness.loop.div2_top_hz = DIV2_TOP_HZ
+    harness.edit_div2(40, -1000)
+    stopped = harness.cycle
+    await harness.run(40)
+    harness.check(harness.last.ring_hz > DIV2_TOP_HZ and not harness.last.div2_edges_ns,
+                  f"ring at {harness.last.ring_hz / 1e9:.3f} GHz, the divider did not stop")
+    highest = 0.0
+
+    def held(h):
+        nonlocal highest
+        highest = max(highest, h.last.rail_v)
+        return h.out["hold"] == 1 and h.out["pen"] == 1
+
+    harness.check(await harness.run(STOP_HOLD_CYCLES, until=held),
+                  f"pump not on hold within {STOP_HOLD_CYCLES} cycles of the stop")
+    dut._log.info(f"pump on hold {harness.cycle - stopped} cycles after the stop, rail at most {highest:.3f} V")
+    harness.check(highest <= harness.params.rail_top() + 1e-6, f"rail at {highest:.3f} V above the regulator's top")
+    harness.check(harness.status().stop == 1, "stop bit not set")
+    harness.check(await harness.run(LOCK_LIMIT, until=locked), "no lock after the stop")
+    relock_us = (harness.cycle - stopped) * PERIOD_NS / 1000
+    dut._log.info(f"lock again {relock_us:.2f} us after the stop")
+    harness.check(relock_us <= STOP_RELOCK_US, f"lock again after {relock_us:.2f} us")
+    check_calibration(harness, 20, stopped)
+    harness.write(REG_STATUS, (1 << 15) | 2)
+    await harness.run(3)
+    harness.check(harness.status().stop == 0, "stop bit not cleared by its write")
+    await hold_lock(harness, 100)
+    finish(harness, "divider_stop")
