@@ -1,6 +1,6 @@
 // Pump code from the three gain counts: round(K N / s), s the parabola's slope at the target.
 module gain_calc #(
-    parameter int GAIN_K = 375
+    parameter int GAIN_K                // set by the sequencer, its only source
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -6,7 +6,9 @@ module ref_monitor (
     input  logic lor_ack,               // equals lor_toggle once the reference side has seen lor
     output logic beat_ack,
     output logic lor_toggle,
-    output logic lor
+    output logic lor,
+    output logic [4:0] rise_gray,       // tick edges in Gray code, for the gap check
+    output logic [4:0] fall_gray
 );
 
     logic [1:0] rst_sync;
@@ -52,6 +54,36 @@ module ref_monitor (
                 lor <= 1'b0;
                 silent <= 4'd0;
             end
+        end
+    end
+
+    // TICK EDGE COUNTERS
+    // Both edges are counted, which halves the step of the gap check on the reference side.
+    logic [4:0] rises;
+    logic [4:0] falls;
+    logic [4:0] rises_next;
+    logic [4:0] falls_next;
+
+    assign rises_next = rises + 5'd1;
+    assign falls_next = falls + 5'd1;
+
+    always_ff @(posedge tick or negedge rst_tick_n) begin
+        if (!rst_tick_n) begin
+            rises <= 5'd0;
+            rise_gray <= 5'd0;
+        end else begin
+            rises <= rises_next;
+            rise_gray <= rises_next ^ (rises_next >> 1);
+        end
+    end
+
+    always_ff @(negedge tick or negedge rst_tick_n) begin
+        if (!rst_tick_n) begin
+            falls <= 5'd0;
+            fall_gray <= 5'd0;
+        end else begin
+            falls <= falls_next;
+            fall_gray <= falls_next ^ (falls_next >> 1);
         end
     end
 

@@ -5,9 +5,7 @@ module registers (
 
     input  logic        write,
     input  logic [1:0]  addr,
-    // verilator lint_off UNUSEDSIGNAL
-    input  logic [15:0] wdata,          // bits 15:4 are not written anywhere
-    // verilator lint_on UNUSEDSIGNAL
+    input  logic [15:0] wdata,
     output logic [15:0] rdata,
 
     output logic        pd,
@@ -20,6 +18,7 @@ module registers (
     input  logic        locked,
     input  logic        lol_set,
     input  logic        lor_set,
+    input  logic        stop_set,
     input  logic        cal_fail,
     input  logic [3:0]  state,
     input  logic [6:0]  icode,
@@ -33,9 +32,11 @@ module registers (
 
     logic lol_sticky;
     logic lor_sticky;
+    logic stop_sticky;
     logic p_valid;
+    logic p_refused;                    // the last write to div was refused
 
-    assign p_valid = wdata[3:0] >= 4'd6 && wdata[3:0] <= 4'd10;
+    assign p_valid = wdata >= 16'd6 && wdata <= 16'd10;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -45,6 +46,7 @@ module registers (
             band_override_en <= 1'b0;
             band_override <= 3'd0;
             p <= 4'd10;
+            p_refused <= 1'b0;
             restart <= 1'b0;
         end else begin
             restart <= write && addr == ADDR_CTRL && wdata[3];
@@ -53,8 +55,11 @@ module registers (
                 bypass <= wdata[1];
                 band_override_en <= wdata[2];
             end
-            if (write && addr == ADDR_DIV && p_valid)
-                p <= wdata[3:0];
+            if (write && addr == ADDR_DIV) begin
+                p_refused <= !p_valid;
+                if (p_valid)
+                    p <= wdata[3:0];
+            end
             if (write && addr == ADDR_BAND)
                 band_override <= wdata[2:0];
         end
@@ -66,6 +71,7 @@ module registers (
         if (!rst_n) begin
             lol_sticky <= 1'b0;
             lor_sticky <= 1'b0;
+            stop_sticky <= 1'b0;
         end else begin
             if (lol_set)
                 lol_sticky <= 1'b1;
@@ -75,6 +81,10 @@ module registers (
                 lor_sticky <= 1'b1;
             else if (write && addr == ADDR_STATUS && wdata[2])
                 lor_sticky <= 1'b0;
+            if (stop_set)
+                stop_sticky <= 1'b1;
+            else if (write && addr == ADDR_STATUS && wdata[15])
+                stop_sticky <= 1'b0;
         end
     end
 
@@ -82,9 +92,9 @@ module registers (
     always_comb begin
         case (addr)
             ADDR_CTRL:   rdata = {12'd0, 1'b0, band_override_en, bypass, pd};
-            ADDR_DIV:    rdata = {12'd0, p};
+            ADDR_DIV:    rdata = {11'd0, p_refused, p};
             ADDR_BAND:   rdata = {13'd0, band_read};
-            ADDR_STATUS: rdata = {1'b0, icode, state, cal_fail, lor_sticky, lol_sticky, locked};
+            ADDR_STATUS: rdata = {stop_sticky, icode, state, cal_fail, lor_sticky, lol_sticky, locked};
             default:     rdata = 16'd0;
         endcase
     end

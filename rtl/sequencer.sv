@@ -94,6 +94,7 @@ module sequencer #(
     logic       restart;
     logic       lol_set;
     logic       lor_set;
+    logic       stop_set;
 
     state_t     state;
     logic       locked_reg;
@@ -117,6 +118,7 @@ module sequencer #(
         .locked           (locked),
         .lol_set          (lol_set),
         .lor_set          (lor_set),
+        .stop_set         (stop_set),
         .cal_fail         (cal_fail_reg),
         .state            (state),
         .icode            (ic_reg),
@@ -132,6 +134,8 @@ module sequencer #(
     logic [1:0] lor_sync;
     logic       lor_ack;
     logic       lor_flag;
+    logic [4:0] rise_gray;
+    logic [4:0] fall_gray;
 
     ref_monitor ref_monitor (
         .tick       (tick),
@@ -140,7 +144,9 @@ module sequencer #(
         .lor_ack    (lor_ack),
         .beat_ack   (beat_ack),
         .lor_toggle (lor_toggle),
-        .lor        (lor)
+        .lor        (lor),
+        .rise_gray  (rise_gray),
+        .fall_gray  (fall_gray)
     );
 
     always_ff @(posedge clk or negedge rst_ref_n) begin
@@ -178,6 +184,7 @@ module sequencer #(
     logic        window_long;
     logic        window_open;
     logic        window_done;
+    logic        window_gap;
     logic [11:0] window_count;
 
     count_window count_window (
@@ -188,10 +195,13 @@ module sequencer #(
         .settle      (window_settle),
         .long_window (window_long),
         .q           (q),
+        .rise_gray   (rise_gray),
+        .fall_gray   (fall_gray),
         .cnt_en      (cnt_en),
         .cnt_clr     (cnt_clr),
         .open        (window_open),
         .done        (window_done),
+        .gap         (window_gap),
         .count       (window_count)
     );
 
@@ -226,6 +236,7 @@ module sequencer #(
     logic [12:0] lock_error;
     logic        lock_good;
     logic        lock_lost;
+    logic        divider_stopped;
 
     assign target_short = {3'd0, p_active, 5'd0};
     assign target_long = {2'd0, p_active, 6'd0};
@@ -233,6 +244,10 @@ module sequencer #(
     assign lock_error = {1'b0, window_count} - {1'b0, target_long};
     assign lock_good = lock_error == 13'd0 || lock_error == 13'd1 || lock_error == 13'h1fff;
     assign lock_lost = $signed(lock_error) >= 13'sd4 || $signed(lock_error) <= -13'sd4;
+
+    // A closed loop counts near 32 N from the band search on, so a lock window under half of
+    // that means that the divider has stopped, with the ring above what div2 and lvlshift follow.
+    assign divider_stopped = window_count < target_short;
 
     // band search: the last passing trial is the slower candidate, the last failing one the faster
     logic [2:0]  mask;
@@ -273,7 +288,6 @@ module sequencer #(
             select_phase <= STEADY;
             select_timer <= 2'd0;
             bypass_reg <= 1'b0;
-            gate_reg <= 1'b0;
             hidden_cycles <= 2'd0;
         end else begin
             case (select_phase)
@@ -297,9 +311,6 @@ module sequencer #(
                         select_timer <= select_timer - 2'd1;
             endcase
 
-            gate_reg <= select_phase == STEADY && bypass_shadow == bypass_reg &&
-                        (bypass_reg || locked_reg);
-
             // cycles for which the PLL clock cannot have reached clk_out
             if (!(bypass_reg || !gate_reg))
                 hidden_cycles <= 2'd0;
@@ -320,7 +331,10 @@ module sequencer #(
     logic       pen_reg;
     logic       hold_reg;
 
-    always_ff @(posedge clk or negedge rst_ref_n) begin
+    // locked_next is the coming value of locked_reg, so that the gate closes on the same edge
+    always_ff @(posedge clk or negedge rst_ref_n) begin : steps
+        logic locked_next;
+
         if (!rst_ref_n) begin
             state <= START;
             timer <= START_CYCLES;
@@ -348,9 +362,11 @@ module sequencer #(
             ic_reg <= 7'd64;
             band_reg <= 3'd0;
             locked_reg <= 1'b0;
+            gate_reg <= 1'b0;
             cal_fail_reg <= 1'b0;
             lol_set <= 1'b0;
             lor_set <= 1'b0;
+            stop_set <= 1'b0;
             lor_ack <= 1'b0;
             p_active <= 4'd10;
             pd_active <= 1'b0;
@@ -358,13 +374,24 @@ module sequencer #(
             override_band_active <= 3'd0;
             restart_pending <= 1'b0;
         end else begin
+            locked_next = locked_reg;
             window_start <= 1'b0;
             calc_start <= 1'b0;
             lol_set <= 1'b0;
             lor_set <= 1'b0;
+            stop_set <= 1'b0;
 
             if (window_open && wide_sample)
                 wide_seen <= 1'b1;
+
+            // A window ends whatever the state does with it, so that no state waits for a lost done.
+            // A repeated window re-arms below.
+            if (window_done)
+                window_armed <= 1'b0;
+
+            // a window that missed a reference edge counted too long; the sticky lor bit records it
+            if (window_done && window_gap)
+                lor_set <= 1'b1;
 
             // interruptions first, then the step in hand
             if (lor_flag) begin
@@ -372,12 +399,12 @@ module sequencer #(
                 lor_set <= 1'b1;
                 if (state != POWER_DOWN) begin
                     state <= NO_REFERENCE;
-                    locked_reg <= 1'b0;
+                    locked_next = 1'b0;
                     hold_reg <= 1'b1;
                 end
             end else if (pending && state != CLOSE && state != NO_REFERENCE) begin
                 state <= CLOSE;
-                locked_reg <= 1'b0;
+                locked_next = 1'b0;
                 hold_reg <= 1'b1;
             end else begin
                 case (state)
@@ -418,8 +445,7 @@ module sequencer #(
                             window_long <= 1'b0;
                             window_start <= 1'b1;
                             window_armed <= 1'b1;
-                        end else if (window_done) begin
-                            window_armed <= 1'b0;
+                        end else if (window_done && !window_gap) begin
                             if (count_fits) begin
                                 count_slow <= window_count;
                                 have_slow <= 1'b1;
@@ -454,8 +480,7 @@ module sequencer #(
                             window_long <= 1'b0;
                             window_start <= 1'b1;
                             window_armed <= 1'b1;
-                        end else if (window_done) begin
-                            window_armed <= 1'b0;
+                        end else if (window_done && !window_gap) begin
                             case (end_kind)
                                 ZERO_MID:
                                     if (count_fits) begin
@@ -491,8 +516,7 @@ module sequencer #(
                             window_long <= 1'b1;
                             window_start <= 1'b1;
                             window_armed <= 1'b1;
-                        end else if (window_done) begin
-                            window_armed <= 1'b0;
+                        end else if (window_done && !window_gap) begin
                             gain_step <= gain_step + 2'd1;
                             case (gain_step)
                                 2'd0: count_low <= window_count;
@@ -532,10 +556,12 @@ module sequencer #(
                             window_armed <= 1'b1;
                             wide_seen <= 1'b0;
                         end else if (window_done) begin
-                            window_armed <= 1'b0;
                             lock_tries <= lock_tries + 3'd1;
-                            if (lock_good && !wide_seen) begin
-                                locked_reg <= 1'b1;
+                            if (divider_stopped) begin
+                                stop_set <= 1'b1;
+                                state <= CALIBRATE;
+                            end else if (lock_good && !wide_seen && !window_gap) begin
+                                locked_next = 1'b1;
                                 state <= LOCKED;
                             end else if (lock_tries == LOCK_TRIES) begin
                                 state <= CALIBRATE;
@@ -545,7 +571,7 @@ module sequencer #(
                     // a wide pulse ends lock at once; the window in hand then cannot declare it again
                     LOCKED:
                         if (wide_sample) begin
-                            locked_reg <= 1'b0;
+                            locked_next = 1'b0;
                             lol_set <= 1'b1;
                             wide_seen <= 1'b1;
                             lock_tries <= 3'd0;
@@ -557,9 +583,8 @@ module sequencer #(
                             window_armed <= 1'b1;
                             wide_seen <= 1'b0;
                         end else if (window_done) begin
-                            window_armed <= 1'b0;
                             if (lock_lost) begin
-                                locked_reg <= 1'b0;
+                                locked_next = 1'b0;
                                 lol_set <= 1'b1;
                                 lock_tries <= 3'd0;
                                 state <= ACQUIRE;
@@ -568,7 +593,7 @@ module sequencer #(
 
                     CAL_FAIL: begin
                         cal_fail_reg <= 1'b1;
-                        locked_reg <= 1'b0;
+                        locked_next = 1'b0;
                         hold_reg <= 1'b1;
                         pen_reg <= 1'b1;
                         psel_reg <= PRESET_MID;
@@ -602,7 +627,7 @@ module sequencer #(
                     POWER_DOWN: begin
                         pen_reg <= 1'b0;
                         hold_reg <= 1'b1;
-                        locked_reg <= 1'b0;
+                        locked_next = 1'b0;
                     end
 
                     default:
@@ -612,6 +637,10 @@ module sequencer #(
 
             if (restart)
                 restart_pending <= 1'b1;
+
+            locked_reg <= locked_next;
+            gate_reg <= select_phase == STEADY && bypass_shadow == bypass_reg &&
+                        (bypass_reg || locked_next);
         end
     end
 
