@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,9 +6,12 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))
 
-from reference import gain_code, nearest_band, search_band  # noqa: E402
+from reference import GAIN_K, gain_code, nearest_band, search_band  # noqa: E402
 
 from model.params import Params  # noqa: E402
+from model.sequencer import gain_k  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 # GAIN CODE
@@ -80,3 +84,13 @@ def test_nearest_band_of_the_typical_ring():
         error = abs(params.ring_frequency(band, rail) - 50e6 * n)
         for other in range(8):
             assert error <= abs(params.ring_frequency(other, rail) - 50e6 * n)
+
+
+# GAIN CONSTANT
+def test_gain_constant_has_one_source():
+    rtl = (ROOT / "rtl").glob("*.sv")
+    settings = [path.name for path in rtl if re.search(r"GAIN_K\s*=\s*\d", path.read_text())]
+    assert settings == ["sequencer.sv"]
+    assert GAIN_K == gain_k()
+    stated = re.search(r"GAIN_K of rtl/sequencer.sv, now (\d+)", (ROOT / "doc" / "sequencer.md").read_text())
+    assert stated and int(stated.group(1)) == gain_k()
