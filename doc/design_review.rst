@@ -181,3 +181,33 @@ Severity: high means a row of the specification or a specified function fails; m
      - high
      - The drawn cells carry their layout and merged extraction in signoff/coreclock.toml and signoff/cases.toml; circuits/ lose the wire estimates. The model's ring windows now last for four edges at 0.7 of the guess, because the extracted band 7 at ff_cold runs at 0.79 of it.
      - `signoff run signoff/coreclock.toml` and `signoff run signoff/cases.toml` in CI, every row on the extraction.
+   * - L1
+     - A wide flag in the reference cycle in which a lock window ended left window_armed set, so the lock test waited for ever with clk_out gated (phase_step_at_window_end, step 0 cycles after cnt_en fell, RTL of 736fa1f).
+     - high
+     - Every window end clears window_armed, whatever the state (doc/failures/sequencer-lock-window-end.md).
+     - Logic bench phase_step_at_window_end: relock in 142 to 146 cycles at each of the five delays.
+   * - L2
+     - Reference gaps shorter than lor's reach lengthened the window in hand. Gaps of 1, 2, 4, 8, 16 and 24 cycles in the middle-preset gain window at N = 16 gave codes 49, 46, 40, 30, 19 and 13 against 51 with lock declared, and a 12-cycle gap in a search window gave band 3 against 4 (reference_gaps, RTL of 736fa1f).
+     - high
+     - Both edges of tick are counted in Gray code and sampled on the reference. A window with a cycle more than one tick edge above its mean is counted again and sets the sticky lor bit. A one-cycle gap can still pass, about 4% of the code.
+     - Logic bench reference_gaps: band 4, code 51 for gaps of 2 to 24 cycles, 49 for the unseen one-cycle gap.
+   * - L3
+     - A reference back for exactly three edges after a loss put the PLL clock on clk_out for 41 cycles with locked low. The every-cycle check also found one such cycle at each loss of lock in seven earlier cases (reference_bursts, RTL of 736fa1f).
+     - high
+     - The gate flop takes the next value of locked and closes on the same edge. clk_out's priority is checked in every cycle of every case.
+     - Logic bench reference_bursts (bursts of 3 and 4 edges) and all 28 cases.
+   * - L4
+     - The divider register checked only wdata[3:0], so 0x0016, 0x0018, 0x0106, 0x8008 and 0xFFF7 were taken as P = 6, 8, 6, 8 and 7.
+     - high
+     - Only a word of 6 to 10 is taken. Any other sets the refused bit (div bit 4).
+     - Logic bench div_write_illegal and div_register_sweep (every 16-bit word).
+   * - F5, logic
+     - A divider that stops with the loop closed drives the rail to the regulator's top. The RTL waited eight windows and flagged nothing (pump released for 200 cycles, lock after 23.2 µs), and the sampled model let the rail reach 1.317 V.
+     - high
+     - A lock window under 16·N sets the sticky stop bit (status bit 15) and reruns the search from the presets. The model clamps the rail at the supply less 70 mV and vctrl at the supply.
+     - Logic bench divider_stop (div2 stopping above 1.3 GHz, N = 20): pump held after 93 cycles, rail at most 0.997 V, lock after 14.6 µs. tests/test_model_sampled.py.
+   * - GAIN_K
+     - doc/sequencer.md gave GAIN_K as 425 against 375 in the RTL, and what cal_fail does across a loss of the reference was not stated.
+     - low
+     - GAIN_K is set only in rtl/sequencer.sv and read from there. cal_fail holds through the loss and is taken again by the rerun on the reference's return.
+     - tests/test_logic_reference.py; logic bench cal_fail_slow_ring.
