@@ -25,6 +25,7 @@ LANES = [
     ("cnt_en", "count window"),
     ("band", "band"),
     ("locked", "locked"),
+    ("gate", "PLL clock on clk_out"),
 ]
 LEAD_US = 0.6
 
@@ -129,7 +130,7 @@ def main(arguments):
             traces[int(n)] = Trace(path)
         body = table(traces)
 
-        figure, panels = plt.subplots(len(traces), 1, figsize=(8, 2.6 * len(traces)), squeeze=False)
+        figure, panels = plt.subplots(len(traces), 1, figsize=(8, 2.8 * len(traces)), squeeze=False)
         for axes, (n, trace) in zip(panels[:, 0], traces.items()):
             panel(axes, trace, n)
         panels[-1, 0].set_xlabel("time from reset release (µs)", fontsize=7)
