@@ -20,3 +20,18 @@ close $stream
 
 # CONSTRAINTS AS TIMED
 write_sdc -no_timestamp $::env(REPORTS_DIR)/6_final_constraints.sdc
+
+# CROSSINGS
+# Every endpoint of each crossing between the clocks, worst first
+set crossing_file $::env(REPORTS_DIR)/6_crossings.rpt
+set stream [open $crossing_file w]
+close $stream
+foreach corner $::env(CORNERS) {
+  foreach {from to} {refclk tick tick refclk count_msb refclk refclk count_msb} {
+    set stream [open $crossing_file a]
+    puts $stream "\n$corner, $from to $to"
+    close $stream
+    report_checks -scenes $corner -from [get_clocks $from] -to [get_clocks $to] -path_delay max \
+      -group_path_count 100 -endpoint_path_count 1 -format end -digits 3 >> $crossing_file
+  }
+}

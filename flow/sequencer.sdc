@@ -2,7 +2,10 @@
 # tick and q[3] are a sixteenth of div2, so 12 ns covers a ring of up to 2.67 GHz, above the
 # 2.14 GHz that band 7 reaches at ff_cold.
 create_clock -name refclk -period 20.0 [get_ports clk]
-create_clock -name tick -period 12.0 [get_ports tick]
+# tick is the top bit of a divide-by-16 and is high for half its period. ref_monitor also counts
+# its falling edges, and the reset synchroniser on the rising edge releases that counter, so its
+# recovery and removal are checked at half a period.
+create_clock -name tick -period 12.0 -waveform {0.0 6.0} [get_ports tick]
 create_clock -name count_msb -period 12.0 [get_ports {q[3]}]
 
 set_clock_uncertainty -setup 0.2 [all_clocks]
@@ -48,9 +51,13 @@ set_false_path -hold -from $count_inputs
 set_max_delay -ignore_clock_latency 12.0 -from [get_clocks refclk] -to [get_clocks tick]
 set_false_path -hold -from [get_clocks refclk] -to [get_clocks tick]
 
-# beat_ack, lor_toggle and lor enter two-flop synchronisers on refclk. lor also raises hold and
-# clears locked and gate without the reference, and reaches those outputs within the same bound.
-set_max_delay -ignore_clock_latency 12.0 -from [get_clocks tick] -to [get_clocks refclk]
+# beat_ack, lor_toggle, lor and the Gray counts rise_gray and fall_gray enter two-flop
+# synchronisers on refclk. lor also raises hold and clears locked and gate without the reference,
+# and reaches those outputs within the same bound. OpenSTA has no set_bus_skew, so the Gray
+# buses' skew is bounded by this maximum delay instead. At half the shortest tick period it leaves
+# the other half for the skew of the tick tree, so every bit of one count arrives before the next
+# count is launched and a sample sees at most one bit in flight.
+set_max_delay -ignore_clock_latency 6.0 -from [get_clocks tick] -to [get_clocks refclk]
 set_false_path -hold -from [get_clocks tick] -to [get_clocks refclk]
 
 # The upper count bits stop with the prescaler and are read two reference cycles after cnt_en
