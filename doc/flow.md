@@ -28,19 +28,23 @@ The SDC is flow/sequencer.sdc. It names ports only, and the crossings by their c
 | clock | source | period (ns) | registers |
 |---|---|---|---|
 | refclk | port clk | 20 | everything but the two below |
-| tick | port tick | 12 | ref_monitor |
+| tick | port tick | 12 | ref_monitor, whose second edge counter runs on the falling edge |
 | count_msb | port q[3], falling edge | 12 | the upper eight count bits in count_window |
 
-A period of 12 ns for tick and q[3] covers a ring of up to 2.67 GHz, since both are a sixteenth of div2.
+A period of 12 ns for tick and q[3] covers a ring of up to 2.67 GHz, since both are a sixteenth of div2. tick is the top bit of a divide-by-16 and is high for half its period, so its falling edge lies 6 ns after the rising one. The falling-edge counter is cleared through ref_monitor's reset synchroniser, which runs on the rising edge, so its recovery and removal are checked at that half period within the tick clock.
 
 | from | to | signals | constraint |
 |---|---|---|---|
 | refclk | tick | beat, lor_ack into two-flop synchronisers | 12 ns maximum delay, no hold check |
-| tick | refclk | beat_ack, lor_toggle, lor into two-flop synchronisers, and lor to hold, locked and gate | 12 ns maximum delay, no hold check |
-| count_msb | refclk | upper count bits, read two cycles after cnt_en falls | 20 ns maximum delay, no hold check |
+| tick | refclk | beat_ack, lor_toggle, lor and the Gray counts rise_gray and fall_gray into two-flop synchronisers, and lor to hold, locked, gate and status bit 0 of reg_rdata | 6 ns maximum delay, no hold check |
+| count_msb | refclk | upper count bits into the count register and the gap check, read two cycles after cnt_en falls | 20 ns maximum delay, no hold check |
 | refclk | count_msb | cnt_clr to the upper bits' asynchronous clear | recovery within 20 ns, removal not checked |
 
-Every maximum delay ignores clock latency. cnt_clr is released one reference cycle before cnt_en rises, and q[3] then falls first sixteen div2 edges later, so the recovery bound holds with room. The cleared prescaler holds q[3] low for at least a reference cycle before the release, so there is no edge to check removal against.
+Every maximum delay ignores clock latency.
+
+rise_gray and fall_gray each change by one bit on every rising or falling edge of tick, and the reference side must never see bits of two successive counts at once. Their skew must therefore stay below one tick period. OpenSTA has no set_bus_skew (read_sdc stops at it as an invalid command), so the bound is the maximum delay from tick to refclk, which at 6 ns is half the shortest tick period and leaves the other half for the skew of the tick tree. The bound covers every path from tick to refclk, because the SDC names clocks rather than the registers of the two buses. Synthesis merges the top bit of each binary counter with the top Gray bit, which stays a register output, so every Gray bit still runs from a flip-flop straight to its synchroniser.
+
+cnt_clr is released one reference cycle before cnt_en rises, and q[3] then falls first sixteen div2 edges later, so the recovery bound holds with room. The cleared prescaler holds q[3] low for at least a reference cycle before the release, so there is no edge to check removal against.
 
 ## Ports
 
@@ -51,28 +55,37 @@ Every input is driven by sg13g2_buf_4 and every output carries 10 fF.
 | reg_write, reg_addr, reg_wdata | 4.0, 1.0 | rising refclk |
 | wide | 2.0, 0.2 | falling refclk, which leaves half a cycle to the sampling flop |
 | rst_n | 4.0, 1.0, then at most 10 ns to the synchronisers and en, no hold check | rising refclk |
-| q[3:0] | 4.0, 1.0, then at most 20 ns to the count register, no hold check | rising refclk |
+| q[3:0] | 4.0, 1.0, then at most 20 ns to the count register and the gap check, no hold check | rising refclk |
 | every output | 4.0, 0.0 | rising refclk |
 
 ## Figures
 
-From `taskset -c 1,2 signoff sim signoff/coreclock.toml flow --out build/scratch/flow` on the RTL of 7e661e4, two cores:
+From `taskset -c 1,2 signoff sim signoff/coreclock.toml flow --out build/scratch/flow2` on commit c30653b and its RTL, two cores:
 
 | figure | value |
 |---|---|
-| setup slack, slow | 1.409 ns |
-| setup slack, fast | 1.768 ns |
-| hold slack, slow | 0.331 ns |
-| hold slack, fast | 0.103 ns |
+| setup slack, slow | 0.838 ns |
+| setup slack, fast | 1.534 ns |
+| hold slack, slow | 0.316 ns |
+| hold slack, fast | 0.100 ns |
 | derate | 5% |
 | detailed-route violations | 0 |
-| cell area | 69150 µm² (4697 cells, 501 of them flip-flops, fillers excluded) |
-| die | 392.6 × 392.6 µm, 154111 µm² |
-| time | 269 s wall, 452 CPU s |
+| cell area | 79471 µm² (5169 cells, 561 of them flip-flops, fillers excluded) |
+| die | 410.0 × 410.0 µm, 168059 µm² |
+| time | 384 s wall, 680 CPU s |
 
-The same settings took 384 s and 637 CPU s in an earlier run of flow/run.sh while the machine was busier. The router gave the same violation counts at every iteration in both runs, so the difference is the load. Detailed routing takes about two thirds of the CPU time.
+Detailed routing took 544 of the 680 CPU s, with 1567, 436, 278 and 0 violations after its four iterations. The CPU time of one setting varies with the load on the machine, and on the RTL of 7e661e4 the same settings took 452 CPU s in one run and 637 CPU s in another.
 
-The worst setup path is rst_n to en under its own 10 ns bound. In refclk it is the half-cycle input wide, with 8.17 ns at the slow corner, and in tick and count_msb more than 10 ns. The worst hold path is a register pair of gain_calc at the fast corner.
+The worst setup path at both corners is lor to reg_rdata[0], the status register's locked bit, under the 6 ns bound from tick less the 4 ns output delay. The worst path of each other kind at the slow corner is:
+
+| path | check | slack, slow (ns) |
+|---|---|---|
+| rst_sync[1] of ref_monitor to the falling-edge counter's clear | recovery at half a tick period | 4.35 |
+| a Gray bit of ref_monitor to its first synchroniser stage in count_window | 6 ns maximum delay | 5.44 |
+| wide to its sampling flop | half a refclk cycle | 8.21 |
+| upper count bits to the gap flag | 20 ns maximum delay | 10.49 |
+
+Each of the ten Gray bits is timed on its own path, from its register on the rising or falling edge of tick to its first synchroniser stage. The bits arrive 0.26 to 0.33 ns after their clock edge at the slow corner and 0.11 to 0.14 ns at the fast corner, so the data paths of one bus differ by less than 0.1 ns against the 12 ns of a tick period. flow/final_reports.tcl writes every endpoint of each crossing at each corner to reports/.../6_crossings.rpt, which the bench does not read. The worst hold path runs from the second synchroniser stage of fall_gray to the register of its last value in count_window, at the fast corner, and sits at the flow's hold margin of 0.1 ns.
 
 ## How the bench reads them
 
