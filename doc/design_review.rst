@@ -211,3 +211,13 @@ Severity: high means a row of the specification or a specified function fails; m
      - low
      - GAIN_K is set only in rtl/sequencer.sv and read from there. cal_fail holds through the loss and is taken again by the rerun on the reference's return.
      - tests/test_logic_reference.py; logic bench cal_fail_slow_ring.
+   * - P1
+     - No row held the pump's up/dn match, which the static phase error budget assumes, so a replica switch held off (up current a sixth below dn) would have reached only the long pump bench.
+     - medium
+     - pump_match holds the pump_static bench's up/dn mismatch over 0.65 to 0.90 V at 1.14 V to the architecture's 3% at every corner. tests/faults/pump_replica_switch_off.patch plants the slip.
+     - pump_static at tt, ss_hot, ff_cold and the five crossings (0.47 to 1.58%), 17.4 to 19.6% with the patch. The faults check of signoff/coreclock.toml.
+   * - T1
+     - The status register's locked bit reads lor, which is set in the tick domain, without a synchroniser, so a register read can catch it changing.
+     - low
+     - Not changed. The path is timed under the 6 ns tick-to-reference bound of flow/sequencer.sdc, and lor is a sticky flag that software reads again.
+     - Flow bench worst setup path (lor to reg_rdata[0]), doc/flow.md.
