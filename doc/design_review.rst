@@ -217,7 +217,7 @@ Severity: high means a row of the specification or a specified function fails; m
      - pump_match holds the pump_static bench's up/dn mismatch over 0.65 to 0.90 V at 1.14 V to the architecture's 3% at every corner. tests/faults/pump_replica_switch_off.patch plants the slip.
      - pump_static at tt, ss_hot, ff_cold and the five crossings (0.47 to 1.58%), 17.4 to 19.6% with the patch. The faults check of signoff/coreclock.toml.
    * - T1
-     - The status register's locked bit reads lor, which is set in the tick domain, without a synchroniser, so a register read can catch it changing.
+     - The locked output and status bit 0 are locked_reg and not lor, and lor comes from the tick domain without a synchroniser, so a register read can catch locked as it falls.
      - low
-     - Not changed. The path is timed under the 6 ns tick-to-reference bound of flow/sequencer.sdc, and lor is a sticky flag that software reads again.
+     - Not changed. lor can only clear locked, and the path is timed under the 6 ns tick-to-reference bound of flow/sequencer.sdc.
      - Flow bench worst setup path (lor to reg_rdata[0]), doc/flow.md.
