@@ -10,18 +10,14 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from coreclock.lock import lock_figures, next_edge, ring_fit, step_error_pct, step_figures  # noqa: E402
+from coreclock.lock import lock_figures, next_edge, ring_fit, rising_edges, step_error_pct, step_figures  # noqa: E402
 from coreclock.waves import read_table  # noqa: E402
 
 REFERENCE_PERIOD = 20e-9
 DIVIDE_P = 10
 PHASE_ERROR = 2e-9          # divider late at release of the settling run
 STEP = 2e-9                 # reference phase step of the transistor run
-START_LEAD = 400e-12        # reference placed ahead of the divider edge at the transistor run's
-                            # start: after the reference buffer's delay (156 ps at tt) the divider
-                            # starts about 250 ps late, five times the 50 ps static error bound, so
-                            # the count cycles' correction has a sign that the static error does
-                            # not hide
+PROBE_TIME = 40e-9          # lone reference edge of the transistor run, for the buffer's delay
 FIRST_CHECK = 60            # cycles after release before the first lock test
 CHECK_EVERY = 10
 MAX_CYCLES = 400            # bound of the settling run
@@ -251,34 +247,42 @@ def run_step(folder, settings, codes, fit, settle):
     rail_start = lock_rail(fit, divide_n / REFERENCE_PERIOD)
     # the regulator's offset in lock, from the end of the settling run
     vctrl_start = rail_start - (settle["rail_v"] - settle["vctrl_v"])
-    tstop = ALIGN_TIME + 2 * REFERENCE_PERIOD + (COUNT_CYCLES + STEP_CYCLES + 1) * REFERENCE_PERIOD
+    tstop = ALIGN_TIME + 2 * REFERENCE_PERIOD + (max(COUNT_CYCLES, STEP_CYCLES) + 1) * REFERENCE_PERIOD
+    static_error = settle["final_phase_error_ps"] * 1e-12
     write(step / "step_params.sp", [
         f".param divide_p={DIVIDE_P} band={codes['band']} icode={codes['icode']}",
-        f".param vctrl_start={vctrl_start:.6g} rail_start={rail_start:.6g} tstop={tstop:.6g}"])
+        f".param vctrl_start={vctrl_start:.6g} rail_start={rail_start:.6g} tstop={tstop:.6g}",
+        f".param probe={PROBE_TIME:.6g}"])
     script(step / "step_start.cir", [f"let t_align = {ALIGN_TIME:.6g}"])
-    write(step / "run.json", [json.dumps({"vdd": settings["vdd"], "tstop": tstop})])
+    write(step / "run.json", [json.dumps({"vdd": settings["vdd"], "tstop": tstop, "static_error": static_error})])
     deck = compose("loop_step.sp", step, settings, ["divchain", "pll"])
     run_deck(deck, step)
     if (step / "align_error.txt").is_file():
         raise BenchError((step / "align_error.txt").read_text().strip())
-    result = step_result(step, settings["vdd"], divide_n, settle["final_phase_error_ps"] * 1e-12)
-    return result | {"cpu_s": cpu_seconds(step), "rail_start_v": rail_start, "vctrl_start_v": vctrl_start}
+    result = step_result(step, settings["vdd"], divide_n, static_error)
+    delay = json.loads((step / "run.json").read_text())["buffer_delay"]
+    return result | {"cpu_s": cpu_seconds(step), "rail_start_v": rail_start, "vctrl_start_v": vctrl_start,
+                     "buffer_delay_ps": delay * 1e12}
 
 
 def align_step(step):
-    """Place the reference START_LEAD ahead of the next divider edge, release the pump after it
-    and set up the phase step."""
+    """Place the reference on the next divider edge at the loop's static error, release the pump
+    after it and set up the phase step for every later edge."""
     setup = json.loads((step / "run.json").read_text())
     vdd = setup["vdd"]
     try:
-        waves = read_table(step / "step_start_waves.txt", needed=("time", "v(xpll.fb)"))
+        waves = read_table(step / "step_start_waves.txt", needed=("time", "v(refclk)", "v(xpll.fb)"))
+        probe = rising_edges(waves["time"], waves["v(refclk)"], vdd / 2)
+        if probe.size != 1:
+            raise ValueError(f"{probe.size} reference edges before release, one expected")
+        buffer_delay = float(probe[0]) - PROBE_TIME
         first, period = next_edge(waves["time"], waves["v(xpll.fb)"], vdd / 2, waves["time"][-1] + 3e-9)
         release = first + 1e-9
-        step_stop = first + COUNT_CYCLES * REFERENCE_PERIOD + 15e-9
-        setup.update(first=first, divider_period=period, release=release)
+        step_stop = first + 15e-9
+        setup.update(first=first, divider_period=period, release=release, buffer_delay=buffer_delay)
         write(step / "run.json", [json.dumps(setup)])
         pulse = f"0 {vdd} {{}} 100p 100p 9.9n 20n"
-        placed = first - START_LEAD
+        placed = first - buffer_delay - setup["static_error"]
         script(step / "align.cir", [f"alter @vref[pulse] = [ {pulse.format(f'{placed:.9g}')} ]",
                                     f"alter @vhold[pulse] = [ {vdd} 0 {release:.9g} 100p 100p 1 2 ]",
                                     f"let t_step = {step_stop:.9g}"])
@@ -294,6 +298,9 @@ def step_result(step, vdd, divide_n, static_error):
     waves = read_table(step / "step_waves.txt",
                        needed=("time", "v(refclk)", "v(xpll.fb)", "v(clk_out)", "i(vdd)", "v(xpll.c1)",
                                "v(xpll.vctrl)"))
+    # the probe edge of the buffer's delay is left out
+    kept = waves["time"] >= setup["first"] - REFERENCE_PERIOD / 2
+    waves = {name: values[kept] for name, values in waves.items()}
     return step_figures(waves["time"], waves["v(refclk)"], waves["v(xpll.fb)"], waves["v(clk_out)"],
                         waves["i(vdd)"], waves["v(xpll.c1)"], waves["v(xpll.vctrl)"], vdd, divide_n,
                         COUNT_CYCLES, STEP_CYCLES, STEP, setup["divider_period"], static_error)
@@ -337,7 +344,7 @@ def main():
     print(f"settle_cpu_s = {settle['cpu_s']:.6g}")
 
     step = run_step(folder, settings, codes, fit, settle)
-    for name in ("rail_start_v", "vctrl_start_v", "start_frequency_error_ppm",
+    for name in ("rail_start_v", "vctrl_start_v", "buffer_delay_ps", "start_frequency_error_ppm",
                  "first_phase_error_ps", "summed_error_ps",
                  "count_ok", "sign_ok", "power_mw", "cpu_s"):
         print(f"step_{name} = {step[name]:.6g}")

@@ -24,8 +24,9 @@ loop step run on transistors, started at the lock voltage
 vdd vdd 0 {vdd}
 
 * REFERENCE, 50 OHM SOURCE
-* silent until the run has seen the divider's phase, then placed 400 ps ahead of a divider edge
-vref ref_src 0 pulse(0 {vdd} {tstop} 100p 100p 9.9n 20n)
+* One edge at probe gives the reference buffer's delay. The reference then stays silent until
+* the run has seen the divider's phase, and is placed on a divider edge at the static error.
+vref ref_src 0 pulse(0 {vdd} {probe} 100p 100p 9.9n {tstop})
 rref ref_src ref_in 50
 * the reference's route to the IP and the input's pad, without which ref_in has only
 * refbuf's gate and trap integration rings on it (ff_cold stopped at 86.2 ns)
@@ -73,8 +74,8 @@ cspine clk_out 0 100f
 .save v(refclk) v(xpll.fb) v(clk_out) i(vdd) v(xpll.vctrl) v(xpll.c1) v(xpll.rail) v(wide)
 .tran 20p {tstop}
 
-* The run stops once to read the divider's phase and place the reference on it,
-* and once more to step the reference's phase.
+* The run stops once to read the divider's phase and place the reference on it, and once
+* more, after the first reference edge, to step the phase of every later edge.
 .control
 set num_threads=1
 set wr_vecnames

@@ -178,9 +178,9 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
     """Figures of the transistor run: count, sign of the correction, power and the step response.
 
     Reference edge 0 is the one placed on a divider edge, and the phase step moves every
-    reference edge after edge count_cycles. Errors after the step are counted from the
-    mean of the last three before it. static_error is the loop's settled error from the
-    settling run, where the pump's net charge is zero.
+    reference edge after it, so the count cycles (edges 0 to count_cycles) lie in the step's
+    response. Errors after the step are counted from the error at edge 0. static_error is
+    the loop's settled error from the settling run, where the pump's net charge is zero.
     """
     time = np.asarray(time, dtype=float)
     threshold = vdd / 2
@@ -188,21 +188,20 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
     divider_edges = rising_edges(time, divider, threshold)
     output_edges = rising_edges(time, output, threshold)
     period = reference_period(reference_edges)
-    needed = count_cycles + 1 + step_cycles
+    needed = 1 + max(step_cycles, count_cycles)
     if reference_edges.size < needed:
         raise ValueError(f"only {reference_edges.size} reference edges, fewer than {needed}")
     reference_edges = reference_edges[:needed]
     if reference_edges[-1] + period / 2 > time[-1]:
         raise ValueError("the run stops before the divider edge of the last reference edge")
     errors = matched_errors(reference_edges, divider_edges, period)
-    before = errors[:count_cycles + 1]
-    after = errors[count_cycles + 1:]
+    counted = errors[:count_cycles + 1]
 
     # count: one divider edge for each reference edge and N output edges in each divider period
-    paired = bool(np.all(np.isfinite(before)))
+    paired = bool(np.all(np.isfinite(counted)))
     counts = []
     if paired:
-        own = reference_edges[:count_cycles + 1] + before
+        own = reference_edges[:count_cycles + 1] + counted
         counts = [int(np.sum((output_edges >= own[k]) & (output_edges < own[k + 1]))) for k in range(count_cycles)]
     count_ok = bool(paired and all(count == divide_n for count in counts))
 
@@ -214,23 +213,24 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
 
     # The pump's net charge follows the error less the static error, not the error itself.
     # Below SIGN_FLOOR summed over the count cycles the sign is set by the static error's own
-    # uncertainty, so only the phase step, 40 times the static error limit, decides it.
-    # The window runs half a period past the edges, so that it holds the pump pulses of edges
-    # 1 to count_cycles, the same edges as the summed error, and starts after the bench's
-    # release of hold, which falls within the first half period.
-    summed = float(np.nansum(before[1:] - static_error))
+    # uncertainty, and only the first cycles after the step decide it.
+    # Both windows start half a period after edge 0, after the bench's release of hold, which
+    # falls within that half period. The count window ends half a period after edge
+    # count_cycles, so that it holds the pump pulses of edges 1 to count_cycles, the same edges
+    # as the summed error.
+    summed = float(np.nansum(counted[1:] - static_error))
     early = charge(reference_edges[0] + period / 2, reference_edges[count_cycles] + period / 2)
     early_sign = abs(summed) < SIGN_FLOOR or np.sign(early) == np.sign(summed)
-    late = charge(reference_edges[count_cycles] + period / 2, reference_edges[count_cycles + 4])
+    late = charge(reference_edges[0] + period / 2, reference_edges[4])
     late_sign = np.sign(late) == -np.sign(step)
     sign_ok = bool(paired and early_sign and late_sign)
 
-    baseline = float(np.mean(before[-3:])) if paired else float("nan")
-    span = (time >= reference_edges[1]) & (time <= reference_edges[count_cycles])
+    # power over the last cycles of the run, where the loop has taken the step up again
+    span = (time >= reference_edges[needed - count_cycles]) & (time <= reference_edges[needed - 1])
     power = -vdd * np.trapezoid(supply_current[span], time[span]) / (time[span][-1] - time[span][0])
     return {
         "start_frequency_error_ppm": (period / divider_period - 1) * 1e6,
-        "first_phase_error_ps": before[0] * 1e12,
+        "first_phase_error_ps": errors[0] * 1e12,
         "summed_error_ps": summed * 1e12,
         "count_ok": int(count_ok),
         "counts": counts,
@@ -238,7 +238,7 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
         "early_charge_v": early,
         "late_charge_v": late,
         "power_mw": power * 1e3,
-        "errors_after_step": after - baseline,
+        "errors_after_step": errors[1:1 + step_cycles] - errors[0],
     }
 
 

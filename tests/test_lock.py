@@ -255,43 +255,55 @@ def test_next_edge_refuses_an_unsteady_or_missing_clock():
         next_edge(time, np.zeros_like(time), VDD / 2, 70e-9)
 
 
-def step_run(residual=0.0, step=2e-9, divide_n=20, response=None, c1_rise=1e-3, offset=0.0, c1_step=-2e-3,
-             stop=45 * 20e-9):
-    """Reference edges from 10 ns, stepped after edge 10; divider following a given response."""
+def step_run(step=2e-9, divide_n=20, response=None, offset=0.0, c1_step=-2e-3, stop=33 * 20e-9,
+             late_current=-5e-3):
+    """Reference edges from 10 ns, stepped after edge 0; divider following a given response."""
     time = np.arange(0, stop, 5e-12)
-    reference_edges = 10e-9 + 20e-9 * np.arange(44) + step * (np.arange(44) > 10)
+    reference_edges = 10e-9 + 20e-9 * np.arange(33) + step * (np.arange(33) > 0)
     if response is None:
-        response = -step * np.exp(-np.arange(33) / 4.0)
-    errors = np.concatenate([offset + residual * np.arange(11), response])
-    divider_edges = reference_edges[:44] + errors
+        response = -step * np.exp(-np.arange(32) / 4.0)
+    errors = offset + np.concatenate([[0.0], response])
+    divider_edges = reference_edges + errors
     output_edges = np.concatenate([edge + np.arange(divide_n) * 1e-9 for edge in divider_edges])
     reference = edges_clock(time, reference_edges)
     divider = edges_clock(time, divider_edges)
     output = edges_clock(time, output_edges, width=0.5e-9)
-    current = np.full_like(time, -5e-3)
-    stepped = time > reference_edges[11]
-    c1 = 0.8 + c1_rise * np.clip((time - 10e-9) / 200e-9, 0, 1) + c1_step * stepped * (time - reference_edges[11]) / 1e-6
+    current = np.where(time < reference_edges[15], -8e-3, late_current)
+    stepped = time > reference_edges[1]
+    c1 = 0.8 + c1_step * stepped * (time - reference_edges[1]) / 1e-6
     vctrl = c1.copy()
     return time, reference, divider, output, current, c1, vctrl, response
 
 
-def figures_of(run, divider_period=20e-9, static_error=0.0, divide_n=20):
+def figures_of(run, divider_period=20e-9, static_error=0.0, divide_n=20, step=2e-9):
     time, reference, divider, output, current, c1, vctrl, _ = run
-    return step_figures(time, reference, divider, output, current, c1, vctrl, VDD, divide_n, 10, 30, 2e-9,
+    return step_figures(time, reference, divider, output, current, c1, vctrl, VDD, divide_n, 10, 30, step,
                         divider_period, static_error)
 
 
 def test_step_figures_of_a_clean_run():
-    run = step_run(residual=10e-12)
+    run = step_run()
     result = figures_of(run, divider_period=20.004e-9)
     assert result["count_ok"] == 1
     assert result["counts"] == [20] * 10
     assert result["sign_ok"] == 1
-    assert result["power_mw"] == pytest.approx(6.0, rel=1e-3)
     assert result["start_frequency_error_ppm"] == pytest.approx(-200, abs=1)
-    assert result["summed_error_ps"] == pytest.approx(550, abs=1)
+    assert result["summed_error_ps"] == pytest.approx(np.sum(run[-1][:10]) * 1e12, abs=1)
     assert result["errors_after_step"].size == 30
-    assert result["errors_after_step"] == pytest.approx(run[-1][:30] - 90e-12, abs=1e-13)
+    assert result["errors_after_step"] == pytest.approx(run[-1][:30], abs=1e-13)
+
+
+def test_power_is_taken_over_the_last_cycles():
+    # 8 mA until edge 15, then 5 mA: only the last nine periods count
+    assert figures_of(step_run())["power_mw"] == pytest.approx(6.0, rel=1e-3)
+    assert figures_of(step_run(late_current=-8e-3))["power_mw"] == pytest.approx(9.6, rel=1e-3)
+
+
+def test_errors_after_the_step_count_from_edge_0():
+    run = step_run(offset=-30e-12)
+    result = figures_of(run)
+    assert result["first_phase_error_ps"] == pytest.approx(-30, abs=0.1)
+    assert result["errors_after_step"] == pytest.approx(run[-1][:30], abs=1e-13)
 
 
 def test_wrong_count_fails():
@@ -299,43 +311,49 @@ def test_wrong_count_fails():
     assert figures_of(step_run(divide_n=21))["count_ok"] == 0
 
 
-def test_correction_of_the_wrong_sign_fails():
-    # divider late by more each cycle, while the pump's charge pulls c1 down
-    result = figures_of(step_run(residual=10e-12, c1_rise=-1e-3))
-    assert result["sign_ok"] == 0
-    assert result["early_charge_v"] < 0 < result["summed_error_ps"]
-
-
 def test_step_that_pulls_c1_up_fails():
     assert figures_of(step_run(c1_step=2e-3))["sign_ok"] == 0
     assert figures_of(step_run(c1_step=-2e-3))["sign_ok"] == 1
 
 
-def test_small_summed_error_leaves_the_sign_to_the_step():
-    # 5 ps a cycle against a falling c1: below the floor, so only the step counts
-    result = figures_of(step_run(residual=1e-12, c1_rise=-1e-3))
-    assert result["summed_error_ps"] == pytest.approx(55, abs=1)
-    assert result["sign_ok"] == 1
-    assert figures_of(step_run(residual=1e-12, c1_rise=-1e-3, c1_step=2e-3))["sign_ok"] == 0
+def test_correction_that_turns_within_the_count_cycles_fails():
+    # right sign over the first four cycles, then a rise that leaves the ten cycles' net charge positive
+    run = list(step_run())
+    time, edges = run[0], 10e-9 + 20e-9 * np.arange(33) + 2e-9 * (np.arange(33) > 0)
+    rise = 2e-3 * np.clip((time - edges[5]) / (edges[10] - edges[5]), 0, 1)
+    run[5] = run[5] + rise
+    run[6] = run[6] + rise
+    result = figures_of(tuple(run))
+    assert result["late_charge_v"] < 0 < result["early_charge_v"]
+    assert result["sign_ok"] == 0
 
 
-def test_sign_is_judged_from_the_static_error():
-    # a loop that sits at -40 ps with no net charge is correct, not a wrong sign
-    run = step_run(offset=-40e-12, c1_rise=0.0)
-    assert figures_of(run, static_error=-40e-12)["sign_ok"] == 1
-    assert figures_of(run, static_error=0.0)["sign_ok"] == 0
-    # 20 ps a cycle late of its -40 ps static error, with c1 rising: the pump pulls the right way
-    run = step_run(offset=-40e-12, residual=4e-12, c1_rise=1e-3)
-    result = figures_of(run, static_error=-40e-12)
-    assert result["summed_error_ps"] == pytest.approx(220, abs=1)
+def test_small_summed_error_leaves_the_sign_to_the_first_cycles():
+    # a 1 ps step: below the floor summed, so the count window's charge is not judged
+    run = list(step_run(step=1e-12, c1_step=-2e-3))
+    time, edges = run[0], 10e-9 + 20e-9 * np.arange(33)
+    rise = 2e-3 * np.clip((time - edges[5]) / (edges[10] - edges[5]), 0, 1)
+    run[5] = run[5] + rise
+    run[6] = run[6] + rise
+    result = figures_of(tuple(run), step=1e-12)
+    assert abs(result["summed_error_ps"]) < 125
+    assert result["early_charge_v"] > 0
     assert result["sign_ok"] == 1
+    assert figures_of(step_run(step=1e-12, c1_step=2e-3), step=1e-12)["sign_ok"] == 0
+
+
+def test_summed_error_is_counted_from_the_static_error():
+    run = step_run(offset=-40e-12)
+    summed = np.sum(run[-1][:10]) * 1e12
+    assert figures_of(run, static_error=-40e-12)["summed_error_ps"] == pytest.approx(summed, abs=1)
+    assert figures_of(run, static_error=0.0)["summed_error_ps"] == pytest.approx(summed - 400, abs=1)
 
 
 def test_step_run_that_stops_early_fails():
     with pytest.raises(ValueError):
-        figures_of(step_run(stop=820e-9))
+        figures_of(step_run(stop=615e-9))
     with pytest.raises(ValueError):
-        figures_of(step_run(stop=500e-9))
+        figures_of(step_run(stop=400e-9))
 
 
 def test_step_error_is_the_largest_difference_as_a_share_of_the_step():
@@ -395,14 +413,14 @@ def test_stand_ins_have_the_ports_of_their_blocks():
 
 
 def test_charge_at_the_release_of_hold_is_left_out_of_the_sign():
-    # a -3 mV jump on c1 1 ns after edge 0, the bench's release of hold, ahead of a correct rise
-    time, reference, divider, output, current, c1, vctrl, _ = step_run(residual=10e-12)
-    jump = -3e-3 * (time > 11e-9)
+    # a +3 mV jump on c1 1 ns after edge 0, the bench's release of hold, ahead of a correct fall
+    time, reference, divider, output, current, c1, vctrl, _ = step_run()
+    jump = 3e-3 * (time > 11e-9)
     result = step_figures(time, reference, divider, output, current, c1 + jump, vctrl + jump, VDD, 20, 10, 30,
                           2e-9, 20e-9)
     assert result["sign_ok"] == 1
-    # the same jump inside the window, half a period after edge 1, still counts
-    late_jump = -3e-3 * (time > 40e-9)
+    # the same jump inside the window, half a period after edge 0, still counts
+    late_jump = 3e-3 * (time > 25e-9)
     result = step_figures(time, reference, divider, output, current, c1 + late_jump, vctrl + late_jump, VDD, 20,
                           10, 30, 2e-9, 20e-9)
     assert result["sign_ok"] == 0
