@@ -31,3 +31,26 @@ Over the whole run the saving was 5 to 7%, because the time goes into the device
 ## Looser current tolerance
 
 Most of the deck's devices carry only leakage, so we tried abstol = 1e-10 in place of 1e-12 to end their Newton iterations sooner. The tt loop bench on the schematic (`signoff sim signoff/coreclock.toml loop --corner tt`, in a scratch checkout) gave a step CPU time of 901 s, a step error of 6.21% and 8.342 mW, against 924.5 s, 6.17% and 8.347 mW in the KLU run beside it. The 3% saving is within the spread between runs on a loaded machine, so the deck keeps the default tolerance.
+
+## Step at the start of the count cycles
+
+The count cycles and the step response were two spans of the run, ten reference cycles and then thirty. The phase step now moves every reference edge after edge 0, so the ten count cycles lie in the first ten cycles of the step's response, and the run is 750 ns in place of 950 ns. Each figure is taken as before, with these changes of window:
+
+- The count and the ten cycles' sign test cover edges 0 to 10, as before. The test of the four cycles after the step now starts half a period after edge 0.
+- The power is the mean over the last nine reference periods of the run, where the loop has taken the step up again, in place of the first nine after release.
+- The reference was placed 400 ps ahead of the divider edge so that the count cycles' correction stood above the static error. The step now does that, so edge 0 is placed at the settling run's static error. The reference buffer's delay for that placement is read from a lone reference edge at 40 ns, while the pump is still on hold. The error at edge 0 came within 1 ps of the static error at every corner.
+- The step response is counted from the error at edge 0, the one edge before the step, in place of the mean of the last three count cycles.
+
+We ran `signoff sim signoff/coreclock.toml loop --corner C --out build/scratch/loop_C` at the three corners (extracted ring, level shifter and div2), against the clean-clone CI of 8dcdacb:
+
+| figure | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after |
+|---|---|---|---|---|---|---|
+| locked (settle_locked, count_ok, sign_ok) | 1 | 1 | 1 | 1 | 1 | 1 |
+| step_error_pct | 5.77 | 3.52 | 4.76 | 2.81 | 7.62 | 3.48 |
+| power_mw | 7.736 | 7.749 | 5.593 | 5.608 | 9.022 | 9.025 |
+| error at edge 0 less the static error, ps | 287 | 0.9 | 238 | 0.0 | 304 | 0.2 |
+| time points of the run | 48909 | 38639 | 47951 | 37879 | 49838 | 39367 |
+
+The two tt decks, run side by side on one core each, took 901 CPU s before and 728 CPU s after.
+
+The model's step response starts from a settled loop. Before, the step came ten cycles after the release, with the mean error of the last three count cycles still 41 to 83 ps off the static error and moving by 12 to 15 ps a cycle, and that remainder went into the comparison. We checked this by running the sampled model from each run's own start, an offset at release and the step at edge 11 for the runs of 8dcdacb. It then agreed with those runs within 3.23, 2.49 and 5.43%, and with the new runs within 3.48, 2.81 and 3.47%, so the lower figures come from the cleaner start, not from a coarser measurement. The power moved by 0.2%. Over the last nine periods the phase drifts by 54 to 64 ps, where the first nine after release closed 222 to 250 ps.

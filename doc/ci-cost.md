@@ -1,0 +1,67 @@
+# CI cost
+
+A clean-clone `.ci/run` of 8dcdacb took 1907 s and 10690 CPU seconds on eight cores. The sign-off runs its benches side by side, so most of the CPU time lies in a few transistor benches at three corners. The table gives each part's CPU seconds from that run: the benches' own CPU figures where they print one (cpu_time_s, model_cpu_s, step_cpu_s), otherwise the time from a run folder's creation to its last file, which is close to CPU time because every simulator runs on one thread.
+
+| part | tt | ss_hot | ff_cold | other | total |
+|---|---|---|---|---|---|
+| make test (pytest alone, measured here) | | | | 80 | 80 |
+| loop bench, of which | 1338 | 1439 | 1447 | | 4224 |
+| · block measurements | 120 | 122 | 128 | | 370 |
+| · ring fit | 12 | 11 | 14 | | 37 |
+| · settling run | 163 | 326 | 259 | | 748 |
+| · transistor step run | 978 | 905 | 983 | | 2866 |
+| pump bench, 3 corners and 20 samples at tt | 48 | 44 | 59 | 1324 | 1475 |
+| ripple bench | 373 | 309 | 322 | | 1004 |
+| model bench | 322 | 322 | 328 | | 972 |
+| ring bench (at 1.14 V) | 263 | 254 | 266 | | 783 |
+| spur bench | 138 | 142 | 141 | | 421 |
+| logic bench | 28 | | | | 28 |
+| fault lpf_resistor_open (model bench) | 312 | 319 | 314 | | 945 |
+| fault logic_farther_band | 28 | | | | 28 |
+| cases.toml: supply case | | 276 | 272 | | 549 |
+| cases.toml: prescaler windows | 68 | 66 | 61 | | 195 |
+| cases.toml: pump at ss_cold | | | | 53 | 53 |
+| oscillator.toml: DRC, LVS, extraction, bench, fault | 32 | 31 | 37 | 14 | 114 |
+
+The folder times add up to about 10850 s against the 10690 s that the shell counted, because benches that share the machine run slower than their CPU time. The Python environment, `make extracted` and the package install together took less than 30 s of wall time and were not measured apart.
+
+## What changed
+
+- The loop bench's transistor run applies the phase step at the start of the ten count cycles (doc/failures/loop-step-cost.md). The run is 750 ns in place of 950 ns. Run side by side on this machine, the tt deck took 728 CPU s against 901 s for the deck of 8dcdacb, and each corner's run has 21% fewer time points.
+- A block run that two benches make with the same deck and subcircuits is simulated once (coreclock/spice_cache.py, enabled in `.ci/run` by SPICE_CACHE). The key holds the deck, every project file it includes with its comments left out, and only those subcircuits that the deck instantiates, directly or through others. Kit files, ngspice and the OSDI models count by path, size and time. A run that fails is not kept, and a lock on each entry keeps two benches from computing the same run at once. This covers the model block measurements that the loop bench repeats at every corner, those of the supply case at the corner's own supply, and every block run that the open-resistor fault leaves unchanged, because the fault's copy of the project reaches the same folder.
+
+We checked that reused runs give the same figures. The model bench at tt, run twice (`signoff sim signoff/coreclock.toml model --corner tt`), printed the same figures as the run of 8dcdacb, once at 276 CPU s and once from the cache at 70 CPU s, of which the 20 sequencer runs are most. The loop bench at tt from the cache took 0.19 s for its block measurements. The open-resistor fault, planted by `signoff run signoff/coreclock.toml --only faults` after the model bench had run at the three corners, printed exactly the figures of its run in 8dcdacb (bandwidth_min_mhz 1.208, 1.133 and 1.329 MHz, so it is still caught) in 81, 68 and 75 CPU s against 312, 319 and 314 s.
+
+| part | before, CPU s | after, CPU s (estimated) |
+|---|---|---|
+| loop step runs | 2866 | about 2320 |
+| loop block measurements | 370 | 0 |
+| supply case | 549 | about 310 |
+| fault lpf_resistor_open | 945 | 224 |
+| whole CI | 10690 | about 8810 |
+
+The stock flow on the sequencer and the third circuit fault come on top of this, so the whole CI is expected at about 9200 to 9400 CPU s, above the 9000 s aimed at unless one of the options below is taken. The rest of the table is unchanged.
+
+## Pump bench
+
+Each pump run is one to three 95 ns transients a case, three cases a run, and the bench makes 23 runs (82 transients in 8dcdacb). At tt a transient took 16.7 CPU s for 4373 time points and its operating point 0.6 s, so sharing operating points would save little. About 80% of the time points lie at the clock edges, where the step is set by truncation error, and the 100 ps ceiling of the quiet parts is the bench's resolution. Two shorter stimuli were tried outside CI, on the decks of 8dcdacb run by hand with ngspice, and both were rejected:
+
+| run | signed errors (low, high, code 32), ps | as in 8dcdacb, ps |
+|---|---|---|
+| settling cycle left out, tt | −5.20, −3.52, −5.75 | −3.12, −2.31, −4.27 |
+| settling cycle left out, ss_cold | −8.08, −8.53, −6.79 | −6.58, −5.40, −11.63 |
+| hold cycle replaced by a preset detector, tt | −3.121, −2.311, −4.300 | −3.120, −2.314, −4.270 |
+| hold cycle replaced by a preset detector, ss_hot | −4.19, −2.96, −5.76 | −4.19, −3.16, −5.68 |
+| hold cycle replaced by a preset detector, ff_cold | −0.98, −0.49, −0.31 | −0.95, −0.49, +0.01 |
+| hold cycle replaced by a preset detector, sample 17 | −23.88, −27.38, −45.94 | −23.92, −27.27, −46.34 |
+
+Without the settling cycle the first pumped cycle is measured, and it differs from a steady one by up to 5 ps. With the detector preset by `.ic` and hold released at 1 ns, the held cycle can go, which saves about 15% of each transient, but the figures move by up to 0.4 ps, and sample 17 is the worst case of the mismatch row. A bracket that is wider on the first attempt would save the 10 repeated transients of the samples, but the zero found from a line outside its bracket differs by up to 0.5 ps from the bracketed one. The bench is unchanged.
+
+## Further options
+
+These would cut more, but each changes what a row or check runs, so they are not taken here:
+
+- The ripple bench makes seven 110 ns runs through the regulator at each corner: the quiet run, the run with ripple on every path, which gives phase_deviation_pp_ps, and five runs with ripple on one path each, which give the shares (ripple_share_*_ps). No row reads the shares. The five runs hold about half the bench's time points, about 550 CPU s over the three corners.
+- The sequencer runs of the model bench build the RTL for each of their 20 runs (about 2.5 CPU s each, 50 s a model bench, eight model benches in CI). One build a bench would save most of it.
+- The transistor step run compares 30 edges after the step. The largest difference lies at edge 13 at every corner, but edges 21 to 30 still reach 2.8% of the step at tt and 3.0% at ff_cold, so 20 edges would not give the same figure in general.
+- The open-resistor fault runs the whole model bench, noise budget and sequencer runs included, to judge bandwidth_low. With the cache its block and noise runs are reused, and the sequencer runs (about 50 s a corner) are what is left.
