@@ -14,3 +14,5 @@ Two faults of the bench, not of the loop, together hid the correction:
 - The reference was placed on the divider edge, so after the reference buffer's delay the loop started within about 160 ps of its static error, and ten cycles' summed error (+167 ps) was barely above the 125 ps floor. The reference is now placed 400 ps ahead of the divider edge (START_LEAD in benches/loop_bench.py), so the divider starts about 250 ps late.
 
 After the fix, `signoff sim signoff/coreclock.toml loop --corner tt --out build/scratch/loop3/loop.tt` (schematic, band 4, icode 57 from the sequencer run) gave summed error +1525.8 ps, sign_ok 1, count_ok 1, step_error_pct 5.90, power 8.37 mW and locked 1. The run before the window and the start lead were changed did not include the 50 fF on ref_in that the decks now carry (doc/failures/loop-ff-cold-timestep.md).
+
+The phase step later moved to the start of the count cycles, where it sets the sign of their correction, so the reference is now placed at the static error and START_LEAD is gone (loop-step-cost.md).
