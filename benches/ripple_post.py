@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from coreclock.waves import WaveformError, read_table  # noqa: E402
 from coreclock.worst import worst  # noqa: E402
 
-RIPPLE_HZ = 40e6  # sine on every supply copy in benches/ripple.sp
+RIPPLE_HZ = 40e6  # sine on every supply copy in benches/ripple_lock.inc
 HARMONICS = 3
 MIN_EDGES = 40
 MIN_PERIODS = 3
@@ -139,13 +139,13 @@ def against_quiet(quiet, rippled):
     return phase_deviation(quiet[0] + period * np.arange(count) + moved)
 
 
-def figures(folder):
+def figures(folder, shares=True):
     quiet, rail = read_run(folder, "quiet")
     out = [("clk_out_freq_mhz", (quiet.size - 1) / (quiet[-1] - quiet[0]) / 1e6),
            ("rail_quiet_v", rail),
            ("phase_deviation_quiet_pp_ps", phase_deviation(quiet)[1] * 1e12)]
     noise = []
-    for run in ("total",) + SHARES:
+    for run in ("total",) + (SHARES if shares else ()):
         edges, _ = read_run(folder, run)
         locked, every, unexplained = against_quiet(quiet, edges)
         if run == "total":
@@ -159,9 +159,10 @@ def figures(folder):
 
 
 def main():
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", "."))
+    arguments = [argument for argument in sys.argv[1:] if argument != "--shares"]
+    folder = Path(arguments[0]) if arguments else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        results = figures(folder)
+        results = figures(folder, shares="--shares" in sys.argv[1:])
     except (OSError, DataError, WaveformError) as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1

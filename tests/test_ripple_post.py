@@ -59,8 +59,8 @@ def write_runs(folder, shares=SHARES, clock_hz=1e9, phase=0.0, **options):
         write_run(folder / f"ripple_{run}.dat", sine(peak_to_peak * 1e-12, phase), clock_hz, **options)
 
 
-def run_post(folder):
-    return bench_post.run_post("ripple", folder)
+def run_post(folder, shares=True):
+    return bench_post.run_post("ripple", folder, ["--shares"] if shares else [])
 
 
 # KNOWN ANSWERS
@@ -128,9 +128,9 @@ def test_edge_missing_at_the_window_start(tmp_path):
 
 
 def test_ripple_frequency_matches_the_deck():
-    deck = (ROOT / "benches" / "ripple.sp").read_text()
+    deck = (ROOT / "benches" / "ripple_lock.inc").read_text()
     tones = re.findall(r"^v\w+\s+\w+\s+0\s.*sin\(.*?\s(\d+(?:\.\d+)?)meg\b", deck, re.MULTILINE | re.IGNORECASE)
-    assert len(tones) >= 5, "no sine sources on the supply copies in benches/ripple.sp"
+    assert len(tones) >= 5, "no sine sources on the supply copies in benches/ripple_lock.inc"
     assert {float(tone) * 1e6 for tone in tones} == {ripple_post.RIPPLE_HZ}
 
 
@@ -165,3 +165,20 @@ def test_bad_input_fails(tmp_path, fault):
     assert result.returncode != 0
     assert figures == {}
     assert "ERROR" in result.stderr
+
+
+# RIPPLE BENCH WITHOUT THE SHARES
+
+def test_row_bench_reads_quiet_and_total_only(tmp_path):
+    write_runs(tmp_path, shares={"total": SHARES["total"]})
+    result, figures = run_post(tmp_path, shares=False)
+    assert result.returncode == 0, result.stderr
+    assert figures["phase_deviation_pp_ps"] == pytest.approx(10, rel=0.02)
+    assert not any(name.startswith("ripple_share_") for name in figures)
+
+
+def test_missing_share_run_fails(tmp_path):
+    write_runs(tmp_path, shares={"total": SHARES["total"], "rail": SHARES["rail"]})
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "phase_deviation_pp_ps" not in figures
