@@ -42,6 +42,8 @@ We checked that reused runs give the same figures. The model bench at tt, run tw
 
 The stock flow on the sequencer and the third circuit fault come on top of this, so the whole CI is expected at about 9200 to 9400 CPU s, above the 9000 s aimed at unless one of the options below is taken. The rest of the table is unchanged.
 
+- The ripple bench made seven 110 ns runs through the regulator at each corner: the quiet run, the run with ripple on every path, which gives phase_deviation_pp_ps, and five runs with ripple on one path each, which give the shares (ripple_share_*_ps). No row reads the shares, so the five runs moved to a bench of their own, ripple_shares, which includes the same netlist and lock search (benches/ripple_lock.inc) and is run by hand where a path's share is wanted. They held about half the bench's time points, about 550 CPU s over the three corners. `signoff sim signoff/coreclock.toml ripple --corner tt` on d1440d2 gave phase_deviation_pp_ps = 6.34427 ps, the figure of 8dcdacb.
+
 ## Pump bench
 
 Each pump run is one to three 95 ns transients a case, three cases a run, and the bench makes 23 runs (82 transients in 8dcdacb). At tt a transient took 16.7 CPU s for 4373 time points and its operating point 0.6 s, so sharing operating points would save little. About 80% of the time points lie at the clock edges, where the step is set by truncation error, and the 100 ps ceiling of the quiet parts is the bench's resolution. Two shorter stimuli were tried outside CI, on the decks of 8dcdacb run by hand with ngspice, and both were rejected:
@@ -61,7 +63,6 @@ Without the settling cycle the first pumped cycle is measured, and it differs fr
 
 These would cut more, but each changes what a row or check runs, so they are not taken here:
 
-- The ripple bench makes seven 110 ns runs through the regulator at each corner: the quiet run, the run with ripple on every path, which gives phase_deviation_pp_ps, and five runs with ripple on one path each, which give the shares (ripple_share_*_ps). No row reads the shares. The five runs hold about half the bench's time points, about 550 CPU s over the three corners.
 - The sequencer runs of the model bench build the RTL for each of their 20 runs (about 2.5 CPU s each, 50 s a model bench, eight model benches in CI). One build a bench would save most of it.
 - The transistor step run compares 30 edges after the step. The largest difference lies at edge 13 at every corner, but edges 21 to 30 still reach 2.8% of the step at tt and 3.0% at ff_cold, so 20 edges would not give the same figure in general.
 - The open-resistor fault runs the whole model bench, noise budget and sequencer runs included, to judge bandwidth_low. With the cache its block and noise runs are reused, and the sequencer runs (about 50 s a corner) are what is left.

@@ -11,4 +11,4 @@ lvlshift ran from vdd, and its delay sits on the output's phase path. A scratch 
 
 Most of the sensitivity is in the self-biased input inverters, whose bias follows vdd only through a corner near 20 MHz, so the trip point moves against the ring waveform. Note that outbuf reads a larger deviation than the shifter's own output, because the shifter's high level ripples into outbuf's first stage.
 
-The shifter now runs from a local supply vls, filtered by about 300 ohm of rppd and 250 pF of NMOS gate (75 ns). The resistor drops about 40 mV at the shifter's 120 to 160 uA. The result at each corner is the lvlshift share printed by the ripple bench.
+The shifter now runs from a local supply vls, filtered by about 300 ohm of rppd and 250 pF of NMOS gate (75 ns). The resistor drops about 40 mV at the shifter's 120 to 160 uA. The result at each corner is the lvlshift share printed by the ripple_shares bench.
