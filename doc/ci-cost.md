@@ -63,6 +63,6 @@ Without the settling cycle the first pumped cycle is measured, and it differs fr
 
 These would cut more, but each changes what a row or check runs, so they are not taken here:
 
-- The sequencer runs of the model bench build the RTL for each of their 20 runs (about 2.5 CPU s each, 50 s a model bench, eight model benches in CI). One build a bench would save most of it.
+- The sequencer runs of the model bench build the RTL and start cocotb for each of their 20 runs, at about 2.5 CPU s a run and 50 s a model bench. With six model benches and the supply case's 40 runs in CI that is about 400 CPU s. How much of it one build a bench would save was not measured.
 - The transistor step run compares 30 edges after the step. The largest difference lies at edge 13 at every corner, but edges 21 to 30 still reach 2.8% of the step at tt and 3.0% at ff_cold, so 20 edges would not give the same figure in general.
 - The open-resistor fault runs the whole model bench, noise budget and sequencer runs included, to judge bandwidth_low. With the cache its block and noise runs are reused, and the sequencer runs (about 50 s a corner) are what is left.
