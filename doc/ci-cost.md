@@ -46,7 +46,7 @@ The stock flow on the sequencer and the third circuit fault come on top of this,
 
 ## Pump bench
 
-Each pump run is one to three 95 ns transients a case, three cases a run, and the bench makes 23 runs (82 transients in 8dcdacb). At tt a transient took 16.7 CPU s for 4373 time points and its operating point 0.6 s, so sharing operating points would save little. About 80% of the time points lie at the clock edges, where the step is set by truncation error, and the 100 ps ceiling of the quiet parts is the bench's resolution. Two shorter stimuli were tried outside CI, on the decks of 8dcdacb run by hand with ngspice, and both were rejected:
+Each pump run is one to three 95 ns transients a case, three cases a run, and the bench makes 23 runs (82 transients in 8dcdacb). At tt a transient took 16.7 CPU s for 4373 time points and its operating point 0.6 s, so sharing operating points would save little. About 80% of the time points lie at the clock edges, where the step is set by truncation error, and the 100 ps ceiling of the quiet parts is the bench's resolution. Two shorter stimuli were tried outside CI and both were rejected. The first ran as an edited benches/pump.sp (`signoff sim signoff/coreclock.toml pump` and `signoff sim signoff/cases.toml pump`), the second as edited copies of the decks of 8dcdacb, run by hand with ngspice.
 
 | run | signed errors (low, high, code 32), ps | as in 8dcdacb, ps |
 |---|---|---|
