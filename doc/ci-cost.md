@@ -40,7 +40,7 @@ We checked that reused runs give the same figures. The model bench at tt, run tw
 | fault lpf_resistor_open | 945 | 224 |
 | whole CI | 10690 | about 8810 |
 
-The stock flow on the sequencer and the third circuit fault come on top of this, so the whole CI is expected at about 9200 to 9400 CPU s, above the 9000 s aimed at unless one of the options below is taken. The rest of the table is unchanged.
+The rest of the table is unchanged. Since then the ripple shares have left the ripple bench (below, about 550 CPU s less), and CI has gained the stock flow on the sequencer (452 to 680 CPU s in the runs of doc/flow.md), the pump match row with its fault (pump_static, 8 CPU s at the three corners in `signoff sim signoff/coreclock.toml pump_static`) and the repaired sequencer's cases (the logic bench took 42 CPU s in place of 28, and its fault reruns it). That puts the whole CI at about 8750 to 9000 CPU s, a margin of a few percent at most, so the options at the end are worth keeping in view.
 
 - The ripple bench made seven 110 ns runs through the regulator at each corner: the quiet run, the run with ripple on every path, which gives phase_deviation_pp_ps, and five runs with ripple on one path each, which give the shares (ripple_share_*_ps). No row reads the shares, so the five runs moved to a bench of their own, ripple_shares, which includes the same netlist and lock search (benches/ripple_lock.inc) and is run by hand where a path's share is wanted. They held about half the bench's time points, about 550 CPU s over the three corners. `signoff sim signoff/coreclock.toml ripple --corner tt` on d1440d2 gave phase_deviation_pp_ps = 6.34427 ps, the figure of 8dcdacb.
 
