@@ -221,3 +221,8 @@ Severity: high means a row of the specification or a specified function fails; m
      - low
      - Not changed. lor can only clear locked, and the path is timed under the 6 ns tick-to-reference bound of flow/sequencer.sdc.
      - Flow bench worst setup path (lor to reg_rdata[0]), doc/flow.md.
+   * - C1
+     - The loop bench's transistor run took 40 reference cycles a corner, ten of them count cycles before the step, and was the largest part of CI. Its step started while the phase error was still 41 to 83 ps off the static value, against a model that starts settled.
+     - medium
+     - The step starts the ten count cycles, and edge 0 is placed at the settling run's static error, so the run is 750 ns in place of 950 ns. model_agreement moved from 5.77, 4.76 and 7.62% to 3.52, 2.81 and 3.48% (extracted cells), because the start is cleaner. The model run from each old run's own start agreed within 3.23, 2.49 and 5.43% (doc/failures/loop-step-cost.md).
+     - Loop bench at tt, ss_hot and ff_cold; tests/test_lock.py.
