@@ -34,7 +34,7 @@ The sequencer is in rtl/ (doc/sequencer.md), the sampled z-domain loop model and
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit cb462b9 on 2026-12-23, on all eight cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). ring, lvlshift and div2 are simulated from the merged extraction of their layouts in every bench, so "extracted" below means the drawn oscillator with the other blocks as schematics.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit d1440d2 on 2026-12-23, held to six cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). ring, lvlshift and div2 are simulated from the merged extraction of their layouts in every bench, so "extracted" below means the drawn oscillator with the other blocks as schematics. doc/datasheet.md gives the same figures with the rest of the IP's characteristics.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, source |
 |---|---|---|---|---|---|
@@ -50,9 +50,13 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit cb46
 | lock time, µs | 15.3 | 15.3 | 15.3 | 20 | model with the sequencer RTL |
 | integrated jitter, 10 kHz to 25 MHz, ps rms | 5.40 | 6.69 | 4.73 | 15 | model, estimate from simulated noise, extracted oscillator |
 | loop locked, two runs | 1 | 1 | 1 | 1 | loop, extracted |
-| step response against the model, % of the step | 5.77 | 4.76 | 7.62 | 20 | loop, extracted |
-| supply power in lock at 1.0 GHz, mW | 7.74 | 5.59 | 9.02 | 14 at tt | loop, extracted |
-| logic cases run, failures, unknown outputs after reset | 22, 0, 0 | | | 6, 0, 0 | logic, RTL |
+| step response against the model, % of the step | 3.52 | 2.81 | 3.48 | 20 | loop, extracted |
+| supply power in lock at 1.0 GHz, mW | 7.75 | 5.61 | 9.03 | 14 at tt | loop, extracted |
+| pump up/dn mismatch over 0.65 to 0.90 V at 1.14 V, % | 0.47 | 1.58 | 0.47 | 3 | pump_static, schematic |
+| logic cases run, failures, unknown outputs after reset | 28, 0, 0 | | | 6, 0, 0 | logic, RTL |
+| sequencer setup slack, slow and fast Liberty, ns | 0.838, 1.534 | | | 0 | flow, stock OpenROAD flow |
+| sequencer hold slack, slow and fast Liberty, ns | 0.316, 0.100 | | | 0 | flow, stock OpenROAD flow |
+| derate, %, and detailed-route violations | 5, 0 | | | 5, 0 | flow, stock OpenROAD flow |
 
 doc/noise.md compares the jitter and ripple figures with the schematic's at each corner, and doc/extraction.md the ring's frequency.
 
@@ -60,27 +64,9 @@ The whole IP draws 81.4, 22.4 and 159.2 µA in power-down at tt, ss_hot and ff_c
 
 The whole transistor loop from the middle preset (`make loop-full`) was last run when it was the sign-off's loop bench, in an earlier revision. It locked at tt, settled in 2.55 µs from a 2 ns phase error and ended with a mean phase error of 45 ps over the last 32 edges, in 2477 CPU seconds. It has not been rerun on this revision.
 
-The corner crossings are run outside CI (doc/crossings.md). Three faults are planted by the sign-off in a copy of the project (tests/faults/): a band search that keeps the farther band, which fails 9 of the 22 logic cases, an open filter resistor, which leaves R at one unit and moves the model's lowest bandwidth to 1.24, 1.16 and 1.36 MHz at tt, ss_hot and ff_cold (`signoff sim` of the model bench on a patched copy, model with measured blocks), and a pump replica whose NMOS switch is held off.
+The corner crossings are run outside CI (doc/crossings.md). Four faults are planted by the sign-off in a copy of the project (tests/faults/ and signoff/oscillator.toml): a band search that keeps the farther band, which fails 11 of the 28 logic cases; an open filter resistor, which leaves R at one unit and moves the model's lowest bandwidth to 1.21, 1.13 and 1.33 MHz at tt, ss_hot and ff_cold; a pump replica whose NMOS switch is held off, which moves the pump's up/dn mismatch to 18.2, 19.6 and 17.4% (`signoff sim` of pump_static on a patched copy); and the Via1 to each band switch gate of the drawn ring left out, which LVS catches in signoff/oscillator.toml. All four were caught in the run above.
 
-The pump_match row holds the pump's up/dn mismatch over 0.65 to 0.90 V at 1.14 V to the architecture's 3%. `signoff sim signoff/coreclock.toml pump_static --corner CORNER` on the schematic gave 0.47, 1.58 and 0.47% at tt, ss_hot and ff_cold, and 18.2, 19.6 and 17.4% on a copy with the replica fault, each run in about 2.5 CPU seconds. At the five crossings of doc/crossings.md it gave 0.54% (ss_cold), 1.30% (ff_hot_low and ff_hot_high), 1.58% (ss_hot_bcs) and 0.47% (ff_cold_wcs).
-
-## Drawn oscillator
-
-The ring with its band bank and decoder, lvlshift and div2 are drawn from the kit's PCells by layout/ring.py, layout/lvlshift.py and layout/div2.py, and signed off alone in signoff/oscillator.toml (SIGNOFF PASS in the same run). The GDS is built into build/gds/ and never committed. Every configuration simulates the three cells from Magic's capacitance-only extraction with the fingers merged and the kit's pre-layout allowance kept (`make extracted`, doc/extraction.md), so every figure of the loop, model, ring, ripple and spur benches above comes from the drawn block. `signoff run signoff/oscillator.toml` in /work/main on 2026-12-23 (the layouts of cff2dae) gave SIGNOFF PASS: zero DRC errors in the kit's deck, an LVS match for all three cells, and the planted layout fault (a missing Via1 on every band switch gate) caught in LVS.
-
-| figure | tt | ss_hot | ff_cold | limit | source |
-|---|---|---|---|---|---|
-| coverage_high_mhz at 1.14 V, div2 dividing | 1682.9 | 1349.0 | 2139.9 | at least 1000 | extracted, oscillator bench |
-| band 7 at the top of the rail, extracted against schematic | 0.861 | 0.857 | 0.867 | | ring bench, both |
-| ring.area_um2, wiring | 17368 µm², 657.2 fF | | | | layout, pex |
-| lvlshift.area_um2, wiring | 30130 µm², 3086.4 fF | | | | layout, pex |
-| div2.area_um2, wiring | 57.3 µm², 9.3 fF | | | | layout, pex |
-
-The oscillator bench on the extraction also divides at the five crossings of doc/crossings.md. The ring's ground return was checked once with a resistance extraction outside CI (doc/ring_layout.md), and the parent must connect vss and rail at the pins beside the ring's stages.
-
-![oscillator layout](doc/plots/oscillator_layout.png)
-
-![tuning curves](doc/plots/ring_tuning_tt.png)
+The sequencer goes through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2 in the flow bench (`make flow`, doc/flow.md), with the slow and fast Liberty and a 5% derate. In the run above it placed 5169 cells (79471 µm² of cell area) on a 410 µm square die.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
