@@ -66,3 +66,20 @@ These would cut more, but each changes what a row or check runs, so they are not
 - The sequencer runs of the model bench build the RTL and start cocotb for each of their 20 runs, at about 2.5 CPU s a run and 50 s a model bench. With six model benches and the supply case's 40 runs in CI that is about 400 CPU s. How much of it one build a bench would save was not measured.
 - The transistor step run compares 30 edges after the step. The largest difference lies at edge 13 at every corner, but edges 21 to 30 still reach 2.8% of the step at tt and 3.0% at ff_cold, so 20 edges would not give the same figure in general.
 - The open-resistor fault runs the whole model bench, noise budget and sequencer runs included, to judge bandwidth_low. With the cache its block and noise runs are reused, and the sequencer runs (about 50 s a corner) are what is left.
+
+## Measured in CI of d1440d2
+
+`.ci/run` on a clean clone of d1440d2, held to six cores while a second clean clone ran on the other two, was green in 2197 s and counted 10740 CPU s, against the estimate of 8750 to 9000 s above. The benches' own CPU figures from that run, in seconds:
+
+| part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, transistor step run | 991 | 934 | 1000 |
+| loop, settling run | 216 | 379 | 289 |
+| loop, block measurements | 9.1 | 0.2 | 0.3 |
+| model bench | 341 | 227 | 235 |
+| fault lpf_resistor_open (model bench) | 111 | 110 | 103 |
+| supply case (cases.toml) | | 328 | 331 |
+| flow bench | 851 | | |
+| logic bench, and under the band-search fault | 37, 46 | | |
+
+The reused block runs saved what the estimate said, and the flow took 851 s against the 452 to 680 s of its runs outside CI. The step runs did not fall as they did side by side outside CI (728 s against 901 s at tt): in CI they took 991, 934 and 1000 s against 978, 905 and 983 s in CI of 8dcdacb, with every core of the machine busy in both runs. We have not found why. So the whole CI stays near the 10690 s of 8dcdacb, above the 9000 s aimed at, and the row ci_time in signoff/pending holds it.
