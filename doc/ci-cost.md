@@ -83,3 +83,5 @@ These would cut more, but each changes what a row or check runs, so they are not
 | logic bench, and under the band-search fault | 37, 46 | | |
 
 The reused block runs saved most of what the estimate said (the loop's block measurements and the fault's model benches), and the flow took 851 s against the 452 to 680 s of its runs outside CI. The step runs did not fall as they did side by side outside CI (728 s against 901 s at tt): in CI they took 991, 934 and 1000 s against 978, 905 and 983 s in CI of 8dcdacb, with every core of the machine busy in both runs. We have not found why. So the whole CI stays near the 10690 s of 8dcdacb, above the 9000 s aimed at, and the row ci_time in signoff/pending holds it.
+
+The second clean clone of d1440d2, held to two cores (taskset) beside it, was green in 5112 s and counted 9866 CPU s. Its step runs took 1036, 1019 and 788 CPU s and its flow 786 s. The loop bench at tt run alone on d1440d2 outside CI, with three of the machine's eight cores busy, took 814 CPU s for its step run, so the step run's CPU time depends on the machine's load by about a fifth, and so does CI's total.
