@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from coreclock import area
+
 CIRCUITS = Path(__file__).resolve().parent.parent / "circuits"
 
 PORTS = {
@@ -31,16 +33,7 @@ KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
 
 def cards(path):
     """Logical lines of a netlist: continuations joined, comments dropped."""
-    joined = []
-    for raw in path.read_text().splitlines():
-        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and joined:
-            joined[-1] += " " + line.lstrip()[1:]
-        else:
-            joined.append(line.strip())
-    return joined
+    return area.cards(path.read_text())
 
 
 def subcircuits(path):
