@@ -13,7 +13,8 @@ from coreclock.spice import SimulationError  # noqa: E402
 from model.loop import LoopError, closed_loop  # noqa: E402
 from model.measure import CONTROL_TOP_V, WORKERS, MeasureError, cpu_seconds, add_regulator, measure, pump_droop_pct  # noqa: E402
 from model.params import REFERENCE_HZ  # noqa: E402
-from model.sequencer import exact_code, gain_k, picks  # noqa: E402
+from model.sampled import START_TIMES  # noqa: E402
+from model.sequencer import GAIN_SETTLE_CYCLES, exact_code, gain_k, picks, start_cycles  # noqa: E402
 
 DIVIDE_P = [6, 7, 8, 9, 10]
 PHASES = 4                              # window phases a divide ratio, spread over one div2 period
@@ -146,17 +147,58 @@ def corner_run(folder, corner, vdd):
         print("note: benches/logic/startup.py is missing, so band and code are predicted from the "
               "sequencer's rules and no lock time is given")
 
+    figures = corner_figures(params, details, rows, k, centred_gain(params, k, rows))
+    if use_rtl:
+        figures["lock_time_us"] = max(run["lock_time_us"] for run in runs.values())
+        if not all(run["locked"] for run in runs.values()):
+            raise BenchError("a sequencer run ended without lock")
+
+    # JITTER
+    # The loop figures are printed first, so that they stay in the log when the noise
+    # budget (model/noise.py, which prints model.jitter_rms_ps) fails.
+    show(figures)
+    figures = {}
+    if (ROOT / "model" / "noise.py").is_file():
+        from model import noise as budget
+        figures = budget.figures(params, rows)
+    return figures
+
+
+# FIGURES
+def loop_summary(rows):
+    return {"bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
+            "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
+            "peaking_db": max(row["peaking"] for row in rows)}
+
+
+def startup_figures(params, wait_cycles=None):
+    """Start times of bias and presets, and what the RTL's waits leave of them."""
+    if wait_cycles is None:
+        wait_cycles = start_cycles()
+    period_ns = 1e9 / REFERENCE_HZ
+    times = {name: getattr(params, name) for name in START_TIMES}
+    missing = [name for name, value in times.items() if not (value is not None and value > 0)]
+    if missing:
+        raise BenchError(f"the parameters hold no {', '.join(missing)}")
+    move = max(params.preset_rise_s, params.preset_fall_s) * 1e9
+    return {"bias_start_ns": params.bias_start_s * 1e9,
+            "preset_start_ns": params.preset_start_s * 1e9,
+            "preset_rise_ns": params.preset_rise_s * 1e9,
+            "preset_fall_ns": params.preset_fall_s * 1e9,
+            "startup_margin_ns": wait_cycles * period_ns - params.preset_start_s * 1e9,
+            "preset_move_margin_ns": GAIN_SETTLE_CYCLES * period_ns - move}
+
+
+def corner_figures(params, details, rows, k, centred_k, wait_cycles=None):
     pump = details["pump_figures"]
     regulator = details["regulator"]
-    figures = {
-        "bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
-        "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
-        "peaking_db": max(row["peaking"] for row in rows),
+    figures = loop_summary(rows)
+    figures.update({
         "kvco_lock_max_ghz_per_v": max(row["kvco"] for row in rows) / 1e9,
         "lock_rail_min_v": min(row["rail"] for row in rows),
         "lock_rail_max_v": max(row["rail"] for row in rows),
         "gain_k": k,
-        "gain_k_centred": centred_gain(params, k, rows),
+        "gain_k_centred": centred_k,
         "icp_lsb_ua": pump["icp_lsb_ua"],
         "icp_inl_lsb": pump["icp_inl_lsb"],
         "icp_mismatch_pct": pump["icp_mismatch_pct"],
@@ -178,22 +220,10 @@ def corner_run(folder, corner, vdd):
         "preset_low_v": params.presets_v[0],
         "preset_mid_v": params.presets_v[1],
         "preset_high_v": params.presets_v[2],
-    }
+    })
     if params.lockdet_s is not None:
         figures["lockdet_ns"] = params.lockdet_s * 1e9
-    if use_rtl:
-        figures["lock_time_us"] = max(run["lock_time_us"] for run in runs.values())
-        if not all(run["locked"] for run in runs.values()):
-            raise BenchError("a sequencer run ended without lock")
-
-    # JITTER
-    # The loop figures are printed first, so that they stay in the log when the noise
-    # budget (model/noise.py, which prints model.jitter_rms_ps) fails.
-    show(figures)
-    figures = {}
-    if (ROOT / "model" / "noise.py").is_file():
-        from model import noise as budget
-        figures = budget.figures(params, rows)
+    figures.update(startup_figures(params, wait_cycles))
     return figures
 
 
@@ -224,10 +254,11 @@ def supply_run(folder, corner):
     low, details = measured[1.14]
     top = max(row["vctrl"] for row in rows)
     regulator = details["regulator"]
+    figures.update(loop_summary(rows))
+    starts = [startup_figures(measured[vdd][0]) for vdd in (1.26, 1.14)]
+    for name in ("startup_margin_ns", "preset_move_margin_ns"):
+        figures[name] = min(start[name] for start in starts)
     figures.update({
-        "bandwidth_min_mhz": min(row["bandwidth"] for row in rows) / 1e6,
-        "bandwidth_max_mhz": max(row["bandwidth"] for row in rows) / 1e6,
-        "peaking_db": max(row["peaking"] for row in rows),
         "lock_vctrl_max_v": top,
         "pump_droop_pct": pump_droop_pct(details["pump"], CONTROL_TOP_V),
         "pass_offset_mv": max(abs(regulator[name]["offset"]) for name in ("heavy", "light", "top")) * 1e3,

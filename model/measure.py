@@ -524,6 +524,91 @@ def read_detector(path, vdd, offsets, lockdet):
     return {"reset": reset, "up_widths": up, "dn_widths": dn, "flags": sample, "lockdet": threshold}
 
 
+# START-UP: BIAS AND PRESETS
+START_AT = 10e-9
+START_LENGTH = 2000e-9
+MOVE_LENGTH = 600e-9
+MOVES = [0, 1, 2, 1]                        # low, middle, high, middle after the start at the middle
+BIAS_SETTLED = 1e-2
+PRESET_SETTLED = 1e-3
+
+
+def startup_plan():
+    """(preset, start, end) of the start at the middle preset and of each one-tap move."""
+    segments = [(1, START_AT, START_AT + START_LENGTH)]
+    for preset in MOVES:
+        begin = segments[-1][2]
+        segments.append((preset, begin, begin + MOVE_LENGTH))
+    return segments
+
+
+def select_pwl(segments, bit, vdd, edge=80e-12):
+    points = []
+    level = None
+    for preset, start, _ in segments:
+        value = vdd * SELECTS[preset][bit]
+        if level is None:
+            points.append(f"0 {value}")
+        elif value != level:
+            points += [f"{start:.5e} {level}", f"{start + edge:.5e} {value}"]
+        level = value
+    return " ".join(points)
+
+
+def startup(bench):
+    segments = startup_plan()
+    _, data = bench.run("startup", "startup", START=f"{START_AT:.4e}", RISE=f"{START_AT + 80e-12:.5e}",
+                        SEL0=select_pwl(segments, 0, bench.vdd), SEL1=select_pwl(segments, 1, bench.vdd),
+                        STOP=f"{segments[-1][2]:.4e}")
+    return read_startup(data, segments)
+
+
+def settling_time(time, value, start, end, tolerance):
+    """Time from start after which value stays within tolerance of its value at end."""
+    inside = (time >= start) & (time <= end)
+    points = time[inside]
+    values = value[inside]
+    final = float(np.interp(end, time, value))
+    error = np.abs(values / final - 1) - tolerance
+    outside = np.nonzero(error > 0)[0]
+    if outside.size == 0:
+        raise MeasureError(f"no move to settle between {start:.3e} and {end:.3e} s")
+    i = outside[-1]
+    if i == len(points) - 1:
+        raise MeasureError(f"still outside {tolerance * 100:g}% at {end:.3e} s")
+    share = error[i] / (error[i] - error[i + 1])
+    return float(points[i] + share * (points[i + 1] - points[i]) - start), final
+
+
+def read_startup(path, segments):
+    try:
+        table = read_table(path, min_rows=100, needed=("vbg_v", "c1_v"), stop=segments[-1][2])
+    except WaveformError as error:
+        raise MeasureError(str(error)) from None
+    time = table[next(iter(table))]
+
+    # every time must leave a quarter of its segment, to show that the node had come to rest
+    _, start, end = segments[0]
+    bias, vbg = settling_time(time, table["vbg_v"], start, end, BIAS_SETTLED)
+    if vbg < 0.2 or bias > 0.75 * (end - start):
+        raise MeasureError(f"vbg ends at {vbg:.3f} V, settling {bias * 1e9:.0f} ns after en")
+    times = []
+    finals = []
+    for _, start, end in segments:
+        settled, final = settling_time(time, table["c1_v"], start, end, PRESET_SETTLED)
+        if settled > 0.75 * (end - start):
+            raise MeasureError(f"C1 settles {settled * 1e9:.0f} ns after {start * 1e9:.0f} ns, "
+                               f"too near the end of its {(end - start) * 1e9:.0f} ns")
+        times.append(settled)
+        finals.append(final)
+    rises = [t for t, before, after in zip(times[1:], finals, finals[1:]) if after > before]
+    falls = [t for t, before, after in zip(times[1:], finals, finals[1:]) if after < before]
+    if not (rises and falls):
+        raise MeasureError(f"C1 moved only one way: {finals}")
+    return {"bias": bias, "start": times[0], "rise": max(rises), "fall": max(falls),
+            "moves": times[1:], "levels": finals}
+
+
 # DIVIDERS
 def divider(bench, p):
     frequency = 2 * p * 50e6
@@ -573,13 +658,14 @@ def measure(header, netlist, workdir, corner, vdd, workers=WORKERS):
     bench = Bench(header, netlist, workdir, vdd)
     jobs = [(ring_band, (bench, band)) for band in reversed(range(BANDS))]
     jobs += [(pump_and_presets, (bench,)), (bench.run, ("lpf", "lpf")),
-             (detector, (bench,)), (divider, (bench, 10))]
+             (detector, (bench,)), (divider, (bench, 10)), (startup, (bench,))]
     results = run_all(jobs, workers)
     rings = {band: results[i] for i, band in enumerate(reversed(range(BANDS)))}
     pump, presets, vbg = results[BANDS]
     _, lpf_data = results[BANDS + 1]
     pfd = results[BANDS + 2]
     div_p10 = results[BANDS + 3]
+    start = results[BANDS + 4]
 
     # div2 delay from the ring bench, at the point nearest 1 GHz
     nearest = min((point for band in rings for point in rings[band]), key=lambda point: abs(point[1] - 1e9))
@@ -593,9 +679,11 @@ def measure(header, netlist, workdir, corner, vdd, workers=WORKERS):
         icp_up_a=pump_table(pump, "up"), icp_dn_a=pump_table(pump, "dn"),
         r_ohm=r, c1_f=c1, c2_f=c2, reg_bandwidth_hz=1.0, reg_offset_v=0.0, reg_noise_v_rthz=0.0,
         pfd_reset_s=pfd["reset"], div_delay_s=div2_delay + div_p10[1],
-        div2_delay_s=div2_delay, vbg_v=vbg[1], presets_v=presets, lockdet_s=pfd["lockdet"])
+        div2_delay_s=div2_delay, vbg_v=vbg[1], presets_v=presets, lockdet_s=pfd["lockdet"],
+        bias_start_s=start["bias"], preset_start_s=start["start"],
+        preset_rise_s=start["rise"], preset_fall_s=start["fall"])
     details = {"pump": pump, "pump_figures": pump_figures(pump), "pfd": pfd, "vbg": vbg,
-               "divchain_delay": div_p10[1], "bench": bench, "rings": rings}
+               "divchain_delay": div_p10[1], "bench": bench, "rings": rings, "startup": start}
     return params, details
 
 

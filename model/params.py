@@ -35,7 +35,10 @@ class Params:
     ring_current_a: list = None       # 8 bands over rail_v
     reg_num: list = None              # rail over vref, highest power first, s in units of
     reg_den: list = None              # 2 pi reg_bandwidth_hz; None for a single pole there
-    preset_r_ohm: float = 300.0       # source resistance of the presets on c1
+    bias_start_s: float = None        # en to vbg within 1%
+    preset_start_s: float = None      # en to C1 within 0.1% of the middle preset, from 0 V
+    preset_rise_s: float = None       # slowest move one tap up, to within 0.1%
+    preset_fall_s: float = None       # slowest move one tap down
     div2_delay_s: float = None
     rail_top_v: float = None          # highest rail the regulator delivers; None for vdd less REG_DROPOUT_V
     extra: dict = field(default_factory=dict)
@@ -59,7 +62,8 @@ class Params:
             reg_bandwidth_hz=45.8e6, reg_offset_v=0.005, reg_noise_v_rthz=2.44e-9,
             pfd_reset_s=250e-12, div_delay_s=350e-12, vbg_v=0.36,
             presets_v=[0.75, 0.82, 0.89], lockdet_s=1.0e-9,
-            ring_current_a=current, div2_delay_s=60e-12)
+            ring_current_a=current, div2_delay_s=60e-12,
+            bias_start_s=259e-9, preset_start_s=622e-9, preset_rise_s=126e-9, preset_fall_s=103e-9)
 
     # FILES
     def to_json(self, path):

@@ -8,6 +8,7 @@ from model.params import REFERENCE_PERIOD_S
 PERIOD_NS = REFERENCE_PERIOD_S * 1e9
 STEPS = 40                                  # filter steps a reference cycle
 STEP_NS = PERIOD_NS / STEPS
+START_TIMES = ("bias_start_s", "preset_start_s", "preset_rise_s", "preset_fall_s")
 
 
 @dataclass
@@ -46,34 +47,63 @@ class SampledLoop:
         self.up_since = None
         self.dn_since = None
         self.reset_at = None
+        self.en_since = None                # time en rose, None while it is low
+        self.ramp = None                    # (start ns, length ns, from V, to V) of the presets on C1
+        self.starting = False               # the first ramp after en rose is still running
         self.use_params(params)
 
     def use_params(self, params):
         params.check()
+        missing = [name for name in START_TIMES if not (getattr(params, name) or 0) > 0]
+        if missing:
+            raise ValueError(f"the sampled model needs the start times {', '.join(missing)}")
         self.params = params
         self._steps = {}
 
     # FILTER AND REGULATOR
-    def _step_matrices(self, en, preset_en):
-        key = (en, preset_en)
+    def _step_matrices(self, regulating, preset_en):
+        """With preset_en, the presets hold C1 at the ramp and C1's own row stays still."""
+        key = (regulating, preset_en)
         if key not in self._steps:
             p = self.params
             g = 1 / p.r_ohm
-            gp = 1 / p.preset_r_ohm if preset_en else 0.0
             wr = 2 * np.pi * p.reg_bandwidth_hz
+            free = 0.0 if preset_en else 1.0
             a = np.array([[-g / p.c2_f, g / p.c2_f, 0.0],
-                          [g / p.c1_f, -(g + gp) / p.c1_f, 0.0],
-                          [wr if en else 0.0, 0.0, -wr]])
-            # inputs: pump current, preset voltage, rail offset
-            b = np.array([[1 / p.c2_f, 0.0, 0.0],
-                          [0.0, gp / p.c1_f, 0.0],
-                          [0.0, 0.0, wr if en else 0.0]])
-            augmented = np.zeros((6, 6))
+                          [free * g / p.c1_f, -free * g / p.c1_f, 0.0],
+                          [wr if regulating else 0.0, 0.0, -wr]])
+            # inputs: pump current and rail offset
+            b = np.array([[1 / p.c2_f, 0.0],
+                          [0.0, 0.0],
+                          [0.0, wr if regulating else 0.0]])
+            augmented = np.zeros((5, 5))
             augmented[:3, :3] = a
             augmented[:3, 3:] = b
             discrete = expm(augmented * STEP_NS * 1e-9)
             self._steps[key] = (discrete[:3, :3], discrete[:3, 3:])
         return self._steps[key]
+
+    # PRESETS
+    def _preset_ramp(self, target, now):
+        """C1 moves in a straight line and reaches the preset exactly at the measured time."""
+        p = self.params
+        if self.ramp is not None and self.ramp[3] == target:
+            return
+        here = float(self.state[1])
+        if self.starting and self.ramp is None:
+            # The presets follow vbg up from nothing and pull C1 with them, so every
+            # start runs from 0 V over the measured time, whatever C1 held before.
+            here = 0.0
+            length = p.preset_start_s
+        else:
+            self.starting = False
+            length = p.preset_rise_s if target > here else p.preset_fall_s
+        self.ramp = (now, length * 1e9, here, target)
+
+    def _preset_at(self, t):
+        start, length, here, target = self.ramp
+        share = min(max((t - start) / length, 0.0), 1.0)
+        return here + share * (target - here)
 
     # PHASE DETECTOR
     def _pfd_edge(self, kind, t):
@@ -100,8 +130,20 @@ class SampledLoop:
         start = self.time_ns
         out = Cycle()
         widest = 0.0
-        discrete, inputs = self._step_matrices(bool(controls.en), bool(controls.preset_en))
-        preset_v = p.presets_v[min(max(controls.preset, 0), 2)] if controls.en else 0.0
+        if not controls.en:
+            self.en_since = None
+            self.starting = False
+        elif self.en_since is None:
+            self.en_since = start
+            self.starting = True
+        driving = bool(controls.en and controls.preset_en)
+        if not driving:
+            self.ramp = None
+        # the regulator has no bias current before the bias cell has started
+        bias_at = self.en_since + p.bias_start_s * 1e9 if controls.en else None
+        regulating = bias_at is not None and start >= bias_at
+        discrete, inputs = self._step_matrices(regulating, driving)
+        preset_v = p.presets_v[min(max(controls.preset, 0), 2)]
         up_a = 0.0 if controls.hold else p.icp_up_a[controls.icode]
         dn_a = 0.0 if controls.hold else p.icp_dn_a[controls.icode]
         divide_p = controls.divide_p
@@ -171,8 +213,18 @@ class SampledLoop:
                     out.feedback_edges_ns.append(t - start)
 
             # filter and rail
-            drive = np.array([charge / (STEP_NS * 1e-9), preset_v, p.reg_offset_v])
+            if driving:
+                self._preset_ramp(preset_v, t0)
+                self.state[1] = self._preset_at(t0 + STEP_NS / 2)
+            if not regulating and bias_at is not None and t0 >= bias_at:
+                regulating = True
+                discrete, inputs = self._step_matrices(regulating, driving)
+            drive = np.array([charge / (STEP_NS * 1e-9), p.reg_offset_v])
             self.state = discrete @ self.state + inputs @ drive
+            if driving:
+                self.state[1] = self._preset_at(t1)
+                if self.starting and t1 >= self.ramp[0] + self.ramp[1]:
+                    self.starting = False
 
             # the pump cannot drive vctrl past its supply, nor the regulator its rail past the top
             vctrl, _, rail = self.state.tolist()

@@ -10,6 +10,7 @@ SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 LOW, MIDDLE, HIGH = 0, 1, 2
 SEARCH_CYCLES = 32
 GAIN_CYCLES = 64
+GAIN_SETTLE_CYCLES = 20                     # from a preset move to its gain window
 
 
 @dataclass(frozen=True)
@@ -25,6 +26,15 @@ def gain_k(path=SEQUENCER):
     match = re.search(r"parameter\s+int\s+GAIN_K\s*=\s*(\d+)", text)
     if not match:
         raise ValueError(f"{path} sets no GAIN_K")
+    return int(match.group(1))
+
+
+def start_cycles(path=SEQUENCER):
+    """Reference cycles that the RTL waits from reset release before its first count window."""
+    text = Path(path).read_text()
+    match = re.search(r"localparam\s+logic\s*\[[^]]*\]\s*START_CYCLES\s*=\s*\d+'d(\d+)\s*;", text)
+    if not match:
+        raise ValueError(f"{path} sets no START_CYCLES")
     return int(match.group(1))
 
 

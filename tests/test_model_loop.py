@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from model.loop import (LoopError, LoopValues, bandwidth_and_peaking, closed_continuous, closed_loop,
+from model.loop import (LoopError, LoopValues, bandwidth_and_peaking, closed_continuous, closed_loop, closed_loop_poles,
                         closed_sampled, loop_values, step_response)
 from model.params import Params
 
@@ -155,6 +155,18 @@ def test_unstable_loop_fails():
     params.icp_dn_a = list(params.icp_up_a)
     with pytest.raises(LoopError):
         closed_loop(params, 20, 5, 100)
+
+
+def test_poles_outside_the_circle_with_small_real_part_fail():
+    # 26 times the pump current puts a complex pair at -0.91 +- 0.44j, just outside the unit circle
+    params = Params.typical()
+    params.icp_up_a = [value * 26 for value in params.icp_up_a]
+    params.icp_dn_a = list(params.icp_up_a)
+    poles = closed_loop_poles(loop_values(params, 20, 5, 76))
+    outside = poles[np.abs(poles) > 1.0]
+    assert outside.size == 2 and np.all(outside.real < 0)
+    with pytest.raises(LoopError, match="unstable"):
+        closed_loop(params, 20, 5, 76)
 
 
 def test_response_that_never_falls_fails():

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from model import measure
+from model.loop import loop_values
 from model.measure import MeasureError
+from model.params import Params
 
 
 def write_table(path, columns):
@@ -233,3 +235,111 @@ def test_pump_missing_code_or_preset_fails(tmp_path):
     write_table(tmp_path / "pump_dn.dat", {"code": codes, "pump_a": 0.25e-6 * codes})
     with pytest.raises(MeasureError):
         measure.read_dc(log, tmp_path)
+
+
+# START-UP
+def startup_table(tmp_path, bias_ns, start_ns, move_ns):
+    """vbg rising linearly to 0.6 V in bias_ns, and C1 ramping to each preset in the given times."""
+    segments = measure.startup_plan()
+    levels = [0.82, 0.75, 0.82, 0.89, 0.82]
+    time = np.arange(0.0, segments[-1][2] + 0.5e-9, 1e-9)
+    time[-1] = segments[-1][2]
+    vbg = 0.6 * np.clip((time - measure.START_AT) / (bias_ns * 1e-9), 0.0, 1.0)
+    c1 = np.zeros_like(time)
+    here = 0.0
+    for (preset, start, end), level, length in zip(segments, levels, [start_ns] + move_ns):
+        inside = (time >= start) & (time <= end)
+        share = np.clip((time[inside] - start) / (length * 1e-9), 0.0, 1.0)
+        c1[inside] = here + share * (level - here)
+        here = level
+    return write_table(tmp_path / "startup.dat", {"time": time, "vbg_v": vbg, "c1_v": c1}), segments
+
+
+def test_startup_times(tmp_path):
+    path, segments = startup_table(tmp_path, 300, 900, [120, 150, 170, 110])
+    found = measure.read_startup(path, segments)
+    # 1% of vbg is reached 3 ns before the ramp ends, 0.1% of a 70 mV step 1.2 ns before
+    assert found["bias"] == pytest.approx(297e-9, abs=0.2e-9)
+    assert found["start"] == pytest.approx(900e-9 * (1 - 1e-3), abs=0.2e-9)
+    assert found["rise"] == pytest.approx(170e-9 * (1 - 0.89e-3 / 0.07), abs=0.3e-9)
+    assert found["fall"] == pytest.approx(120e-9 * (1 - 0.75e-3 / 0.07), abs=0.3e-9)
+    assert found["levels"] == pytest.approx([0.82, 0.75, 0.82, 0.89, 0.82])
+
+
+def test_startup_that_does_not_settle_fails(tmp_path):
+    path, segments = startup_table(tmp_path, 300, 1800, [120, 150, 170, 110])
+    with pytest.raises(MeasureError, match="too near the end"):
+        measure.read_startup(path, segments)
+    path, segments = startup_table(tmp_path, 5000, 900, [120, 150, 170, 110])
+    with pytest.raises(MeasureError):
+        measure.read_startup(path, segments)
+
+
+def test_startup_selects_follow_the_plan():
+    segments = measure.startup_plan()
+    sel0 = measure.select_pwl(segments, 0, 1.2).split()
+    sel1 = measure.select_pwl(segments, 1, 1.2).split()
+    assert sel0[:2] == ["0", "1.2"] and sel1[:2] == ["0", "0.0"]
+    # middle, low, middle, high, middle
+    assert [float(value) for value in sel0[3::2]] == [1.2, 0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2]
+    assert [float(value) for value in sel1[3::2]] == [0.0, 1.2, 1.2, 0.0]
+
+
+# WHOLE CORNER
+class StubBench:
+    def __init__(self, *args):
+        pass
+
+    def run(self, *args):
+        raise AssertionError("no deck runs here")
+
+
+def canned_results(div2=45e-12, divchain=310e-12):
+    """What the jobs of measure() return, in their order, for the typical ring."""
+    typical = Params.typical()
+    rings = []
+    for band in reversed(range(8)):
+        rings.append([(rail, typical.ring_frequency(band, rail), 1e-3 * rail, div2) for rail in measure.RAIL_GRID])
+    pump = {}
+    for side in ("up", "dn"):
+        for code in range(128):
+            pump[(side, code, measure.PUMP_VOUT)] = 0.25e-6 * code
+        for code in measure.FLATNESS_CODES:
+            for vout in measure.FLATNESS_VOUT:
+                pump[(side, code, vout)] = 0.25e-6 * code
+    start = {"bias": 3e-7, "start": 9e-7, "rise": 1.5e-7, "fall": 1.2e-7}
+    return rings + [(pump, [0.75, 0.82, 0.89], [0.6, 0.6, 0.6]), (None, None),
+                    {"reset": 2.5e-10, "lockdet": 1e-9}, (div2, divchain), start]
+
+
+def test_corner_delay_counts_div2_and_the_chain(monkeypatch):
+    monkeypatch.setattr(measure, "Bench", StubBench)
+    monkeypatch.setattr(measure, "run_all", lambda jobs, workers: canned_results())
+    monkeypatch.setattr(measure, "filter_values", lambda path: (4.5e3, 180e-12, 5.8e-12))
+    params, details = measure.measure("header", "netlist", "folder", "tt", 1.2)
+    assert params.div2_delay_s == pytest.approx(45e-12)
+    assert params.div_delay_s == pytest.approx(355e-12)
+    assert (params.bias_start_s, params.preset_start_s) == (3e-7, 9e-7)
+    assert (params.preset_rise_s, params.preset_fall_s) == (1.5e-7, 1.2e-7)
+
+    # the loop's delay runs from the ring edge, so div2's share is in it
+    assert loop_values(params, 20, 5, 76, rail=0.82).delay_s == pytest.approx(355e-12)
+
+
+@pytest.mark.parametrize("slower", ["heavy", "light"])
+def test_slower_regulator_point_sets_the_model(monkeypatch, slower):
+    bandwidths = {"heavy": 30e6, "light": 40e6} if slower == "heavy" else {"heavy": 50e6, "light": 35e6}
+
+    def point(bench, name, points, rail, offset_guess=0.0):
+        kind = name.split("_")[1]
+        width = bandwidths.get(kind, 60e6)
+        return {"rail": rail, "current": 1e-3, "offset": 0.004, "bandwidth": width,
+                "num": [width], "den": [1.0, width], "noise_10m": 2e-9, "noise_1m": 3e-9}
+
+    monkeypatch.setattr(measure, "regulator_point", point)
+    params = Params.typical()
+    details = {"bench": None}
+    measure.add_regulator(params, details, [(5, 0.80), (3, 0.86)], workers=1)
+    assert params.reg_bandwidth_hz == bandwidths[slower]
+    assert params.reg_num == [bandwidths[slower]]
+    assert params.reg_den == [1.0, bandwidths[slower]]

@@ -9,7 +9,8 @@ from model.sampled import Controls, SampledLoop
 def settled_loop(params=None, slow=1.0, **controls):
     loop = SampledLoop(params or Params.typical(), slow=slow)
     settings = Controls(band=5, divide_p=10, preset=1, **controls)
-    for _ in range(60):
+    # past the presets' start, 622 ns in the typical set
+    for _ in range(100):
         loop.cycle(settings)
     return loop, settings
 
@@ -134,7 +135,7 @@ def test_power_down_stops_the_ring():
 def pumped_up(params, cycles):
     """Band 0 at N = 20 with the pump released: too slow, so the pump drives up throughout."""
     loop = SampledLoop(params)
-    for _ in range(30):
+    for _ in range(50):
         loop.cycle(Controls(band=0, divide_p=10, preset=1))
     controls = Controls(band=0, divide_p=10, preset=1, hold=False, preset_en=False, icode=64)
     rail = vctrl = 0.0
@@ -160,6 +161,11 @@ def test_div2_stops_above_its_top():
     loop, controls = settled_loop()
     ring = loop.cycle(controls).ring_hz
     loop.div2_top_hz = 0.95 * ring
+
+    # a feedback edge already on its way through the divider still arrives
+    first = loop.cycle(controls)
+    assert first.div2_edges_ns == []
+    assert all(edge <= loop.params.div_delay_s * 1e9 for edge in first.feedback_edges_ns)
     for _ in range(10):
         cycle = loop.cycle(controls)
         assert cycle.div2_edges_ns == [] and cycle.feedback_edges_ns == []
@@ -181,3 +187,89 @@ def test_div2_edges_added_or_removed(change):
     assert edited == sorted(edited)
     # the next cycle is not edited
     assert abs(len(loop.cycle(controls).div2_edges_ns) - len(again.cycle(controls).div2_edges_ns)) <= 1
+
+
+# START-UP
+def started(params, cycles, **controls):
+    """C1 and rail at the end of each cycle from en, the middle preset on C1."""
+    loop = SampledLoop(params)
+    settings = Controls(band=5, divide_p=10, preset=1, **controls)
+    ends = []
+    for _ in range(cycles):
+        cycle = loop.cycle(settings)
+        ends.append((loop.time_ns, float(loop.state[1]), cycle.rail_v))
+    return loop, settings, ends
+
+
+def first_settled(ends, target, start_ns=0.0):
+    return next(time for time, c1, _ in ends if time > start_ns and abs(c1 / target - 1) <= 1e-3)
+
+
+def test_presets_reach_the_middle_at_the_measured_time():
+    params = Params.typical()
+    params.preset_start_s = 700e-9
+    _, _, ends = started(params, 60)
+    assert first_settled(ends, 0.82) == pytest.approx(700.0)
+    halfway = next(c1 for time, c1, _ in ends if time == pytest.approx(360.0))
+    assert halfway == pytest.approx(0.82 * 360 / 700, rel=1e-9)
+
+
+def test_regulator_waits_for_the_bias():
+    params = Params.typical()
+    params.bias_start_s = 300e-9
+    _, _, ends = started(params, 20)
+    assert all(rail == 0.0 for time, _, rail in ends if time <= 300.0)
+    assert all(rail > 0.1 for time, _, rail in ends if time >= 340.0)
+
+
+def test_preset_moves_take_the_measured_times():
+    params = Params.typical()
+    params.preset_rise_s, params.preset_fall_s = 160e-9, 100e-9
+    loop, settings, _ = started(params, 60)
+    for preset, target, length in ((2, 0.89, 160.0), (1, 0.82, 100.0), (0, 0.75, 100.0)):
+        settings.preset = preset
+        begin = loop.time_ns
+        ends = []
+        for _ in range(20):
+            loop.cycle(settings)
+            ends.append((loop.time_ns, float(loop.state[1]), 0.0))
+        assert first_settled(ends, target) - begin == pytest.approx(length)
+
+
+def test_power_down_restarts_the_presets():
+    params = Params.typical()
+    params.preset_start_s = 640e-9
+    loop, settings, _ = started(params, 60)
+    settings.en = False
+    for _ in range(5):
+        loop.cycle(settings)
+    settings.en = True
+    begin = loop.time_ns
+    ends = []
+    for _ in range(60):
+        loop.cycle(settings)
+        ends.append((loop.time_ns, float(loop.state[1]), 0.0))
+    assert first_settled(ends, 0.82) - begin == pytest.approx(640.0)
+
+
+def test_missing_start_time_fails():
+    params = Params.typical()
+    params.preset_start_s = None
+    with pytest.raises(ValueError, match="preset_start_s"):
+        SampledLoop(params)
+
+
+def test_preset_change_during_the_start_goes_on_from_c1():
+    params = Params.typical()
+    params.preset_start_s, params.preset_rise_s = 600e-9, 100e-9
+    loop, settings, ends = started(params, 15)
+    here = ends[-1][1]
+    assert here == pytest.approx(0.82 * 300 / 600, rel=1e-9)
+    settings.preset = 2
+    loop.cycle(settings)
+    assert here < loop.state[1] < 0.89
+    ends = []
+    for _ in range(10):
+        loop.cycle(settings)
+        ends.append((loop.time_ns, float(loop.state[1]), 0.0))
+    assert first_settled(ends, 0.89) == pytest.approx(400.0)
