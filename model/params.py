@@ -55,6 +55,8 @@ class Params:
             ring.append(row)
             current.append([1.5e-3 * f / 1.0e9 * v / 0.82 for f, v in zip(row, rail)])
         icp = [0.25e-6 * code for code in range(CODES)]
+
+        # start times as the model bench measured them at tt (schematic)
         return cls(
             corner="tt", vdd=1.2, rail_v=rail, ring_hz=ring,
             icp_up_a=list(icp), icp_dn_a=list(icp),
