@@ -60,7 +60,7 @@ A run at N = 20 around the model's typical set went through these steps as follo
 | lock test | 11.0 µs | 2.8 µs (two windows) |
 | locked | 13.82 µs | |
 
-The 48-cycle wait (960 ns) must cover the start of the bias and of the presets, which pull C1 up from 0 V. The model bench measures both at its corner on a short deck from reset release, and the sampled model ramps C1 to each preset in exactly the measured time and keeps the regulator off until the bias has started. It prints startup_margin_ns, the wait less the time for C1 to come within 0.1% of the middle preset. That time was 622, 943 and 468 ns at tt, ss_hot and ff_cold, which leaves 338, 17 and 492 ns (model bench, schematic). The first count window opens 61 cycles after release, so 260 ns more remain before anything is counted. preset_move_margin_ns gives the same for a one-tap move against the 20 cycles before a gain window, at least 160 ns at those corners.
+The 48-cycle wait (960 ns) must cover the start of the bias and of the presets, which pull C1 up from 0 V. The model bench measures both at its corner on a short deck from reset release, and the sampled model ramps C1 to each preset in exactly the measured time and keeps the regulator off until the bias has started. It prints startup_margin_ns, the wait less the time for C1 to come within 0.1% of the middle preset. That time was 622, 943 and 468 ns at tt, ss_hot and ff_cold, which leaves 338, 17 and 492 ns (model bench on the schematic, `signoff sim signoff/coreclock.toml model` at each corner on c6c5a14). The first count window opens 61 cycles after release, so 260 ns more remain before anything is counted. preset_move_margin_ns gives the same for a one-tap move against the 20 cycles before a gain window, at least 160 ns at those corners.
 
 ## Pump code
 
