@@ -1,4 +1,5 @@
 import argparse
+import copy
 import csv
 import math
 import os
@@ -103,8 +104,11 @@ def jitter(freq, timing_psd, band=BAND):
         raise NoiseError("timing spectrum is negative or not finite")
     if freq[0] > band[0] * (1 + 1e-9) or freq[-1] < band[1] * (1 - 1e-9):
         raise NoiseError(f"spectrum covers {freq[0]:g} to {freq[-1]:g} Hz, not the band")
-    inside = (freq >= band[0] * (1 - 1e-9)) & (freq <= band[1] * (1 + 1e-9))
-    return math.sqrt(np.trapezoid(timing_psd[inside] * freq[inside], np.log(freq[inside])))
+    # the band's ends are added to the points inside, so a grid without them loses no segment
+    inside = (freq > band[0]) & (freq < band[1])
+    points = np.concatenate([[band[0]], freq[inside], [band[1]]])
+    levels = np.interp(np.log(points), np.log(freq), timing_psd)
+    return math.sqrt(np.trapezoid(levels * points, np.log(points)))
 
 
 def ssb_dbc(timing_psd, f_out=F_OUT):
@@ -112,19 +116,57 @@ def ssb_dbc(timing_psd, f_out=F_OUT):
     return 10 * np.log10((2 * math.pi * f_out) ** 2 * np.asarray(timing_psd) / 2)
 
 
-def gated(psd, width_s, rate_hz=REFERENCE_HZ):
-    """Noise of a current that reaches the filter only for width_s in every cycle.
+def gate_weights(width_s, edge_s, rate_hz, harmonics):
+    """|c_k|^2 of a trapezoidal gate for k = 0 to harmonics, and its mean square.
 
-    The floor of the spectrum is taken as white, which scales with the duty cycle d.
-    What lies above the floor is slow against the reference, so the filter sees d times
-    its value and its density scales with d squared.
+    The gate is width_s wide at half height with ramps of edge_s, so c_k is
+    d sinc(k d) sinc(k rate edge_s) and the mean square of the gate is rate (width_s - edge_s / 3).
     """
-    if not width_s > 0:
-        raise ValueError(f"pulse width {width_s} s")
-    psd = np.asarray(psd, dtype=float)
+    if not width_s > 0 or not 0 <= edge_s <= width_s:
+        raise ValueError(f"gate {width_s} s wide with {edge_s} s edges")
     duty = width_s * rate_hz
-    floor = float(np.min(psd))
-    return duty * floor + duty ** 2 * (psd - floor)
+    k = np.arange(harmonics + 1)
+    weights = (duty * np.sinc(k * duty) * np.sinc(k * rate_hz * edge_s)) ** 2
+    return weights, rate_hz * (width_s - edge_s / 3)
+
+
+def gated(freq, psd, grid, width_s, edge_s=0.0, rate_hz=REFERENCE_HZ):
+    """Noise on grid of a current that reaches the filter only while the gate is open.
+
+    Gating by a pulse train folds the whole spectrum onto every offset, each shift by k times
+    the rate weighted by |c_k|^2. The sum runs over every harmonic that keeps both sidebands of
+    grid inside the sweep, and the power that the gate has left is taken at the highest level
+    above the last harmonic.
+    """
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if freq.ndim != 1 or freq.shape != psd.shape or freq.size < 2 or np.any(np.diff(freq) <= 0):
+        raise NoiseError("pump spectrum and its frequencies differ or do not rise")
+    if not (np.all(np.isfinite(psd)) and np.all(psd > 0)):
+        raise NoiseError("pump spectrum is not positive")
+    if freq[0] > grid[0] * (1 + 1e-9):
+        raise NoiseError(f"pump sweep starts at {freq[0]:g} Hz, above {grid[0]:g} Hz")
+    harmonics = int((freq[-1] - grid[-1]) // rate_hz)
+    if harmonics < 10:
+        raise NoiseError(f"pump sweep to {freq[-1]:g} Hz holds too few harmonics of {rate_hz:g} Hz")
+    weights, mean_square = gate_weights(width_s, edge_s, rate_hz, harmonics)
+
+    def level(offset):
+        # an offset below the sweep start, near a harmonic above the band, takes the first point
+        return np.exp(np.interp(np.log(np.maximum(offset, freq[0])), np.log(freq), np.log(psd)))
+
+    result = weights[0] * level(grid)
+    shifts = np.arange(1, harmonics + 1)[:, None] * rate_hz
+    for start in range(0, grid.size, 64):
+        part = grid[start:start + 64]
+        sidebands = level(np.abs(part - shifts)) + level(part + shifts)
+        result[start:start + 64] += weights[1:] @ sidebands
+    rest = mean_square - weights[0] - 2 * np.sum(weights[1:])
+    if rest < -1e-9 * mean_square:
+        raise NoiseError("gate harmonics hold more power than the gate")
+    top = float(np.max(psd[freq >= harmonics * rate_hz]))
+    return result + max(rest, 0.0) * top
 
 
 def thermal_current_psd(r_ohm, temperature_c):
@@ -205,19 +247,23 @@ class RingNoise:
 
 
 def ring_noise(sensitivity, white, flicker, phases, nodes=3):
-    """Free-running timing noise from the sensitivity h (s/C) and the node's noise
-    current A + B/f at the same phases, summed over nodes that behave alike.
+    """Free-running timing noise from the sensitivity h (s/C) and the noise current
+    A + B/f into the node at the same phases, summed over nodes that behave alike.
 
-    White noise reaches the timing through the mean of h^2 A over the cycle, and
-    flicker noise through the square of the mean of h sqrt(B).
+    White noise reaches the timing through the mean of h^2 A over the cycle. flicker holds
+    B for each device on its own row, because every device's flicker is a slow source of its
+    own, modulated by that device's bias. Each reaches the timing through the square of the
+    mean of h sqrt(B), and the devices add in power.
     """
     sensitivity = np.asarray(sensitivity, dtype=float)
     white = np.asarray(white, dtype=float)
-    flicker = np.asarray(flicker, dtype=float)
+    flicker = np.atleast_2d(np.asarray(flicker, dtype=float))
+    if white.shape != sensitivity.shape or flicker.shape[1:] != sensitivity.shape:
+        raise NoiseError("sensitivity and noise are not given at the same phases")
     if np.any(white < 0) or np.any(flicker < 0):
         raise NoiseError("negative noise density at a bias point")
-    return RingNoise(nodes * cycle_mean(phases, sensitivity ** 2 * white),
-                     nodes * cycle_mean(phases, sensitivity * np.sqrt(flicker)) ** 2)
+    devices = sum(cycle_mean(phases, sensitivity * np.sqrt(row)) ** 2 for row in flicker)
+    return RingNoise(nodes * cycle_mean(phases, sensitivity ** 2 * white), nodes * devices)
 
 
 def white_and_flicker(freq, psd, carrier_hz, low=(1e3, 1e4)):
@@ -226,7 +272,13 @@ def white_and_flicker(freq, psd, carrier_hz, low=(1e3, 1e4)):
     psd = np.asarray(psd, dtype=float)
     if freq[0] > low[0] or freq[-1] < carrier_hz:
         raise NoiseError("noise sweep must reach from 1 kHz to the ring frequency")
-    white = float(np.exp(np.interp(math.log(carrier_hz), np.log(freq), np.log(psd))))
+    if np.any(psd < 0) or not np.all(np.isfinite(psd)):
+        raise NoiseError("noise spectrum is negative or not finite")
+    # a device can be silent at some frequencies, where a logarithm would fail
+    if np.all(psd > 0):
+        white = float(np.exp(np.interp(math.log(carrier_hz), np.log(freq), np.log(psd))))
+    else:
+        white = float(np.interp(math.log(carrier_hz), np.log(freq), psd))
     inside = (freq >= low[0]) & (freq <= low[1])
     flicker = float(np.mean((psd[inside] - white) * freq[inside]))
     # Shaping by the frozen node can put the carrier level above the low-frequency floor,
@@ -310,6 +362,13 @@ class Decks:
         log = spice.run(text, self.workdir / name, name)
         return log, self.workdir / name
 
+    def below(self, folder):
+        """The same decks, run in a subfolder."""
+        other = copy.copy(self)
+        other.workdir = self.workdir / folder
+        other.workdir.mkdir(parents=True, exist_ok=True)
+        return other
+
 
 def logged(log, label):
     found = re.findall(rf"^{label} = (\S+)\s*$", log, re.MULTILINE)
@@ -348,6 +407,11 @@ def edge_blocks(vdd, lock_rail):
             "pfd", "xdut pfd ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd vss=0",
             {"ref": "pulse(0 {vdd} 1n 100p 100p 9.9n 20n)", "div": "pulse(0 {vdd} 1.1n 60p 60p 9.94n 20n)"},
             "up", "cl_up up 0 4f      $ pump switch drive and lockdet\ncl_dn dn 0 4f",
+            50e6, 50e-9, range(1, 3), 1, "4p"),
+        "pfd_dn": Edge(
+            "pfd", "xdut pfd ref=ref div=div up=up upb=upb dn=dn dnb=dnb vdd=vdd vss=0",
+            {"ref": "pulse(0 {vdd} 1n 100p 100p 9.9n 20n)", "div": "pulse(0 {vdd} 1.1n 60p 60p 9.94n 20n)"},
+            "dn", "cl_up up 0 4f      $ pump switch drive and lockdet\ncl_dn dn 0 4f",
             50e6, 50e-9, range(1, 3), 1, "4p"),
         "div2": Edge(
             "div2", "xdut div2 in=in en=vdd out=out outb=outb vdd=vdd vss=0",
@@ -464,7 +528,7 @@ def code_fields(icode):
 
 def pump_noise(decks, icode, vctrl):
     """Output current noise of cpump with bias, both switches on, out held at vctrl."""
-    _, folder = decks.run("pump", "pump", VOUT=f"{vctrl:.4f}", **code_fields(icode))
+    _, folder = decks.run("pump", f"pump_{icode}", VOUT=f"{vctrl:.4f}", **code_fields(icode))
     return read_spectrum(folder / "noise.dat")
 
 
@@ -544,8 +608,38 @@ def ring_sensitivity(decks, band, rail, frequency):
     return shifts / KICK_CHARGE, phases, bias, 1 / measured, nodes, spread
 
 
+def device_vectors(log):
+    """Names of the per-device totals in a noise1 plot that ngspice displayed.
+
+    With a summary count given, .noise keeps one vector for each device and one for each
+    of its generators, whose names extend the device's with an underscore.
+    """
+    names = set(re.findall(r"^\s*(onoise_\S+?)\s*:\s*voltage-density", log, re.MULTILINE))
+    names.discard("onoise_spectrum")
+    devices = sorted(name for name in names
+                     if not any(name.startswith(other + "_") for other in names if other != name))
+    if not devices:
+        raise NoiseError("ngspice listed no device noise")
+    return devices
+
+
+def device_spectra(path, devices):
+    """Frequency and each device's PSD (A^2/Hz, one row each), checked against the total."""
+    try:
+        columns = read_table(path, min_rows=2, needed=["frequency", "onoise_spectrum", *devices])
+    except WaveformError as error:
+        raise NoiseError(str(error)) from None
+    freq = columns["frequency"]
+    spectra = np.array([columns[name] ** 2 for name in devices])
+    total = columns["onoise_spectrum"] ** 2
+    if np.any(total <= 0) or np.max(np.abs(spectra.sum(axis=0) / total - 1)) > 0.01:
+        raise NoiseError(f"{path}: device spectra do not add up to the total")
+    return freq, spectra
+
+
 def ring_point_noise(decks, band, rail, bias, nodes, carrier):
-    """Short-circuit noise current into p0 at every bias point, as white and flicker parts."""
+    """Short-circuit noise current into p0 at every bias point, as the white part of all
+    devices together and the flicker part of each device (devices by phases)."""
     pins = []
     for number, node in enumerate(nodes):
         if node in ("p0", "p1", "p2"):
@@ -553,83 +647,172 @@ def ring_point_noise(decks, band, rail, bias, nodes, carrier):
         else:
             pins += [f"vpin{number} pin{number} 0 dc {bias[0][node]:.6f}",
                      f"lpin{number} pin{number} {node} {PIN_HENRY:g}"]
+    bits = {f"B{bit}": (band >> bit) & 1 for bit in range(3)}
+
+    # device names differ between schematic and extraction, so a short sweep lists them first
+    probe = ["noise v(sense) vin dec 1 1k 10k 1", "setplot noise1", "display"]
+    log, _ = decks.run("ring_points", "ring_devices", RAIL=f"{rail:.4f}", PINS="\n".join(pins),
+                       CONTROL="\n".join(probe), **bits)
+    devices = device_vectors(log)
+
     control = []
     for index, point in enumerate(bias):
         for number, node in enumerate(nodes):
             source = f"vpin_{node}" if node in ("p0", "p1", "p2") else f"vpin{number}"
             control.append(f"alter {source} = {point[node]:.6f}")
-        control += ["noise v(sense) vin dec 10 1k 10g", "setplot noise1",
-                    f"wrdata point{index}.dat onoise_spectrum", "destroy all"]
-    bits = {f"B{bit}": (band >> bit) & 1 for bit in range(3)}
+        control += ["noise v(sense) vin dec 10 1k 10g 1", "setplot noise1",
+                    f"wrdata point{index}.dat onoise_spectrum {' '.join(devices)}", "destroy all"]
     _, folder = decks.run("ring_points", "ring_points", RAIL=f"{rail:.4f}", PINS="\n".join(pins),
                           CONTROL="\n".join(control), **bits)
     white, flicker = [], []
     for index in range(len(bias)):
-        freq, psd = read_spectrum(folder / f"point{index}.dat")
-        level, coefficient = white_and_flicker(freq, psd, carrier)
-        white.append(level)
-        flicker.append(coefficient)
-    return np.array(white), np.array(flicker)
+        freq, spectra = device_spectra(folder / f"point{index}.dat", devices)
+        parts = [white_and_flicker(freq, psd, carrier) for psd in spectra]
+        white.append(sum(level for level, _ in parts))
+        flicker.append([coefficient for _, coefficient in parts])
+    return np.array(white), np.array(flicker).T
 
 
 # BUDGET
 
-def operating_point(params, rows):
-    """Band, code and rail at N = 20, and the largest relative ring gain of the corner's lock points."""
-    mine = [row for row in rows if row["n"] == DIVIDE_N]
-    if not mine:
+def loop_point(params, row):
+    """Loop of a lock row carried to 1.0 GHz.
+
+    The row keeps its own code and its gain relative to its own output frequency. The
+    sequencer's code is K N / s, and s grows with N times the relative gain, so this is the
+    code that the sequencer sets for a 1.0 GHz lock at that relative gain.
+    """
+    values = loop_values(params, row["n"], row["band"], row["icode"], row["rail"])
+    values.kvco_hz_per_v = values.kvco_hz_per_v / (row["n"] * REFERENCE_HZ) * F_OUT
+    values.divide_n = DIVIDE_N
+    return values
+
+
+def lock_sites(rows):
+    """Band, rail and vctrl of every lock at N = 20, which sets the ring's own noise."""
+    sites = {}
+    for row in rows:
+        if row["n"] == DIVIDE_N:
+            sites.setdefault(row["band"], (row["rail"], row["vctrl"]))
+    if not sites:
         raise NoiseError(f"no lock point at N = {DIVIDE_N}")
-    chosen = max(mine, key=lambda row: row["kvco"])
-    relative = max(row["kvco"] / (row["n"] * REFERENCE_HZ) for row in rows)
-    return chosen, relative
+    return sites
+
+
+def pairs(rows):
+    """Every (row, band at N = 20) to evaluate: a row at N = 20 with its own band and
+    a row at another N with each band at N = 20."""
+    sites = lock_sites(rows)
+    found, seen = [], set()
+    for row in rows:
+        key = (row["n"], row["band"], row["icode"])
+        if key in seen:
+            continue
+        seen.add(key)
+        for band in sites:
+            if row["n"] != DIVIDE_N or band == row["band"]:
+                found.append((row, band))
+    return found
+
+
+def source_spectra(loop, grid, edges, pump, resistor, supply, ring):
+    """Output timing spectrum (s^2/Hz) of every source, from the closed-loop responses.
+
+    edges holds each edge block's own and folded timing noise, pump the gated current
+    noise into vctrl, resistor the current noise across R, supply the rail noise and ring
+    the ring's free-running noise.
+    """
+    reference = np.abs(loop["reference"]) ** 2
+    oscillator = np.abs(loop["oscillator"]) ** 2
+    spectra = {name: reference * edges[name]["folded"].density(grid) for name in ("refbuf", "div2", "divchain")}
+    spectra["pfd"] = reference * (edges["pfd"]["folded"].density(grid) + edges["pfd_dn"]["folded"].density(grid))
+    spectra["pump"] = np.abs(loop["pump"]) ** 2 * pump
+    spectra["resistor"] = np.abs(loop["resistor"]) ** 2 * resistor
+    spectra["regulator"] = np.abs(loop["rail"]) ** 2 * supply
+    spectra["ring"] = oscillator * ring.density(grid)
+    # lvlshift drives clk_out and div2, so its noise leaves through both paths
+    shifter = edges["lvlshift"]["own"]
+    spectra["lvlshift"] = oscillator * shifter.density(grid) + reference * shifter.folded(DIVIDE_N).density(grid)
+    spectra["outbuf"] = edges["outbuf"]["own"].density(grid)
+    return {name: spectra[name] for name in SOURCES}
+
+
+def site_noise(decks, params, band, rail, vctrl, codes, pool):
+    """Noise of the ring, regulator, lvlshift and pump at one lock band, started on pool."""
+    site = decks.below(f"band{band}")
+    block = edge_blocks(decks.vdd, rail)["lvlshift"]
+    return {
+        "ring": pool.submit(ring_sensitivity, site, band, rail, F_OUT),
+        "lvlshift": pool.submit(edge_noise, site, "lvlshift", block),
+        "regulator": pool.submit(regulator_noise, site, params, band, rail),
+        "pump": {code: pool.submit(pump_noise, site, code, vctrl) for code in codes},
+    }
+
+
+def evaluate(params, evaluated, grid, shared, measured, resistor):
+    """Jitter (s rms), row, band, loop, spectra and total of every (row, band) pair."""
+    results = []
+    for row, band in evaluated:
+        values = loop_point(params, row)
+        found = measured[band]
+        edges = dict(shared, lvlshift=found["lvlshift"])
+        spectra = source_spectra(transfers(values, grid), grid, edges, found["gated"][row["icode"]],
+                                 resistor, found["supply"], found["ring_noise"])
+        total = sum(spectra.values())
+        results.append((jitter(grid, total), row, band, values, spectra, total))
+        print(f"noise point N = {row['n']}, band {row['band']}, code {row['icode']}, "
+              f"{values.kvco_hz_per_v / 1e9:.3f} GHz/V at 1.0 GHz, ring band {band}: "
+              f"{results[-1][0] * 1e12:.3f} ps rms")
+    return results
 
 
 def budget(params, rows, folder, header, netlist):
     start = cpu_seconds()
     decks = Decks(header, netlist, folder)
-    chosen, relative = operating_point(params, rows)
-    band, icode, rail = chosen["band"], chosen["icode"], chosen["rail"]
-    values = loop_values(params, DIVIDE_N, band, icode, rail)
-    values.kvco_hz_per_v = relative * F_OUT
+    sites = lock_sites(rows)
+    evaluated = pairs(rows)
+    codes = sorted({row["icode"] for row, _ in evaluated})
     temperature = decks.temperature_c
 
-    blocks = edge_blocks(decks.vdd, rail)
-    # the ring's two runs go first, because they take the longest and run one after the other
+    # the ring's runs go first, because they take the longest
+    blocks = {name: block for name, block in edge_blocks(decks.vdd, 0.0).items() if name != "lvlshift"}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        ring_job = pool.submit(ring_sensitivity, decks, band, rail, F_OUT)
+        jobs = {band: site_noise(decks, params, band, rail, vctrl, codes, pool)
+                for band, (rail, vctrl) in sites.items()}
         edge_jobs = {name: pool.submit(edge_noise, decks, name, block) for name, block in blocks.items()}
-        pump_job = pool.submit(pump_noise, decks, icode, rail - params.reg_offset_v)
-        regulator_job = pool.submit(regulator_noise, decks, params, band, rail)
-        edges = {name: job.result() for name, job in edge_jobs.items()}
-        pump = pump_job.result()
-        supply = regulator_job.result()
-        sensitivity, phases, bias, carrier, nodes, residual = ring_job.result()
-    white, flicker = ring_point_noise(decks, band, rail, bias, nodes, carrier)
-    ring = ring_noise(sensitivity, white, flicker, phases)
+        shared = {name: job.result() for name, job in edge_jobs.items()}
+        measured = {}
+        for band, job in jobs.items():
+            measured[band] = {"lvlshift": job["lvlshift"].result(), "regulator": job["regulator"].result(),
+                              "pump": {code: found.result() for code, found in job["pump"].items()},
+                              "ring": job["ring"].result()}
 
     grid = np.unique(np.concatenate([GRID, PLOT_GRID]))
-    loop = transfers(values, grid)
-    reference = np.abs(loop["reference"]) ** 2
-    oscillator = np.abs(loop["oscillator"]) ** 2
-    spectra = {}
-    for name in ("refbuf", "pfd", "div2", "divchain"):
-        spectra[name] = reference * edges[name]["folded"].density(grid)
-    spectra["pump"] = np.abs(loop["pump"]) ** 2 * gated(on_grid(*pump, grid), params.pfd_reset_s)
-    spectra["resistor"] = np.abs(loop["resistor"]) ** 2 * thermal_current_psd(params.r_ohm, temperature)
-    spectra["regulator"] = np.abs(loop["rail"]) ** 2 * on_grid(*supply, grid)
-    spectra["ring"] = oscillator * ring.density(grid)
-    shifter = edges["lvlshift"]["own"]
-    spectra["lvlshift"] = oscillator * shifter.density(grid) + reference * shifter.folded(DIVIDE_N).density(grid)
-    spectra["outbuf"] = edges["outbuf"]["own"].density(grid)
-    total = sum(spectra.values())
+    # the pump's gate opens and closes no faster than the pfd outputs swing
+    edge = min(decks.vdd / abs(shared[name]["slope"]) for name in ("pfd", "pfd_dn"))
+    resistor = thermal_current_psd(params.r_ohm, temperature)
+    for band, (rail, _) in sites.items():
+        found = measured[band]
+        sensitivity, phases, bias, carrier, nodes, residual = found["ring"]
+        white, flicker = ring_point_noise(decks.below(f"band{band}"), band, rail, bias, nodes, carrier)
+        found["ring_noise"] = ring_noise(sensitivity, white, flicker, phases)
+        found["supply"] = on_grid(*found["regulator"], grid)
+        found["gated"] = {code: gated(*spectrum, grid, params.pfd_reset_s, edge)
+                          for code, spectrum in found["pump"].items()}
+
+    results = evaluate(params, evaluated, grid, shared, measured, resistor)
+    worst, row, band, values, spectra, total = max(results, key=lambda result: result[0])
 
     figures = {f"jitter_{name}_ps": jitter(grid, spectra[name]) * 1e12 for name in SOURCES}
-    figures["jitter_rms_ps"] = jitter(grid, total) * 1e12
+    figures["jitter_rms_ps"] = worst * 1e12
     at_1mhz = int(np.argmin(np.abs(np.log(grid / 1e6))))
     figures["phase_noise_1mhz_dbc_per_hz"] = float(ssb_dbc(total[at_1mhz]))
     figures["noise_kvco_ghz_per_v"] = values.kvco_hz_per_v / 1e9
+    figures["noise_n"] = row["n"]
     figures["noise_band"] = band
-    figures["noise_icode"] = icode
+    figures["noise_icode"] = row["icode"]
+    figures["noise_points"] = len(results)
+    sensitivity, phases, _, _, _, residual = measured[band]["ring"]
     figures["ring_isf_kicks"] = len(phases)
     figures["ring_isf_fit_residual_fs"] = residual * 1e15
     figures["ring_isf_mean_fs_per_fc"] = float(np.mean(sensitivity))
@@ -659,23 +842,22 @@ def main(arguments):
     parser.add_argument("--params", required=True)
     parser.add_argument("--header", required=True)
     parser.add_argument("--netlist", required=True)
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--icode", type=int, required=True)
-    parser.add_argument("--relative-gain", type=float,
-                        help="largest relative ring gain over the corner's lock points, 1/V")
+    parser.add_argument("--row", action="append", required=True, metavar="N,BAND,ICODE",
+                        help="a lock point of the corner, at least one at N = 20")
     parser.add_argument("--out", required=True)
     options = parser.parse_args(arguments)
     params = Params.from_json(options.params)
-    rail = params.lock_rail(options.band, F_OUT)
-    if rail is None:
-        print(f"error: band {options.band} does not reach {F_OUT / 1e6:.0f} MHz", file=sys.stderr)
-        return 1
-    rows = [{"n": DIVIDE_N, "band": options.band, "icode": options.icode, "rail": rail,
-             "kvco": params.ring_slope(options.band, rail)}]
-    if options.relative_gain:
-        # a row at N = 1 carries the relative gain into operating_point
-        rows.append({"n": 1, "band": None, "icode": None, "rail": None,
-                     "kvco": options.relative_gain * REFERENCE_HZ})
+    rows = []
+    for text in options.row:
+        try:
+            n, band, icode = (int(field) for field in text.split(","))
+        except ValueError:
+            parser.error(f"--row {text} is not N,BAND,ICODE")
+        rail = params.lock_rail(band, n * REFERENCE_HZ)
+        if rail is None:
+            print(f"error: band {band} does not reach {n * REFERENCE_HZ / 1e6:.0f} MHz", file=sys.stderr)
+            return 1
+        rows.append({"n": n, "band": band, "icode": icode, "rail": rail, "vctrl": rail - params.reg_offset_v})
     try:
         found = budget(params, rows, Path(options.out), options.header, options.netlist)
     except (MeasureError, spice.SimulationError, ValueError, OSError) as error:

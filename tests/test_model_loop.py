@@ -99,7 +99,7 @@ def test_mismatch_takes_the_longer_pulse_side():
 def test_step_starts_at_minus_step_and_settles():
     params = Params.typical()
     errors = step_response(params, 20, 5, 76, None, 1e-9, 400)
-    assert errors[0] == pytest.approx(-1e-9)
+    assert errors[0] == pytest.approx(-1e-9, rel=1e-6, abs=0)
     assert abs(errors[-1]) < 1e-12
     assert min(errors) >= -1e-9 - 1e-15
 

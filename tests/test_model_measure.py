@@ -39,7 +39,7 @@ def test_missing_port_or_field_fails():
 def test_ring_plan_follows_the_corner():
     step, levels = measure.ring_plan(7)
     fast_step, fast_levels = measure.ring_plan(7, speed=1.4)
-    assert fast_step == pytest.approx(step / 1.4)
+    assert fast_step == pytest.approx(step / 1.4, rel=1e-9, abs=0)
     guess = measure.ring_guess(7, measure.RAIL_GRID[-1])
     assert 1 / (step * guess) == pytest.approx(measure.STEPS_PER_CYCLE * measure.STEP_MARGIN)
     for rail, start, settled, end in levels:
@@ -111,7 +111,7 @@ def test_filter_fit_recovers_r_c1_c2():
     frequency = np.logspace(3, 8, 101)
     impedance = measure.filter_impedance(frequency, 4.5e3, 180e-12, 5.8e-12)
     r, c1, c2 = measure.fit_filter(frequency, impedance)
-    assert (r, c1, c2) == pytest.approx((4.5e3, 180e-12, 5.8e-12), rel=1e-3)
+    assert (r, c1, c2) == pytest.approx((4.5e3, 180e-12, 5.8e-12), rel=1e-3, abs=0)
 
 
 def test_filter_fit_refuses_another_network():

@@ -70,7 +70,7 @@ def test_quit_with_an_error_code_fails(tmp_path):
 
 def test_missing_or_non_finite_figure_fails():
     log = "t_half = 1.2e-09\nt_full = nan\n"
-    assert spice.figure(log, "t_half") == pytest.approx(1.2e-9)
+    assert spice.figure(log, "t_half") == pytest.approx(1.2e-9, rel=1e-9, abs=0)
     with pytest.raises(spice.SimulationError):
         spice.figure(log, "t_rise")
     with pytest.raises(spice.SimulationError):

@@ -47,7 +47,7 @@ set wr_vecnames
 op
 let pump_a = i(vout)
 echo "pump_a = $&pump_a"
-noise v(sense) vin dec 20 1k 1g
+noise v(sense) vin dec 20 1k 100g
 setplot noise1
 wrdata noise.dat onoise_spectrum
 .endc
