@@ -127,7 +127,7 @@ The logic bench (benches/logic/run.py, bench logic of signoff/coreclock.toml, `m
 
 | case | what it shows | result |
 |---|---|---|
-| startup_n12, startup_n16, startup_n20 | lock from reset release, band and code, lock held for 200 cycles | pass, lock at 13.91, 15.34, 13.81 µs |
+| startup_n12, startup_n16, startup_n20 | lock from reset release, band and code, lock held for 200 cycles | pass, lock at 15.34, 13.91, 13.81 µs |
 | equal_count_slopes | a ring linear at 2.5 GHz/V in every band gives codes 46 and 76 at N = 12 and 20, in the ratio 12:20 | pass |
 | cal_fail_slow_ring | ring at 0.5 of typical, N = 20: band 7 too slow at the high preset; cal_fail held through a loss of the reference, cleared by the rerun on its return and set again | pass |
 | cal_fail_fast_ring | ring at 2.5 times typical, N = 12: band 0 too fast at the low preset | pass |
