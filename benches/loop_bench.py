@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from coreclock.lock import lock_figures, next_edge, ring_fit, rising_edges, step_error_pct, step_figures  # noqa: E402
+from coreclock.lock import (GAIN_TOLERANCE, lock_figures, loop_decision, next_edge, ring_fit,  # noqa: E402
+                            rising_edges, step_error_pct, step_figures)
+from coreclock.ring import solve  # noqa: E402
 from coreclock.waves import read_table  # noqa: E402
 
 REFERENCE_PERIOD = 20e-9
@@ -233,11 +235,16 @@ def check_settle(settle):
 # TRANSISTOR RUN
 
 def lock_rail(fit, frequency):
-    rail, ring_hz, _ = fit
-    if not ring_hz[0] <= frequency <= ring_hz[-1]:
+    """Rail of the fitted ring at the frequency, on the parabola through the three nearest points."""
+    order = np.argsort(fit[0])
+    rail, ring_hz = np.asarray(fit[0], dtype=float)[order], np.asarray(fit[1], dtype=float)[order]
+    if np.any(np.diff(rail) <= 0) or np.any(np.diff(ring_hz) <= 0):
+        raise BenchError("the fitted ring frequency does not rise with the rail")
+    found = solve(rail, ring_hz, frequency)
+    if found is None:
         raise BenchError(f"{frequency / 1e6:.1f} MHz is outside the fitted band, "
                          f"{ring_hz[0] / 1e6:.1f} to {ring_hz[-1] / 1e6:.1f} MHz")
-    return float(np.interp(frequency, ring_hz, rail))
+    return found
 
 
 def run_step(folder, settings, codes, fit, settle):
@@ -297,25 +304,47 @@ def step_result(step, vdd, divide_n, static_error):
     setup = json.loads((step / "run.json").read_text())
     waves = read_table(step / "step_waves.txt",
                        needed=("time", "v(refclk)", "v(xpll.fb)", "v(clk_out)", "i(vdd)", "v(xpll.c1)",
-                               "v(xpll.vctrl)"))
+                               "v(xpll.vctrl)", "v(xpll.rail)"))
     # the probe edge of the buffer's delay is left out
     kept = waves["time"] >= setup["first"] - REFERENCE_PERIOD / 2
     waves = {name: values[kept] for name, values in waves.items()}
     return step_figures(waves["time"], waves["v(refclk)"], waves["v(xpll.fb)"], waves["v(clk_out)"],
                         waves["i(vdd)"], waves["v(xpll.c1)"], waves["v(xpll.vctrl)"], vdd, divide_n,
-                        COUNT_CYCLES, STEP_CYCLES, STEP, setup["divider_period"], static_error)
+                        COUNT_CYCLES, STEP_CYCLES, STEP, setup["divider_period"], static_error,
+                        rail=waves["v(xpll.rail)"])
 
 
 # MODEL
 
-def model_step_error(codes, rail, transistor):
-    if codes["params"] is None:
-        return None
+def model_comparison(params, band, icode, step, static_error):
+    """The model from the transistor run's own start against every edge after edge 0, and the
+    tolerance on their worst difference: the model's own move for a loop gain 20% off."""
     from model.loop import step_response
-    from model.params import Params
-    params = Params.from_json(codes["params"])
-    predicted = step_response(params, 2 * DIVIDE_P, codes["band"], codes["icode"], rail, STEP, len(transistor))
-    return step_error_pct(transistor, predicted, STEP)
+    start = {"start_error_s": step["first_phase_error_ps"] * 1e-12 - static_error,
+             "frequency_offset": step["start_frequency_error_ppm"] * 1e-6}
+
+    def response(scale):
+        return np.array(step_response(params, 2 * DIVIDE_P, band, icode, step["rail_start_v"], STEP,
+                                      STEP_CYCLES, gain_scale=scale, **start))
+
+    predicted = response(1.0)
+    measured = step["edge_errors"][1:] - static_error
+    error_pct = step_error_pct(measured, predicted, STEP)
+    scales = (1 - GAIN_TOLERANCE, 1 + GAIN_TOLERANCE)
+    tolerance = min(np.max(np.abs(response(scale) - predicted)) for scale in scales)
+    return {"measured": measured, "predicted": predicted, "error_pct": error_pct,
+            "worst_ps": error_pct / 100 * abs(STEP) * 1e12, "tolerance_ps": tolerance * 1e12}
+
+
+def transistor_decision(codes, settle, step):
+    """Lock of the two runs, with the model comparison; without the model it cannot be decided."""
+    comparison = {"error_pct": float("nan"), "worst_ps": float("nan"), "tolerance_ps": float("nan")}
+    if codes["params"] is not None:
+        from model.params import Params
+        comparison = model_comparison(Params.from_json(codes["params"]), codes["band"], codes["icode"], step,
+                                      settle["final_phase_error_ps"] * 1e-12)
+    decision = loop_decision(settle["locked"], step, comparison["worst_ps"], comparison["tolerance_ps"])
+    return comparison, decision
 
 
 # MAIN
@@ -345,17 +374,22 @@ def main():
 
     step = run_step(folder, settings, codes, fit, settle)
     for name in ("rail_start_v", "vctrl_start_v", "buffer_delay_ps", "start_frequency_error_ppm",
-                 "first_phase_error_ps", "summed_error_ps",
-                 "count_ok", "sign_ok", "power_mw", "cpu_s"):
+                 "first_phase_error_ps", "summed_error_ps", "period_correction_ps", "rail_gain",
+                 "power_mw", "cpu_s"):
         print(f"step_{name} = {step[name]:.6g}")
-    np.savetxt(folder / "step_errors.txt", step["errors_after_step"], header="phase error after the step (s)")
 
-    error_pct = model_step_error(codes, step["rail_start_v"], step["errors_after_step"])
-    if error_pct is not None:
-        print(f"step_error_pct = {error_pct:.6g}")
+    comparison, decision = transistor_decision(codes, settle, step)
+    if "predicted" in comparison:
+        np.savetxt(folder / "step_errors.txt", np.column_stack([comparison["measured"], comparison["predicted"]]),
+                   header="error less the static error at edges 1 on (s): transistors, model")
+    print(f"step_model_worst_ps = {comparison['worst_ps']:.6g}")
+    print(f"step_model_tolerance_ps = {comparison['tolerance_ps']:.6g}")
+    for name in ("count_ok", "sign_ok", "follows_model", "period_against_error", "rail_follows"):
+        print(f"step_{name} = {decision[name]}")
+    if "predicted" in comparison:
+        print(f"step_error_pct = {comparison['error_pct']:.6g}")
     print(f"power_mw = {step['power_mw']:.6g}")
-    locked = settle["locked"] and step["count_ok"] and step["sign_ok"]
-    print(f"locked = {int(locked)}")
+    print(f"locked = {decision['locked']}")
 
 
 if __name__ == "__main__":

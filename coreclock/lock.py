@@ -14,6 +14,14 @@ MEAN_TOLERANCE = 50e-12     # the static phase error limit
 DRIFT_LIMIT = 10e-12
 # Ten count cycles, each within the 12.5 ps that the drift bound leaves on the settled error
 SIGN_FLOOR = 125e-12
+# The specification's bandwidth row, 2.0 to 3.0 MHz, lies 20% either side of the nominal 2.5 MHz,
+# and the bandwidth follows the loop gain nearly in proportion. The transistor run must therefore
+# follow its model more closely than a loop whose gain is 20% off would, and the regulator must
+# copy vctrl onto the rail with a gain within 20% of one.
+GAIN_TOLERANCE = 0.2
+# The step leaves the count cycles 2 ns out of lock. Periods that take back less than the lock
+# window's edge tolerance over those cycles make no correction that the lock test could see.
+PERIOD_FLOOR = EDGE_TOLERANCE
 
 
 def rising_edges(time, value, threshold):
@@ -173,14 +181,23 @@ def matched_errors(reference_edges, divider_edges, period):
     return errors
 
 
+def period_means(time, values, bounds):
+    """Mean of values over each span between successive bounds."""
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
+    at = np.interp(bounds, time, integral)
+    return np.diff(at) / np.diff(bounds)
+
+
 def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vdd, divide_n,
-                 count_cycles, step_cycles, step, divider_period, static_error=0.0, c1_over_c2=31.0):
+                 count_cycles, step_cycles, step, divider_period, static_error=0.0, c1_over_c2=31.0,
+                 rail=None):
     """Figures of the transistor run: count, sign of the correction, power and the step response.
 
     Reference edge 0 is the one placed on a divider edge, and the phase step moves every
     reference edge after it, so the count cycles (edges 0 to count_cycles) lie in the step's
     response. Errors after the step are counted from the error at edge 0. static_error is
-    the loop's settled error from the settling run, where the pump's net charge is zero.
+    the loop's settled error from the settling run, where the pump's net charge is zero, and
+    divider_period the divider's free-running period before release.
     """
     time = np.asarray(time, dtype=float)
     threshold = vdd / 2
@@ -225,6 +242,26 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
     late_sign = np.sign(late) == -np.sign(step)
     sign_ok = bool(paired and early_sign and late_sign)
 
+    # Period against the error: a late divider edge must be followed by a shorter period than
+    # the free-running one, and an early edge by a longer one. Only count cycles outside the
+    # lock window's edge tolerance are summed, because after the step's overshoot the filter's
+    # integral still holds the period on for some cycles while the error turns.
+    periods = np.diff(reference_edges[:count_cycles + 2] + errors[:count_cycles + 2])
+    away = errors[1:count_cycles + 1] - static_error
+    outside = np.abs(away) >= EDGE_TOLERANCE
+    correction = float(np.sum(-np.sign(away[outside]) * (periods[1:][outside] - divider_period)))
+    if not np.all(np.isfinite(periods)):
+        correction = float("nan")
+
+    # rail against vctrl, as means over each reference period of the step
+    rail_gain = float("nan")
+    if rail is not None:
+        bounds = reference_edges[:needed]
+        vctrl_means = period_means(time, np.asarray(vctrl, dtype=float), bounds)
+        rail_means = period_means(time, np.asarray(rail, dtype=float), bounds)
+        if np.ptp(vctrl_means) > 0:
+            rail_gain = float(np.polyfit(vctrl_means, rail_means, 1)[0])
+
     # power over the last cycles of the run, where the loop has taken the step up again
     span = (time >= reference_edges[needed - count_cycles]) & (time <= reference_edges[needed - 1])
     power = -vdd * np.trapezoid(supply_current[span], time[span]) / (time[span][-1] - time[span][0])
@@ -239,7 +276,23 @@ def step_figures(time, reference, divider, output, supply_current, c1, vctrl, vd
         "late_charge_v": late,
         "power_mw": power * 1e3,
         "errors_after_step": errors[1:1 + step_cycles] - errors[0],
+        "edge_errors": errors[:1 + step_cycles],
+        "period_correction_ps": correction * 1e12,
+        "rail_gain": rail_gain,
     }
+
+
+def loop_decision(settle_locked, step, model_worst, model_tolerance):
+    """Each test of the transistor run as 1 or 0, and locked when the settling run and all of them pass."""
+    decisions = {
+        "count_ok": int(step["count_ok"]),
+        "sign_ok": int(step["sign_ok"]),
+        "follows_model": int(model_worst <= model_tolerance),
+        "period_against_error": int(step["period_correction_ps"] * 1e-12 > PERIOD_FLOOR),
+        "rail_follows": int(abs(step["rail_gain"] - 1) <= GAIN_TOLERANCE),
+    }
+    decisions["locked"] = int(bool(settle_locked) and all(decisions.values()))
+    return decisions
 
 
 def step_error_pct(measured, predicted, step):

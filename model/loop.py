@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -183,12 +184,37 @@ def closed_loop(params, divide_n, band, icode, rail=None, slow=1.0):
 
 
 # STEP RESPONSE
-def step_response(params, divide_n, band, icode, rail, step_s, cycles, slow=1.0):
+def held_start(values, error_s, frequency_offset):
+    """State at a reference edge whose pump pulse is held: the error less the static error,
+    and the divider's relative frequency error (positive fast) with filter and rail settled."""
+    a, _, _ = chain(values)
+    order = len(a) - 3
+    settled = -np.linalg.solve(a[2:2 + order, 2:2 + order], a[2:2 + order, 0]) if order else np.zeros(0)
+    # timing error's rate per volt on both filter nodes, once the regulator has followed
+    rate = a[-1, 0] + a[-1, 2:2 + order] @ settled
+    vctrl = -frequency_offset / rate
+    state = np.zeros(len(a))
+    state[:2] = vctrl
+    state[2:2 + order] = settled * vctrl
+    state[-1] = error_s
+    return state
+
+
+def step_response(params, divide_n, band, icode, rail, step_s, cycles, slow=1.0,
+                  start_error_s=0.0, frequency_offset=0.0, gain_scale=1.0):
     """Feedback minus reference edge time (s, up positive) at each reference edge after
-    the reference moves later by step_s, counted from the error held before the step."""
+    the reference moves later by step_s, counted from the static error.
+
+    By default the loop is settled before the step. With start_error_s or frequency_offset
+    set, it starts one period before the first edge returned, at a reference edge whose pump
+    pulse is held (held_start). gain_scale multiplies the pump current.
+    """
     values = loop_values(params, divide_n, band, icode, rail, slow)
+    values = dataclasses.replace(values, icp_a=values.icp_a * gain_scale)
     transition, injection, out = sampled_matrices(values)
     state = np.zeros(len(transition))
+    if start_error_s or frequency_offset:
+        state = transition @ held_start(values, start_error_s, frequency_offset)
     errors = []
     for _ in range(cycles):
         error = out @ state - step_s

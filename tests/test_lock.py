@@ -124,6 +124,20 @@ def test_window_mixing_errors_inside_and_outside_100_ps_is_not_locked():
     assert result["worst_last_error_ps"] == pytest.approx(110, abs=0.5)
 
 
+def test_lock_window_holds_the_last_32_reference_edges():
+    # one edge 150 ps out: the 32nd edge from the end is in the window, the 33rd is not
+    inside = REFERENCE_EDGES + 20e-12
+    inside[8] += 150e-12
+    result = lock_figures(*divider_case(inside), VDD)
+    assert result["locked"] == 0
+    assert result["worst_last_error_ps"] == pytest.approx(170, abs=0.5)
+    outside = REFERENCE_EDGES + 20e-12
+    outside[7] += 150e-12
+    result = lock_figures(*divider_case(outside), VDD)
+    assert result["locked"] == 1
+    assert result["worst_last_error_ps"] == pytest.approx(20, abs=0.5)
+
+
 def test_run_without_an_output_clock_is_judged_on_the_divider():
     result = lock_figures(*divider_case(REFERENCE_EDGES + 30e-12, with_output=False), VDD)
     assert result["locked"] == 1

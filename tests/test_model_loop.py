@@ -175,3 +175,49 @@ def test_regulator_polynomials_match_the_single_pole():
     params.reg_num = [1.0]
     params.reg_den = [1.0, 2.0, 1.0]
     assert closed_loop(params, 20, 5, 76).peaking_db > single.peaking_db
+
+
+# START FROM A HELD EDGE
+def test_held_start_without_pump_drifts_by_the_frequency_error():
+    # with no pump current the loop runs free from its settled start, so the error moves by
+    # the frequency error times the period at every edge
+    params = Params.typical()
+    errors = step_response(params, 20, 5, 76, None, 0.0, 10, start_error_s=30e-12, frequency_offset=-500e-6,
+                           gain_scale=0.0)
+    expected = [30e-12 + 500e-6 * 20e-9 * k for k in range(1, 11)]
+    assert errors == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+def test_held_start_drift_holds_with_a_regulator_of_several_poles():
+    params = Params.typical()
+    params.reg_num = [0.5, 10.0, 1.0]
+    params.reg_den = [0.6, 6.5, 14.8, 11.5, 1.0]
+    errors = step_response(params, 20, 5, 76, None, 0.0, 10, frequency_offset=800e-6, gain_scale=0.0)
+    assert errors == pytest.approx([-800e-6 * 20e-9 * k for k in range(1, 11)], rel=1e-6, abs=0)
+
+
+def test_held_start_error_acts_as_a_step_from_rest():
+    params = Params.typical()
+    held = step_response(params, 20, 5, 76, None, 0.0, 60, start_error_s=-300e-12)
+    rest = step_response(params, 20, 5, 76, None, 300e-12, 60)
+    assert held == pytest.approx(rest, rel=1e-9, abs=1e-20)
+    assert held[0] == pytest.approx(-300e-12, rel=1e-9, abs=0)
+
+
+def test_frequency_error_at_the_start_is_pulled_in():
+    params = Params.typical()
+    errors = step_response(params, 20, 5, 76, None, 0.0, 400, frequency_offset=-500e-6)
+    # a slow start makes the divider later at first, until the loop takes it back
+    assert errors[0] == pytest.approx(10e-12, rel=1e-6, abs=0)
+    assert errors[1] > errors[0]
+    assert abs(errors[-1]) < 0.5e-12
+
+
+def test_gain_scale_is_the_pump_current():
+    params = Params.typical()
+    half = Params.typical()
+    half.icp_up_a = [value / 2 for value in half.icp_up_a]
+    half.icp_dn_a = [value / 2 for value in half.icp_dn_a]
+    scaled = step_response(params, 20, 5, 76, None, 1e-9, 60, gain_scale=0.5)
+    assert scaled == pytest.approx(step_response(half, 20, 5, 76, None, 1e-9, 60), rel=1e-9, abs=1e-20)
+    assert max(abs(a - b) for a, b in zip(scaled, step_response(params, 20, 5, 76, None, 1e-9, 60))) > 0.2e-9
