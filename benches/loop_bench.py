@@ -18,7 +18,7 @@ DIVIDE_P = 10
 PHASE_ERROR = 2e-9          # divider late at release of the settling run
 STEP = 2e-9                 # reference phase step of the transistor run
 PROBE_TIME = 40e-9          # lone reference edge of the transistor run, for the buffer's delay
-FIRST_CHECK = 60            # cycles after release before the first lock test
+FIRST_CHECK = 60            # cycles after release before the first lock test, unless the response fit needs more
 CHECK_EVERY = 10
 MAX_CYCLES = 400            # bound of the settling run
 ALIGN_TIME = 90e-9          # divider phase read from here, four divider edges after the start
@@ -175,6 +175,9 @@ def settle_netlist():
 
 
 def run_settle(folder, settings, codes, fit):
+    from coreclock.response_fit import fit_response, span_cycles
+    from model.loop import loop_values
+    from model.params import Params
     settle = folder / "settle"
     settle.mkdir(exist_ok=True)
     rail, ring_hz, ring_a = fit
@@ -182,6 +185,16 @@ def run_settle(folder, settings, codes, fit):
     ref_delay = 5e-9
     release = ref_delay + 5 * REFERENCE_PERIOD + 12e-9
     tstop = release + (MAX_CYCLES + 1) * REFERENCE_PERIOD
+
+    # the model's loop for the response fit, whose span the run must cover before it may stop
+    values = None
+    first_cycles = FIRST_CHECK
+    if codes["params"] is not None:
+        values = loop_values(Params.from_json(codes["params"]), divide_n, codes["band"], codes["icode"])
+        first_cycles = max(first_cycles, CHECK_EVERY * int(np.ceil((span_cycles(values) + 1) / CHECK_EVERY)))
+    if first_cycles > MAX_CYCLES:
+        raise BenchError(f"the response fit needs {first_cycles} cycles, more than the run's {MAX_CYCLES}")
+
     write(settle / "settle_params.sp", [
         f".param divide_p={DIVIDE_P} band={codes['band']} icode={codes['icode']}",
         f".param ref_delay={ref_delay:.6g} release={release:.6g} tstop={tstop:.6g}",
@@ -189,15 +202,24 @@ def run_settle(folder, settings, codes, fit):
     write(settle / "fit_tables.sp", [pwl_function("divider_hz", rail, ring_hz / divide_n),
                                      pwl_function("ring_a", rail, ring_a)])
     (settle / "pll_settle.sp").write_text(settle_netlist())
-    first_check = release + FIRST_CHECK * REFERENCE_PERIOD
-    checks = (MAX_CYCLES - FIRST_CHECK) // CHECK_EVERY + 1
+    first_check = release + first_cycles * REFERENCE_PERIOD
+    checks = (MAX_CYCLES - first_cycles) // CHECK_EVERY + 1
     script(settle / "settle_start.cir", [f"let t_check = {first_check:.6g}", f"let checks = {checks}"])
     write(settle / "run.json", [json.dumps({"release": release, "vdd": settings["vdd"]})])
     deck = compose("loop_settle.sp", settle, settings, [])
     run_deck(deck, settle)
     if (settle / "check_error.txt").is_file():
         raise BenchError((settle / "check_error.txt").read_text().strip())
-    return settle_result(settle, release, settings["vdd"]) | {"cpu_s": cpu_seconds(settle)}
+    result = settle_result(settle, release, settings["vdd"]) | {"cpu_s": cpu_seconds(settle)}
+
+    # start frequency error, from the stand-in's table at the rail held until release
+    if values is not None:
+        if not rail[0] <= result["release_rail_v"] <= rail[-1]:
+            raise BenchError(f"rail {result['release_rail_v']:.4g} V at release is outside the ring fit")
+        start_error = np.interp(result["release_rail_v"], rail, ring_hz / divide_n) - 1 / REFERENCE_PERIOD
+        result["response"] = fit_response(values, result["errors"], start_error)
+        result["start_frequency_error_hz"] = float(start_error)
+    return result
 
 
 def settle_waves(settle):
@@ -214,6 +236,7 @@ def settle_result(settle, release, vdd):
     figures["vctrl_v"] = float(waves["v(xpll.vctrl)"][-1])
     figures["c1_v"] = float(waves["v(xpll.c1)"][-1])
     figures["rail_v"] = float(waves["v(xpll.rail)"][-1])
+    figures["release_rail_v"] = float(np.interp(release, time, waves["v(xpll.rail)"]))
     return figures
 
 
@@ -342,6 +365,17 @@ def main():
     print(f"settle_vctrl_v = {settle['vctrl_v']:.6g}")
     print(f"settle_rail_v = {settle['rail_v']:.6g}")
     print(f"settle_cpu_s = {settle['cpu_s']:.6g}")
+    if "response" in settle:
+        response = settle["response"]
+        print(f"fitted_start_frequency_error_mhz = {settle['start_frequency_error_hz'] / 1e6:.6g}")
+        print(f"fitted_cycles = {response.cycles}")
+        print(f"fitted_gain_scale = {response.gain_scale:.6g}")
+        print(f"fitted_c1_scale = {response.c1_scale:.6g}")
+        print(f"fitted_static_error_ps = {response.static_error_s * 1e12:.6g}")
+        print(f"fitted_residual_ps = {response.residual_s * 1e12:.6g}")
+        print(f"fitted_residual_pct = {response.residual_pct:.6g}")
+        print(f"fitted_bandwidth_mhz = {response.bandwidth_hz / 1e6:.6g}")
+        print(f"fitted_peaking_db = {response.peaking_db:.6g}")
 
     step = run_step(folder, settings, codes, fit, settle)
     for name in ("rail_start_v", "vctrl_start_v", "buffer_delay_ps", "start_frequency_error_ppm",
