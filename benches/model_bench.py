@@ -14,7 +14,7 @@ from model.loop import LoopError, closed_loop  # noqa: E402
 from model.measure import CONTROL_TOP_V, WORKERS, MeasureError, cpu_seconds, add_regulator, measure, pump_droop_pct  # noqa: E402
 from model.params import REFERENCE_HZ  # noqa: E402
 from model.sampled import START_TIMES  # noqa: E402
-from model.sequencer import GAIN_SETTLE_CYCLES, exact_code, gain_k, picks, start_cycles  # noqa: E402
+from model.sequencer import exact_code, gain_k, picks, settle_cycles, start_cycles  # noqa: E402
 
 DIVIDE_P = [6, 7, 8, 9, 10]
 PHASES = 4                              # window phases a divide ratio, spread over one div2 period
@@ -186,7 +186,7 @@ def startup_figures(params, wait_cycles=None):
             "preset_rise_ns": params.preset_rise_s * 1e9,
             "preset_fall_ns": params.preset_fall_s * 1e9,
             "startup_margin_ns": wait_cycles * period_ns - params.preset_start_s * 1e9,
-            "preset_move_margin_ns": GAIN_SETTLE_CYCLES * period_ns - move}
+            "preset_move_margin_ns": settle_cycles() * period_ns - move}
 
 
 def corner_figures(params, details, rows, k, centred_k, wait_cycles=None):

@@ -226,3 +226,76 @@ Severity: high means a row of the specification or a specified function fails; m
      - medium
      - The step starts the ten count cycles, and edge 0 is placed at the settling run's static error, so the run is 750 ns in place of 950 ns. model_agreement moved from 5.77, 4.76 and 7.62% to 3.52, 2.81 and 3.48% (extracted cells), because the start is cleaner. The model run from each old run's own start agreed within 3.23, 2.49 and 5.43% (doc/failures/loop-step-cost.md).
      - Loop bench at tt, ss_hot and ff_cold; tests/test_lock.py.
+   * - F3
+     - The transistor run's locked was the settling run's lock test, the divide ratio of the count cycles and the sign of the pump's charge, so a ring without gain or a regulator whose input is held would still give locked = 1 on lock_typical and lock_every_corner.
+     - high
+     - locked also needs step_follows_model (the worst difference from the model over edges 1 to 30 within the model's own move at a loop gain 20% off, the smaller of ×0.8 and ×1.2), step_period_against_error (the divider period's correction against the error, summed over the count cycles, above the lock window's 100 ps) and step_rail_follows (rail against vctrl with a slope of 1 ± 0.2).
+     - tests/test_loop_decision.py (a ring without gain, a held regulator input, a loop at half the gain and a correct loop, each told apart). Loop bench at tt, ss_hot and ff_cold, extracted oscillator: worst difference 67, 61 and 104 ps against 194, 204 and 189 ps, rail slope 0.975 to 0.979, locked 1.
+   * - F4
+     - The model was started from rest while the transistor run started with its own phase and frequency error, and the start rail was interpolated linearly between fit points 50 mV apart (−558 ppm of frequency error at tt). At tt the transistors went from 241 to 49 ps over the count cycles and the model from rest to 113 ps, and nothing compared them.
+     - medium
+     - The start rail comes from the parabola of coreclock/ring.py (−37 ppm at tt), the model starts from the run's first phase error and start frequency error (model/loop.py held_start), and the comparison takes absolute errors at every edge of the count cycles and the step.
+     - tests/test_model_loop.py (held-start tests), tests/test_loop_decision.py (start rail on a reversed table, own start); model_agreement at tt, ss_hot and ff_cold.
+   * - M1
+     - model_agreement (step error at most 20%) passed loops that miss the bandwidth and peaking rows. Against the ss_hot model, R × 0.7 (1.54 MHz), R × 1.4 (3.25 MHz) and C1 × 0.5 (1.53 dB) gave 15.6, 16.2 and 7.8%.
+     - high
+     - The model's pump current and C1 are fitted to every phase error of the transistor settling run, from its own first error and start frequency, over at least 3·R·C1 after release (coreclock/response_fit.py). The fitted loop is held to 2.0 to 3.0 MHz and at most 1.5 dB, and the fit's residual to at most 10% of the run's rms error, so that a loop the model cannot follow does not pass on its fitted figures.
+     - tests/test_response_fit.py (R × 0.7 and R × 1.4 miss fitted_bandwidth, C1 × 0.5 misses fitted_peaking, 400 ps of noise and a 3 MHz regulator miss fitted_residual, the nominal loop meets all three). Rows fitted_bandwidth, fitted_peaking and fitted_residual on the loop bench.
+   * - M2
+     - The noise budget raised the ring gain to the corner's largest relative gain but kept the N = 20 code 58, a 2.53 MHz loop at ss_hot that the sequencer never sets. The sequencer's code for that gain is 53 (2.30 MHz).
+     - medium
+     - Every lock row is taken with its own code and its gain carried to 1.0 GHz (Kvco·20/N), rows at N = 20 at their own band and rail, and the worst total is kept (doc/noise.md).
+     - tests/test_noise.py (test_loop_point_carries_the_relative_gain_to_the_output_frequency, test_rows_at_n_20_keep_their_band_and_others_meet_every_band, test_worst_pair_is_kept_in_both_orders); the jitter rows at every corner.
+   * - M3
+     - The ring's flicker took the total noise current into a node as one source, so the pull-up and pull-down devices, whose sensitivities have opposite signs, cancelled (ring term 1.99 ps at ss_hot).
+     - medium
+     - Each device's spectrum is taken from .noise and checked to add up to the total, and the flicker of each device is summed in power (ring term 2.75 ps at ss_hot).
+     - tests/test_noise.py (test_flicker_of_devices_with_opposite_sensitivity_adds_in_power, test_device_totals_are_told_from_their_generators, test_device_spectra_must_add_up_to_the_total); the jitter rows.
+   * - M4
+     - The lock-time model started the bias at once and drove C1 from the presets through a fixed 300 Ω, so nothing held the sequencer's 48-cycle wait (960 ns) against the real start. At ss_hot the bias takes 370 ns to come within 1% and C1 943 ns to come within 0.1% of the middle preset.
+     - medium
+     - The model bench measures the start of bias and presets and the slowest one-tap moves at each corner on a short deck from release (benches/model/startup.sp). The sampled model ramps C1 to each preset in the measured time and keeps the regulator off until the bias has started, and the bench prints startup_margin_ns and preset_move_margin_ns.
+     - tests/test_model_sampled.py, tests/test_model_measure.py (test_startup_times, test_startup_that_does_not_settle_fails), tests/test_model_bench.py (test_startup_margin_against_the_wait); rows startup_margin and preset_move_margin on the model bench.
+   * - M5
+     - The pfd term counted the up flip-flop alone, and the pump's white level was the minimum of its spectrum over 1 kHz to 200 MHz (0.53 of its in-band level at every corner).
+     - medium
+     - The pfd is run at up and dn, added in power. The gated pump noise is the aliased sum over the pump's spectrum to 100 GHz under a trapezoidal gate with the measured pfd edges.
+     - tests/test_noise.py (test_source_spectra_count_both_pfd_outputs_and_both_lvlshift_paths, test_both_pfd_outputs_are_measured, test_gated_white_noise_keeps_the_mean_square_of_the_gate, test_gated_slow_noise_scales_with_the_duty_squared, test_gated_noise_does_not_take_a_dip_above_the_band_as_its_floor); the jitter rows.
+
+Slips planted in the measurement code
+-------------------------------------
+
+A reading of the measurement code planted 59 slips, one at a time, and 13 passed the test suite. Six noise tests compared values of 1e-19 to 1e-31 with pytest.approx(rel=...) and its default abs of 1e-12, so they could not fail. Every approx on a small value now has abs=0 or a scaled value. Each of the 13 slips below was planted once more as a patch on a copy of the project, outside the repository and outside CI, with a first line that names it a deliberate test bug, and the whole suite was run on the copy. The table names the tests that failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Slip
+     - Failing tests
+   * - Ring noise density divided by ω instead of ω²
+     - tests/test_noise.py: test_ring_density_of_white_noise, test_source_spectra_count_both_pfd_outputs_and_both_lvlshift_paths
+   * - ISF not squared in the white term
+     - tests/test_noise.py: test_constant_sensitivity_passes_white_and_flicker_alike, the sinusoidal-sensitivity test, test_flicker_of_devices_with_opposite_sensitivity_adds_in_power
+   * - Pump noise gated by d instead of d²
+     - tests/test_noise.py: the three test_gated_* tests
+   * - Celsius used as kelvin
+     - tests/test_noise.py: test_thermal_current_of_a_resistor
+   * - White floor left in the flicker
+     - tests/test_noise.py: test_white_and_flicker_of_a_device_spectrum
+   * - Budget Kvco taken at the reference instead of the output frequency
+     - tests/test_noise.py: test_loop_point_carries_the_relative_gain_to_the_output_frequency
+   * - lvlshift path dropped from the budget
+     - tests/test_noise.py: test_source_spectra_count_both_pfd_outputs_and_both_lvlshift_paths
+   * - Loop stability judged by the real part of the poles
+     - tests/test_model_loop.py: test_poles_outside_the_circle_with_small_real_part_fail (a pair at −0.91 ± 0.44j, magnitude 1.011). test_unstable_loop_fails still passes with this slip, because its loop also fails by the real part.
+   * - benches/model_bench.py reporting the smallest peaking of its rows
+     - tests/test_model_bench.py: test_worst_rows_in_either_order (both orders), test_corner_figures_report_the_largest_peaking
+   * - The faster of the two regulator points kept
+     - tests/test_model_measure.py: test_slower_regulator_point_sets_the_model (heavy and light)
+   * - Loop delay without div2's, dropped where model/measure.py sums it or subtracted in loop_values
+     - tests/test_model_measure.py: test_corner_delay_counts_div2_and_the_chain
+   * - Lock window one edge short
+     - WINDOW = 31 fails test_loop_200_ppm_fast_is_not_locked. A window shifted one edge earlier passed the old suite and now fails tests/test_lock.py: test_lock_window_holds_the_last_32_reference_edges. The sequencer's own lock windows (rtl/) were not part of this reading.
+   * - lock_rail on a reversed table
+     - tests/test_loop_decision.py: test_start_rail_lies_on_the_parabola_of_the_fit and test_start_rail_of_a_reversed_table_is_the_same (np.interp put back fails both, a lookup without the sort fails the second)

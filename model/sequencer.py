@@ -10,7 +10,6 @@ SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 LOW, MIDDLE, HIGH = 0, 1, 2
 SEARCH_CYCLES = 32
 GAIN_CYCLES = 64
-GAIN_SETTLE_CYCLES = 20                     # from a preset move to its gain window
 
 
 @dataclass(frozen=True)
@@ -29,13 +28,23 @@ def gain_k(path=SEQUENCER):
     return int(match.group(1))
 
 
+def rtl_cycles(name, path=SEQUENCER):
+    """A wait of the RTL in reference cycles, from its localparam."""
+    text = Path(path).read_text()
+    match = re.search(rf"localparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
+    if not match:
+        raise ValueError(f"{path} sets no {name}")
+    return int(match.group(1))
+
+
 def start_cycles(path=SEQUENCER):
     """Reference cycles that the RTL waits from reset release before its first count window."""
-    text = Path(path).read_text()
-    match = re.search(r"localparam\s+logic\s*\[[^]]*\]\s*START_CYCLES\s*=\s*\d+'d(\d+)\s*;", text)
-    if not match:
-        raise ValueError(f"{path} sets no START_CYCLES")
-    return int(match.group(1))
+    return rtl_cycles("START_CYCLES", path)
+
+
+def settle_cycles(path=SEQUENCER):
+    """Reference cycles that the RTL waits from a preset move to its gain window."""
+    return rtl_cycles("SETTLE_CYCLES", path)
 
 
 # COUNTS

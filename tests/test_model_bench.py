@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from model.params import Params
-from model.sequencer import start_cycles
+from model.sequencer import settle_cycles, start_cycles
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -73,3 +73,11 @@ def test_start_wait_read_from_the_rtl(tmp_path):
     path.write_text("    localparam int START = 40;\n")
     with pytest.raises(ValueError):
         start_cycles(path)
+
+
+def test_settle_wait_read_from_the_rtl(tmp_path):
+    assert settle_cycles() == 20
+    path = tmp_path / "sequencer.sv"
+    path.write_text("    localparam logic [5:0] START_CYCLES  = 6'd48;\n    localparam logic [5:0] SETTLE_CYCLES = 6'd16;\n")
+    assert settle_cycles(path) == 16
+    assert start_cycles(path) == 48
