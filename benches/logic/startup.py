@@ -42,7 +42,14 @@ def main():
         "result": str(result_path),
     }
     runner = run.build(out, args.gain_k)
-    cases = run.run_cases(runner, out, "test_startup", {"LOGIC_STARTUP": json.dumps(settings)})
+
+    # Assertions are rewritten in the test module only. cocotb's default rewrites every module
+    # the test imports, numpy and scipy included, and without written bytecode it compiles them
+    # again on every run. One BLAS thread, because the model's matrices are small and starting
+    # and parking a thread pool costs more CPU time than the run.
+    environment = {"LOGIC_STARTUP": json.dumps(settings), "COCOTB_REWRITE_ASSERTION_FILES": "test_*.py",
+                   "OPENBLAS_NUM_THREADS": "1"}
+    cases = run.run_cases(runner, out, "test_startup", environment)
     if not result_path.is_file():
         raise RuntimeError(f"the start-up run wrote no result, see {out / 'test_startup.log'}")
     result = json.loads(result_path.read_text())
