@@ -49,6 +49,10 @@ chalfb halfb 0 2f $ 10 um of wire
 * The ring starts from its metastable operating point, so a one-shot kick on p0 starts it.
 ikick 0 p0 pulse(0 1m 0.1n 50p 50p 300p 1)
 
+* Last edge that a sweep point reads. With autostop set, a run ends at the time point after it
+* instead of at tstop, which leaves every earlier point as it was.
+.meas tran sweep_end when v(clk)={vdd/2} rise=8
+
 .option method=trap
 
 .control
@@ -149,6 +153,7 @@ end
 * rails are spread evenly between the two regulated ends, one for each control step of 50 mV
 alterparam regon = 0
 alterparam rdrive = 1
+option autostop
 while band >= 0
   let bit2 = floor(band / 4)
   let bit1 = floor(band / 2) - 2 * bit2
