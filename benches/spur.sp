@@ -44,6 +44,10 @@ chalfb halfb 0 2f $ 10 um of wire
 * The ring starts from its metastable operating point, so a one-shot kick on p0 starts it.
 ikick 0 p0 pulse(0 1m 0.1n 50p 50p 300p 1)
 
+* Last edge that the gain runs read. With autostop set, a run ends at the time point after it
+* instead of at 220 ns, which leaves every earlier point as it was.
+.meas tran gain_end when v(clk)={vdd/2} rise=31 td=130n
+
 .else
 
 * CODE AND CONTROLS
@@ -128,6 +132,7 @@ while side < 2
   alterparam part=1
   alterparam vgain=$&vnow
   reset
+  option autostop
   tran 20p 220n
 
   let half = v(vdd)[0]/2
@@ -173,6 +178,9 @@ echo "ring_gain_at_1ghz_ghz_per_v = $&kvcotopghz"
 if kvcotop > kvco
   let kvco = kvcotop
 end
+
+* Without a measurement in the deck, autostop would end the pump runs at their first step.
+unset autostop
 
 * ZERO-CHARGE OFFSET
 * As in the pump bench, each run has five cycles. The pump is on hold in the first and
