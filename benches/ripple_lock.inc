@@ -66,6 +66,10 @@ cspine clk_out 0 100f
 * The ring starts from its metastable operating point, so a one-shot kick on p0 starts it.
 ikick 0 p0 pulse(0 1m 0.1n 50p 50p 300p 1)
 
+* Last edge that a lock search run reads. With autostop set, a run ends at the time point after
+* it instead of at tstop, which leaves every earlier point as it was.
+.meas tran search_end when v(clk)={vdd/2} rise=8
+
 .option method=trap
 
 .control
@@ -114,6 +118,7 @@ echo "rail_middle_preset_v = $&rail_mid"
 alterparam regon = 0
 alterparam rdrive = 1
 alterparam vrail = $&rail_mid
+option autostop
 let const.guess = 0.9e9
 let const.band = 7
 while band >= 0
@@ -277,6 +282,7 @@ alterparam rdrive = 1e9
 * The quiet run is the reference for every other run, edge by edge, so the settling
 * that all runs share cancels. 30 ns lets the ring's start-up pass, and the 80 ns that
 * follow hold three whole ripple periods.
+unset autostop
 reset
 tran 20p 110n 30n
 wrdata ripple_quiet.dat v(clk_out) v(nom) v(rail)
