@@ -63,7 +63,7 @@ Without the settling cycle the first pumped cycle is measured, and it differs fr
 
 These would cut more, but each changes what a row or check runs, so they are not taken here:
 
-- The sequencer runs of the model bench build the RTL and start cocotb for each of their 20 runs, at about 2.5 CPU s a run and 50 s a model bench. With six model benches and the supply case's 40 runs in CI that is about 400 CPU s. How much of it one build a bench would save was not measured.
+- The sequencer runs of the model bench build the RTL and start cocotb for each of their 20 runs, at about 2.5 CPU s a run and 50 s a model bench. With six model benches and the supply case's 40 runs in CI that is about 400 CPU s. Most of it was the start of Python in the simulator, not the build (Savings after d1440d2, below).
 - The transistor step run compares 30 edges after the step. The largest difference lies at edge 13 at every corner, but edges 21 to 30 still reach 2.8% of the step at tt and 3.0% at ff_cold, so 20 edges would not give the same figure in general.
 - The open-resistor fault runs the whole model bench, noise budget and sequencer runs included, to judge bandwidth_low. With the cache its block and noise runs are reused, and the sequencer runs (about 50 s a corner) are what is left.
 
@@ -85,3 +85,61 @@ These would cut more, but each changes what a row or check runs, so they are not
 The reused block runs saved most of what the estimate said (the loop's block measurements and the fault's model benches), and the flow took 851 s against the 452 to 680 s of its runs outside CI. The step runs did not fall as they did side by side outside CI (728 s against 901 s at tt): in CI they took 991, 934 and 1000 s against 978, 905 and 983 s in CI of 8dcdacb, with every core of the machine busy in both runs. We have not found why. So the whole CI stays near the 10690 s of 8dcdacb, above the 9000 s aimed at, and the row ci_time in signoff/pending holds it.
 
 The second clean clone of d1440d2, held to two cores (taskset) beside it, was green in 5112 s and counted 9866 CPU s. Its step runs took 1036, 1019 and 788 CPU s and its flow 786 s. The loop bench at tt run alone on d1440d2 outside CI, with three of the machine's eight cores busy, took 814 CPU s for its step run, so the step run's CPU time depends on the machine's load by about a fifth, and so does CI's total.
+
+## Savings after d1440d2
+
+Each change below was run before and after with `signoff sim signoff/coreclock.toml BENCH --corner C` on this machine, the before run with the bench's files as in 027c95a and the after run on the commit that made the change. Other work ran beside most of them, with a load of up to 15 on eight cores, so a single run's CPU time moves by up to a fifth. Where that is too coarse we give the number of time points, which does not depend on load. CPU times are the user and system time of the whole `signoff sim` unless a bench's own figure is named.
+
+| change | CPU s before | CPU s after | figures | CI estimate, CPU s |
+|---|---|---|---|---|
+| start-up runs, model bench at tt (sum of the 20 runs' cpu_time_s) | 73.7 | 28.7 | the 20 startup.json files byte-identical | −370 |
+| ring bench at tt | 332 | 233 | ring_sweep.dat byte-identical | −250 |
+| ring bench at ff_cold | 294 | 220 | ring_sweep.dat byte-identical | |
+| spur bench at tt | 174 | 141 | every printed figure identical | −100 |
+| ripple bench at tt | 187 | 192 | ripple_quiet.dat and ripple_total.dat byte-identical | −50, from the time points |
+| stock flow, one thread (`make` of the flow, sum of its stages) | 1031 | 752 | slack and violations below | −200 to −280 |
+| flow bench, two threads (cpu_time_s) | 1075 | 870 | as above | |
+
+### Start-up runs
+
+A start-up run of benches/logic/startup.py took about 4.5 CPU s, of which the simulation was 0.8 s and the Icarus build 0.02 s. Most of the rest was imports. cocotb installs pytest's assertion rewriting for every module that matches COCOTB_REWRITE_ASSERTION_FILES, which defaults to `*.py`, so numpy and scipy were rewritten too, and because the runs set PYTHONDONTWRITEBYTECODE they were compiled again from source in every run (2.3 s for the harness's imports in the simulator against 0.8 s in plain Python). OpenBLAS also starts a thread for each core when numpy loads, and with them a run took about 1 CPU s more. startup.py now limits rewriting to `test_*.py` and gives the simulator one BLAS thread. Assertions in the test module are still rewritten.
+
+The model bench at tt from the cache took 88.1 CPU s before and 41.6 s after (its cpu_time_s). CI makes about 163 start-up runs (six model benches, the supply case at two corners and the loop bench at three), so the saving is about 2.2 s a run and 370 s in all.
+
+Two other ways were rejected. Building the sequencer once a bench saves the 0.02 s of each Icarus build and nothing else. Running all of a bench's start-up runs in one simulator would save most of the remaining 1 s a run, but a run would then start from the state that the one before it left in any register without a reset (the upper count bits in count_window are cleared by cnt_clr, not by rst_n), so the runs would no longer be independent.
+
+### Transistor sweeps that end at their last edge
+
+The ring bench's 48 sweep points, the ripple bench's lock search and the spur bench's two gain runs each ran to a fixed stop time sized with room for a slow corner, then read edges that lay well before it. Each deck now carries a `.meas` on the last edge its runs read, and sets ngspice's autostop option for those runs only. A run then ends at the first time point after that edge. The tran command and its stop time are unchanged, so every point up to the edge is the one computed before, and so are the figures. If the edge is never reached, the run goes on to its stop time and the deck's own check fails as before. autostop is unset before any other run, because a run without a pending measurement would stop at its first step.
+
+| runs | time points before | time points after |
+|---|---|---|
+| ring at tt (48 sweep points) | 33372 | 19648 |
+| ring at ff_cold | 34217 | 19483 |
+| ripple at tt (lock search, 12 runs) | 8393 | 5000 |
+| spur at tt (two gain runs, simulated time) | 220 ns each | 176.8 ns and 173.0 ns |
+
+The ripple bench's saving is smaller than the noise of one run, so its CI estimate comes from the time points. Its two runs through the regulator, which hold most of its time, are unchanged.
+
+The pump bench reads its last charge 10 ns after the fifth reference edge, at about 92 ns of the 95 ns run, so an early stop would save about 3% of its runs. That edge lies at a time and not at an edge of any node, so it was not taken.
+
+### Stock flow
+
+Detailed routing took 846 of the flow's 1031 CPU s in a one-thread run of the committed settings (`make -C $FLOW_HOME ... NUM_CORES=1 finish`, the stages' own CPU times added), and CI's run with two threads took 1075 s, so the thread count is not what costs. The global router left Metal4 and Metal5 almost empty (0.8% and 0.1% of their tracks) and put the load on Metal2, which also carries every pin access. The router's first pass then left 1567 violations, 928 of them spacing and shorts on Metal2, and needed three more passes.
+
+| settings, one thread | first-pass violations | detailed route, CPU s | flow, CPU s | setup slack slow, fast (ns) | hold slack slow, fast (ns) |
+|---|---|---|---|---|---|
+| as committed before (one site of padding, adjustment 0.3) | 1567 | 846 | 1031 | 0.838, 1.534 | 0.316, 0.100 |
+| Metal2 adjustment 0.5 | 1305 | 679 | 862 | 0.736, 1.495 | 0.326, 0.103 |
+| Metal2 adjustment 0.5 and two sites of padding | 1275 | 582 | 752 | 0.499, 1.403 | 0.332, 0.104 |
+
+Every run ended with no route violations and a 5% derate. The last settings are taken. They cost 0.34 ns of setup slack at the slow corner and leave 0.499 ns, on the paths from rst_n to en and from tick to reg_rdata[0]. With two threads, as CI runs it, the flow bench (`flow/run.sh` on 027c95a, then `signoff sim signoff/coreclock.toml flow` on 51bbeb9) took 1075 CPU s before and 870 s after, and its detailed routing gave the same violations in each pass as the one-thread run. We expect CI to save 200 to 280 CPU s. The figures in Sequencer through the stock flow (Figures) are from the bench's run of the new settings.
+
+A thread count of one is not a saving in itself: the committed settings took 1031 CPU s with one thread against 1075 s with two.
+
+### Not taken here
+
+- One BLAS thread for everything CI runs (OPENBLAS_NUM_THREADS=1 exported in `.ci/run`). pytest over tests/ took 131 CPU s with the default and 83 s with one thread, with the same 459 passes (many tests run a post script in a Python of its own). The model bench at tt from the cache took 48.8 and 44.3 CPU s (`signoff sim signoff/coreclock.toml model --corner tt` on d7ba6e2, figures identical). The rest of CI's Python processes would gain a little each. This is about 100 CPU s in all and was not measured in CI.
+- The logic bench's cocotb runs (benches/logic/run.py, test_sequencer and test_gain_calc) rewrite every import in the same way as the start-up runs did. In the start-up runs the two settings saved 2.4 CPU s a simulator start. The logic bench starts the simulator twice, and CI runs it twice (the bench and its fault); it was not measured.
+
+Together the changes taken should save about 1000 CPU s in CI (the estimates in the first table), half of the 2000 s aimed at. A clean-clone CI with them has not been run.

@@ -12,10 +12,10 @@ Synthesis reads the SystemVerilog through Yosys's read_slang (SYNTH_HDL_FRONTEND
 | derate | 5%, early and late, cells and nets | set_timing_derate in the SDC, which every step reads |
 | HOLD_SLACK_MARGIN, SETUP_SLACK_MARGIN | 0.1 ns, 0.2 ns | |
 | CORE_UTILIZATION, PLACE_DENSITY | 50%, 0.6 | |
-| cell padding | one site each side | the router's time fell by a quarter |
+| cell padding | two sites each side | room for the router at the Metal1 pins |
 | pins | top and bottom edges | a pin on the left edge left a spacing violation against VDD for sixteen router iterations |
 | MAKE_TRACKS | 0.48 in x, 0.42 in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
-| FASTROUTE_TCL | layer adjustment 0.3 | |
+| FASTROUTE_TCL | layer adjustment 0.3, and 0.5 on Metal2 | Metal2 carries the pin access, and at 0.3 the global router left Metal4 almost empty |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 µm | Liberty's fanout limit of 8 holds on the clock tree too |
 | FILL_CELLS | sg13g2_fill_1, 2, 4 and 8 | no decap cells |
 
@@ -60,32 +60,32 @@ Every input is driven by sg13g2_buf_4 and every output carries 10 fF.
 
 ## Figures
 
-From `taskset -c 1,2 signoff sim signoff/coreclock.toml flow --out build/scratch/flow2` on commit c30653b and its RTL, two cores:
+From `signoff sim signoff/coreclock.toml flow --out build/scratch/flow_after` on commit 51bbeb9 and its RTL, two cores:
 
 | figure | value |
 |---|---|
-| setup slack, slow | 0.838 ns |
-| setup slack, fast | 1.534 ns |
-| hold slack, slow | 0.316 ns |
-| hold slack, fast | 0.100 ns |
+| setup slack, slow | 0.499 ns |
+| setup slack, fast | 1.403 ns |
+| hold slack, slow | 0.332 ns |
+| hold slack, fast | 0.104 ns |
 | derate | 5% |
 | detailed-route violations | 0 |
-| cell area | 79471 µm² (5169 cells, 561 of them flip-flops, fillers excluded) |
+| cell area | 79414 µm² (5159 cells, 561 of them flip-flops, fillers excluded) |
 | die | 410.0 × 410.0 µm, 168059 µm² |
-| time | 384 s wall, 680 CPU s |
+| time | 492 s wall, 870 CPU s |
 
-Detailed routing took 544 of the 680 CPU s, with 1567, 436, 278 and 0 violations after its four iterations. The CPU time of one setting varies with the load on the machine, and on the RTL of 7e661e4 the same settings took 452 CPU s in one run and 637 CPU s in another.
+Detailed routing took 637 of the 870 CPU s, with 1275, 274, 212, 1 and 0 violations after its five iterations. The CPU time of one setting varies with the load on the machine. With one site of padding and no Metal2 adjustment the same RTL took 1075 CPU s with two threads and 1031 s with one, against 870 s and 752 s for these settings, and the first iteration left 1567 violations (CI cost, Savings after d1440d2).
 
-The worst setup path at both corners is lor to reg_rdata[0], the status register's locked bit, under the 6 ns bound from tick less the 4 ns output delay. The worst path of each other kind at the slow corner is:
+The worst setup path at both corners is rst_n to en, whose 10 ns bound less the 4 ns output delay leaves 6 ns after the clock edge, of which the input delay takes 4 ns. At the slow corner lor to reg_rdata[0], the status register's locked bit under the 6 ns bound from tick less the 4 ns output delay, has the same 0.499 ns. The worst path of each other kind at the slow corner is:
 
 | path | check | slack, slow (ns) |
 |---|---|---|
-| rst_sync[1] of ref_monitor to the falling-edge counter's clear | recovery at half a tick period | 4.35 |
-| a Gray bit of ref_monitor to its first synchroniser stage in count_window | 6 ns maximum delay | 5.44 |
-| wide to its sampling flop | half a refclk cycle | 8.21 |
-| upper count bits to the gap flag | 20 ns maximum delay | 10.49 |
+| rst_sync[1] of ref_monitor to the falling-edge counter's clear | recovery at half a tick period | 4.20 |
+| a Gray bit of ref_monitor to its first synchroniser stage in count_window | 6 ns maximum delay | 5.40 |
+| wide to its sampling flop | half a refclk cycle | 7.90 |
+| upper count bits to the gap flag | 20 ns maximum delay | 10.21 |
 
-Each of the ten Gray bits is timed on its own path, from its register on the rising or falling edge of tick to its first synchroniser stage. The bits arrive 0.26 to 0.33 ns after their clock edge at the slow corner and 0.11 to 0.14 ns at the fast corner, so the data paths of one bus differ by less than 0.1 ns against the 12 ns of a tick period. flow/final_reports.tcl writes every endpoint of each crossing at each corner to reports/.../6_crossings.rpt, which the bench does not read. The worst hold path runs from the second synchroniser stage of fall_gray to the register of its last value in count_window, at the fast corner, and sits at the flow's hold margin of 0.1 ns.
+Each of the ten Gray bits is timed on its own path, from its register on the rising or falling edge of tick to its first synchroniser stage. The bits arrive 0.26 to 0.36 ns after their clock edge at the slow corner and 0.11 to 0.15 ns at the fast corner, so the data paths of one bus differ by less than 0.1 ns against the 12 ns of a tick period. flow/final_reports.tcl writes every endpoint of each crossing at each corner to reports/.../6_crossings.rpt, which the bench does not read. The worst hold path runs from the second synchroniser stage of rise_gray to the register of its last value in count_window, at the fast corner, and sits 4 ps above the flow's hold margin of 0.1 ns.
 
 ## How the bench reads them
 
