@@ -93,9 +93,11 @@ Each change below was run before and after with `signoff sim signoff/coreclock.t
 | change | CPU s before | CPU s after | figures | CI estimate, CPU s |
 |---|---|---|---|---|
 | start-up runs, model bench at tt (sum of the 20 runs' cpu_time_s) | 73.7 | 28.7 | the 20 startup.json files byte-identical | −370 |
-| ring bench at tt | 332 | 233 | ring_sweep.dat byte-identical | −250 |
+| ring bench at tt | 332 | 233 | ring_sweep.dat byte-identical | −240 |
+| ring bench at ss_hot, both runs side by side | 270 | 204 | ring_sweep.dat byte-identical | |
 | ring bench at ff_cold | 294 | 220 | ring_sweep.dat byte-identical | |
-| spur bench at tt | 174 | 141 | every printed figure identical | −100 |
+| spur bench at tt | 174 | 141 | every printed figure identical | −70 |
+| spur bench at ss_hot, both runs side by side | 127 | 116 | every printed figure identical | |
 | ripple bench at tt | 187 | 192 | ripple_quiet.dat and ripple_total.dat byte-identical | −50, from the time points |
 | stock flow, one thread (`make` of the flow, sum of its stages) | 1031 | 752 | slack and violations below | −200 to −280 |
 | flow bench, two threads (cpu_time_s) | 1075 | 870 | as above | |
@@ -115,9 +117,11 @@ The ring bench's 48 sweep points, the ripple bench's lock search and the spur be
 | runs | time points before | time points after |
 |---|---|---|
 | ring at tt (48 sweep points) | 33372 | 19648 |
+| ring at ss_hot | 32731 | 19429 |
 | ring at ff_cold | 34217 | 19483 |
 | ripple at tt (lock search, 12 runs) | 8393 | 5000 |
 | spur at tt (two gain runs, simulated time) | 220 ns each | 176.8 ns and 173.0 ns |
+| spur at ss_hot (two gain runs, simulated time) | 220 ns each | 188.1 ns and 185.0 ns |
 
 The ripple bench's saving is smaller than the noise of one run, so its CI estimate comes from the time points. Its two runs through the regulator, which hold most of its time, are unchanged.
 
