@@ -146,4 +146,4 @@ A thread count of one is not a saving in itself: the committed settings took 103
 - One BLAS thread for everything CI runs (OPENBLAS_NUM_THREADS=1 exported in `.ci/run`). pytest over tests/ took 131 CPU s with the default and 83 s with one thread, with the same 459 passes (many tests run a post script in a Python of its own). The model bench at tt from the cache took 48.8 and 44.3 CPU s (`signoff sim signoff/coreclock.toml model --corner tt` on d7ba6e2, figures identical). The rest of CI's Python processes would gain a little each. This is about 100 CPU s in all and was not measured in CI.
 - The logic bench's cocotb runs (benches/logic/run.py, test_sequencer and test_gain_calc) rewrite every import in the same way as the start-up runs did. In the start-up runs the two settings saved 2.4 CPU s a simulator start. The logic bench starts the simulator twice, and CI runs it twice (the bench and its fault); it was not measured.
 
-Together the changes taken should save about 1000 CPU s in CI (the estimates in the first table), half of the 2000 s aimed at. A clean-clone CI with them has not been run.
+Together the changes taken should save 930 to 1010 CPU s in CI (the estimates in the first table), about half of the 2000 s aimed at. A clean-clone CI with them has not been run.
