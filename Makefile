@@ -64,6 +64,21 @@ loop-full: $(VENV)/installed
 swaps: $(VENV)/installed
 	$(PYTHON) benches/loop_swaps.py
 
+# LOOP STEP RUN AT A FINER CEILING
+# The tt transistor step run again with the time step capped at 10 ps, outside CI, beside the
+# loop bench's run in LOOP_RUN (its corner folder), or beside a fresh run in build/loop-fine.
+LOOP_RUN ?=
+
+.PHONY: loop-fine
+loop-fine: $(VENV)/installed
+ifeq ($(LOOP_RUN),)
+	rm -rf build/loop-fine
+	signoff sim $(CONFIG) loop --corner tt --out build/loop-fine
+	$(PYTHON) benches/loop_fine.py build/loop-fine/spec/loop/tt --ceiling 10p
+else
+	$(PYTHON) benches/loop_fine.py $(LOOP_RUN) --ceiling 10p
+endif
+
 noise: $(VENV)/installed
 	$(PYTHON) benches/edge_noise_run.py
 

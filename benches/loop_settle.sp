@@ -61,6 +61,24 @@ cspine clk_out 0 100f
 * time points; its own edges are breakpoints, so the usual 7 is kept.
 .option method=trap xtrtol=7
 
+* STEP GUIDE
+* The pump's pulses carry a few fC each way, far below chgtol, so the step control let the
+* step grow to 60 ps across them and left up to 1.8 fC a cycle of numerical charge, which set
+* the static error. Every corner of vguide is a breakpoint, after which the step is cut, so
+* the step stays near a few ps for 1.6 ns from each reference edge, which covers the pulses
+* at every corner.
+vguide guide 0 pwl(0 0
++ 20p 1m 40p 0 60p 1m 80p 0 100p 1m 120p 0 140p 1m 160p 0 180p 1m 200p 0
++ 220p 1m 240p 0 260p 1m 280p 0 300p 1m 320p 0 340p 1m 360p 0 380p 1m 400p 0
++ 420p 1m 440p 0 460p 1m 480p 0 500p 1m 520p 0 540p 1m 560p 0 580p 1m 600p 0
++ 620p 1m 640p 0 660p 1m 680p 0 700p 1m 720p 0 740p 1m 760p 0 780p 1m 800p 0
++ 820p 1m 840p 0 860p 1m 880p 0 900p 1m 920p 0 940p 1m 960p 0 980p 1m 1000p 0
++ 1020p 1m 1040p 0 1060p 1m 1080p 0 1100p 1m 1120p 0 1140p 1m 1160p 0 1180p 1m 1200p 0
++ 1220p 1m 1240p 0 1260p 1m 1280p 0 1300p 1m 1320p 0 1340p 1m 1360p 0 1380p 1m 1400p 0
++ 1420p 1m 1440p 0 1460p 1m 1480p 0 1500p 1m 1520p 0 1540p 1m 1560p 0 1580p 1m 1600p 0
++ 20n 0) r=0 td={ref_delay}
+rguide guide 0 1meg
+
 .save v(refclk) v(xpll.fb) v(xpll.vctrl) v(xpll.c1) v(xpll.rail) v(wide)
 * nothing runs at ring rate, so the step may grow to 1 ns between edges
 .tran 20p {tstop} 0 1n

@@ -85,3 +85,7 @@ These would cut more, but each changes what a row or check runs, so they are not
 The reused block runs saved most of what the estimate said (the loop's block measurements and the fault's model benches), and the flow took 851 s against the 452 to 680 s of its runs outside CI. The step runs did not fall as they did side by side outside CI (728 s against 901 s at tt): in CI they took 991, 934 and 1000 s against 978, 905 and 983 s in CI of 8dcdacb, with every core of the machine busy in both runs. We have not found why. So the whole CI stays near the 10690 s of 8dcdacb, above the 9000 s aimed at, and the row ci_time in signoff/pending holds it.
 
 The second clean clone of d1440d2, held to two cores (taskset) beside it, was green in 5112 s and counted 9866 CPU s. Its step runs took 1036, 1019 and 788 CPU s and its flow 786 s. The loop bench at tt run alone on d1440d2 outside CI, with three of the machine's eight cores busy, took 814 CPU s for its step run, so the step run's CPU time depends on the machine's load by about a fifth, and so does CI's total.
+
+## Step guide in the settling run
+
+The loop bench's settling run now takes the pump's pulses in steps of a few ps, because the default step control left up to 1.8 fC a cycle of numerical charge and set the settled error (failure note 'Loop: numerical charge set the settling run's static error'). Hand runs of the settling decks of 027c95a with the guide took 553, 1064 and 771 CPU s at tt, ss_hot and ff_cold, against 245, 424 and 311 s in the bench runs of the same code, so CI gains about 1400 CPU s and stays above the 9000 s aimed at. The transistor step run keeps its tolerances and 20 ps ceiling. A rerun at a 10 ps ceiling took 1929 CPU s against 1156 s and moved step_error_pct by 0.02 points at tt (failure note 'Loop bench: cost of the transistor run', section '10 ps ceiling').

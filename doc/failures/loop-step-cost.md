@@ -54,3 +54,19 @@ We ran `signoff sim signoff/coreclock.toml loop --corner C --out build/scratch/l
 The two tt decks, run side by side on one core each, took 901 CPU s before and 728 CPU s after.
 
 The model's step response starts from a settled loop. Before, the step came ten cycles after the release, with the mean error of the last three count cycles still 41 to 83 ps off the static error and moving by 12 to 15 ps a cycle, and that remainder went into the comparison. We checked this by running the sampled model from each run's own start, an offset at release and the step at edge 11 for the runs of 8dcdacb. It then agreed with those runs within 3.23, 2.49 and 5.43%, and with the new runs within 3.48, 2.81 and 3.47%, so the lower figures come from the cleaner start, not from a coarser measurement. The power moved by 0.2%. Over the last nine periods the phase drifts by 54 to 64 ps, where the first nine after release closed 222 to 250 ps.
+
+## 10 ps ceiling
+
+The 40 ps ceiling showed that the count cycles' summed error follows the step size, so we also ran the tt transistor deck at half the ceiling. `make loop-fine` reruns the step deck of a tt loop bench run with `.tran 20p {tstop} 0 10p` (benches/loop_fine.py, outside CI) and evaluates both runs with the bench's own code. We ran it on the tt run of 027c95a (`signoff sim signoff/coreclock.toml loop --corner tt`, extracted ring, level shifter and div2, band 5, icode 53). The two runs were made about 30 minutes apart on the shared machine, so the CPU times are only a rough guide.
+
+| figure | 20 ps ceiling (CI) | 10 ps ceiling |
+|---|---|---|
+| CPU seconds | 1156 | 1929 |
+| time points | 38638 | 75028 |
+| first phase error, ps | −44.42 | −45.51 |
+| summed error of the ten count cycles, ps | −9200 | −9688 |
+| step_error_pct | 3.524 | 3.547 |
+| power_mw | 7.749 | 7.745 |
+| count_ok, sign_ok | 1, 1 | 1, 1 |
+
+The step comparison moved by 0.02 points and the power by 0.06%, so the 20 ps ceiling resolves the step response. The summed error of the count cycles moved by 5% (49 ps a cycle), which is far inside what count_ok and sign_ok test but would matter to a check that compares single count cycles at the ps level.
