@@ -147,3 +147,6 @@ A thread count of one is not a saving in itself: the committed settings took 103
 - The logic bench's cocotb runs (benches/logic/run.py, test_sequencer and test_gain_calc) rewrite every import in the same way as the start-up runs did. In the start-up runs the two settings saved 2.4 CPU s a simulator start. The logic bench starts the simulator twice, and CI runs it twice (the bench and its fault); it was not measured.
 
 Together the changes taken should save 930 to 1010 CPU s in CI (the estimates in the first table), about half of the 2000 s aimed at. A clean-clone CI with them has not been run.
+## Step guide in the settling run
+
+The loop bench's settling run now takes the pump's pulses in steps of a few ps, because the default step control left up to 1.8 fC a cycle of numerical charge and set the settled error (failure note 'Loop: numerical charge set the settling run's static error'). Hand runs of the settling decks of 027c95a with the guide took 553, 1064 and 771 CPU s at tt, ss_hot and ff_cold, against 245, 424 and 311 s in the bench runs of the same code, so CI gains about 1400 CPU s and stays above the 9000 s aimed at. The transistor step run keeps its tolerances and 20 ps ceiling. A rerun at a 10 ps ceiling took 1929 CPU s against 1156 s and moved step_error_pct by 0.02 points at tt (failure note 'Loop bench: cost of the transistor run', section '10 ps ceiling').
