@@ -42,6 +42,20 @@ The settling decks of the three runs above were rerun by hand with ngspice with 
 
 With the guide the error decays smoothly on the R·C1 tail, where before it wandered by ±5 ps from cycle to cycle and passed the drift test early. The run still ends as soon as the lock test passes, so the final error is the mean of the last 32 edges of a tail that is moving 8 to 9 ps across them (at tt the last edge is at −6.3 ps). The remaining −10 to −11 ps against the zeros of −1.0 to +3.3 ps comes from the lock test's 10 ps drift bound, not from the pump. The transistor step run places edge 0 at this final error, so it now starts about 10 ps off the loop's static error rather than 40 ps.
 
+The whole loop bench with the guide (`signoff sim signoff/coreclock.toml loop --corner C`, same codes, tt and ss_hot side by side) repeated these settling figures within 0.6 ps, and the transistor step run, which places edge 0 at the settled error, gave:
+
+| figure | tt, before | tt, after | ss_hot, before | ss_hot, after |
+|---|---|---|---|---|
+| settle_final_phase_error_ps | −45.37 | −10.08 | −28.87 | −10.37 |
+| settle_cpu_s | 245 | 598 | 424 | 805 |
+| step_first_phase_error_ps | −44.42 | −10.38 | −28.91 | −10.47 |
+| step_error_pct | 3.52 | 1.83 | 2.81 | 2.01 |
+| power_mw | 7.749 | 7.749 | 5.608 | 5.608 |
+| step_cpu_s | 1156 | 906 | 1094 | 882 |
+| locked | 1 | 1 | 1 | 1 |
+
+The step comparison came closer to the model because the run now starts nearer the loop's own static error. The step run's CPU time did not rise, and the difference lies within the machine's load. The ff_cold bench was not rerun.
+
 The guide also moved the first edge after release at ss_hot, from 1278 to 1354 ps, while at tt it moved by 0.7 ps. We have not looked into why.
 
 The settling run costs 1408 CPU s more over the three corners, 2388 s in place of 980 s.
