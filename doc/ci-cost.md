@@ -88,4 +88,4 @@ The second clean clone of d1440d2, held to two cores (taskset) beside it, was gr
 
 ## Step guide in the settling run
 
-The loop bench's settling run now takes the pump's pulses in steps of a few ps, because the default step control left up to 1.8 fC a cycle of numerical charge and set the settled error (failure note 'Loop: numerical charge set the settling run's static error'). Hand runs of the settling decks of 027c95a with the guide took 553, 1064 and 771 CPU s at tt, ss_hot and ff_cold, against 245, 424 and 311 s in the bench runs of the same code, and the bench itself took 598 and 805 s at tt and ss_hot. CI gains about 1000 to 1400 CPU s and stays above the 9000 s aimed at. The transistor step run keeps its tolerances and 20 ps ceiling. A rerun at a 10 ps ceiling took 1929 CPU s against 1156 s and moved step_error_pct by 0.02 points at tt (failure note 'Loop bench: cost of the transistor run', section '10 ps ceiling').
+The loop bench's settling run now takes the pump's pulses in steps of a few ps, because the default step control left up to 1.8 fC a cycle of numerical charge and set the settled error (failure note 'Loop: numerical charge set the settling run's static error'). Hand runs of the settling decks of 027c95a with the guide took 553, 1064 and 771 CPU s at tt, ss_hot and ff_cold, against 245, 424 and 311 s in the bench runs of the same code, and the bench itself took 598 and 805 s at tt and ss_hot. CI gains about 1000 to 1400 CPU s and is expected to stay above the 9000 s aimed at. The transistor step run keeps its tolerances and 20 ps ceiling. A rerun at a 10 ps ceiling took 1929 CPU s against 1156 s and moved step_error_pct by 0.02 points at tt (failure note 'Loop bench: cost of the transistor run', section '10 ps ceiling').

@@ -54,7 +54,7 @@ The whole loop bench with the guide (`signoff sim signoff/coreclock.toml loop --
 | step_cpu_s | 1156 | 906 | 1094 | 882 |
 | locked | 1 | 1 | 1 | 1 |
 
-The step comparison came closer to the model because the run now starts nearer the loop's own static error. The step run's CPU time did not rise, and the difference lies within the machine's load. The ff_cold bench was not rerun.
+The step comparison came closer to the model, which we take to come from the start nearer the loop's own static error, though that was not checked on its own. The step run's CPU time did not rise, and the difference lies within the machine's load. The ff_cold bench was not rerun.
 
 The guide also moved the first edge after release at ss_hot, from 1278 to 1354 ps, while at tt it moved by 0.7 ps. We have not looked into why.
 
