@@ -9,6 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from coreclock import spice  # noqa: E402
+from model.params import Params  # noqa: E402
 
 FIGURES = ("first_phase_error_ps", "summed_error_ps", "count_ok", "sign_ok", "power_mw", "cpu_s")
 
@@ -52,9 +53,10 @@ def figures(bench, step, codes):
     divide_n = 2 * codes["divide_p"]
     result = bench.step_result(step, setup["vdd"], divide_n, setup["static_error"])
     result["cpu_s"] = bench.cpu_seconds(step)
-    rail = float(re.search(r"\brail_start=(\S+)", (step / "step_params.sp").read_text()).group(1))
-    model = {"band": codes["band"], "icode": codes["icode"], "params": step.parent / "model" / "params.json"}
-    result["step_error_pct"] = bench.model_step_error(model, rail, result["errors_after_step"])
+    result["rail_start_v"] = float(re.search(r"\brail_start=(\S+)", (step / "step_params.sp").read_text()).group(1))
+    params = Params.from_json(step.parent / "model" / "params.json")
+    comparison = bench.model_comparison(params, codes["band"], codes["icode"], result, setup["static_error"])
+    result["step_error_pct"] = comparison["error_pct"]
     result["time_points"] = sum(1 for _ in open(step / "step_waves.txt")) - 1
     return result
 
