@@ -79,6 +79,12 @@ vguide guide 0 pwl(0 0
 + 20n 0) r=0 td={ref_delay}
 rguide guide 0 1meg
 
+* PFD CLEARED AT THE START
+* The operating point can leave a detector latch half set, and the first steps then settle it
+* either way. A dn latch set at the first reference edge made the detector take the 2 ns lag
+* as a 18 ns lead, so the loop slipped a cycle after release at ss_hot.
+.ic v(xpll.xpfd.qu)=0 v(xpll.xpfd.qbu)={vdd} v(xpll.xpfd.qd)=0 v(xpll.xpfd.qbd)={vdd}
+
 .save v(refclk) v(xpll.fb) v(xpll.vctrl) v(xpll.c1) v(xpll.rail) v(wide)
 * nothing runs at ring rate, so the step may grow to 1 ns between edges
 .tran 20p {tstop} 0 1n
