@@ -230,22 +230,22 @@ Severity: high means a row of the specification or a specified function fails; m
      - The transistor run's locked was the settling run's lock test, the divide ratio of the count cycles and the sign of the pump's charge, so a ring without gain or a regulator whose input is held would still give locked = 1 on lock_typical and lock_every_corner.
      - high
      - locked also needs step_follows_model (the worst difference from the model over edges 1 to 30 within the model's own move at a loop gain 20% off, the smaller of ×0.8 and ×1.2), step_period_against_error (the divider period's correction against the error, summed over the count cycles, above the lock window's 100 ps) and step_rail_follows (rail against vctrl with a slope of 1 ± 0.2).
-     - tests/test_loop_decision.py (a ring without gain, a held regulator input, a loop at half the gain and a correct loop, each told apart). Loop bench at tt, ss_hot and ff_cold, extracted oscillator: worst difference 67, 61 and 104 ps against 194, 204 and 189 ps, rail slope 0.975 to 0.979, locked 1.
+     - tests/test_loop_decision.py (a ring without gain, a held regulator input, a loop at half the gain and a correct loop, each told apart). Loop bench at tt, ss_hot and ff_cold in CI of 7bed56b, extracted oscillator: worst difference 82.6, 71.6 and 112.9 ps against 194.3, 203.3 and 188.9 ps, period correction 1850 to 1984 ps, rail slope 0.975 to 0.979, locked 1.
    * - F4
      - The model was started from rest while the transistor run started with its own phase and frequency error, and the start rail was interpolated linearly between fit points 50 mV apart (−558 ppm of frequency error at tt). At tt the transistors went from 241 to 49 ps over the count cycles and the model from rest to 113 ps, and nothing compared them.
      - medium
-     - The start rail comes from the parabola of coreclock/ring.py (−37 ppm at tt), the model starts from the run's first phase error and start frequency error (model/loop.py held_start), and the comparison takes absolute errors at every edge of the count cycles and the step.
-     - tests/test_model_loop.py (held-start tests), tests/test_loop_decision.py (start rail on a reversed table, own start); model_agreement at tt, ss_hot and ff_cold.
+     - The start rail comes from the parabola of coreclock/ring.py (−8 ppm at tt in CI of 7bed56b), the model starts from the run's first phase error and start frequency error (model/loop.py held_start), and the comparison takes absolute errors at every edge of the count cycles and the step.
+     - tests/test_model_loop.py (held-start tests), tests/test_loop_decision.py (start rail on a reversed table, own start); model_agreement at tt, ss_hot and ff_cold, 4.13, 3.58 and 5.64% in CI of 7bed56b.
    * - M1
      - model_agreement (step error at most 20%) passed loops that miss the bandwidth and peaking rows. Against the ss_hot model, R × 0.7 (1.54 MHz), R × 1.4 (3.25 MHz) and C1 × 0.5 (1.53 dB) gave 15.6, 16.2 and 7.8%.
      - high
      - The model's pump current and C1 are fitted to every phase error of the transistor settling run, from its own first error and start frequency, over at least 3·R·C1 after release (coreclock/response_fit.py). The fitted loop is held to 2.0 to 3.0 MHz and at most 1.5 dB, and the fit's residual to at most 10% of the run's rms error, so that a loop the model cannot follow does not pass on its fitted figures.
-     - tests/test_response_fit.py (R × 0.7 and R × 1.4 miss fitted_bandwidth, C1 × 0.5 misses fitted_peaking, 400 ps of noise and a 3 MHz regulator miss fitted_residual, the nominal loop meets all three). Rows fitted_bandwidth, fitted_peaking and fitted_residual on the loop bench.
+     - tests/test_response_fit.py (R × 0.7 and R × 1.4 miss fitted_bandwidth, C1 × 0.5 misses fitted_peaking, 400 ps of noise and a 3 MHz regulator miss fitted_residual, the nominal loop meets all three). Rows fitted_bandwidth, fitted_peaking and fitted_residual on the loop bench, in CI of 7bed56b 2.07, 2.10 and 2.32 MHz, 0.93, 0.86 and 0.95 dB and 2.91, 2.58 and 2.45% at tt, ss_hot and ff_cold (extracted oscillator).
    * - M2
      - The noise budget raised the ring gain to the corner's largest relative gain but kept the N = 20 code 58, a 2.53 MHz loop at ss_hot that the sequencer never sets. The sequencer's code for that gain is 53 (2.30 MHz).
      - medium
      - Every lock row is taken with its own code and its gain carried to 1.0 GHz (Kvco·20/N), rows at N = 20 at their own band and rail, and the worst total is kept (doc/noise.md).
-     - tests/test_noise.py (test_loop_point_carries_the_relative_gain_to_the_output_frequency, test_rows_at_n_20_keep_their_band_and_others_meet_every_band, test_worst_pair_is_kept_in_both_orders); the jitter rows at every corner.
+     - tests/test_noise.py (test_loop_point_carries_the_relative_gain_to_the_output_frequency, test_rows_at_n_20_keep_their_band_and_others_meet_every_band, test_worst_pair_is_kept_in_both_orders); the jitter rows at every corner, 5.78, 7.26 and 4.99 ps at tt, ss_hot and ff_cold in CI of 7bed56b.
    * - M3
      - The ring's flicker took the total noise current into a node as one source, so the pull-up and pull-down devices, whose sensitivities have opposite signs, cancelled (ring term 1.99 ps at ss_hot).
      - medium
@@ -255,7 +255,7 @@ Severity: high means a row of the specification or a specified function fails; m
      - The lock-time model started the bias at once and drove C1 from the presets through a fixed 300 Ω, so nothing held the sequencer's 48-cycle wait (960 ns) against the real start. At ss_hot the bias takes 370 ns to come within 1% and C1 943 ns to come within 0.1% of the middle preset.
      - medium
      - The model bench measures the start of bias and presets and the slowest one-tap moves at each corner on a short deck from release (benches/model/startup.sp). The sampled model ramps C1 to each preset in the measured time and keeps the regulator off until the bias has started, and the bench prints startup_margin_ns and preset_move_margin_ns.
-     - tests/test_model_sampled.py, tests/test_model_measure.py (test_startup_times, test_startup_that_does_not_settle_fails), tests/test_model_bench.py (test_startup_margin_against_the_wait); rows startup_margin and preset_move_margin on the model bench.
+     - tests/test_model_sampled.py, tests/test_model_measure.py (test_startup_times, test_startup_that_does_not_settle_fails), tests/test_model_bench.py (test_startup_margin_against_the_wait); rows startup_margin and preset_move_margin on the model bench, 338, 17 and 492 ns and 274, 226 and 160 ns at tt, ss_hot and ff_cold in CI of 7bed56b (bias and presets schematic).
    * - M5
      - The pfd term counted the up flip-flop alone, and the pump's white level was the minimum of its spectrum over 1 kHz to 200 MHz (0.53 of its in-band level at every corner).
      - medium

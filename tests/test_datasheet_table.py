@@ -101,7 +101,7 @@ def write_run(root, flow=None):
         jitter = "\n".join(f"jitter_{name}_ps = {value}" for name, value in JITTER.items())
         rms = COVERAGE["jitter"][2][corner][0]
         (coreclock / "spec" / "model" / corner / "command.log").write_text(
-            f"{jitter}\njitter_rms_ps = {rms}\nphase_noise_1mhz_dbc_per_hz = -96.5\nnoise_band = 5\n"
+            f"{jitter}\njitter_rms_ps = {rms}\nphase_noise_1mhz_dbc_per_hz = -96.5\nnoise_n = 20\nnoise_band = 5\n"
             f"noise_icode = 53\nnoise_kvco_ghz_per_v = 3.25\n")
         (coreclock / "spec" / "loop" / corner / "command.log").write_text(f"power_mw = {POWER[corner]}\n")
     for sample in (1, 2):

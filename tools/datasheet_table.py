@@ -178,9 +178,9 @@ def jitter(run, label):
                  " | ".join(f"**{formatted(value(corner, 'jitter_rms_ps'), 2)}**" for corner in CORNERS) + " |")
     lines.append("| phase noise at 1 MHz offset (dBc/Hz) | " +
                  " | ".join(formatted(value(corner, "phase_noise_1mhz_dbc_per_hz"), 1) for corner in CORNERS) + " |")
-    lines.append("| band and pump code at N = 20 | " +
-                 " | ".join(f"{value(corner, 'noise_band'):.0f}, {value(corner, 'noise_icode'):.0f}"
-                            for corner in CORNERS) + " |")
+    lines.append("| worst lock row: N, band and pump code | " +
+                 " | ".join(f"{value(corner, 'noise_n'):.0f}, {value(corner, 'noise_band'):.0f}, "
+                            f"{value(corner, 'noise_icode'):.0f}" for corner in CORNERS) + " |")
     lines.append("| ring gain used (GHz/V at 1.0 GHz) | " +
                  " | ".join(formatted(value(corner, "noise_kvco_ghz_per_v"), 2) for corner in CORNERS) + " |")
     lines += ["", f"Source: {source(run, 'model', 'model', CORNERS)}."]

@@ -34,7 +34,7 @@ The sequencer is in rtl/ (doc/sequencer.md), the sampled z-domain loop model and
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit d1440d2 on 2026-12-23, held to six cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). ring, lvlshift and div2 are simulated from the merged extraction of their layouts in every bench, so "extracted" below means the drawn oscillator with the other blocks as schematics. doc/datasheet.md gives the same figures with the rest of the IP's characteristics.
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 7bed56b on 2026-12-24, on eight cores (`signoff run signoff/coreclock.toml`, whose figures are in build/signoff/coreclock/spec/values.csv after a run). ring, lvlshift and div2 are simulated from the merged extraction of their layouts in every bench, so "extracted" below means the drawn oscillator with the other blocks as schematics. doc/datasheet.md gives the same figures with the rest of the IP's characteristics.
 
 | figure | tt | ss_hot | ff_cold | limit | bench, source |
 |---|---|---|---|---|---|
@@ -48,14 +48,19 @@ Every figure below comes from one run, `.ci/run` on a clean clone of commit d144
 | bandwidth over every N, MHz | 2.27 to 2.36 | 2.28 to 2.40 | 2.37 to 2.43 | 2.0 to 3.0 | model, measured blocks, extracted oscillator |
 | peaking, dB | 0.89 | 0.80 | 0.99 | 1.5 | model, measured blocks, extracted oscillator |
 | lock time, µs | 15.3 | 15.3 | 15.3 | 20 | model with the sequencer RTL |
-| integrated jitter, 10 kHz to 25 MHz, ps rms | 5.40 | 6.69 | 4.73 | 15 | model, estimate from simulated noise, extracted oscillator |
+| margin of the sequencer's start wait over C1's settling, ns | 338 | 17 | 492 | at least 0 | model, bias and presets schematic |
+| margin of its wait after a preset move, ns | 274 | 226 | 160 | at least 0 | model, bias and presets schematic |
+| integrated jitter, 10 kHz to 25 MHz, ps rms | 5.78 | 7.26 | 4.99 | 15 | model, estimate from simulated noise, extracted oscillator |
 | loop locked, two runs | 1 | 1 | 1 | 1 | loop, extracted |
-| step response against the model, % of the step | 3.52 | 2.81 | 3.48 | 20 | loop, extracted |
+| step response against the model from the run's own start, % of the step | 4.13 | 3.58 | 5.64 | 20 | loop, extracted |
+| bandwidth of the model fitted to the settling run, MHz | 2.07 | 2.10 | 2.32 | 2.0 to 3.0 | loop, extracted |
+| peaking of the model fitted to the settling run, dB | 0.93 | 0.86 | 0.95 | 1.5 | loop, extracted |
+| residual of that fit, % of the run's rms error | 2.91 | 2.58 | 2.45 | 10 | loop, extracted |
 | supply power in lock at 1.0 GHz, mW | 7.75 | 5.61 | 9.03 | 14 at tt | loop, extracted |
 | pump up/dn mismatch over 0.65 to 0.90 V at 1.14 V, % | 0.47 | 1.58 | 0.47 | 3 | pump_static, schematic |
 | logic cases run, failures, unknown outputs after reset | 28, 0, 0 | | | 6, 0, 0 | logic, RTL |
-| sequencer setup slack, slow and fast Liberty, ns | 0.838, 1.534 | | | 0 | flow, stock OpenROAD flow |
-| sequencer hold slack, slow and fast Liberty, ns | 0.316, 0.100 | | | 0 | flow, stock OpenROAD flow |
+| sequencer setup slack, slow and fast Liberty, ns | 0.499, 1.403 | | | 0 | flow, stock OpenROAD flow |
+| sequencer hold slack, slow and fast Liberty, ns | 0.332, 0.104 | | | 0 | flow, stock OpenROAD flow |
 | derate, %, and detailed-route violations | 5, 0 | | | 5, 0 | flow, stock OpenROAD flow |
 
 doc/noise.md compares the jitter and ripple figures with the schematic's at each corner, and doc/extraction.md the ring's frequency.
@@ -66,7 +71,7 @@ The whole transistor loop from the middle preset (`make loop-full`) was last run
 
 The corner crossings are run outside CI (doc/crossings.md). Four faults are planted by the sign-off in a copy of the project (tests/faults/ and signoff/oscillator.toml): a band search that keeps the farther band, which fails 11 of the 28 logic cases; an open filter resistor, which leaves R at one unit and moves the model's lowest bandwidth to 1.21, 1.13 and 1.33 MHz at tt, ss_hot and ff_cold; a pump replica whose NMOS switch is held off, which moves the pump's up/dn mismatch to 18.2, 19.6 and 17.4% (`signoff sim` of pump_static on a patched copy); and the Via1 to each band switch gate of the drawn ring left out, which LVS catches in signoff/oscillator.toml. All four were caught in the run above.
 
-The sequencer goes through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2 in the flow bench (`make flow`, doc/flow.md), with the slow and fast Liberty and a 5% derate. In the run above it placed 5169 cells (79471 µm² of cell area) on a 410 µm square die.
+The sequencer goes through the kit's stock OpenROAD-flow-scripts flow on ihp-sg13g2 in the flow bench (`make flow`, doc/flow.md), with the slow and fast Liberty and a 5% derate. In the run above it placed 5159 cells (79414 µm² of cell area) on a 410 µm square die.
 
 ![lock transient](doc/plots/lock_transient_tt.png)
 
@@ -77,9 +82,9 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk in a venv on top of it, build/layoutenv), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On clean clones of d1440d2 run side by side, with empty HOME, it was green in 2197 s and 10740 CPU seconds held to six cores, and in 5112 s and 9866 CPU seconds held to two cores (taskset). The CPU time is above the 9000 s aimed at, and signoff/pending holds it (doc/ci-cost.md). The loop bench is the largest part, about 1200 to 1400 CPU seconds a corner, then the pump bench's 23 runs and the stock flow. `.ci/run` sets SPICE_CACHE, so a block run that two benches or a fault's copy repeat is simulated once.
+`make` creates a Python environment in build/venv with the packages of requirements.txt and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk in a venv on top of it, build/layoutenv), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of 7bed56b with an empty HOME it was green in 2151 s and 10113 CPU seconds on eight cores. Clean clones of d1440d2 took 5112 s and 9866 CPU seconds held to two cores (taskset). The CPU time is above the 9000 s aimed at, and signoff/pending holds it (doc/ci-cost.md). The loop bench is the largest part, about 1400 to 1700 CPU seconds a corner, then the pump bench's 23 runs and the stock flow. `.ci/run` sets SPICE_CACHE, so a block run that two benches or a fault's copy repeat is simulated once.
 
-Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates, `make logic` runs the logic bench and `make flow` takes the sequencer through the stock OpenROAD flow (doc/flow.md).
+Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make loop-fine` reruns the tt transistor step run at a 10 ps step ceiling (doc/failures/loop-step-cost.md), `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates, `make logic` runs the logic bench and `make flow` takes the sequencer through the stock OpenROAD flow (doc/flow.md).
 
 ## Sign-off
 

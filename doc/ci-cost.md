@@ -146,7 +146,24 @@ A thread count of one is not a saving in itself: the committed settings took 103
 - One BLAS thread for everything CI runs (OPENBLAS_NUM_THREADS=1 exported in `.ci/run`). pytest over tests/ took 131 CPU s with the default and 83 s with one thread, with the same 459 passes (many tests run a post script in a Python of its own). The model bench at tt from the cache took 48.8 and 44.3 CPU s (`signoff sim signoff/coreclock.toml model --corner tt` on d7ba6e2, figures identical). The rest of CI's Python processes would gain a little each. This is about 100 CPU s in all and was not measured in CI.
 - The logic bench's cocotb runs (benches/logic/run.py, test_sequencer and test_gain_calc) rewrite every import in the same way as the start-up runs did. In the start-up runs the two settings saved 2.4 CPU s a simulator start. The logic bench starts the simulator twice, and CI runs it twice (the bench and its fault); it was not measured.
 
-Together the changes taken should save 930 to 1010 CPU s in CI (the estimates in the first table), about half of the 2000 s aimed at. A clean-clone CI with them has not been run.
+Together the changes taken should save 930 to 1010 CPU s in CI (the estimates in the first table), about half of the 2000 s aimed at. A clean-clone CI with them was run later (below).
+
 ## Step guide in the settling run
 
 The loop bench's settling run now takes the pump's pulses in steps of a few ps, because the default step control left up to 1.8 fC a cycle of numerical charge and set the settled error (failure note 'Loop: numerical charge set the settling run's static error'). Hand runs of the settling decks of 027c95a with the guide took 553, 1064 and 771 CPU s at tt, ss_hot and ff_cold, against 245, 424 and 311 s in the bench runs of the same code, and the bench itself took 598 and 805 s at tt and ss_hot. CI gains about 1000 to 1400 CPU s and is expected to stay above the 9000 s aimed at. The transistor step run keeps its tolerances and 20 ps ceiling. A rerun at a 10 ps ceiling took 1929 CPU s against 1156 s and moved step_error_pct by 0.02 points at tt (failure note 'Loop bench: cost of the transistor run', section '10 ps ceiling').
+
+## Measured in CI of 7bed56b
+
+`.ci/run` on a clean clone of 7bed56b, with an empty HOME and the whole machine of eight cores, was green in 2151 s and counted 10113 CPU s. The savings above took about 1000 CPU s off, and the settling run's step guide and its longer span took about as much back. The benches' own CPU figures from that run, in seconds:
+
+| part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop, settling run (with the step guide, 200, 290 and 210 cycles) | 536 | 829 | 577 |
+| loop, transistor step run | 847 | 831 | 886 |
+| model bench | 297 | 185 | 185 |
+| supply case (cases.toml) | | 286 | 284 |
+| flow bench | 699 | | |
+
+The row ci_time in signoff/pending holds the miss. The figures of the earlier CI of ab5274f, which missed fitted_bandwidth and fitted_residual at ss_hot (doc/failures/loop-settle-pfd-start.md), were 2160 s and 10530 CPU s.
+
+No two-core run was made of 7bed56b. The two-core run of d1440d2 took 5112 s for 9866 CPU s, so at the same rate 10113 CPU s would take about 5240 s (87 minutes), inside the 120 minutes of a two-core machine. That is an estimate, not a run.
