@@ -167,3 +167,5 @@ The loop bench's settling run now takes the pump's pulses in steps of a few ps, 
 The row ci_time in signoff/pending holds the miss. The figures of the earlier CI of ab5274f, which missed fitted_bandwidth and fitted_residual at ss_hot (doc/failures/loop-settle-pfd-start.md), were 2160 s and 10530 CPU s.
 
 No two-core run was made of 7bed56b. The two-core run of d1440d2 took 5112 s for 9866 CPU s, so at the same rate 10113 CPU s would take about 5240 s (87 minutes), inside the 120 minutes of a two-core machine. That is an estimate, not a run.
+
+A clean clone of adc3cf9, whose changes after 7bed56b are documents and the datasheet generator, was green in 2471 s and counted 11555 CPU s on the same eight cores. The same benches thus cost 14% more CPU in one run than in the other, so a single CI's count is a rough figure.
