@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 from scipy.optimize import least_squares
 
-from model.loop import LoopError, bandwidth_and_peaking, chain, closed_loop_poles, closed_sampled, sampled_matrices
+from model.loop import LoopError, bandwidth_and_peaking, closed_loop_poles, closed_sampled, held_start, sampled_matrices
 
 SPAN_TIME_CONSTANTS = 3     # shortest fit, in R·C1
 SCALE_LIMIT = 4.0           # each scale stays within 1/4 to 4 of the model's value
@@ -37,16 +37,11 @@ def span_cycles(values):
 def start_state(values, frequency_error_hz):
     """State at the first edge with C1 and vctrl level and the regulator settled, scaled so that
     the divider runs frequency_error_hz fast. The timing error is left at zero."""
-    a, _, _ = chain(values)
-    order = len(a) - 3
-    state = np.zeros(len(a))
-    state[:2] = 1.0
-    if order:
-        state[2:2 + order] = -np.linalg.solve(a[2:2 + order, 2:2 + order], a[2:2 + order, 0])
-    drift = a[-1] @ state
-    if not drift < 0:
-        raise FitError(f"the model's divider does not speed up with vctrl (drift {drift})")
-    return state * (-frequency_error_hz * values.period_s / drift)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        unit = held_start(values, 0.0, 1.0)
+    if not (np.isfinite(unit[0]) and unit[0] > 0):
+        raise FitError("the model's divider does not speed up with vctrl")
+    return unit * frequency_error_hz * values.period_s
 
 
 def settling_response(values, first_error_s, frequency_error_hz, cycles, static_error_s=0.0, matrices=None):
