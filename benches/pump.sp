@@ -25,25 +25,7 @@ vc5 ic5 0 {vdd*bit(code, 5)}
 vc6 ic6 0 {vdd*bit(code, 6)}
 ib ibias 0 4u                $ k vbg / R_b, which does not follow the supply
 
-* CLOCK SOURCES
-* div sits at offsetlow for three cycles and at offsethigh for the next two, so each
-* measured cycle follows one at its own offset. A cycle's charge depends on the offset
-* of the cycle before it, by about 0.01 fC for a 25 ps step at code 32.
-.param offsetlow=-10p offsethigh=10p
-.func divedge(k, offset) {2n + (k - 1)*tper + offset}
-vref refsrc 0 pulse(0 {vdd} 2n 100p 100p {tper/2-100p} {tper})
-vdiv divsrc 0 pwl(0 0
-+ {divedge(1, offsetlow)} 0 {divedge(1, offsetlow)+100p} {vdd} {divedge(1, offsetlow)+tper/2} {vdd} {divedge(1, offsetlow)+tper/2+100p} 0
-+ {divedge(2, offsetlow)} 0 {divedge(2, offsetlow)+100p} {vdd} {divedge(2, offsetlow)+tper/2} {vdd} {divedge(2, offsetlow)+tper/2+100p} 0
-+ {divedge(3, offsetlow)} 0 {divedge(3, offsetlow)+100p} {vdd} {divedge(3, offsetlow)+tper/2} {vdd} {divedge(3, offsetlow)+tper/2+100p} 0
-+ {divedge(4, offsethigh)} 0 {divedge(4, offsethigh)+100p} {vdd} {divedge(4, offsethigh)+tper/2} {vdd} {divedge(4, offsethigh)+tper/2+100p} 0
-+ {divedge(5, offsethigh)} 0 {divedge(5, offsethigh)+100p} {vdd} {divedge(5, offsethigh)+tper/2} {vdd} {divedge(5, offsethigh)+tper/2+100p} 0)
-rref refsrc refin 50
-rdiv divsrc divin 50
-xrefbuf refin refclk vdd 0 refbuf
-xdivbuf divin divclk vdd 0 refbuf
-cseq refclk 0 15f
-cseqdiv divclk 0 15f
+.include pump_clocks.inc
 
 * DETECTOR AND PUMP
 xpfd refclk divclk up upb dn dnb vdd 0 pfd
@@ -115,67 +97,7 @@ foreach case 0 1 2
   end
   let icpnom = $icode*0.25e-6
 
-  let attempt = 0
-  let found = 0
-  while attempt < 3
-    let low = estimate - halfwidth
-    let high = estimate + halfwidth
-    alterparam offsetlow=$&low
-    alterparam offsethigh=$&high
-    reset
-    tran 5p 95n 0 100p
-
-    meas tran vddnow find v(vdd) at=1n
-    let vth = vddnow/2
-    let offset = vector(2)
-    let charge = vector(2)
-    let leakage = 0
-    let k = 0
-    while k < 2
-      let edge = 3 + 2*k
-      let tref = -1
-      let tdiv = -1
-      meas tran tref when v(refclk)=$&vth rise=$&edge
-      meas tran tdiv when v(divclk)=$&vth rise=$&edge
-      if tref < 0 or tdiv < 0
-        echo "error: clock edge $&edge not found"
-        quit 1
-      end
-      let tstart = tref - 10n
-      let tstop = tref + 10n
-      let qpump = 1
-      let qleak = 1
-      meas tran qpump integ i(vsense) from=$&tstart to=$&tstop
-      meas tran qleak integ i(vpre) from=$&tstart to=$&tstop
-      if qpump = 1 or qleak = 1
-        echo "error: no charge measured at edge $&edge"
-        quit 1
-      end
-      let offset[k] = tdiv - tref
-      let charge[k] = qpump - qleak
-      let leakage = leakage + qleak/(2*(tstop - tstart))
-      if k = 0
-        let twindow = tref - 1n
-      end
-      let k = k + 1
-    end
-    let slope = (charge[1] - charge[0])/(offset[1] - offset[0])
-    if slope < 0.25*icpnom or slope > 4*icpnom
-      echo "error: charge slope $&slope A against $&icpnom A expected"
-      quit 1
-    end
-    let zero = offset[0] - charge[0]/slope
-    if charge[0] <= 0 and charge[1] >= 0
-      let found = 1
-      break
-    end
-    let estimate = zero
-    let attempt = attempt + 1
-  end
-  if found = 0
-    echo "error: zero charge not bracketed after three runs"
-    quit 1
-  end
+.include pump_zero.inc
 
   let leakna = leakage*1e9
   set leak{$case} = $&leakna

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from coreclock.waves import WaveformError, read_table  # noqa: E402
 from coreclock.worst import worst  # noqa: E402
 
-RIPPLE_HZ = 40e6  # sine on every supply copy in benches/ripple_lock.inc
+RIPPLE_HZ = 40e6  # sine on every supply copy in benches/ripple_netlist.inc
 HARMONICS = 3
 MIN_EDGES = 40
 MIN_PERIODS = 3

@@ -91,8 +91,9 @@ def expand(template, ports, values):
 class Bench:
     """Decks of one corner at one supply, each run in its own folder."""
 
-    def __init__(self, header, netlist, workdir, vdd):
+    def __init__(self, header, netlist, workdir, vdd, decks=DECKS):
         self.vdd = vdd
+        self.decks = Path(decks)
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         text = Path(header).read_text()
@@ -108,8 +109,9 @@ class Bench:
         self.ports = subckt_ports(netlist_text, *[path.read_text() for path in PARENTS])
 
     def run(self, deck, name, **values):
-        template = (DECKS / f"{deck}.sp").read_text()
-        fields = {"HEADER": self.header, "NETLIST": self.netlist, "DIVCHAIN": PARENTS[0], "OUT": f"{name}.dat"}
+        template = (self.decks / f"{deck}.sp").read_text()
+        fields = {"HEADER": self.header, "NETLIST": self.netlist, "DIVCHAIN": PARENTS[0], "ROOT": ROOT,
+                  "OUT": f"{name}.dat"}
         fields.update(values)
         text = expand(template, self.ports, fields)
         log = spice.run(text, self.workdir / name, name)

@@ -128,9 +128,9 @@ def test_edge_missing_at_the_window_start(tmp_path):
 
 
 def test_ripple_frequency_matches_the_deck():
-    deck = (ROOT / "benches" / "ripple_lock.inc").read_text()
+    deck = (ROOT / "benches" / "ripple_netlist.inc").read_text()
     tones = re.findall(r"^v\w+\s+\w+\s+0\s.*sin\(.*?\s(\d+(?:\.\d+)?)meg\b", deck, re.MULTILINE | re.IGNORECASE)
-    assert len(tones) >= 5, "no sine sources on the supply copies in benches/ripple_lock.inc"
+    assert len(tones) >= 5, "no sine sources on the supply copies in benches/ripple_netlist.inc"
     assert {float(tone) * 1e6 for tone in tones} == {ripple_post.RIPPLE_HZ}
 
 
