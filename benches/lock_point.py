@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import sys
@@ -9,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from coreclock import spice  # noqa: E402
-from coreclock.calibration import Plant, PlantError, highest_lock, lock_points  # noqa: E402
+from coreclock.calibration import Plant, PlantError, end_lock, lock_points  # noqa: E402
 from coreclock.waves import WaveformError, crossings, read_table  # noqa: E402
 from model.measure import (LEVEL_EDGES, SLOWEST, STEP_MARGIN, STEPS_PER_CYCLE, Bench, MeasureError,  # noqa: E402
                            cpu_seconds, pump_and_presets, regulator_load, ring_levels, run_all, stairs)
@@ -153,6 +154,11 @@ def ripple_figures(bench, point):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="pump and supply ripple at the lock point that calibration sets")
+    parser.add_argument("--point", choices=("highest", "lowest"), default="highest",
+                        help="the lock point with the highest filter voltage, where the pump and the pass "
+                             "device have the least headroom, or the lowest, where the ring's gain is highest")
+    args = parser.parse_args()
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
                if not os.environ.get(name)]
     if missing:
@@ -166,7 +172,7 @@ def main():
         plant, vbg = calibrated_plant(blocks)
         points = lock_points(plant, gain_k())
         print_points(points)
-        point = highest_lock(points)
+        point = end_lock(points, args.point)
         lock = Bench(header, netlist, folder / "lock", vdd, decks=ROOT / "benches" / "lock_point")
         figures = {"vbg_v": vbg, "preset_low_v": plant.presets_v[0], "preset_mid_v": plant.presets_v[1],
                    "preset_high_v": plant.presets_v[2], "lock_n": point["n"], "lock_band": point["band"],

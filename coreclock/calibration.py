@@ -79,7 +79,10 @@ def lock_points(plant, k, divide_p=DIVIDE_P):
     return points
 
 
-def highest_lock(points):
-    """The lock point with the highest filter voltage; on a tie the first one listed."""
+def end_lock(points, end="highest"):
+    """The lock point with the highest or the lowest filter voltage; on a tie the first one listed."""
+    limits = {"highest": "max", "lowest": "min"}
+    if end not in limits:
+        raise ValueError(f"end must be highest or lowest, not {end!r}")
     labelled = [(str(index), point["vctrl"]) for index, point in enumerate(points)]
-    return points[int(worst(labelled, "max")[0])]
+    return points[int(worst(labelled, limits[end])[0])]

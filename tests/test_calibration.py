@@ -1,6 +1,6 @@
 import pytest
 
-from coreclock.calibration import Plant, PlantError, highest_lock, lock_points
+from coreclock.calibration import Plant, PlantError, end_lock, lock_points
 from model.sequencer import gain_code
 
 TAPS = [0.75, 0.82, 0.89]
@@ -81,10 +81,14 @@ def test_calibration_failure_fails():
         lock_points(plant, 425, divide_p=[10])
 
 
-def test_highest_lock_in_both_orders():
+def test_end_lock_in_both_orders():
     low = {"n": 12, "band": 1, "icode": 40, "vctrl": 0.80}
     high = {"n": 18, "band": 2, "icode": 59, "vctrl": 0.95}
-    assert highest_lock([low, high]) is high
-    assert highest_lock([high, low]) is high
+    assert end_lock([low, high]) is high
+    assert end_lock([high, low]) is high
+    assert end_lock([low, high], "lowest") is low
+    assert end_lock([high, low], "lowest") is low
     with pytest.raises(ValueError):
-        highest_lock([])
+        end_lock([])
+    with pytest.raises(ValueError):
+        end_lock([low], "middle")
