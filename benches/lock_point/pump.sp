@@ -28,8 +28,9 @@ xbias bias en=en vbg=vbg ibias_cp=ibias_cp ibias_reg=ibias_reg vdd=vdd vss=0
 xpreg ibias_reg ibias_reg vdd vdd sg13_lv_pmos w=4u l=1u ng=2    $ regulator input diode
 
 * DETECTOR AND PUMP
+* lockdet is left out, as in the pump bench. Its inputs load up and dn alike: with it the zero
+* moved by under 0.001 ps at ss and -40 C, and each run took 25 times as long.
 xpfd pfd ref=refclk div=divclk up=up upb=upb dn=dn dnb=dnb vdd=vdd vss=0
-xlockdet lockdet up=up dn=dn ref=refclk wide=wide vdd=vdd vss=0
 xpump cpump up=up upb=upb dn=dn dnb=dnb out=out ic0=ic0 ic1=ic1 ic2=ic2 ic3=ic3 ic4=ic4 ic5=ic5
 + ic6=ic6 ibias=ibias_cp hold=hold vdd=vdd vss=0
 vsense out vctrl 0
@@ -49,7 +50,6 @@ cw_up up 0 4f
 cw_upb upb 0 4f
 cw_dn dn 0 4f
 cw_dnb dnb 0 4f
-cw_wide wide 0 16f
 cw_vctrl vctrl 0 20f
 cw_c1 c1 0 20f
 cw_vbg vbg 0 20f
