@@ -43,6 +43,8 @@ COVERAGE = {
 CASES_ROWS = {
     "prescaler_two_windows": ("at least 1", "", {"tt": [1.0], "ss_hot": [1.0], "ff_cold": [1.0]}),
     "pump_slow_cold": ("at most 50", "ps", {"ss_cold": [6.5, 11.5, 5.5]}),
+    "lock_point_static_phase_error": ("at most 50", "ps", {"ss_cold": [21.5]}),
+    "lock_point_supply_ripple": ("at most 12", "ps", {"ss_cold": [9.5]}),
     "supply_bandwidth_low": ("at least 2", "MHz", {"ss_hot": [2.3], "ff_cold": [2.25]}),
     "supply_bandwidth_high": ("at most 3", "MHz", {"ss_hot": [2.45], "ff_cold": [2.4]}),
     "supply_peaking": ("at most 1.5", "dB", {"ss_hot": [0.8], "ff_cold": [1.0]}),
@@ -112,6 +114,7 @@ def write_run(root, flow=None):
     for corner in CORNERS:
         write_cells(cases, "prescaler", corner, extracted=False)
     write_cells(cases, "pump", "ss_cold", extracted=False)
+    write_cells(cases, "lock_point", "ss_cold")
     for corner in ("ss_hot", "ff_cold"):
         write_cells(cases, "supply", corner)
 
@@ -204,8 +207,12 @@ def test_jitter_by_source(tmp_path):
 def test_cases_and_pending_flow(tmp_path):
     code, text = generate(tmp_path, write_run(tmp_path / "run"))
     assert code == 0
-    assert row(text, "Static phase error at the slow and cold crossing").startswith(
-        "| Static phase error at the slow and cold crossing (ps) | 11.50 at ss_cold | at most 50 | pump | schematic")
+    assert row(text, "Static phase error at the slow and cold crossing, vctrl").startswith(
+        "| Static phase error at the slow and cold crossing, vctrl 0.75 and 0.89 V, ideal 4 µA bias (ps) | "
+        "11.50 at ss_cold | at most 50 | pump | schematic")
+    assert row(text, "Supply ripple at the slow and cold crossing").startswith(
+        "| Supply ripple at the slow and cold crossing, at that lock point (ps p-p) | 9.50 at ss_cold | "
+        "at most 12 | lock_point | ring, lvlshift, div2 extracted")
     assert row(text, "Setup slack, slow corner") == "| Setup slack, slow corner (ns) | not run | at least 0 |"
     assert "Not run: the sequencer has not been through the stock flow yet." in text
 

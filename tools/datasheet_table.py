@@ -59,7 +59,12 @@ JITTER = [
 CASES = {
     "prescaler_two_windows": ("Prescaler, two windows with tick running, 1 for pass", 0, "prescaler",
                               "transistors"),
-    "pump_slow_cold": ("Static phase error at the slow and cold crossing (ps)", 2, "pump", "transistors"),
+    "pump_slow_cold": ("Static phase error at the slow and cold crossing, vctrl 0.75 and 0.89 V, ideal 4 µA bias "
+                       "(ps)", 2, "pump", "transistors"),
+    "lock_point_static_phase_error": ("Static phase error at the slow and cold crossing, highest lock vctrl that "
+                                      "calibration sets, bias cell's current (ps)", 2, "lock_point", "transistors"),
+    "lock_point_supply_ripple": ("Supply ripple at the slow and cold crossing, at that lock point (ps p-p)", 2,
+                                 "lock_point", "transistors"),
     "supply_bandwidth_low": ("Lowest bandwidth after the supply move (MHz)", 2, "supply", "model"),
     "supply_bandwidth_high": ("Highest bandwidth after the supply move (MHz)", 2, "supply", "model"),
     "supply_peaking": ("Peaking after the supply move (dB)", 2, "supply", "model"),
