@@ -4,12 +4,16 @@
 xpinv enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1          $ minimum inverter
 xninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* THRESHOLD REFERENCE
-* xn1 holds its own Vgs across R1. Its density (about 1.4 uA a square at L = 2 um)
-* puts ss_hot and ff_cold at the same vbg, 3.4% under tt, so vbg is centred between them.
-xn1 nd1 na vss vss sg13_lv_nmos w=6.6u l=2u ng=4             $ Vgs near 0.33 V at 8.7 uA
-xn2 pg nd1 na vss sg13_lv_nmos w=8u l=1u ng=2                $ follower into R1, low Vgs keeps nd1 under 0.7 V
-xr1_1 na na1 vss rppd w=1u l=8.5u b=0                $ R1, 18 loop-filter units
+* THRESHOLD-DIFFERENCE REFERENCE
+* c is the source-gate voltage of xpr, a PMOS threshold plus its overdrive. The follower
+* xn1 takes an NMOS threshold and overdrive off it, so R1 holds Vsg(xpr) - Vgs(xn1) at na.
+* Slow and fast devices move both thresholds the same way, so na follows neither. The
+* sizes of xpr, xn1 and xp1 set the two overdrives against the temperature slope of the
+* threshold difference, and were chosen over the sign-off corners and crossings together.
+xpr vss vss c c sg13_lv_pmos w=0.618u l=4u ng=1             $ about 0.27 uA, weak inversion, so its Vsg sits near the PMOS threshold
+xn1 nt c na vss sg13_lv_nmos w=3.52u l=4u ng=1              $ follower at about 3.7 uA, L 4 um like xpr so both thresholds are long-channel ones
+xn1t pg c nt vss sg13_lv_nmos w=20u l=0.5u ng=2             $ cascode, holds the drain of xn1 off pg
+xr1_1 na na1 vss rppd w=1u l=8.5u b=0                $ R1, 19 loop-filter units
 xr1_2 na1 na2 vss rppd w=1u l=8.5u b=0
 xr1_3 na2 na3 vss rppd w=1u l=8.5u b=0
 xr1_4 na3 na4 vss rppd w=1u l=8.5u b=0
@@ -26,21 +30,23 @@ xr1_14 na13 na14 vss rppd w=1u l=8.5u b=0
 xr1_15 na14 na15 vss rppd w=1u l=8.5u b=0
 xr1_16 na15 na16 vss rppd w=1u l=8.5u b=0
 xr1_17 na16 na17 vss rppd w=1u l=8.5u b=0
-xr1_18 na17 vss vss rppd w=1u l=8.5u b=0
-xpd pg pg vdd vdd sg13_lv_pmos w=16u l=4u ng=4               $ mirror, L 4 um for supply rejection
-xp1 nd1 pg vdd vdd sg13_lv_pmos w=16u l=4u ng=4
+xr1_18 na17 na18 vss rppd w=1u l=8.5u b=0
+xr1_19 na18 vss vss rppd w=1u l=8.5u b=0
+xpd pg pg vdd vdd sg13_lv_pmos w=8u l=4u ng=2                $ mirror, L 4 um for supply rejection
+xp1 c pg vdd vdd sg13_lv_pmos w=0.584u l=4u ng=2              $ 0.073 of the core current; 0.29 um fingers, whose narrow-channel threshold is part of the balance
 
 * START-UP
-* With the core at zero current na sits at 0 V, so st stays high and xnst pushes
-* current from the mirror into R1. Once na passes about 0.25 V xnsd pulls st down.
+* With the core at zero current c sits near 0 V, so st stays high and xnst pushes
+* current from the mirror into R1. xnsd is long and narrow, so it pulls st down only
+* once c nears its working level and the core carries its own current.
 xpsu st enb vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1           $ weak pull-up, under 1 uA
-xnsd st na vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xnsd st c vss vss sg13_lv_nmos w=0.5u l=2u ng=1           $ weak, so st stays high until c is near 0.5 V
 xnsoff st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnst pg st na vss sg13_lv_nmos w=1u l=1u ng=1
+xnst pg st na vss sg13_lv_nmos w=2u l=1u ng=1             $ the kick, strong enough that c follows within 70 ns
 
 * VBG
-* vbg = Vgs1 R_b / R1, so it sets Icp R_b to Vgs1 R_b / R1 as well.
-xpx vbg pg vdd vdd sg13_lv_pmos w=16.28u l=4u ng=4           $ trimmed so the taps on c1 sit as far over 0.75, 0.82, 0.89 V at tt and 1.26 V as under at ff_cold and 1.14 V
+* vbg = (Vsg(xpr) - Vgs(xn1)) (W(xpx) / W(xpd)) R_b / R1, so Icp R_b has the same form.
+xpx vbg pg vdd vdd sg13_lv_pmos w=18u l=4u ng=2               $ sets the middle tap on c1 to 0.828 V at tt and 0.800 V at ss_hot and ff_cold
 xr2_1 vbg vb1 vss rppd w=1u l=8.5u b=0               $ R_b, 33 loop-filter units
 xr2_2 vb1 vb2 vss rppd w=1u l=8.5u b=0
 xr2_3 vb2 vb3 vss rppd w=1u l=8.5u b=0
@@ -76,83 +82,84 @@ xr2_32 vb31 vb32 vss rppd w=1u l=8.5u b=0
 xr2_33 vb32 vss vss rppd w=1u l=8.5u b=0
 
 * OUTPUT MIRRORS
-xpc ncopy pg vdd vdd sg13_lv_pmos w=15.5u l=4u ng=4           $ 8 uA at tt
-xnd ncopy ncopy vss vss sg13_lv_nmos w=4u l=2u ng=2           $ 2 units of 2u/2u
-* The cascodes hold both sinks near 0.3 V, so Icp does not follow VDD through the
-* pump's input diode. Their gate is nd1, about 0.65 V.
-xncp ncp ncopy vss vss sg13_lv_nmos w=2u l=2u ng=1            $ 1 unit, 4 uA
-xncpc ibias_cp nd1 ncp vss sg13_lv_nmos w=4u l=0.5u ng=1
-xnreg nreg ncopy vss vss sg13_lv_nmos w=10.15u l=2u ng=5      $ 5 units, 20 uA with its cascode
-xnregc ibias_reg nd1 nreg vss sg13_lv_nmos w=10u l=0.5u ng=2
+xpc ncopy pg vdd vdd sg13_lv_pmos w=17.8u l=4u ng=2          $ 8 uA at tt, so Icp / vbg is what the gain step assumes
+xnd ncopy ncopy vss vss sg13_lv_nmos w=4u l=2u ng=2          $ 2 units of 2u/2u
+* The cascodes hold both sinks at 0.17 to 0.28 V, so Icp does not follow VDD through the
+* pump's input diode. Their gate is c, 0.48 to 0.61 V over the corners.
+xncp ncp ncopy vss vss sg13_lv_nmos w=2u l=2u ng=1           $ 1 unit, 4 uA
+xncpc ibias_cp c ncp vss sg13_lv_nmos w=4u l=0.5u ng=1
+xnreg nreg ncopy vss vss sg13_lv_nmos w=10.15u l=2u ng=5     $ 5 units, 20 uA with its cascode
+xnregc ibias_reg c nreg vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * POWER-DOWN
-* nd1 is grounded as well as pg lifted. With pg alone the loop of xp1 and xn2 can
-* hold itself on against xpoff.
+* c is grounded as well as pg lifted, so neither loop of the core can hold itself on.
 xpoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xnd1off nd1 enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xncoff c enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnoff na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xncoff ncopy enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xncopyoff ncopy enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * WIRE LOADS
-cw_en en vss 4f           $ 20 um
-cw_enb enb vss 4f          $ 20 um
-cw_na na vss 4f           $ 20 um
-cw_nd1 nd1 vss 4f          $ 20 um
-cw_pg pg vss 8f           $ 40 um
-cw_st st vss 2f           $ 10 um
-cw_vbg vbg vss 4f          $ 20 um
+cw_en en vss 4f              $ 20 um
+cw_enb enb vss 4f            $ 20 um
+cw_na na vss 4f              $ 20 um
+cw_c c vss 4f                $ 20 um
+cw_nt nt vss 1f              $ 5 um
+cw_pg pg vss 8f              $ 40 um
+cw_st st vss 2f              $ 10 um
+cw_vbg vbg vss 4f            $ 20 um
 cw_ncopy ncopy vss 6f        $ 30 um
-cw_ncp ncp vss 1f          $ 5 um
-cw_nreg nreg vss 1f         $ 5 um
-cw_ibias_cp ibias_cp vss 10f     $ 50 um
-cw_ibias_reg ibias_reg vss 10f    $ 50 um
-cw_na1 na1 vss 1f          $ 5 um
-cw_na2 na2 vss 1f          $ 5 um
-cw_na3 na3 vss 1f          $ 5 um
-cw_na4 na4 vss 1f          $ 5 um
-cw_na5 na5 vss 1f          $ 5 um
-cw_na6 na6 vss 1f          $ 5 um
-cw_na7 na7 vss 1f          $ 5 um
-cw_na8 na8 vss 1f          $ 5 um
-cw_na9 na9 vss 1f          $ 5 um
-cw_na10 na10 vss 1f         $ 5 um
-cw_na11 na11 vss 1f         $ 5 um
-cw_na12 na12 vss 1f         $ 5 um
-cw_na13 na13 vss 1f         $ 5 um
-cw_na14 na14 vss 1f         $ 5 um
-cw_na15 na15 vss 1f         $ 5 um
-cw_na16 na16 vss 1f         $ 5 um
-cw_na17 na17 vss 1f         $ 5 um
-cw_vb1 vb1 vss 1f          $ 5 um
-cw_vb2 vb2 vss 1f          $ 5 um
-cw_vb3 vb3 vss 1f          $ 5 um
-cw_vb4 vb4 vss 1f          $ 5 um
-cw_vb5 vb5 vss 1f          $ 5 um
-cw_vb6 vb6 vss 1f          $ 5 um
-cw_vb7 vb7 vss 1f          $ 5 um
-cw_vb8 vb8 vss 1f          $ 5 um
-cw_vb9 vb9 vss 1f          $ 5 um
-cw_vb10 vb10 vss 1f         $ 5 um
-cw_vb11 vb11 vss 1f         $ 5 um
-cw_vb12 vb12 vss 1f         $ 5 um
-cw_vb13 vb13 vss 1f         $ 5 um
-cw_vb14 vb14 vss 1f         $ 5 um
-cw_vb15 vb15 vss 1f         $ 5 um
-cw_vb16 vb16 vss 1f         $ 5 um
-cw_vb17 vb17 vss 1f         $ 5 um
-cw_vb18 vb18 vss 1f         $ 5 um
-cw_vb19 vb19 vss 1f         $ 5 um
-cw_vb20 vb20 vss 1f         $ 5 um
-cw_vb21 vb21 vss 1f         $ 5 um
-cw_vb22 vb22 vss 1f         $ 5 um
-cw_vb23 vb23 vss 1f         $ 5 um
-cw_vb24 vb24 vss 1f         $ 5 um
-cw_vb25 vb25 vss 1f         $ 5 um
-cw_vb26 vb26 vss 1f         $ 5 um
-cw_vb27 vb27 vss 1f         $ 5 um
-cw_vb28 vb28 vss 1f         $ 5 um
-cw_vb29 vb29 vss 1f         $ 5 um
-cw_vb30 vb30 vss 1f         $ 5 um
-cw_vb31 vb31 vss 1f         $ 5 um
-cw_vb32 vb32 vss 1f         $ 5 um
+cw_ncp ncp vss 1f            $ 5 um
+cw_nreg nreg vss 1f          $ 5 um
+cw_ibias_cp ibias_cp vss 10f $ 50 um
+cw_ibias_reg ibias_reg vss 10f $ 50 um
+cw_na1 na1 vss 1f            $ 5 um
+cw_na2 na2 vss 1f            $ 5 um
+cw_na3 na3 vss 1f            $ 5 um
+cw_na4 na4 vss 1f            $ 5 um
+cw_na5 na5 vss 1f            $ 5 um
+cw_na6 na6 vss 1f            $ 5 um
+cw_na7 na7 vss 1f            $ 5 um
+cw_na8 na8 vss 1f            $ 5 um
+cw_na9 na9 vss 1f            $ 5 um
+cw_na10 na10 vss 1f          $ 5 um
+cw_na11 na11 vss 1f          $ 5 um
+cw_na12 na12 vss 1f          $ 5 um
+cw_na13 na13 vss 1f          $ 5 um
+cw_na14 na14 vss 1f          $ 5 um
+cw_na15 na15 vss 1f          $ 5 um
+cw_na16 na16 vss 1f          $ 5 um
+cw_na17 na17 vss 1f          $ 5 um
+cw_na18 na18 vss 1f          $ 5 um
+cw_vb1 vb1 vss 1f            $ 5 um
+cw_vb2 vb2 vss 1f            $ 5 um
+cw_vb3 vb3 vss 1f            $ 5 um
+cw_vb4 vb4 vss 1f            $ 5 um
+cw_vb5 vb5 vss 1f            $ 5 um
+cw_vb6 vb6 vss 1f            $ 5 um
+cw_vb7 vb7 vss 1f            $ 5 um
+cw_vb8 vb8 vss 1f            $ 5 um
+cw_vb9 vb9 vss 1f            $ 5 um
+cw_vb10 vb10 vss 1f          $ 5 um
+cw_vb11 vb11 vss 1f          $ 5 um
+cw_vb12 vb12 vss 1f          $ 5 um
+cw_vb13 vb13 vss 1f          $ 5 um
+cw_vb14 vb14 vss 1f          $ 5 um
+cw_vb15 vb15 vss 1f          $ 5 um
+cw_vb16 vb16 vss 1f          $ 5 um
+cw_vb17 vb17 vss 1f          $ 5 um
+cw_vb18 vb18 vss 1f          $ 5 um
+cw_vb19 vb19 vss 1f          $ 5 um
+cw_vb20 vb20 vss 1f          $ 5 um
+cw_vb21 vb21 vss 1f          $ 5 um
+cw_vb22 vb22 vss 1f          $ 5 um
+cw_vb23 vb23 vss 1f          $ 5 um
+cw_vb24 vb24 vss 1f          $ 5 um
+cw_vb25 vb25 vss 1f          $ 5 um
+cw_vb26 vb26 vss 1f          $ 5 um
+cw_vb27 vb27 vss 1f          $ 5 um
+cw_vb28 vb28 vss 1f          $ 5 um
+cw_vb29 vb29 vss 1f          $ 5 um
+cw_vb30 vb30 vss 1f          $ 5 um
+cw_vb31 vb31 vss 1f          $ 5 um
+cw_vb32 vb32 vss 1f          $ 5 um
 .ends bias

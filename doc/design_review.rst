@@ -115,7 +115,7 @@ Severity: high means a row of the specification or a specified function fails; m
      - Lock could fall low on the rail where the ring gain is highest.
      - medium
      - Nearest-band search at 0.82 V, presets from vbg.
-     - Ring bench relative gain at the lowest lock point (3.45, 3.05, 3.48 /V); bias bench vbg over supply (0.49% worst); crossings miss, listed.
+     - Ring bench relative gain at the lowest lock point (3.45, 3.05, 3.48 /V); bias bench vbg over supply (0.96% worst at the sign-off corners); lock_point rows at ss_cold.
    * - R2-5
      - lvlshift and the band decoder took ripple straight from vdd.
      - high
@@ -261,6 +261,11 @@ Severity: high means a row of the specification or a specified function fails; m
      - medium
      - The pfd is run at up and dn, added in power. The gated pump noise is the aliased sum over the pump's spectrum to 100 GHz under a trapezoidal gate with the measured pfd edges.
      - tests/test_noise.py (test_source_spectra_count_both_pfd_outputs_and_both_lvlshift_paths, test_both_pfd_outputs_are_measured, test_gated_white_noise_keeps_the_mean_square_of_the_gate, test_gated_slow_noise_scales_with_the_duty_squared, test_gated_noise_does_not_take_a_dip_above_the_band_as_its_floor); the jitter rows.
+   * - LP1
+     - vbg followed the NMOS threshold, so at ss_cold lock sat at 1.05 V: 84.7 ps static phase error, 54.4 ps p-p ripple.
+     - high
+     - Threshold-difference reference in bias (doc/failures/lock-point-slow-cold.md).
+     - Rows lock_point_static_phase_error and lock_point_supply_ripple at ss_cold.
 
 Slips planted in the measurement code
 -------------------------------------

@@ -18,7 +18,7 @@ ref_in ─ refbuf ─ pfd ═ up/dn ═ cpump ─ vctrl (lpf: R, C1 ║ C2) ─ 
 | pfd | tristate detector of two resettable latches, reset pulse about 250 ps at tt |
 | lockdet | flags a PFD pulse wider than about 1 ns, for the sequencer's lock and loss-of-lock tests |
 | cpump | current-steering pump, 7-bit current with 0.25 µA LSB, make-before-break switches, servo-matched up current, two-stage dummy follower |
-| bias | vbg, a threshold-referenced voltage with a start-up path, and pump and regulator currents of the form k·vbg/R_b, with R_b an rppd matched to the filter resistor |
+| bias | vbg, the difference of a PMOS and an NMOS threshold scaled by a resistor ratio, with a start-up path, and pump and regulator currents of the form k·vbg/R_b, with R_b an rppd matched to the filter resistor |
 | lpf | R = 4.5 kΩ rppd, C1 = 180 pF and C2 = 5.8 pF cap_cmim |
 | presets | a follower that holds C1's top plate at 0.75, 0.82 or 0.89 V, taps of a ladder referred to vbg, during calibration |
 | regulator | OTA and 2000 µm PMOS pass device, about 450 pF of MOS decap on the rail |

@@ -169,3 +169,7 @@ The row ci_time in signoff/pending holds the miss. The figures of the earlier CI
 No two-core run was made of 7bed56b. The two-core run of d1440d2 took 5112 s for 9866 CPU s, so at the same rate 10113 CPU s would take about 5240 s (87 minutes), inside the 120 minutes of a two-core machine. That is an estimate, not a run.
 
 A clean clone of adc3cf9, whose changes after 7bed56b are documents and the datasheet generator, was green in 2471 s and counted 11555 CPU s on the same eight cores. The same benches thus cost 14% more CPU in one run than in the other, so a single CI's count is a rough figure.
+
+## Lock point bench
+
+The lock_point bench of signoff/cases.toml runs at ss_cold alone. With the threshold-difference reference it reported 277.5 CPU s there (its own cpu_time_s, in `signoff sim build/scratch/cross.toml lock_point --corner ss_cold`, with seven other benches sharing eight cores): presets, regulator and ring measured at the corner, the sequencer's calibration on those counts, one pump deck and one ripple deck.

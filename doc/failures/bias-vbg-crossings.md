@@ -31,6 +31,10 @@ Each attempt below was judged on hand-run ngspice decks on the kit's models (ope
 
 **Attempt 3. xn1 in strong inversion, near its zero temperature coefficient.** With xn1 at L = 4 um and W = 1.5 to 3 um, vbg stays within -14% to +5% of tt at the crossings, against -32% to +21% today. But Vgs1 rises to about 0.55 V, nd1 reaches 1.08 V, xp1 leaves saturation, and vbg then moves 13.6% from 1.14 to 1.26 V at tt. Raising R1 to 29 units brings nd1 down to 0.78 to 0.97 V, but it moves the reference back into weak inversion, and the spread over the sign-off corners grows to 15 to 23%.
 
+## Attempt 4 (adopted)
+
+The slow and cold lock point (doc/failures/lock-point-slow-cold.md) made the spread a fault of two rows, so the threshold difference was built after all, with its PMOS in weak inversion at a small copy of the core current (0.073 of it, through 0.29 µm fingers) and its NMOS follower at L = 4 µm. No weights multiply the two thresholds: the difference sits across R1 directly, and the ratio of xpx to the mirror diode scales it to vbg. vbg then spans 0.568 to 0.618 V over the sign-off corners and the crossings, and the middle tap 0.747 to 0.851 V over 27 points of process, temperature and passive corner at both supplies (hand-run operating points, outside signoff). The bias bench's figures are in that note.
+
 ## Open
 
-This is not mended. A gate-source voltage carries the full process spread of the threshold, and the kit's NMOS and PMOS corners do not track each other closely enough for a threshold difference to cancel it. A reference within ±2% over process and temperature needs a junction (a bandgap on a bipolar or diode device, which the block's device list does not allow today) or a trim of vbg at test. The architecture's preset window of ±2% over corners and crossings cannot be met with the present reference.
+The ±2% preset window is still missed, by 4.6 to 5.5% at ss_cold, ff_hot_low, ff_hot_high and ff_cold_wcs and by 2.2 to 2.7% at tt and 1.26 V and ff_cold and 1.14 V. A reference within ±2% over process and temperature needs a junction (a bandgap on a bipolar or diode device, which the block's device list does not allow today) or a trim of vbg at test. Each millivolt of offset between xpr and xn1 moves vbg by about 0.6%: 20 mismatch samples at tt give a sigma of 1.6% on vbg and 1.9% on the middle tap (doc/failures/lock-point-slow-cold.md).
