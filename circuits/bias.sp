@@ -10,7 +10,7 @@ xninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Slow and fast devices move both thresholds the same way, so na follows neither. The
 * sizes of xpr, xn1 and xp1 set the two overdrives against the temperature slope of the
 * threshold difference, and were chosen over the sign-off corners and crossings together.
-xpr vss vss c c sg13_lv_pmos w=0.618u l=4u ng=1             $ about 0.27 uA, weak inversion, so its Vsg sits near the PMOS threshold
+xpr vss vss c c sg13_lv_pmos w=2.472u l=4u ng=1             $ about 1.1 uA, near weak inversion, so its Vsg sits near the PMOS threshold
 xn1 nt c na vss sg13_lv_nmos w=3.52u l=4u ng=1              $ follower at about 3.7 uA, L 4 um like xpr so both thresholds are long-channel ones
 xn1t pg c nt vss sg13_lv_nmos w=20u l=0.5u ng=2             $ cascode, holds the drain of xn1 off pg
 xr1_1 na na1 vss rppd w=1u l=8.5u b=0                $ R1, 19 loop-filter units
@@ -33,7 +33,7 @@ xr1_17 na16 na17 vss rppd w=1u l=8.5u b=0
 xr1_18 na17 na18 vss rppd w=1u l=8.5u b=0
 xr1_19 na18 vss vss rppd w=1u l=8.5u b=0
 xpd pg pg vdd vdd sg13_lv_pmos w=8u l=4u ng=2                $ mirror, L 4 um for supply rejection
-xp1 c pg vdd vdd sg13_lv_pmos w=0.584u l=4u ng=2              $ 0.073 of the core current; 0.29 um fingers, whose narrow-channel threshold is part of the balance
+xp1 c pg vdd vdd sg13_lv_pmos w=2.336u l=4u ng=8              $ 0.29 of the core current; 0.29 um fingers, whose narrow-channel threshold is part of the balance
 
 * START-UP
 * With the core at zero current c sits near 0 V, so st stays high and xnst pushes
@@ -42,11 +42,11 @@ xp1 c pg vdd vdd sg13_lv_pmos w=0.584u l=4u ng=2              $ 0.073 of the cor
 xpsu st enb vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1           $ weak pull-up, under 1 uA
 xnsd st c vss vss sg13_lv_nmos w=0.5u l=2u ng=1           $ weak, so st stays high until c is near 0.5 V
 xnsoff st enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xnst pg st na vss sg13_lv_nmos w=2u l=1u ng=1             $ the kick, strong enough that c follows within 70 ns
+xnst pg st na vss sg13_lv_nmos w=0.5u l=1u ng=1             $ the kick; a stronger one lifts vbg further over its level and the core takes longer to settle back
 
 * VBG
 * vbg = (Vsg(xpr) - Vgs(xn1)) (W(xpx) / W(xpd)) R_b / R1, so Icp R_b has the same form.
-xpx vbg pg vdd vdd sg13_lv_pmos w=18u l=4u ng=2               $ sets the middle tap on c1 to 0.828 V at tt and 0.800 V at ss_hot and ff_cold
+xpx vbg pg vdd vdd sg13_lv_pmos w=16.25u l=4u ng=2               $ sets the middle tap on c1 to 0.833, 0.783 and 0.843 V at tt, ss_hot and ff_cold
 xr2_1 vbg vb1 vss rppd w=1u l=8.5u b=0               $ R_b, 33 loop-filter units
 xr2_2 vb1 vb2 vss rppd w=1u l=8.5u b=0
 xr2_3 vb2 vb3 vss rppd w=1u l=8.5u b=0
@@ -82,10 +82,10 @@ xr2_32 vb31 vb32 vss rppd w=1u l=8.5u b=0
 xr2_33 vb32 vss vss rppd w=1u l=8.5u b=0
 
 * OUTPUT MIRRORS
-xpc ncopy pg vdd vdd sg13_lv_pmos w=17.8u l=4u ng=2          $ 8 uA at tt, so Icp / vbg is what the gain step assumes
+xpc ncopy pg vdd vdd sg13_lv_pmos w=15.99u l=4u ng=2          $ 8 uA at tt, so Icp / vbg is what the gain step assumes
 xnd ncopy ncopy vss vss sg13_lv_nmos w=4u l=2u ng=2          $ 2 units of 2u/2u
-* The cascodes hold both sinks at 0.17 to 0.28 V, so Icp does not follow VDD through the
-* pump's input diode. Their gate is c, 0.48 to 0.61 V over the corners.
+* The cascodes hold both sinks at 0.18 to 0.32 V, so Icp does not follow VDD through the
+* pump's input diode. Their gate is c, 0.52 to 0.61 V over the corners.
 xncp ncp ncopy vss vss sg13_lv_nmos w=2u l=2u ng=1           $ 1 unit, 4 uA
 xncpc ibias_cp c ncp vss sg13_lv_nmos w=4u l=0.5u ng=1
 xnreg nreg ncopy vss vss sg13_lv_nmos w=10.15u l=2u ng=5     $ 5 units, 20 uA with its cascode

@@ -115,7 +115,7 @@ Severity: high means a row of the specification or a specified function fails; m
      - Lock could fall low on the rail where the ring gain is highest.
      - medium
      - Nearest-band search at 0.82 V, presets from vbg.
-     - Ring bench relative gain at the lowest lock point (3.45, 3.05, 3.48 /V); bias bench vbg over supply (0.96% worst at the sign-off corners); lock_point rows at ss_cold.
+     - Ring bench relative gain at the lowest lock point (3.45, 3.05, 3.48 /V); bias bench vbg over supply (0.98% worst at the sign-off corners); lock_point rows at ss_cold.
    * - R2-5
      - lvlshift and the band decoder took ripple straight from vdd.
      - high

@@ -30,12 +30,12 @@ A figure is judged against the specification's row where one applies, and otherw
 | ff_hot_high | outbuf | rise 26.1 ps, fall 25.6 ps, duty 51.3%, no runt | pass |
 | ss_hot_bcs | outbuf | rise 40.3 ps, fall 38.9 ps, duty 52.8%, no runt | pass |
 | ff_cold_wcs | outbuf | rise 21.7 ps, fall 20.9 ps, duty 51.2%, no runt | pass |
-| all five | bias | vbg 0.568 to 0.610 V at the crossing's VDD, start-up 40 to 61 ns, see doc/failures/lock-point-slow-cold.md | miss (presets window ±2% at four crossings) |
-| ss_cold | presets | taps 0.714, 0.781, 0.848 V, settle 134 ns, leakage 4.8 nA read by the bench, not traced | miss (taps 4.8% low, leakage) |
-| ff_hot_low | presets | taps 0.709, 0.775, 0.841 V, settle 114 ns, leakage 0.11 nA | miss (taps 5.5% low) |
-| ff_hot_high | presets | taps 0.716, 0.783, 0.849 V, settle 153 ns, leakage 0.14 nA | miss (taps 4.6% low) |
-| ss_hot_bcs | presets | taps 0.748, 0.817, 0.888 V, settle 130 ns, leakage 0.093 nA | pass (taps within 0.31%) |
-| ff_cold_wcs | presets | taps 0.711, 0.777, 0.843 V, settle 296 ns, leakage 0.002 nA | miss (taps 5.2% low) |
+| all five | bias | vbg 0.567 to 0.606 V at the crossing's VDD, see doc/failures/lock-point-slow-cold.md | miss (presets window ±2% at ss_cold) |
+| ss_cold | presets | taps 0.696, 0.762, 0.827 V, settle 134 ns, leakage 0.57 nA | miss (taps 7.1% low, leakage) |
+| ff_hot_low | presets | taps 0.747, 0.817, 0.888 V, settle 125 ns, leakage 0.11 nA | pass (taps within 0.38%) |
+| ff_hot_high | presets | taps 0.755, 0.825, 0.895 V, settle 152 ns, leakage 0.14 nA | pass (taps within 0.61%) |
+| ss_hot_bcs | presets | taps 0.737, 0.806, 0.875 V, settle 130 ns, leakage 0.093 nA | pass (taps within 1.7%) |
+| ff_cold_wcs | presets | taps 0.742, 0.812, 0.881 V, settle 256 ns, leakage 0.002 nA | pass (taps within 1.0%) |
 | ss_cold | lockdet | threshold 0.980 ns | pass (0.6 to 1.5 ns) |
 | ff_hot_low | lockdet | threshold 1.063 ns | pass |
 | ff_hot_high | lockdet | threshold 0.948 ns | pass |
@@ -56,11 +56,11 @@ A figure is judged against the specification's row where one applies, and otherw
 | ff_hot_low | pump_static | 9.48, 20.79, 26.76 µA, mismatch 1.30%, headroom -38 mV | pass |
 | ss_hot_bcs | pump_static | 8.82, 19.60, 25.31 µA, mismatch 1.58%, headroom -49 mV | pass |
 | ff_cold_wcs | pump_static | 9.28, 20.55, 26.52 µA, mismatch 0.47%, headroom 38 mV | pass |
-| ss_cold | lock_point | lock at 0.767 to 0.802 V over N = 12 to 20 (bands 5 to 7); at the highest, N = 14, band 5, code 40: static phase error 9.40 ps with 325 mV on the up source, supply ripple 10.23 ps p-p with the rail at 0.800 V | pass (50 ps, 12 ps p-p) |
-| ff_hot_low | lock_point | lock at 0.752 to 0.794 V (bands 1 to 4); at N = 20, band 4, code 73: 1.77 ps, 5.10 ps p-p | pass |
-| ff_hot_high | lock_point | lock at 0.755 to 0.798 V (bands 1 to 4); at N = 20, band 4, code 74: 1.33 ps, 4.40 ps p-p | pass |
-| ss_hot_bcs | lock_point | lock at 0.799 to 0.836 V (bands 3 to 6); at N = 12, band 3, code 56: 4.06 ps, 6.56 ps p-p | pass |
-| ff_cold_wcs | lock_point | lock at 0.759 to 0.804 V (bands 2 to 5); at N = 16, band 3, code 52: 0.98 ps, 7.31 ps p-p | pass |
+| ss_cold | lock_point | lock at 0.742 to 0.791 V over N = 12 to 20 (bands 5 to 7); at the highest, N = 20, band 7, code 43: static phase error 9.78 ps with 335 mV on the up source, supply ripple 9.75 ps p-p with the rail at 0.788 V | pass (50 ps, 12 ps p-p) |
+| ff_hot_low | lock_point | lock at 0.784 to 0.854 V (bands 1 to 4); at N = 14, band 1, code 68: 1.52 ps, 5.35 ps p-p | pass |
+| ff_hot_high | lock_point | lock at 0.797 to 0.861 V (bands 1 to 4); at N = 14, band 1, code 73: 1.36 ps, 5.15 ps p-p | pass |
+| ss_hot_bcs | lock_point | lock at 0.781 to 0.836 V (bands 3 to 7); at N = 12, band 3, code 57: 4.08 ps, 6.62 ps p-p | pass |
+| ff_cold_wcs | lock_point | lock at 0.804 to 0.841 V (bands 1 to 4); at N = 18, band 3, code 54: 0.77 ps, 6.85 ps p-p | pass |
 | ss_cold | ring | coverage 102 to 1677 MHz, overlap 87.2%, largest step 1.267, lowest lock 600 MHz at 0.805 V with 4.51 /V | miss (gain over the budget's 3.8 /V) |
 | ff_hot_low | ring | coverage 335 to 2099 MHz, overlap 77.3%, largest step 1.210, lowest lock 900 MHz at 0.803 V with 2.53 /V | pass |
 | ff_hot_high | ring at 1.26 V | coverage 333 to 2097 MHz, overlap 76.8%, largest step 1.210, lowest lock 600 MHz at 0.793 V with 2.63 /V | pass |
@@ -75,8 +75,8 @@ A figure is judged against the specification's row where one applies, and otherw
 
 ## Misses
 
-- bias and presets: vbg is a PMOS less an NMOS threshold, and the taps still leave the ±2% window by 4.6 to 5.5% at ss_cold, ff_hot_low, ff_hot_high and ff_cold_wcs. The loop locks at 0.752 to 0.836 V at every crossing, inside the 0.65 to 0.90 V control range (doc/failures/lock-point-slow-cold.md).
-- presets: every move settles within 296 ns. The bench reads an off leakage of 4.8 nA at ss_cold, against 0.5 nA; it was not traced in this run, and an earlier 1.9 nA there came from one unsettled point of the sweep (doc/failures/presets-crossings.md).
+- bias and presets: vbg is a PMOS less an NMOS threshold, and the taps still leave the ±2% window by 7.1% at ss_cold. The loop locks at 0.742 to 0.861 V at every crossing, inside the 0.65 to 0.90 V control range (doc/failures/lock-point-slow-cold.md).
+- presets: every move settles within 256 ns. The bench reads an off leakage of 0.57 nA at ss_cold, against 0.5 nA; it was not traced in this run, and earlier readings there of 1.9 and 4.8 nA came from the same bench on other bias cells, one of them from an unsettled point of the sweep (doc/failures/presets-crossings.md).
 - divchain: divchain_ok is 0 at both fast and hot crossings. In the last 2/3 cell a modout edge couples onto a floating first-stage node, which then drains the precharged node. Swapping the two devices of the swallow stack cured it, but made the operating point of the model's divider deck fail at ff_cold and 1.26 V, a sign-off corner, so the swap was taken back (doc/failures/divchain-crossings.md).
 - powerdown: lvlshift and div2 now rest in power-down, and the bench runs to its end at every crossing but ss_cold. There it stops at 357.7 ns with no node moving, which points at the tolerance on the sub-nA block currents. The same deck run by hand with abstol = 1e-11 reaches its end and reads 10.8 µA (divchain 9.6 µA, outbuf 1.2 µA). divchain's floating TSPC nodes and outbuf's decap leakage dominate at every crossing (doc/failures/powerdown-clock-chain.md).
 - ring: at ss_cold the lowest lock point (600 MHz, band 4, rail 0.805 V) has a relative gain of 4.51 /V, over the 3.8 /V the budgets assume, because the slow process and the cold end both raise the threshold. Coverage, overlap and the band targets pass at every crossing. The level shifter's duty cycle reaches 44.6% at ss_cold, but only at band 7 and 1.66 GHz, above any lock point. Neither is mended (doc/failures/ring-crossings.md).

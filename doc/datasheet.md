@@ -317,13 +317,13 @@ The specification's ranges also allow the opposite pairings of process and tempe
 
 | crossing | process, VDD, temperature | result |
 |---|---|---|
-| ss_cold | ss, 1.14 V, −40 °C | ring covers 102 to 1677 MHz, but the relative gain at the lowest lock point is 4.51 /V against the 3.8 /V of the budgets; presets taps at 0.714, 0.781 and 0.848 V; calibration locks at 0.767 to 0.802 V, and at the highest lock point the static phase error is 9.40 ps and the supply ripple 10.23 ps p-p; drawn oscillator divides to 1472.8 MHz; the power-down run stops in the solver with every node static |
-| ff_hot_low | ff, 1.14 V, 125 °C | divchain fails to divide; presets taps at 0.709 to 0.841 V, lock at 0.752 to 0.794 V; power-down 150.2 µA |
-| ff_hot_high | ff, 1.26 V, 125 °C | divchain fails to divide; presets taps at 0.716 to 0.849 V, lock at 0.755 to 0.798 V; power-down 217.6 µA |
-| ss_hot_bcs | ss, 1.14 V, 125 °C, best-case passives | presets taps within 0.3%, lock at 0.799 to 0.836 V; divchain, pump, ring and outbuf pass; power-down 22.4 µA |
-| ff_cold_wcs | ff, 1.26 V, −40 °C, worst-case passives | presets taps 5.2% low, lock at 0.759 to 0.804 V; divchain, pump, ring and outbuf pass; power-down 159.0 µA |
+| ss_cold | ss, 1.14 V, −40 °C | ring covers 102 to 1677 MHz, but the relative gain at the lowest lock point is 4.51 /V against the 3.8 /V of the budgets; presets taps at 0.696, 0.762 and 0.827 V; calibration locks at 0.742 to 0.791 V, and at the highest lock point the static phase error is 9.78 ps and the supply ripple 9.75 ps p-p; drawn oscillator divides to 1472.8 MHz; the power-down run stops in the solver with every node static |
+| ff_hot_low | ff, 1.14 V, 125 °C | divchain fails to divide; presets taps at 0.747 to 0.888 V, lock at 0.784 to 0.854 V; power-down 150.2 µA |
+| ff_hot_high | ff, 1.26 V, 125 °C | divchain fails to divide; presets taps at 0.755 to 0.895 V, lock at 0.797 to 0.861 V; power-down 217.6 µA |
+| ss_hot_bcs | ss, 1.14 V, 125 °C, best-case passives | presets taps within 1.7%, lock at 0.781 to 0.836 V; divchain, pump, ring and outbuf pass; power-down 22.4 µA |
+| ff_cold_wcs | ff, 1.26 V, −40 °C, worst-case passives | presets taps within 1.0%, lock at 0.804 to 0.841 V; divchain, pump, ring and outbuf pass; power-down 159.0 µA |
 
-vbg is a PMOS less an NMOS threshold, so it spans only 0.568 to 0.610 V over the crossings, and calibration locks the loop at 0.75 to 0.84 V at every one of them, inside the control range, with the pump and the regulator in their headroom (lock_point bench, ring, lvlshift and div2 extracted). The presets still leave their ±2% window by 4.6 to 5.5% at four crossings. The outbuf edges (at most 40.3 ps), the lockdet threshold (0.948 to 1.063 ns) and the prescaler pass at every crossing run. These misses are open and listed in signoff/pending.
+vbg is a PMOS less an NMOS threshold, so it spans only 0.567 to 0.606 V over the crossings, and calibration locks the loop at 0.74 to 0.86 V at every one of them, inside the control range, with the pump and the regulator in their headroom (lock_point bench, ring, lvlshift and div2 extracted). The presets still leave their ±2% window by 7.1% at ss_cold. The outbuf edges (at most 40.3 ps), the lockdet threshold (0.948 to 1.063 ns) and the prescaler pass at every crossing run. These misses are open and listed in signoff/pending.
 
 ## Regenerating
 

@@ -1,6 +1,6 @@
 # Cell ports
 
-Every cell is an ngspice subcircuit in circuits/, one a file, with its ports in the order given here. Digital levels are full-swing vdd (1.14 to 1.26 V) unless the table says otherwise, and every cell returns to vss. Only ring runs from rail. The control range of vctrl and rail is 0.65 to 0.90 V at VDD 1.14 V. Calibration locks the loop at 0.78 to 0.85 V at tt, ss_hot and ff_cold, and at 0.75 to 0.84 V at the five crossings of doc/crossings.md, where the presets, which follow vbg, sit up to 6% lower (lock_point bench runs outside CI; ring, lvlshift and div2 extracted, the other blocks schematic).
+Every cell is an ngspice subcircuit in circuits/, one a file, with its ports in the order given here. Digital levels are full-swing vdd (1.14 to 1.26 V) unless the table says otherwise, and every cell returns to vss. Only ring runs from rail. The control range of vctrl and rail is 0.65 to 0.90 V at VDD 1.14 V. Calibration locks the loop at 0.77 to 0.87 V at tt, ss_hot and ff_cold, and at 0.74 to 0.86 V at the five crossings of doc/crossings.md, where the presets follow vbg (lock_point bench runs outside CI; ring, lvlshift and div2 extracted, the other blocks schematic).
 
 ## refbuf
 
@@ -45,7 +45,7 @@ Every cell is an ngspice subcircuit in circuits/, one a file, with its ports in 
 | port | direction | level or range | function |
 |---|---|---|---|
 | en | in | vdd | high turns on vbg and both currents; low leaves every device off |
-| vbg | out | 0.57 to 0.62 V over the corners and crossings | a PMOS less an NMOS threshold, scaled by a ratio of rppd units; at most 1% over 1.14 to 1.26 V at the sign-off corners |
+| vbg | out | 0.57 to 0.63 V over the corners and crossings | a PMOS less an NMOS threshold, scaled by a ratio of rppd units; at most 1% over 1.14 to 1.26 V at the sign-off corners |
 | ibias_cp | out | current, sunk | pump bias, about 4 µA at tt |
 | ibias_reg | out | current, sunk | regulator bias, five times ibias_cp |
 | vdd, vss | supply | | |

@@ -33,8 +33,8 @@ Each attempt below was judged on hand-run ngspice decks on the kit's models (ope
 
 ## Attempt 4 (adopted)
 
-The slow and cold lock point (doc/failures/lock-point-slow-cold.md) made the spread a fault of two rows, so the threshold difference was built after all, with its PMOS in weak inversion at a small copy of the core current (0.073 of it, through 0.29 µm fingers) and its NMOS follower at L = 4 µm. No weights multiply the two thresholds: the difference sits across R1 directly, and the ratio of xpx to the mirror diode scales it to vbg. vbg then spans 0.568 to 0.618 V over the sign-off corners and the crossings, and the middle tap 0.747 to 0.851 V over 27 points of process, temperature and passive corner at both supplies (hand-run operating points, outside signoff). The bias bench's figures are in that note.
+The slow and cold lock point (doc/failures/lock-point-slow-cold.md) made the spread a fault of two rows, so the threshold difference was built after all, with its PMOS fed by 0.29 of the core current through 0.29 µm fingers and its NMOS follower at L = 4 µm. No weights multiply the two thresholds: the difference sits across R1 directly, and the ratio of xpx to the mirror diode scales it to vbg. vbg then spans 0.567 to 0.628 V over the sign-off corners and the crossings at their supplies, and the middle tap 0.759 to 0.843 V. The bias bench's figures are in that note.
 
 ## Open
 
-The ±2% preset window is still missed, by 4.6 to 5.5% at ss_cold, ff_hot_low, ff_hot_high and ff_cold_wcs and by 2.2 to 2.7% at tt and 1.26 V and ff_cold and 1.14 V. A reference within ±2% over process and temperature needs a junction (a bandgap on a bipolar or diode device, which the block's device list does not allow today) or a trim of vbg at test. Each millivolt of offset between xpr and xn1 moves vbg by about 0.6%: 20 mismatch samples at tt give a sigma of 1.6% on vbg and 1.9% on the middle tap (doc/failures/lock-point-slow-cold.md).
+The ±2% preset window is still missed: by 7.1% at ss_cold, and at the sign-off corners by 2.1% at tt, 3.9% at ss_hot and 3.4% at ff_cold, where the threshold reference, whose pairing of process and temperature cancelled there, kept them within 2.0%. A reference within ±2% over process and temperature needs a junction (a bandgap on a bipolar or diode device, which the block's device list does not allow today) or a trim of vbg at test. Each millivolt of offset between xpr and xn1 moves vbg by about 0.6%: 20 mismatch samples at tt give a sigma of 1.0% on vbg and 1.36% on the middle tap (doc/failures/lock-point-slow-cold.md).

@@ -50,4 +50,4 @@ A PMOS cascode under xpx with its gate at na, or at pg, did not help. With its g
 
 The row needs either a reference whose process spread is well under the 3.4% of the gate-source voltage of xn1, or a faster way to reject the supply than longer mirror devices.
 
-With the threshold-difference reference of doc/failures/lock-point-slow-cold.md the presets bench gives +2.17% at tt and 1.26 V and −2.70% at ff_cold and 1.14 V (0.72973 V on the 0.75 V tap), and 1.62, 1.85 and 1.68% at tt, ss_hot and ff_cold at their own supplies.
+With the threshold-difference reference of doc/failures/lock-point-slow-cold.md the presets bench gives +2.12%, −3.94% and +3.44% at tt, ss_hot and ff_cold at their own supplies, +2.68% at tt and 1.26 V and +2.33% at ff_cold and 1.14 V.
