@@ -172,4 +172,4 @@ A clean clone of adc3cf9, whose changes after 7bed56b are documents and the data
 
 ## Lock point bench
 
-The lock_point bench of signoff/cases.toml runs at ss_cold alone. With the threshold-difference reference it reported 277.5 CPU s there (its own cpu_time_s, in `signoff sim build/scratch/cross.toml lock_point --corner ss_cold`, with seven other benches sharing eight cores): presets, regulator and ring measured at the corner, the sequencer's calibration on those counts, one pump deck and one ripple deck.
+The lock_point bench of signoff/cases.toml runs at ss_cold alone: presets, regulator and ring measured at the corner, the sequencer's calibration on those counts, one pump deck and one ripple deck. In the clean-clone CI of 1bbc7f9 it took 361.6 CPU s (its own cpu_time_s), and the whole run 2258 s and 11066 CPU s on eight cores.

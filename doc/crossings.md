@@ -90,6 +90,7 @@ A figure is judged against the specification's row where one applies, and otherw
 ## Not run
 
 - pump: the 20-sample mismatch run was not repeated at any crossing.
+- powerdown, refbuf, outbuf, lockdet, prescaler, divchain, pump, pump_static and ring were not rerun after the change of the bias cell to the threshold-difference reference, which none of them depends on except powerdown; there the bias cell's own off current, from the bias bench, moved from 1124 to 785 nA at ff_hot_low and from 123 to 81 nA at ss_hot.
 - lockdet and prescaler at ss_hot_bcs and ff_cold_wcs, which equal ss_hot and ff_cold for them.
 - divchain at ff_hot_high after the bench mend.
 - pump: the rows above were run before the presets amplifier was cascoded. Only ss_cold was run after it, by hand on the generated deck with the higher itl1, and gave 6.58, 5.40 and 11.63 ps.
