@@ -15,7 +15,9 @@ $(VENV)/installed: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-signoff: $(VENV)/installed
+# The configuration simulates ring, lvlshift and div2 from their merged extraction, so a fresh
+# clone draws and extracts them first.
+signoff: $(VENV)/installed extracted
 	signoff run $(CONFIG)
 
 # DRAWN CELLS
