@@ -2,11 +2,8 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
-
-from coreclock import spice_cache
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models"
@@ -52,37 +49,13 @@ def run(deck, workdir, name="run"):
 
     Raises SimulationError when ngspice fails or its log reports an error,
     because a failed measure otherwise leaves an old or empty value behind.
-    With SPICE_CACHE set, a run that an earlier one matches exactly is copied from it.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    cache = spice_cache.folder()
-    if cache is None:
-        return simulate(path)
-    try:
-        key = spice_cache.deck_key(deck, workdir, name, KIT, extra=tool_tags())
-    except (OSError, ValueError):
-        return simulate(path)
-    with spice_cache.Entry(cache, key) as entry:
-        if entry.restore(workdir):
-            return (workdir / f"{name}.log").read_text()
-        before = {item.name: item.stat().st_mtime_ns for item in workdir.iterdir() if item.is_file()}
-        log = simulate(path)
-        written = [item.name for item in workdir.iterdir() if item.is_file()
-                   and item.name not in (path.name, ".spiceinit")
-                   and before.get(item.name) != item.stat().st_mtime_ns]
-        entry.store(workdir, written)
-        return log
-
-
-def tool_tags():
-    """The simulator and its device models, by path and time."""
-    osdi = sorted(OSDI.glob("*.osdi")) if OSDI.is_dir() else []
-    return [SPICEINIT, spice_cache.stat_tag(shutil.which("ngspice") or "ngspice"),
-            *[spice_cache.stat_tag(item) for item in osdi]]
+    return simulate(path)
 
 
 def simulate(path):

@@ -28,7 +28,7 @@ The folder times add up to about 10850 s against the 10690 s that the shell coun
 ## What changed
 
 - The loop bench's transistor run applies the phase step at the start of the ten count cycles (doc/failures/loop-step-cost.md). The run is 750 ns in place of 950 ns. Run side by side on this machine, the tt deck took 728 CPU s against 901 s for the deck of 8dcdacb, and each corner's run has 21% fewer time points.
-- A block run that two benches make with the same deck and subcircuits is simulated once (coreclock/spice_cache.py, enabled in `.ci/run` by SPICE_CACHE). The key holds the deck, every project file it includes with its comments left out, and only those subcircuits that the deck instantiates, directly or through others. Kit files, ngspice and the OSDI models count by path, size and time. A run that fails is not kept, and a lock on each entry keeps two benches from computing the same run at once. This covers the model block measurements that the loop bench repeats at every corner, those of the supply case at the corner's own supply, and every block run that the open-resistor fault leaves unchanged, because the fault's copy of the project reaches the same folder.
+- A block run that two benches made with the same deck and subcircuits was simulated once (coreclock/spice_cache.py, enabled in `.ci/run` by SPICE_CACHE). The cache has since been taken out, because benches share no results and nothing writes a cache (Without the run cache, below); the figures of this part are those of the runs with it. The key holds the deck, every project file it includes with its comments left out, and only those subcircuits that the deck instantiates, directly or through others. Kit files, ngspice and the OSDI models count by path, size and time. A run that fails is not kept, and a lock on each entry keeps two benches from computing the same run at once. This covers the model block measurements that the loop bench repeats at every corner, those of the supply case at the corner's own supply, and every block run that the open-resistor fault leaves unchanged, because the fault's copy of the project reaches the same folder.
 
 We checked that reused runs give the same figures. The model bench at tt, run twice (`signoff sim signoff/coreclock.toml model --corner tt`), printed the same figures as the run of 8dcdacb, once at 276 CPU s and once from the cache at 70 CPU s, of which the 20 sequencer runs are most. The loop bench at tt from the cache took 0.19 s for its block measurements. The open-resistor fault, planted by `signoff run signoff/coreclock.toml --only faults` after the model bench had run at the three corners, printed exactly the figures of its run in 8dcdacb (bandwidth_min_mhz 1.208, 1.133 and 1.329 MHz, so it is still caught) in 81, 68 and 75 CPU s against 312, 319 and 314 s.
 
