@@ -10,7 +10,7 @@ xninv enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * Slow and fast devices move both thresholds the same way, so na follows neither. The
 * sizes of xpr, xn1 and xp1 set the two overdrives against the temperature slope of the
 * threshold difference, and were chosen over the sign-off corners and crossings together.
-xpr vss vss c c sg13_lv_pmos w=2.472u l=4u ng=1             $ about 1.1 uA, near weak inversion, so its Vsg sits near the PMOS threshold
+xpr vss vss c c sg13_lv_pmos w=2.472u l=4u ng=1             $ about 1.1 uA in moderate inversion, so its Vsg is a PMOS threshold and a small overdrive
 xn1 nt c na vss sg13_lv_nmos w=3.52u l=4u ng=1              $ follower at about 3.7 uA, L 4 um like xpr so both thresholds are long-channel ones
 xn1t pg c nt vss sg13_lv_nmos w=20u l=0.5u ng=2             $ cascode, holds the drain of xn1 off pg
 xr1_1 na na1 vss rppd w=1u l=8.5u b=0                $ R1, 19 loop-filter units
@@ -94,72 +94,72 @@ xnregc ibias_reg c nreg vss sg13_lv_nmos w=10u l=0.5u ng=2
 * POWER-DOWN
 * c is grounded as well as pg lifted, so neither loop of the core can hold itself on.
 xpoff pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xncoff c enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcoff c enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xnoff na enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xncopyoff ncopy enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xncoff ncopy enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * WIRE LOADS
-cw_en en vss 4f              $ 20 um
-cw_enb enb vss 4f            $ 20 um
-cw_na na vss 4f              $ 20 um
-cw_c c vss 4f                $ 20 um
-cw_nt nt vss 1f              $ 5 um
-cw_pg pg vss 8f              $ 40 um
-cw_st st vss 2f              $ 10 um
-cw_vbg vbg vss 4f            $ 20 um
+cw_en en vss 4f           $ 20 um
+cw_enb enb vss 4f          $ 20 um
+cw_na na vss 4f           $ 20 um
+cw_c c vss 4f            $ 20 um
+cw_nt nt vss 1f           $ 5 um
+cw_pg pg vss 8f           $ 40 um
+cw_st st vss 2f           $ 10 um
+cw_vbg vbg vss 4f          $ 20 um
 cw_ncopy ncopy vss 6f        $ 30 um
-cw_ncp ncp vss 1f            $ 5 um
-cw_nreg nreg vss 1f          $ 5 um
-cw_ibias_cp ibias_cp vss 10f $ 50 um
-cw_ibias_reg ibias_reg vss 10f $ 50 um
-cw_na1 na1 vss 1f            $ 5 um
-cw_na2 na2 vss 1f            $ 5 um
-cw_na3 na3 vss 1f            $ 5 um
-cw_na4 na4 vss 1f            $ 5 um
-cw_na5 na5 vss 1f            $ 5 um
-cw_na6 na6 vss 1f            $ 5 um
-cw_na7 na7 vss 1f            $ 5 um
-cw_na8 na8 vss 1f            $ 5 um
-cw_na9 na9 vss 1f            $ 5 um
-cw_na10 na10 vss 1f          $ 5 um
-cw_na11 na11 vss 1f          $ 5 um
-cw_na12 na12 vss 1f          $ 5 um
-cw_na13 na13 vss 1f          $ 5 um
-cw_na14 na14 vss 1f          $ 5 um
-cw_na15 na15 vss 1f          $ 5 um
-cw_na16 na16 vss 1f          $ 5 um
-cw_na17 na17 vss 1f          $ 5 um
-cw_na18 na18 vss 1f          $ 5 um
-cw_vb1 vb1 vss 1f            $ 5 um
-cw_vb2 vb2 vss 1f            $ 5 um
-cw_vb3 vb3 vss 1f            $ 5 um
-cw_vb4 vb4 vss 1f            $ 5 um
-cw_vb5 vb5 vss 1f            $ 5 um
-cw_vb6 vb6 vss 1f            $ 5 um
-cw_vb7 vb7 vss 1f            $ 5 um
-cw_vb8 vb8 vss 1f            $ 5 um
-cw_vb9 vb9 vss 1f            $ 5 um
-cw_vb10 vb10 vss 1f          $ 5 um
-cw_vb11 vb11 vss 1f          $ 5 um
-cw_vb12 vb12 vss 1f          $ 5 um
-cw_vb13 vb13 vss 1f          $ 5 um
-cw_vb14 vb14 vss 1f          $ 5 um
-cw_vb15 vb15 vss 1f          $ 5 um
-cw_vb16 vb16 vss 1f          $ 5 um
-cw_vb17 vb17 vss 1f          $ 5 um
-cw_vb18 vb18 vss 1f          $ 5 um
-cw_vb19 vb19 vss 1f          $ 5 um
-cw_vb20 vb20 vss 1f          $ 5 um
-cw_vb21 vb21 vss 1f          $ 5 um
-cw_vb22 vb22 vss 1f          $ 5 um
-cw_vb23 vb23 vss 1f          $ 5 um
-cw_vb24 vb24 vss 1f          $ 5 um
-cw_vb25 vb25 vss 1f          $ 5 um
-cw_vb26 vb26 vss 1f          $ 5 um
-cw_vb27 vb27 vss 1f          $ 5 um
-cw_vb28 vb28 vss 1f          $ 5 um
-cw_vb29 vb29 vss 1f          $ 5 um
-cw_vb30 vb30 vss 1f          $ 5 um
-cw_vb31 vb31 vss 1f          $ 5 um
-cw_vb32 vb32 vss 1f          $ 5 um
+cw_ncp ncp vss 1f          $ 5 um
+cw_nreg nreg vss 1f         $ 5 um
+cw_ibias_cp ibias_cp vss 10f     $ 50 um
+cw_ibias_reg ibias_reg vss 10f    $ 50 um
+cw_na1 na1 vss 1f          $ 5 um
+cw_na2 na2 vss 1f          $ 5 um
+cw_na3 na3 vss 1f          $ 5 um
+cw_na4 na4 vss 1f          $ 5 um
+cw_na5 na5 vss 1f          $ 5 um
+cw_na6 na6 vss 1f          $ 5 um
+cw_na7 na7 vss 1f          $ 5 um
+cw_na8 na8 vss 1f          $ 5 um
+cw_na9 na9 vss 1f          $ 5 um
+cw_na10 na10 vss 1f         $ 5 um
+cw_na11 na11 vss 1f         $ 5 um
+cw_na12 na12 vss 1f         $ 5 um
+cw_na13 na13 vss 1f         $ 5 um
+cw_na14 na14 vss 1f         $ 5 um
+cw_na15 na15 vss 1f         $ 5 um
+cw_na16 na16 vss 1f         $ 5 um
+cw_na17 na17 vss 1f         $ 5 um
+cw_na18 na18 vss 1f         $ 5 um
+cw_vb1 vb1 vss 1f          $ 5 um
+cw_vb2 vb2 vss 1f          $ 5 um
+cw_vb3 vb3 vss 1f          $ 5 um
+cw_vb4 vb4 vss 1f          $ 5 um
+cw_vb5 vb5 vss 1f          $ 5 um
+cw_vb6 vb6 vss 1f          $ 5 um
+cw_vb7 vb7 vss 1f          $ 5 um
+cw_vb8 vb8 vss 1f          $ 5 um
+cw_vb9 vb9 vss 1f          $ 5 um
+cw_vb10 vb10 vss 1f         $ 5 um
+cw_vb11 vb11 vss 1f         $ 5 um
+cw_vb12 vb12 vss 1f         $ 5 um
+cw_vb13 vb13 vss 1f         $ 5 um
+cw_vb14 vb14 vss 1f         $ 5 um
+cw_vb15 vb15 vss 1f         $ 5 um
+cw_vb16 vb16 vss 1f         $ 5 um
+cw_vb17 vb17 vss 1f         $ 5 um
+cw_vb18 vb18 vss 1f         $ 5 um
+cw_vb19 vb19 vss 1f         $ 5 um
+cw_vb20 vb20 vss 1f         $ 5 um
+cw_vb21 vb21 vss 1f         $ 5 um
+cw_vb22 vb22 vss 1f         $ 5 um
+cw_vb23 vb23 vss 1f         $ 5 um
+cw_vb24 vb24 vss 1f         $ 5 um
+cw_vb25 vb25 vss 1f         $ 5 um
+cw_vb26 vb26 vss 1f         $ 5 um
+cw_vb27 vb27 vss 1f         $ 5 um
+cw_vb28 vb28 vss 1f         $ 5 um
+cw_vb29 vb29 vss 1f         $ 5 um
+cw_vb30 vb30 vss 1f         $ 5 um
+cw_vb31 vb31 vss 1f         $ 5 um
+cw_vb32 vb32 vss 1f         $ 5 um
 .ends bias
