@@ -82,7 +82,7 @@ make
 make test
 ```
 
-`make` creates a Python environment in build/venv with the packages of requirements.txt, draws and extracts ring, lvlshift and div2 (`make extracted`, below), and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk in a venv on top of it, build/layoutenv), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of 1bbc7f9 with an empty HOME it was green in 2258 s and 11066 CPU seconds on eight cores. Clean clones of d1440d2 took 5112 s and 9866 CPU seconds held to two cores (taskset). The CPU time is above the 9000 s aimed at, and signoff/pending holds it (doc/ci-cost.md). The loop bench is the largest part, about 1400 to 1700 CPU seconds a corner, then the pump bench's 23 runs and the stock flow. Every bench simulates its own runs: no result is shared between benches or kept between runs.
+`make` creates a Python environment in build/venv with the packages of requirements.txt, draws and extracts ring, lvlshift and div2 (`make extracted`, below), and runs the sign-off of signoff/coreclock.toml at its three corners. `make test` runs the measurement, model, logic and netlist tests with pytest. `.ci/run` does the same from a fresh clone, after installing the Debian packages it needs. It then builds the drawn cells and their merged extractions (`make extracted`, which needs PYTHON_EXE to name a Python with KLayout's module and adds gdstk in a venv on top of it, build/layoutenv), runs `signoff run` on every configuration in signoff/ (coreclock.toml, cases.toml and oscillator.toml) and prints signoff/pending and its own time at the end. On a clean clone of c0f2080 with an empty HOME it was green in 3621 s and 12860 CPU seconds on eight cores, with a second clone's `make` running beside it. Clean clones of d1440d2 took 5112 s and 9866 CPU seconds held to two cores (taskset). The CPU time is above the 9000 s aimed at, and signoff/pending holds it (doc/ci-cost.md). The loop bench is the largest part, about 1400 to 1700 CPU seconds a corner, then the pump bench's 23 runs and the stock flow. Every bench simulates its own runs: no result is shared between benches or kept between runs.
 
 Other targets: `make ring` and `make pump` run one bench at tt with `signoff sim`, and `make loop` runs the two-run loop bench at tt. `make loop-full` runs the whole transistor loop from the preset at tt, `make loop-fine` reruns the tt transistor step run at a 10 ps step ceiling (doc/failures/loop-step-cost.md), `make swaps` reruns the behavioural-to-transistor swap sequence of the loop, `make tables` regenerates the sizing tables, `make noise` runs the edge timing-noise estimates, `make logic` runs the logic bench and `make flow` takes the sequencer through the stock OpenROAD flow (doc/flow.md).
 

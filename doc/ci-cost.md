@@ -173,3 +173,7 @@ A clean clone of adc3cf9, whose changes after 7bed56b are documents and the data
 ## Lock point bench
 
 The lock_point bench of signoff/cases.toml runs at ss_cold alone: presets, regulator and ring measured at the corner, the sequencer's calibration on those counts, one pump deck and one ripple deck. In the clean-clone CI of 1bbc7f9 it took 361.6 CPU s (its own cpu_time_s), and the whole run 2258 s and 11066 CPU s on eight cores.
+
+## Without the run cache
+
+The run cache is gone: every bench simulates its own runs. A clean-clone `.ci/run` of c0f2080 with an empty HOME was green in 3621 s and counted 12860 CPU s on eight cores, 1794 CPU s more than the run of 1bbc7f9 with the cache. The README's `make` ran beside it on a second clone at nice 10, so its wall time is longer than CI alone would take.
